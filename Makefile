@@ -1,0 +1,53 @@
+# iwashi-pam
+
+CORNER ?= tt
+VIEW ?= transistor
+PYTHON ?= python3
+SIGNOFF ?= signoff
+RUNS := build/runs
+
+.PHONY: all lane test sizing channel ctle clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean
+
+all: test lane
+
+# Run the lane by hand
+lane:
+ifeq ($(VIEW),behavioural)
+	mkdir -p $(RUNS)/lane-behavioural
+	$(PYTHON) benches/lane.py --view behavioural --dir $(RUNS)/lane-behavioural --plot doc/eye_behavioural.png
+else
+	IWASHI_PLOT=doc/eye_$(CORNER).png $(SIGNOFF) sim signoff/iwashi.toml lane --corner $(CORNER)
+endif
+
+# Unit tests of the measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Device and gate tables
+sizing:
+	$(PYTHON) sizing/tables.py
+
+# Channel loss and pulse check
+channel:
+	mkdir -p $(RUNS)/channel
+	$(PYTHON) benches/channel_check.py --dir $(RUNS)/channel --plot doc/channel_loss.png
+
+ctle:
+	$(SIGNOFF) sim signoff/iwashi.toml ctle --corner $(CORNER)
+
+clock:
+	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)
+
+signoff:
+	$(SIGNOFF) run signoff/iwashi.toml
+
+ci:
+	bash .ci/run
+
+# Parts not built yet
+budget slicer-mc train ctle-gds datasheet sweep:
+	@echo "make $@: not built yet (see signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build
