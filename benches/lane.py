@@ -1,0 +1,684 @@
+#!/usr/bin/env python3
+"""Lane bench."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import energy, eye, latency, prbs, waves, words  # noqa: E402
+
+UI = 500e-12
+CK_PERIOD = 1e-9
+FIRST_CK_EDGE = 0.5e-9
+RESET_RELEASE = 0.75e-9
+FIRST_LOAD = 4.5e-9
+WORD_PERIOD = 4e-9
+DATA_CHANGE = 2e-9
+FIRST_LAUNCH = FIRST_LOAD + CK_PERIOD
+SYMBOLS_PER_WORD = 8
+PRBS_SYMBOLS = 127
+PREAMBLE = [3, 0, 3, 0, 2, 1, 2, 1]
+TAIL = [1]
+RECEIVE_SAMPLE = 2.5e-9
+RECEIVE_FLUSH = 8e-9
+STEP = 1e-12
+
+BLOCK_FILES = {
+    "txdiv": "circuits/tx/txdiv.sp",
+    "ser4": "circuits/tx/ser4.sp",
+    "mux2": "circuits/tx/mux2.sp",
+    "sst": "circuits/tx/sst.sp",
+    "clkdrv": "circuits/tx/clkdrv.sp",
+    "pad": "circuits/pad/pad.sp",
+    "trace12mm": "channel/trace12mm.sp",
+    "term": "circuits/rx/term.sp",
+    "divider": "circuits/rx/divider.sp",
+    "ctle": "circuits/rx/ctle.sp",
+    "bias": "circuits/bias/bias.sp",
+    "dac": "circuits/rx/dac.sp",
+    "slicer": "circuits/rx/slicer.sp",
+    "srlatch": "circuits/rx/srlatch.sp",
+    "decode": "circuits/rx/decode.sp",
+    "demux4": "circuits/rx/demux4.sp",
+    "rxdiv": "circuits/rx/rxdiv.sp",
+    "clkrx": "circuits/clock/clkrx.sp",
+    "c2c": "circuits/clock/c2c.sp",
+    "dll": "circuits/clock/dll.sp",
+    "trim": "circuits/clock/trim.sp",
+    "clkbuf": "circuits/clock/clkbuf.sp",
+}
+TRIM_NAMES = ("ap", "az", "an", "bp", "bz", "bn")
+TX_GROUPS = ("msb_even", "msb_odd", "lsb_even", "lsb_odd")
+RX_GROUPS = ("rx_a_msb", "rx_a_lsb", "rx_b_msb", "rx_b_lsb")
+SUPPLIES = ("vdd_tx", "vdd_rx", "vdd_ck")
+SLICERS = ("n", "z", "p")
+
+ERROR_PATTERNS = (
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+)
+
+
+def progress(message):
+    print(f"lane: {message}", file=sys.stderr, flush=True)
+
+
+# Codes
+
+def load_codes(path, corner):
+    """Return the lane codes of one corner from the codes table."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if corner not in table:
+        raise ValueError(f"{path}: no codes for corner {corner!r}")
+    entry = table[corner]
+    expected = {"boost": (0, 7), "vt": (0, 63), "delay": (0, 15)}
+    codes = {}
+    for name, (low, high) in expected.items():
+        value = entry.get(name)
+        if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
+            raise ValueError(f"{path}: [{corner}] {name} must be an integer from {low} to {high}, got {value!r}")
+        codes[name] = value
+    trims = entry.get("trims")
+    if (not isinstance(trims, dict) or set(trims) != set(TRIM_NAMES)
+            or not all(isinstance(v, int) and not isinstance(v, bool) and 0 <= v <= 31 for v in trims.values())):
+        raise ValueError(f"{path}: [{corner}] trims must give {', '.join(TRIM_NAMES)} as integers from 0 to 31")
+    codes["trims"] = {name: trims[name] for name in TRIM_NAMES}
+    unknown = set(entry) - set(expected) - {"trims"}
+    if unknown:
+        raise ValueError(f"{path}: [{corner}] unknown keys {sorted(unknown)}")
+    return codes
+
+
+def code_levels(codes):
+    """Map the codes to the lane's code ports as 0 or 1, MSB first."""
+    levels = {}
+    for bit in range(3):
+        levels[f"bst{bit}"] = (codes["boost"] >> bit) & 1
+    for bit in range(6):
+        levels[f"vt{bit}"] = (codes["vt"] >> bit) & 1
+    for bit in range(4):
+        levels[f"delay{bit}"] = (codes["delay"] >> bit) & 1
+    for name in TRIM_NAMES:
+        for bit in range(5):
+            levels[f"trim_{name}{bit}"] = (codes["trims"][name] >> bit) & 1
+    levels["cal"] = 0
+    return levels
+
+
+# Symbol stream
+
+def symbol_stream():
+    """Preamble, 127 Gray-coded PRBS7 symbols and tail, with the PRBS window."""
+    prbs_levels = prbs.gray_levels(prbs.prbs7(2 * PRBS_SYMBOLS))
+    stream = np.concatenate((PREAMBLE, prbs_levels, TAIL)).astype(int)
+    if stream.size % SYMBOLS_PER_WORD:
+        raise ValueError(f"the stream of {stream.size} symbols is not whole words")
+    return stream, (len(PREAMBLE), len(PREAMBLE) + PRBS_SYMBOLS)
+
+
+def word_bits(stream):
+    """Bits of the 16 transmit inputs for every word, keyed by port name."""
+    stream = np.asarray(stream, dtype=int)
+    if stream.ndim != 1 or stream.size % SYMBOLS_PER_WORD or not np.all(np.isin(stream, (0, 1, 2, 3))):
+        raise ValueError("the stream must be whole words of levels 0 to 3")
+    symbols = stream.reshape(-1, SYMBOLS_PER_WORD)
+    even = symbols[:, 0::2]
+    odd = symbols[:, 1::2]
+    bits = {}
+    for i in range(4):
+        bits[f"msb_even{i}"] = even[:, i] >> 1
+        bits[f"msb_odd{i}"] = odd[:, i] >> 1
+        bits[f"lsb_even{i}"] = even[:, i] & 1
+        bits[f"lsb_odd{i}"] = odd[:, i] & 1
+    return bits
+
+
+def data_pwl(values, vdd_text):
+    """PWL text that holds each word's bit and changes 2 ns after its loading edge."""
+    points = [f"0 {vdd_text if values[0] else 0}"]
+    for n in range(1, len(values)):
+        if values[n] == values[n - 1]:
+            continue
+        change = FIRST_LOAD + (n - 1) * WORD_PERIOD + DATA_CHANGE
+        old = vdd_text if values[n - 1] else 0
+        new = vdd_text if values[n] else 0
+        points.append(f"{(change - 25e-12) * 1e12:.1f}p {old} {(change + 25e-12) * 1e12:.1f}p {new}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+# Received stream
+
+def received_symbols(bits, order):
+    """Levels from sampled demux words, phase A and B interleaved in the given order.
+
+    bits maps each receive port to its sampled values (1, 0 or -1 where the
+    voltage was neither). A symbol with an unknown bit is -1.
+    """
+    if order not in ("ab", "ba"):
+        raise ValueError(f"interleave order must be 'ab' or 'ba', got {order!r}")
+    names = [f"{group}{i}" for group in RX_GROUPS for i in range(4)]
+    missing = [name for name in names if name not in bits]
+    if missing:
+        raise ValueError(f"no samples for {', '.join(missing)}")
+    counts = {len(bits[name]) for name in names}
+    if len(counts) != 1:
+        raise ValueError("the receive ports hold different numbers of samples")
+    count = counts.pop()
+    levels = {}
+    for phase in ("a", "b"):
+        for i in range(4):
+            msb = np.asarray(bits[f"rx_{phase}_msb{i}"], dtype=int)
+            lsb = np.asarray(bits[f"rx_{phase}_lsb{i}"], dtype=int)
+            if not (np.all(np.isin(msb, (-1, 0, 1))) and np.all(np.isin(lsb, (-1, 0, 1)))):
+                raise ValueError("sampled bits must be 1, 0 or -1")
+            level = 2 * msb + lsb
+            level[(msb < 0) | (lsb < 0)] = words.MISSING
+            levels[phase, i] = level
+    first, second = order
+    stream = np.empty(count * SYMBOLS_PER_WORD, dtype=int)
+    for i in range(4):
+        stream[2 * i::SYMBOLS_PER_WORD] = levels[first, i]
+        stream[2 * i + 1::SYMBOLS_PER_WORD] = levels[second, i]
+    return stream
+
+
+def logic_value(voltage, vdd):
+    """1 above 70 % of vdd, 0 below 30 %, else -1."""
+    voltage = np.asarray(voltage, dtype=float)
+    value = np.full(voltage.shape, -1, dtype=int)
+    value[voltage > 0.7 * vdd] = 1
+    value[voltage < 0.3 * vdd] = 0
+    return value
+
+
+def best_alignment(sent, received_by_order, window):
+    """Align each interleave order against the sent stream and keep the fewer bit errors."""
+    results = {}
+    for order, received in received_by_order.items():
+        max_delay = received.size - window[1]
+        if max_delay < 0:
+            raise ValueError(f"{received.size} received symbols cannot hold the sent window {window}")
+        results[order] = words.align(sent, received, window, max_delay)
+    best = min(results, key=lambda order: (results[order].bit_errors, order))
+    return best, results
+
+
+# ngspice
+
+def log_errors(text):
+    """Lines of an ngspice log that report an error."""
+    return [line for line in text.splitlines() if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+
+
+def parse_figure(text, name):
+    """The last value printed as 'name = number'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise ValueError(f"no '{name} = ...' line")
+    value = float(found[-1])
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def run_ngspice(deck, directory, name):
+    log = directory / f"{name}.log"
+    progress(f"running ngspice on {deck.name}")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    errors = log_errors(text)
+    if done.returncode != 0 or errors:
+        shown = "; ".join(errors[:5]) if errors else f"exit code {done.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck.name} ({shown}), see {log}")
+    return text
+
+
+class Setup:
+    """What to include: header, cells and which blocks stay behavioural."""
+
+    def __init__(self, header, netlist, cells, behavioural, corner):
+        self.header = header
+        self.netlist = netlist
+        self.cells = cells
+        self.behavioural = behavioural
+        self.corner = corner
+
+    @property
+    def view(self):
+        if not self.behavioural:
+            return "schematic"
+        if len(self.behavioural) == len(BLOCK_FILES):
+            return "behavioural"
+        return f"schematic with {len(self.behavioural)} behavioural blocks"
+
+    @property
+    def transistor_blocks(self):
+        return [block for block in BLOCK_FILES if block not in self.behavioural]
+
+    def include_lines(self):
+        lines = []
+        if self.header:
+            lines.append(f".include {self.header}")
+        if self.netlist:
+            lines.append(f".include {self.netlist}")
+        for path in self.cells:
+            lines.append(f".include {path}")
+        for block in BLOCK_FILES:
+            if block in self.behavioural:
+                lines.append(f".include {ROOT / 'benches' / 'behavioural' / (block + '.sp')}")
+        lines.append(f".include {ROOT / 'circuits' / 'lane.sp'}")
+        return lines
+
+
+def report_effort(text):
+    """Print where ngspice spent its time, from its rusage lines."""
+    names = {
+        "Subckt and Param expansion time": "expansion",
+        "Total analysis time (seconds)": "analysis",
+        "Transient timepoints": "time points",
+    }
+    found = []
+    for label, name in names.items():
+        match = re.search(rf"^{re.escape(label)}\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+        if match:
+            found.append(f"{name} {float(match.group(1)):g}")
+    if found:
+        progress("ngspice " + ", ".join(found))
+
+
+def dll_voltage(setup, directory):
+    """Run the DLL's lock bench at the corner and return its final loop voltage."""
+    bench = ROOT / "benches" / "dll_lock.sp"
+    body = bench.read_text().splitlines()
+    if not body:
+        raise ValueError(f"{bench} is empty")
+    deck = directory / "dll_lock.sp"
+    lines = [body[0]]
+    if setup.header:
+        lines.append(f".include {setup.header}")
+    if setup.netlist:
+        lines.append(f".include {setup.netlist}")
+    lines += [f".include {path}" for path in setup.cells]
+
+    # keep the bench's own includes, resolved from its folder
+    for line in body[1:]:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
+            line = f".include {(bench.parent / fields[1]).resolve()}"
+        lines.append(line)
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_ngspice(deck, directory, "dll_lock")
+    return parse_figure(text, "vctl_final_v")
+
+
+def lane_deck(setup, codes, stream, stop, vctl, title):
+    lines = [f"* {title}"]
+    lines += setup.include_lines()
+    if not setup.header:
+        lines += [".param vdd=1.8", ".temp 27"]
+
+    # supplies and clocks
+    lines.append("")
+    for supply in SUPPLIES:
+        lines.append(f"v{supply} {supply} 0 {{vdd}}")
+    edge = 30e-12
+    start = (FIRST_CK_EDGE - edge / 2) * 1e12
+    lines.append(f"vck ck_source 0 pulse(0 {{vdd}} {start:.1f}p 30p 30p 470p 1n)")
+    lines.append(f"vckb ckb_source 0 pulse({{vdd}} 0 {start:.1f}p 30p 30p 470p 1n)")
+    lines.append("rck ck_source ck 100")
+    lines.append("rckb ckb_source ckb 100")
+
+    # resets
+    # rst_rx falls at 0.2 ns, as in the DLL's lock bench, because the DLL's reset pulls its loop capacitor
+    # toward vdd and the capacitor starts at its locked voltage.
+    release = RESET_RELEASE * 1e12
+    lines.append(f"vrst_tx rst_tx_source 0 pwl(0 {{vdd}} {release - 15:.1f}p {{vdd}} {release + 15:.1f}p 0)")
+    lines.append("vrst_rx rst_rx_source 0 pwl(0 {vdd} 200p {vdd} 250p 0)")
+    for name in ("rst_tx", "rst_rx"):
+        lines.append(f"r{name} {name}_source {name} 1k")
+
+    # codes
+    for port, level in code_levels(codes).items():
+        lines.append(f"v{port} {port}_source 0 {'{vdd}' if level else 0}")
+        lines.append(f"r{port} {port}_source {port} 1k")
+
+    # data words
+    for port, values in word_bits(stream).items():
+        lines.append(f"v{port} {port}_source 0 {data_pwl(values, '{vdd}')}")
+        lines.append(f"r{port} {port}_source {port} 1k")
+
+    # lane
+    ports = [f"{group}{i}" for group in TX_GROUPS for i in (3, 2, 1, 0)]
+    ports += ["ck", "ckb", "rst_tx", "rst_rx", "bst2", "bst1", "bst0"]
+    ports += [f"vt{i}" for i in range(5, -1, -1)] + [f"delay{i}" for i in range(3, -1, -1)]
+    ports += [f"trim_{name}{i}" for name in TRIM_NAMES for i in range(4, -1, -1)]
+    ports += ["cal"] + [f"{group}{i}" for group in RX_GROUPS for i in (3, 2, 1, 0)]
+    ports += ["clk250", "clk250_tx", "vdd_tx", "vdd_rx", "vdd_ck", "0"]
+    lines.append("")
+    lines.append("xlane " + " ".join(ports) + " lane")
+    for name in ("clk250", "clk250_tx"):
+        lines.append(f"cload_{name} {name} 0 10f")
+    for group in RX_GROUPS:
+        for i in range(4):
+            lines.append(f"cload_{group}{i} {group}{i} 0 5f")
+    if vctl is not None:
+        lines.append(f".ic v(xlane.xdll.vctl)={vctl:.6g}")
+
+    # analysis
+    lines.append("")
+    # Device bypass skips idle transistors, which are most of them at any time point, and saves a quarter of the
+    # run. XSPICE lowers trtol to 1 for every device, which triples a behavioural run, so it is held at 10.
+    lines.append(".options klu method=gear reltol=1e-2 trtol=10 abstol=1e-9 vntol=1e-4 chgtol=1e-14 bypass=1 xtrtol=10")
+    lines.append(f".tran {STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 20p")
+
+    # waveforms
+    saved = {
+        "pad_p": "v(xlane.pad_rxp)", "pad_n": "v(xlane.pad_rxn)",
+        "ctle_p": "v(xlane.outp)", "ctle_n": "v(xlane.outn)",
+        "vtp": "v(xlane.vtp)", "vtn": "v(xlane.vtn)", "vzp": "v(xlane.vzp)", "vzn": "v(xlane.vzn)",
+        "clk": "v(xlane.clk)", "clkb": "v(xlane.clkb)", "clk250": "v(clk250)", "vdd": "v(vdd_rx)",
+    }
+    for phase in ("a", "b"):
+        for slicer in SLICERS:
+            saved[f"sl_{phase}_{slicer}_p"] = f"v(xlane.sl_{phase}_{slicer}_p)"
+            saved[f"sl_{phase}_{slicer}_n"] = f"v(xlane.sl_{phase}_{slicer}_n)"
+    for phase in ("a", "b"):
+        for name in ("t2", "t1", "t0", "b1", "b0"):
+            saved[f"{name}_{phase}"] = f"v(xlane.{name}_{phase})"
+    for group in RX_GROUPS:
+        for i in range(4):
+            saved[f"{group}{i}"] = f"v({group}{i})"
+    for supply in SUPPLIES:
+        saved[f"i_{supply}"] = f"i(v{supply})"
+
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("save " + " ".join(saved.values()))
+    lines.append("run")
+    lines.append("rusage all")
+    lines.append("linearize " + " ".join(saved.values()))
+    for name, vector in saved.items():
+        lines.append(f"let {name} = {vector}")
+    lines.append("set wr_vecnames")
+    lines.append("set wr_singlescale")
+    lines.append("wrdata lane_waves.txt " + " ".join(saved))
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# Measurements
+
+def analyse(table, stream, window, setup, plot):
+    t = table["time"]
+    vdd = float(np.median(table["vdd"]))
+    prbs_levels = stream[window[0]:window[1]]
+
+    # reconstruct the received stream
+    rising = waves.crossings(t, table["clk250"], 0.5 * vdd, "rise")
+    times = rising + RECEIVE_SAMPLE
+    times = times[times <= t[-1]]
+    if times.size == 0:
+        raise ValueError("the receive clk250 never rises")
+    progress(f"sampling {times.size} receive words")
+    bits = {}
+    for group in RX_GROUPS:
+        for i in range(4):
+            bits[f"{group}{i}"] = logic_value(waves.sample(t, table[f"{group}{i}"], times), vdd)
+    received = {order: received_symbols(bits, order) for order in ("ab", "ba")}
+    order, results = best_alignment(stream, received, window)
+    for name, result in results.items():
+        progress(f"interleave {name}: delay {result.delay} symbols, {result.bit_errors} bit errors, "
+                 f"runner-up delay {result.runner_up_delay} with {result.runner_up_bit_errors}")
+    result = results[order]
+    if result.ambiguous:
+        progress("the alignment is ambiguous")
+    if result.bit_errors:
+        progress(f"symbols in error: {list(result.error_symbols)}")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"bit_errors = {result.bit_errors}")
+
+    # thresholds from the DAC
+    thresholds = np.array([
+        np.median(table["vtn"] - table["vtp"]),
+        np.median(table["vzp"] - table["vzn"]),
+        np.median(table["vtp"] - table["vtn"]),
+    ])
+    progress("thresholds " + ", ".join(f"{value * 1e3:.1f}" for value in thresholds) + " mV")
+
+    # eye at the slicer input
+    ctle = table["ctle_p"] - table["ctle_n"]
+    t0 = FIRST_LAUNCH + window[0] * UI
+    choice = None
+    try:
+        choice = eye.best_delay(t, ctle, t0, UI, prbs_levels, thresholds, range(0, 6), STEP)
+        found = choice.eye
+        progress(f"eye at {choice.delay} UI after launch, heights "
+                 + ", ".join(f"{h * 1e3:.1f}" for h in found.heights) + " mV, widths "
+                 + ", ".join(f"{w:.3f}" for w in found.widths) + " UI")
+        print(f"eye_height_mv = {found.worst_height * 1e3:.2f}")
+        print(f"eye_width_ui = {found.worst_width:.3f}")
+        starts = choice.t_first + np.arange(len(prbs_levels)) * UI
+        edges, _ = sampling_edges(t, table, starts, vdd)
+        offset = np.mean(edges - starts - found.phase) / UI
+        spans = ", ".join("closed" if span is None else f"{(span[0] - found.phase) / UI:+.2f} to {(span[1] - found.phase) / UI:+.2f}"
+                          for span in found.width_spans)
+        progress(f"clock samples {offset:+.3f} UI from the eye's best phase; open spans about it {spans} UI")
+    except ValueError as problem:
+        progress(f"no eye figures: {problem}")
+
+    if choice is not None:
+        # latency from the receive pad
+        try:
+            figure = lane_latency(t, table, choice, prbs_levels, thresholds, vdd)
+            progress(f"latency over {figure.count} symbols, mean {figure.mean_ps:.1f} ps")
+            print(f"latency_ps = {figure.worst_ps:.1f}")
+        except ValueError as problem:
+            progress(f"no latency figure: {problem}")
+
+        # energy over the PRBS symbols
+        if setup.behavioural:
+            progress("no energy figure: behavioural blocks draw no supply current ("
+                     + ", ".join(sorted(setup.behavioural)) + ")")
+        else:
+            start = choice.t_first
+            stop = start + PRBS_SYMBOLS * UI
+            currents = {supply: table[f"i_{supply}"] for supply in SUPPLIES}
+            split = energy.energy_by_supply(t, currents, vdd, start, stop, 2 * PRBS_SYMBOLS)
+            progress("energy by supply " + ", ".join(f"{k} {v:.2f}" for k, v in split.items()) + " pJ/bit")
+            print(f"energy_pj_per_bit = {sum(split.values()):.2f}")
+
+        if plot:
+            from measure import plot as eye_plot
+            eye_plot.plot_eye(plot, choice.eye, t, ctle, choice.t_first, UI, prbs_levels,
+                              f"slicer input, lane at {setup.corner}, {setup.view}")
+            progress(f"eye plot written to {plot}")
+    progress("no pda_error_pct: the peak-distortion patterns are not part of this lane")
+
+
+def boundary_phase(t, v, starts):
+    """Time of the symbol boundaries modulo UI, from the mid-level crossings."""
+    found = waves.crossings(t, v, 0.0, "both")
+    found = found[(found > starts[0] - UI) & (found < starts[-1] + UI)]
+    if found.size < 8:
+        raise ValueError("too few mid-level crossings to find the symbol boundaries")
+    return np.mod(np.angle(np.mean(np.exp(2j * np.pi * found / UI))) / (2 * np.pi) * UI, UI)
+
+
+def sampling_edges(t, table, starts, vdd):
+    """The clk or clkb rising edge that samples each symbol, nearest its window's centre."""
+    edges_a = waves.crossings(t, table["clk"], 0.5 * vdd, "rise")
+    edges_b = waves.crossings(t, table["clkb"], 0.5 * vdd, "rise")
+    if edges_a.size == 0 or edges_b.size == 0:
+        raise ValueError("clk or clkb never rises")
+    centres = starts + 0.5 * UI
+    edges = np.empty(centres.size)
+    phases = []
+    for k, centre in enumerate(centres):
+        nearest_a = edges_a[np.argmin(np.abs(edges_a - centre))]
+        nearest_b = edges_b[np.argmin(np.abs(edges_b - centre))]
+        if abs(nearest_a - centre) <= abs(nearest_b - centre):
+            edges[k], phase = nearest_a, "a"
+        else:
+            edges[k], phase = nearest_b, "b"
+        if abs(edges[k] - centre) > 0.5 * UI:
+            raise ValueError(f"symbol {k}: no sampling edge within 0.5 UI of {centre * 1e12:.1f} ps")
+        phases.append(phase)
+    return edges, phases
+
+
+def lane_latency(t, table, choice, levels, thresholds, vdd):
+    ctle = table["ctle_p"] - table["ctle_n"]
+    pad = table["pad_p"] - table["pad_n"]
+    count = len(levels)
+    starts = choice.t_first + np.arange(count) * UI
+
+    edges, phases = sampling_edges(t, table, starts, vdd)
+    sampled = waves.sample(t, ctle, edges)
+
+    # symbol boundaries at the pad, matched to the sent levels
+    pad_phase = boundary_phase(t, pad, starts)
+    on_grid = starts - np.mod(starts - pad_phase, UI)
+    best = None
+    for lag in range(-1, 4):
+        candidate = on_grid - lag * UI
+        if candidate[0] < t[0]:
+            continue
+        values = waves.sample(t, pad, candidate + 0.5 * UI)
+        score = np.corrcoef(values, levels)[0, 1]
+        if best is None or score > best[0]:
+            best = (score, candidate, values)
+    if best is None or best[0] < 0.9:
+        raise ValueError("the pad waveform does not follow the sent levels")
+    _, pad_starts, pad_values = best
+    pad_levels = np.array([np.mean(pad_values[levels == level]) for level in range(4)])
+
+    outputs = {phase: [(table[f"sl_{phase}_{slicer}_p"], table[f"sl_{phase}_{slicer}_n"]) for slicer in SLICERS]
+               for phase in ("a", "b")}
+    return latency.latency(t, pad, pad_starts, levels, pad_levels, edges, sampled, thresholds,
+                           phases, outputs, UI, vdd)
+
+
+# Main
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Run the lane and compare the PRBS.")
+    parser.add_argument("--view", choices=("transistor", "behavioural"), default="transistor")
+    parser.add_argument("--header", help="corner header with models, .temp and vdd")
+    parser.add_argument("--netlist", help="netlist holding every transistor cell")
+    parser.add_argument("--cells", nargs="*", default=[],
+                        help="cell files that replace the project's file of the same block")
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks kept behavioural")
+    parser.add_argument("--corner", help="corner name for the codes (default tt)")
+    parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
+    parser.add_argument("--dir", help="run folder")
+    parser.add_argument("--plot", help="write the eye plot to this PNG")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the waveforms already in --dir without simulating")
+    return parser.parse_args()
+
+
+def main():
+    args = arguments()
+    signoff = "SIGNOFF_NETLIST" in os.environ
+    if signoff:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        # the channel is the package's model, not a cell of the IP
+        cells = [str(ROOT / BLOCK_FILES["trace12mm"])]
+        behavioural = set()
+        corner = os.environ["SIGNOFF_CORNER"]
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        if args.plot is None:
+            args.plot = os.environ.get("IWASHI_PLOT") or str(directory / "lane_eye.png")
+    else:
+        if args.dir is None:
+            raise SystemExit("lane: --dir is required outside signoff")
+        directory = Path(args.dir)
+        if args.view == "behavioural":
+            header, netlist, cells = None, None, []
+            behavioural = set(BLOCK_FILES)
+            corner = args.corner or "behavioural"
+        else:
+            if not args.header:
+                raise SystemExit("lane: the transistor view needs --header")
+            header, netlist = args.header, args.netlist
+            behavioural = {name for name in args.behavioural.split(",") if name}
+            unknown = behavioural - set(BLOCK_FILES)
+            if unknown:
+                raise SystemExit(f"lane: unknown blocks {sorted(unknown)}")
+            corner = args.corner or "tt"
+
+            # take each transistor block from the project unless a cell file is given for it
+            chosen = {} if netlist else {block: ROOT / path for block, path in BLOCK_FILES.items()}
+            for path in args.cells:
+                block = Path(path).stem
+                if block not in BLOCK_FILES:
+                    raise SystemExit(f"lane: {path} is not a lane block")
+                chosen[block] = Path(path).resolve()
+            cells = [str(path) for block, path in chosen.items() if block not in behavioural]
+    directory.mkdir(parents=True, exist_ok=True)
+    setup = Setup(header, netlist, cells, behavioural, corner)
+    progress(f"corner {corner}, transistor blocks: {', '.join(setup.transistor_blocks) or 'none'}")
+
+    codes = load_codes(args.codes, corner)
+    progress(f"codes boost {codes['boost']}, vt {codes['vt']}, delay {codes['delay']}, trims "
+             + ", ".join(f"{k} {v}" for k, v in codes["trims"].items()))
+
+    stream, window = symbol_stream()
+    if args.measure_only:
+        progress(f"measuring the waveforms in {directory} without simulating")
+    else:
+        # lock the DLL at the corner
+        vctl = None
+        if "dll" not in behavioural:
+            vctl = dll_voltage(setup, directory)
+            progress(f"DLL loop capacitor starts at {vctl:.4f} V")
+
+        # build and run the lane
+        last_launch = FIRST_LAUNCH + (window[1] - 1) * UI
+        stop = last_launch + RECEIVE_FLUSH
+        deck = directory / "lane.sp"
+        deck.write_text(lane_deck(setup, codes, stream, stop, vctl, f"iwashi-pam lane at {corner}"))
+        progress(f"{stream.size} symbols, PRBS symbols {window[0]} to {window[1] - 1}, {stop * 1e9:.1f} ns")
+        text = run_ngspice(deck, directory, "lane")
+        report_effort(text)
+
+    # measure
+    table = waves.read_table(directory / "lane_waves.txt")
+    analyse(table, stream, window, setup, args.plot)
+
+    if args.measure_only:
+        progress("no cpu_s: nothing was simulated")
+        return 0
+    usage_self = resource.getrusage(resource.RUSAGE_SELF)
+    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError, KeyError) as problem:
+        progress(f"failed: {problem}")
+        sys.exit(1)

@@ -1,0 +1,3 @@
+# Codes for the lane script's tests: not TOML
+[tt
+boost = 5

@@ -1,0 +1,125 @@
+# Design failures
+
+Each entry is a failure met while the first lane was built, with its cause and its fix. Entries marked open are
+not fixed in this release and stand on the pending list where they touch a row. Every run named here was a
+schematic simulation in ngspice (no layout, no model).
+
+## Transmitter
+
+**Even/odd UI error in the half-rate mux (fixed).** The first mux2 selected with clocked tri-state inverters. The
+nodes between the stacked data and clock devices floated and shared charge from earlier symbols, so the even/odd
+UI error was -7.7 ps at tt and -12.8 ps at ss_hot against 10 ps. The select is now two pass gates driven by the
+latch outputs, which gives at most 2.1 ps at every corner (benches/tx.sp).
+
+**Serialiser setup margin at the slow corners (fixed).** Minimum pass gates in the load select left 150 ps of setup
+margin at ss_cold. Doubling them and the ld inverter gives 178 ps (benches/tx_ser4_margin.sp).
+
+**clk250 late at the slow corners (fixed).** The falling-edge flip-flop put clk250 680 ps after the loading edge at
+ss_cold. The output now takes the slave's inner node, with larger slave and master devices (596 ps).
+
+**Clock driver over its power budget (fixed).** A clkdrv with both SST segments drew 24.1 mW at tt against 18 mW,
+because a clock always pulls one side up into the load. It now uses the MSB slice only (75 Ω a side, 18.0 mW),
+so the forwarded clock swings to about 0.8 of the outer data level.
+
+**SST impedance over the corners (open).** The per-side impedance spans 41.0 to 59.9 Ω (benches/tx_sst_z.sp)
+against 50 Ω ±15 %. The res_high_po body alone moves by a ratio of 1.40 from ff_cold to ss_hot, more than the
+1.35 that ±15 % allows, so no fixed resistor and switch can meet it. A fix needs switched parallel legs set by an
+impedance code, which the driver's ports do not have yet.
+
+**SST power (open).** The output stage and pre-drivers draw 26.9 mW at tt against 20 mW. The serialisers, muxes
+and divider take 0.9 mW, so the two budget lines together (30 mW) still hold.
+
+**Transmitter bench run time (fixed).** benches/tx.sp took 17 CPU-minutes with a 2 ps print step, which also capped
+the internal step. A 10 ps maximum step with the 2 ps grid kept for `linearize` brings it to 2 CPU-minutes.
+
+## Pad
+
+**Kit diodes stall the lane transient (fixed).** Every lane deck with the transistor pads stopped in the first
+nanosecond with "Timestep too small" at the pw2nd diode. The kit's diode subcircuits default to a sub-nanohm
+internal series resistance, which leaves the lane's matrix ill-conditioned. The pad now passes `rs_int=0` to both
+diodes, as the kit's own ESD wrappers do. Their capacitance is unchanged.
+
+## Receive front end
+
+**Bias core did not start (fixed).** The drain of the core device hung on a dangling net, so the core sat at 12 µA.
+Tied to the PMOS diode's gate, the core now starts from zero at all four corners.
+
+**Input pair output conductance halved the degeneration (fixed).** At L = 0.15 µm the lvt pair's gds (0.98 mS
+against a gm of 13.7 mS) cut the boost to 6.7 dB at tt. The pair moved to W = 80 µm, L = 0.25 µm (gm/ID 12.3).
+
+**Degeneration pole read high by a whole-response fit (fixed).** One fit of one zero and two poles read 2.21 GHz at
+tt but moved 10 % with the fit band. Fitting the output impedance for the output pole, and the response divided
+by it for the zero and the degeneration pole, read 1.83 GHz at tt and 1.35 GHz at ss_hot, below the 1.5 GHz
+limit. R_S was raised to 1.08 kΩ and the load to 500 Ω, and the bank was cut by a quarter (1.71 GHz at ss_hot).
+
+**DC sweep stalled on the precharged slicers (fixed).** With six slicers as load each DC point took about 100
+Newton iterations. Bleed resistors on the capacitor bank's free plates and separate operating points for the four
+pad levels bring the ctle bench to about 10 CPU seconds.
+
+**Divider flatness against the pair's input capacitance (fixed, with a cost).** The pair's gate capacitance is
+bootstrapped below the zero, so no one capacitor value flattens the divider at every corner. 800 fF and 480 fF
+give 0.28 to 0.49 dB to 3 GHz, at about 400 fF of extra load a side on the receive pad.
+
+**DAC not monotonic with small ladder switches (fixed).** With W = 2/1 µm switches, code 31 to 32 stepped down by
+1.6 mV. Switches of W = 8/4 µm give a smallest step of 3.3 mV.
+
+**vcm_ref pulled off its replica by the DAC string (fixed).** The replica drives vcm_ref through a unity-gain
+amplifier now, and vcm_ref follows the CTLE output common mode within 20 mV at every corner.
+
+**CTLE output common mode low and spread (open).** The bias holds gm times the load, which keeps boost and poles in
+place, but the output common mode moves from 1.07 V (ss_hot) to 1.49 V (ff_cold) around 1.29 V at tt. The
+slicers accept that range.
+
+**DAC step follows vdd - vcm_ref (open).** The step is 6.26 mV at tt, 6.57 mV at ss_hot and 5.44 mV at ss_cold.
+A span that follows a bias current needs a bias input on the DAC.
+
+## Decision path
+
+**Current-steering trim far too coarse (fixed).** One minimum steering device moved the threshold by 29 mV. The
+trim is now capacitive: identical unit varactors on the integration nodes, switched between vss and vdd.
+
+**Varactor trim off-centre and not monotonic (fixed).** Varactors of different widths fell into different model
+bins. Every bit is now built from identical W = 0.42 µm units, and code 16 sits within 0.2 mV of zero.
+
+**Slicer hysteresis (fixed).** Incomplete precharge of the integration nodes, and a NAND latch whose top device
+took the slicer output, gave several mV of hysteresis. Wider precharge and equalising devices, and the slicer on
+the bottom devices of the NAND stacks, removed it.
+
+**Phase B demultiplexer missed its load (fixed).** The load enable, combined from ck2 and ck4 before sampling,
+changed on the clkb edge, and phase B read 12 of 32 symbols wrong. rxdiv now clocks its flip-flops from clk and
+clkb directly, and each demux4 samples ck2 and ck4 on its own clock before combining them.
+
+**Grouped varactors drew the mismatch of one unit (fixed).** The kit scales an instance's mismatch by its `mult`
+parameter, not by `m`. Every grouped instance now carries `mult` equal to `m`, and the worst trimmed offset over
+20 samples fell to 4.6 mV.
+
+**Trim step coarser than planned (open).** The step is 3.2 to 4.6 mV against about 2.6 mV, because the range must
+hold 40 mV at ss_cold. Untrimmed sigma is 15.5 mV rather than about 10 mV, set by the four 0.6 µm² input devices.
+
+## Clock path
+
+**Converter too slow (fixed).** A cross-coupled pair fought the slow first-stage edge (211 ps from CML to ck). It
+was removed, the first stage widened and the CML tail raised to 800 µA.
+
+**Phase-frequency detector with a static error (fixed).** A 180 ps reset pulse and mismatched pump mirrors left
+117 ps of static error at tt. The DLL now uses a bang-bang detector, first a flip-flop (50 ps off, from its
+master's setup) and then a symmetric NAND arbiter with a decision latch.
+
+**Loop stuck after start-up (fixed).** A self-biased up current gave nothing near the nfet threshold, so a loop
+started at 0 V stayed at 0.34 V. The up source now has a fixed gate, and the pump is off during reset.
+
+**False lock after reset (fixed).** The arbiter toggled twice a cycle far from lock and met the lock sequence at
+once. The decision latch now takes a decision only while both inputs are high.
+
+**Untracked clock delay over budget (open).** The clock receiver and converter take 119 to 227 ps against 120 ps,
+because the forwarded clock arrives as a 0.49 V sine and the stages slew through their linear range. This spread
+moves the mid-code phase to +0.22 UI at ss_cold and -0.13 UI at ff_cold against 0.1 UI (benches/clock.sp).
+
+**Duty cycle and clk/clkb skew (open).** The converter gives 47.2 % at ss_cold, and clkb misses clk's falling edge by
+up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
+
+## Lane
+
+**Lane CPU time spent in model expansion (open).** Each kit MOSFET is a subcircuit with its own binned model cards,
+so ngspice spends about 150 s expanding the lane's 1240 devices before the first time point. Fewer instances
+(fingers merged with nf) are the lever the blocks have.
