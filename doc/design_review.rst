@@ -82,19 +82,19 @@ test or run that covers it, and its state in this release.
      - Blocks data transfer
      - Alignment uses a word that differs from all of its symbol rotations, sent after the PRBS, and the barrel shift is set from it. User words are checked from every divider start state.
      - logic bench case (planned); the lane bench aligns on a preamble that is not PRBS
-     - Not built yet. The rule stands in the lane logic's description (doc/logic.md) and on the pending list.
+     - Not built yet. The rule stands in the lane logic's description and on the pending list.
    * - C2
      - A lane that receives constant zeros passes the self-seeded PRBS checker, so training ends with VT at half the outer level.
      - Degrades margin
      - The checker counts an error whenever seven successive received bits are zero, which PRBS7 never holds. Training waits or flags the lane.
      - logic bench case with a transmitter that starts late or never (planned)
-     - Not built yet. The rule stands in the lane logic's description (doc/logic.md) and on the pending list.
+     - Not built yet. The rule stands in the lane logic's description and on the pending list.
    * - C3
      - The receive logic's 125 MHz clock had no defined source. A local clock 100 ppm off overflows the 8-entry FIFO in about 160 µs.
      - Blocks data transfer
      - The common receive 125 MHz clock is divided from the forwarded clock ahead of the lane trims.
      - logic bench with the local transmit clock offset in frequency (planned)
-     - Not built yet. The rule stands in the lane logic's description (doc/logic.md) and on the pending list.
+     - Not built yet. The rule stands in the lane logic's description and on the pending list.
    * - C4
      - Eye width taken wherever any vertical opening exists overstates it. A fixed-threshold slicer sees 0.33 UI where the moving threshold reports 0.50 UI.
      - Passes a failing row
