@@ -30,7 +30,7 @@ PRBS_SYMBOLS = 127
 PREAMBLE = [3, 0, 3, 0, 2, 1, 2, 1]
 TAIL = [1]
 RECEIVE_SAMPLE = 2.5e-9
-RECEIVE_FLUSH = 8e-9
+RECEIVE_FLUSH = 10e-9
 STEP = 1e-12
 
 BLOCK_FILES = {
@@ -443,10 +443,14 @@ def analyse(table, stream, window, setup, plot):
     for group in RX_GROUPS:
         for i in range(4):
             bits[f"{group}{i}"] = logic_value(waves.sample(t, table[f"{group}{i}"], times), vdd)
-    received = {order: received_symbols(bits, order) for order in ("ab", "ba")}
+    # Pad the record with two missing words, so that a record that ends early shows as missing symbols
+    # at the right delay rather than as a wrong alignment.
+    padding = np.full(2 * SYMBOLS_PER_WORD, words.MISSING)
+    received = {order: np.concatenate((received_symbols(bits, order), padding)) for order in ("ab", "ba")}
     order, results = best_alignment(stream, received, window)
     for name, result in results.items():
         progress(f"interleave {name}: delay {result.delay} symbols, {result.bit_errors} bit errors, "
+                 f"{result.missing_symbols} symbols missing, "
                  f"runner-up delay {result.runner_up_delay} with {result.runner_up_bit_errors}")
     result = results[order]
     if result.ambiguous:
