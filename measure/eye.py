@@ -39,30 +39,36 @@ def _phase_grid(ui, step):
 
 
 def _longest_open_run(open_phases):
-    """Longest circular run of True, as (first index, length)."""
-    count = open_phases.size
-    if open_phases.all():
-        return 0, count
+    """Longest run of True, as (first index, length)."""
     if not open_phases.any():
         return 0, 0
-
-    # unroll the circle from a closed phase
-    shift = int(np.argmin(open_phases))
-    rolled = np.roll(open_phases, -shift)
-    edges = np.diff(np.concatenate(([0], rolled.astype(int), [0])))
+    edges = np.diff(np.concatenate(([0], open_phases.astype(int), [0])))
     starts = np.flatnonzero(edges == 1)
     stops = np.flatnonzero(edges == -1)
     lengths = stops - starts
     best = int(np.argmax(lengths))
-    return (starts[best] + shift) % count, int(lengths[best])
+    return int(starts[best]), int(lengths[best])
+
+
+def _bounds(folded, levels):
+    """Upper and lower bound of each eye at every phase of a fold."""
+    upper = np.empty((3, folded.shape[1]))
+    lower = np.empty((3, folded.shape[1]))
+    for e in range(3):
+        above = levels > e
+        if not above.any() or above.all():
+            raise ValueError(f"eye {e} needs symbols on both sides, levels hold {np.unique(levels)}")
+        upper[e] = folded[above].min(axis=0)
+        lower[e] = folded[~above].max(axis=0)
+    return upper, lower
 
 
 def eye(t, v, t_first, ui, levels, thresholds, step):
     """Fold v at t_first + k*ui + phase and measure the three PAM4 eyes.
 
     Heights are taken at the one phase that maximises the smallest height.
-    Widths are the longest circular run of phases over which each eye stays
-    open across its own fixed threshold, in UI.
+    Widths are the longest run of phases over which each eye stays open
+    across its own fixed threshold, in UI, at most one UI.
     """
     t, v = check_record(t, v)
     levels = np.asarray(levels)
@@ -87,14 +93,7 @@ def eye(t, v, t_first, ui, levels, thresholds, step):
     folded = np.interp(times, t, v)
 
     # bound each eye from above and below
-    upper = np.empty((3, phases.size))
-    lower = np.empty((3, phases.size))
-    for e in range(3):
-        above = levels > e
-        if not above.any() or above.all():
-            raise ValueError(f"eye {e} needs symbols on both sides, levels hold {np.unique(levels)}")
-        upper[e] = folded[above].min(axis=0)
-        lower[e] = folded[~above].max(axis=0)
+    upper, lower = _bounds(folded, levels)
 
     # measure heights at the common phase
     openings = upper - lower
@@ -102,13 +101,22 @@ def eye(t, v, t_first, ui, levels, thresholds, step):
     heights = openings[:, best].copy()
 
     # measure widths along fixed thresholds
+    # The phases run from half a UI before the window to half a UI after it, each
+    # sample labelled by the symbol it decides, so that an open span that crosses
+    # the window's edge is not cut in two. Symbols whose wider fold leaves the
+    # record are left out of the widths alone.
+    half = phases.size // 2
+    wide = np.arange(-half, phases.size + half) * (ui / phases.size)
+    inside = (starts + wide[0] >= t[0]) & (starts + wide[-1] <= t[-1])
+    wide_upper, wide_lower = _bounds(np.interp(starts[inside, None] + wide[None, :], t, v), levels[inside])
     widths = np.empty(3)
     spans = []
     for e in range(3):
-        open_phases = (upper[e] > thresholds[e]) & (lower[e] < thresholds[e])
+        open_phases = (wide_upper[e] > thresholds[e]) & (wide_lower[e] < thresholds[e])
         first, length = _longest_open_run(open_phases)
+        length = min(length, phases.size)
         widths[e] = length / phases.size
-        spans.append(None if length == 0 else (phases[first], phases[first] + length * ui / phases.size))
+        spans.append(None if length == 0 else (wide[first], wide[first] + length * ui / phases.size))
 
     worst_height_eye = int(np.argmin(heights))
     worst_width_eye = int(np.argmin(widths))

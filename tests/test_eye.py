@@ -67,19 +67,19 @@ def test_phase_follows_a_later_waveform():
     assert np.allclose(result.widths, [1 / 3, 1 / 2, 1 / 3], atol=0.005)
 
 
-def test_open_run_wraps_around_the_unit_interval():
+def test_open_run_picks_the_longest_in_both_orders():
     runs = np.array([True, True, False, False, True, True, True])
-    assert _longest_open_run(runs) == (4, 5)
-    assert _longest_open_run(runs[::-1]) == (5, 5)
+    assert _longest_open_run(runs) == (4, 3)
+    assert _longest_open_run(runs[::-1]) == (0, 3)
     assert _longest_open_run(np.ones(4, dtype=bool)) == (0, 4)
     assert _longest_open_run(np.zeros(4, dtype=bool)) == (0, 0)
 
 
-def test_eye_split_by_the_window_edge_reads_short():
+def test_eye_split_by_the_window_edge_reads_whole():
     t, v = ramp_wave(LEVELS, centre=0.0, t_first=-UI)
     result = eye(t, v, 0.0, UI, LEVELS[1:-1], THRESHOLDS, STEP)
     assert result.phase == pytest.approx(0.0, abs=STEP)
-    assert np.allclose(result.widths, [1 / 6, 1 / 4, 1 / 6], atol=0.005)
+    assert np.allclose(result.widths, [1 / 3, 1 / 2, 1 / 3], atol=0.005)
 
 
 def test_common_phase_balances_eyes_with_different_centres():
