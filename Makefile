@@ -14,7 +14,7 @@ all: test lane
 lane:
 ifeq ($(VIEW),behavioural)
 	mkdir -p $(RUNS)/lane-behavioural
-	$(PYTHON) benches/lane.py --view behavioural --dir $(RUNS)/lane-behavioural --plot doc/eye_behavioural.png
+	$(PYTHON) benches/lane.py --view behavioural --dir $(RUNS)/lane-behavioural --plot $(RUNS)/lane-behavioural/eye.png
 else
 	IWASHI_PLOT=doc/eye_$(CORNER).png $(SIGNOFF) sim signoff/iwashi.toml lane --corner $(CORNER)
 endif

@@ -616,7 +616,7 @@ def main():
     else:
         if args.dir is None:
             raise SystemExit("lane: --dir is required outside signoff")
-        directory = Path(args.dir)
+        directory = Path(args.dir).resolve()
         if args.view == "behavioural":
             header, netlist, cells = None, None, []
             behavioural = set(BLOCK_FILES)

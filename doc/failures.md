@@ -123,3 +123,17 @@ up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
 **Lane CPU time spent in model expansion (open).** Each kit MOSFET is a subcircuit with its own binned model cards,
 so ngspice spends about 150 s expanding the lane's 1240 devices before the first time point. Fewer instances
 (fingers merged with nf) are the lever the blocks have.
+
+**Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
+two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
+the window's edge was cut or mislabelled. The fold now reaches half a UI past each edge of the window, each sample
+labelled by the symbol it decides, and the width is the longest open run along the eye's own threshold.
+
+**Phase A latches fall back at ss_hot.** The clock buffers turn the trim's 50 % duty into 41 % on clk with the
+lane's load, so clk is high for only about 410 ps. The phase A slicers precharge before their SR latches settle,
+and the latches fall back (6 errors at delay code 3, 20 at code 8). The slicers themselves decide every symbol
+correctly.
+
+**Threshold references settle slowly at ff_cold.** The lane's operating point at ff_cold holds the DAC at
+VT = 1 mV and vcm_ref at 0.925 V, and they take about 40 ns to settle, so the first 36 PRBS symbols see wrong
+thresholds (8 to 9 errors).
