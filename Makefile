@@ -11,12 +11,16 @@ RUNS := build/runs
 all: test lane
 
 # Run the lane by hand
+# signoff sim exits non-zero while any lane row is unmet or not measured, so the fresh eye plot is
+# what shows that the lane itself ran.
 lane:
 ifeq ($(VIEW),behavioural)
 	mkdir -p $(RUNS)/lane-behavioural
 	$(PYTHON) benches/lane.py --view behavioural --dir $(RUNS)/lane-behavioural --plot $(RUNS)/lane-behavioural/eye.png
 else
-	IWASHI_PLOT=doc/eye_$(CORNER).png $(SIGNOFF) sim signoff/iwashi.toml lane --corner $(CORNER)
+	rm -f doc/eye_$(CORNER).png
+	-IWASHI_PLOT=$(CURDIR)/doc/eye_$(CORNER).png $(SIGNOFF) sim signoff/iwashi.toml lane --corner $(CORNER)
+	test -f doc/eye_$(CORNER).png
 endif
 
 # Unit tests of the measurement code

@@ -513,7 +513,7 @@ def analyse(table, stream, window, setup, plot):
         if plot:
             from measure import plot as eye_plot
             eye_plot.plot_eye(plot, choice.eye, t, ctle, choice.t_first, UI, prbs_levels,
-                              f"slicer input, lane at {setup.corner}, {setup.view}")
+                              f"slicer input, lane bench at {setup.corner}, {setup.view}, 127 PRBS7 symbols")
             progress(f"eye plot written to {plot}")
     progress("no pda_error_pct: the peak-distortion patterns are not part of this lane")
 
