@@ -384,9 +384,10 @@ def lane_deck(setup, codes, stream, stop, vctl, title):
 
     # analysis
     lines.append("")
-    # Device bypass skips idle transistors, which are most of them at any time point, and saves a quarter of the
-    # run. XSPICE lowers trtol to 1 for every device, which triples a behavioural run, so it is held at 10.
-    lines.append(".options klu method=gear reltol=1e-2 trtol=10 abstol=1e-9 vntol=1e-4 chgtol=1e-14 bypass=1 xtrtol=10")
+    # Device bypass stays off. With it on, gmin stepping at ff_cold reports an operating point that is no DC
+    # solution (the DAC at 1 mV), and the references drift for 40 ns. XSPICE lowers trtol to 1 for every device,
+    # which triples a behavioural run, so it is held at 10.
+    lines.append(".options klu method=gear reltol=1e-2 trtol=10 abstol=1e-9 vntol=1e-4 chgtol=1e-14 bypass=0 xtrtol=10")
     lines.append(f".tran {STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 20p")
 
     # waveforms
@@ -481,7 +482,7 @@ def analyse(table, stream, window, setup, plot):
         print(f"eye_height_mv = {found.worst_height * 1e3:.2f}")
         print(f"eye_width_ui = {found.worst_width:.3f}")
         starts = choice.t_first + np.arange(len(prbs_levels)) * UI
-        edges, _ = sampling_edges(t, table, starts, vdd)
+        edges, _ = sampling_edges(t, table, starts + open_centre(found), vdd)
         offset = np.mean(edges - starts - found.phase) / UI
         spans = ", ".join("closed" if span is None else f"{(span[0] - found.phase) / UI:+.2f} to {(span[1] - found.phase) / UI:+.2f}"
                           for span in found.width_spans)
@@ -527,13 +528,20 @@ def boundary_phase(t, v, starts):
     return np.mod(np.angle(np.mean(np.exp(2j * np.pi * found / UI))) / (2 * np.pi) * UI, UI)
 
 
-def sampling_edges(t, table, starts, vdd):
-    """The clk or clkb rising edge that samples each symbol, nearest its window's centre."""
+def open_centre(found):
+    """Offset of the middle of the eyes' open spans from the start of the fold window."""
+    middles = [0.5 * (span[0] + span[1]) for span in found.width_spans if span is not None]
+    if not middles:
+        raise ValueError("every eye is closed along its threshold")
+    return float(np.mean(middles))
+
+
+def sampling_edges(t, table, centres, vdd):
+    """The clk or clkb rising edge that samples each symbol, nearest the middle of its open span."""
     edges_a = waves.crossings(t, table["clk"], 0.5 * vdd, "rise")
     edges_b = waves.crossings(t, table["clkb"], 0.5 * vdd, "rise")
     if edges_a.size == 0 or edges_b.size == 0:
         raise ValueError("clk or clkb never rises")
-    centres = starts + 0.5 * UI
     edges = np.empty(centres.size)
     phases = []
     for k, centre in enumerate(centres):
@@ -555,7 +563,7 @@ def lane_latency(t, table, choice, levels, thresholds, vdd):
     count = len(levels)
     starts = choice.t_first + np.arange(count) * UI
 
-    edges, phases = sampling_edges(t, table, starts, vdd)
+    edges, phases = sampling_edges(t, table, starts + open_centre(choice.eye), vdd)
     sampled = waves.sample(t, ctle, edges)
 
     # symbol boundaries at the pad, matched to the sent levels
