@@ -64,7 +64,7 @@ test or run that covers it, and its state in this release.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Partly met. The lane takes 390 to 440 CPU seconds at tt and the slow corners, but about 700 at ff_cold. The clock and slicer benches fit their budgets. CI prints each lane run's CPU time.
+     - Partly met. With device bypass off, the lane takes 472 to 517 CPU seconds at tt and the slow corners and 876 at ff_cold, against 480. The block benches stay under a CPU-minute a run. CI prints each lane run's CPU time. Pending.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin

@@ -129,11 +129,21 @@ two ends as a circle, although the samples at each end belong to different symbo
 the window's edge was cut or mislabelled. The fold now reaches half a UI past each edge of the window, each sample
 labelled by the symbol it decides, and the width is the longest open run along the eye's own threshold.
 
-**Phase A latches fall back at ss_hot.** The clock buffers turn the trim's 50 % duty into 41 % on clk with the
-lane's load, so clk is high for only about 410 ps. The phase A slicers precharge before their SR latches settle,
-and the latches fall back (6 errors at delay code 3, 20 at code 8). The slicers themselves decide every symbol
-correctly.
+**Clock duty cycle at ss_hot (open).** The clock buffers turn the trim's 50 % duty into 41 % on clk with the lane's
+load, so clk is high for only about 410 ps, and clkb misses clk's falling edge by up to 12.5 ps. With device
+bypass on, the phase A latches fell back at ss_hot (6 errors). With bypass off the lane is error-free there, so
+the margin is thin rather than gone. A third starved stage ahead of a balanced split brought the duty to 48.7 %
+at ss_hot and the skew within 7.3 ps at every corner in a block deck, but it added 7 to 30 ps of delay and moved
+the mid-code phase at ss_cold from 0.22 to 0.28 UI, so it was not kept.
 
-**Threshold references settle slowly at ff_cold.** The lane's operating point at ff_cold holds the DAC at
-VT = 1 mV and vcm_ref at 0.925 V, and they take about 40 ns to settle, so the first 36 PRBS symbols see wrong
-thresholds (8 to 9 errors).
+**Threshold references settle slowly at ff_cold (fixed).** The lane's operating point at ff_cold held the DAC at
+VT = 1 mV and vcm_ref at 0.925 V, and they took about 40 ns to settle, so the first 36 PRBS symbols saw wrong
+thresholds (8 to 9 errors). The bias and the DAC were not the cause: alone, and in the lane with device bypass
+off, they land at VT = 126 mV and vcm_ref = 1.489 V. At ff_cold the lane needs ngspice's gmin stepping for its
+operating point, and with device bypass on, that step reported a state that was no DC solution (a code inverter
+with its input at 0 V gave 0.86 V). The lane now runs with bypass off, at about 45 % more CPU time.
+
+**Sampling edge taken at the wrong side of a flat eye (fixed).** The lane matched each symbol to the clock edge
+nearest the eye's best-height phase. In a flat eye that phase can sit at one end of the open span, and at ff_cold,
+where clkb is 34 ps off half a period, a symbol then had no edge within half a UI and the latency was not
+measured. Each symbol's edge is now taken nearest the middle of the eyes' open spans.
