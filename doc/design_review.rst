@@ -64,7 +64,7 @@ test or run that covers it, and its state in this release.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Partly met. With device bypass off, the lane takes 472 to 517 CPU seconds at tt and the slow corners and 876 at ff_cold, against 480. The block benches stay under a CPU-minute a run. CI prints each lane run's CPU time. Pending.
+     - Partly met. With device bypass off, the lane takes 464 to 478 CPU seconds at tt and the slow corners and 816 at ff_cold, against 480. The block benches stay under a CPU-minute a run. CI prints each lane run's CPU time. Pending.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin

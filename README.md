@@ -23,12 +23,31 @@ statistical model are not built yet, so the lane runs at hand-set codes (`benche
 ## Results
 
 Every figure below comes from a schematic simulation in ngspice (no layout has been drawn and no model
-exists yet), run by the sign-off tool at the corner named. The lane figures count the 127 PRBS7 symbols
-(254 bits) of one transistor run, which proves no low error rate.
+exists yet), from the CI run `signoff run signoff/iwashi.toml` of commit 6a004eb on a clean clone. The lane
+figures count the 127 PRBS7 symbols (254 bits) of one transistor run at the hand-set codes, which proves no
+low error rate. Figures in bold miss their limit and stand in `signoff/pending`. The energy counts the
+transmit, receive and clock supplies of the IP. The charge that the bench's 1 GHz transmit clock source puts
+into the clock inputs of the divider, serialisers and muxes is not counted.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| PRBS7 bit errors over 254 bits | 0 | 0 | 0 | 0 | 0 | lane |
+| Eye height, worst of three (mV) | 119.6 | 149.3 | 119.7 | 95.9 | at least 70 (slow corners) | lane |
+| Eye width, worst of three (UI) | 0.786 | 0.776 | 0.770 | 0.784 | at least 0.35 (slow corners) | lane |
+| Latency, worst symbol (ps) | 451.2 | 564.4 | 576.6 | 345.2 | at most 750 (slow corners) | lane |
+| Energy (pJ/bit) | 13.59 | 11.75 | 10.93 | 16.02 | at most 30 at tt, stretch 15 | lane |
+| Lane CPU time (s) | 478 | 464 | 475 | **816** | 480 budgeted | lane |
+| CTLE boost at the top code (dB) | 8.47 | 8.47 | 10.10 | 6.70 | at least 6 (slow corners) | ctle |
+| CTLE boost at code 0 (dB) | 0.80 | 0.92 | 1.23 | 0.48 | at most 2 (slow corners) | ctle |
+| CTLE zero at the top code (MHz) | 344 | 308 | 271 | 459 | near 330, reported | ctle |
+| CTLE degeneration pole (GHz) | 2.32 | 1.71 | 1.92 | 3.08 | at least 1.5 | ctle |
+| CTLE output pole (GHz) | 3.01 | 2.42 | 2.60 | 3.71 | at least 2.0 | ctle |
+| Front-end RLM | 0.992 | 0.995 | 0.991 | 0.990 | at least 0.95 | ctle |
+| Slicer offset after trim, worst of 20 samples (mV) | 3.81 | 3.81 | 3.61 | 4.59 | at most 12 | slicer |
+| Slicer offset before trim, sigma of 20 samples (mV) | 14.5 | 14.5 | 14.9 | 14.4 | reported | slicer |
+| Slicer trim range, smallest sample (mV) | 61.1 | 53.9 | 47.3 | 66.8 | at least 40 | slicer |
+| Clock trim span (ps) | 314.6 | 274.4 | 276.8 | 343.1 | at least 250 | clock |
+| Mid-code sampling phase error (UI) | 0.042 | 0.065 | **0.217** | **0.125** | at most 0.1 | clock |
 
 ## Using the IP
 

@@ -120,9 +120,11 @@ up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
 
 ## Lane
 
-**Lane CPU time spent in model expansion (open).** Each kit MOSFET is a subcircuit with its own binned model cards,
-so ngspice spends about 150 s expanding the lane's 1240 devices before the first time point. Fewer instances
-(fingers merged with nf) are the lever the blocks have.
+**Lane CPU time (open at ff_cold).** An early lane run without the kit's ngspice start-up settings
+(`ngbehavior=hsa`) spent 150 s expanding the kit's MOSFET subcircuits before the first time point. With the
+start-up file that the sign-off tool writes, expansion takes about 10 s. With device bypass off the lane takes
+464 to 478 CPU seconds at tt and the slow corners, inside the 480 budgeted, and 816 at ff_cold, whose faster
+edges need more time points.
 
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
