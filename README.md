@@ -15,6 +15,11 @@ sampling delay and one latch decision.
                                                           R-2R DAC (6b): 0, +VT, -VT to the slicers' reference pairs
 ```
 
+The forwarded clock's delay trim and buffers are current-starved stages biased by a delay-locked replica of the
+1 ns clock period, so the sampling phase moves as a fixed fraction of the UI rather than with the CMOS gate
+delay of the corner. The CTLE's gates sit on a compensated divider from each pad to vdd, which halves the swing
+and lifts the lvt pair's common mode clear of its threshold at the slow cold corner.
+
 Every block is one hand-written SPICE subcircuit in `circuits/`, sized from the gm/ID and gate-delay tables in
 `sizing/tables/`, with the reason for each size beside the device. The lane netlist `circuits/lane.sp` connects
 them. The 12 mm package trace is the project's own RLGC ladder in `channel/`. The training logic and the
@@ -106,5 +111,6 @@ alignment search finds. It then measures, over the PRBS symbols:
 
 - `doc/design_review.rst`: the plan's review, each failing case with its fix, test and state.
 - `doc/failures.md`: the design failures met so far, with cause and fix.
+- `doc/logic.md`: the rules that the lane logic, not written yet, must follow.
 - `doc/channel_loss.png`: Sdd21 of the trace model (`make channel`).
 - `doc/eye_tt.png`: the eye at the slicer input from `make lane` at tt.
