@@ -114,6 +114,8 @@ once. The decision latch now takes a decision only while both inputs are high.
 **Untracked clock delay over budget (open).** The clock receiver and converter take 119 to 227 ps against 120 ps,
 because the forwarded clock arrives as a 0.49 V sine and the stages slew through their linear range. This spread
 moves the mid-code phase to +0.22 UI at ss_cold and -0.13 UI at ff_cold against 0.1 UI (benches/clock.sp).
+Raising the CML loads from 1.1 to 1.5 kΩ took ss_cold from 240 to 227 ps. More gain ahead of the converter, or a
+tail bias that does not fall when cold, is the fix still to try.
 
 **Duty cycle and clk/clkb skew (open).** The converter gives 47.2 % at ss_cold, and clkb misses clk's falling edge by
 up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
