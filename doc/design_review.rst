@@ -28,7 +28,7 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Trim and buffers are current-starved and biased by a delay-locked replica of the 1 ns period. Untracked delay under 120 ps, trim span at least 250 ps.
      - clock bench, ``mid_phase_error_ui``; row clock_mid_phase
-     - Open. Met at tt (0.04 UI) and ss_hot (0.06 UI). The untracked delay spreads from 119 to 227 ps, so ss_cold (0.22 UI) and ff_cold (0.13 UI) miss. Pending.
+     - Open. In the clock bench (schematic, CI run), met at tt (0.04 UI) and ss_hot (0.06 UI). The untracked delay spreads from 119 to 227 ps, so ss_cold (0.22 UI) and ff_cold (0.13 UI) miss. Pending.
    * - R3
      - Offset calibration cannot see the outer slicers through the decode, so the joint search steers both trims wrong.
      - Blocks rows
@@ -64,7 +64,7 @@ test or run that covers it, and its state in this release.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Partly met. With device bypass off, the lane takes 464 to 478 CPU seconds at tt and the slow corners and 816 at ff_cold, against 480. The block benches stay under a CPU-minute a run. CI prints each lane run's CPU time. Pending.
+     - Partly met. In the CI run of the lane bench (schematic), with device bypass off, the lane takes 464 to 478 CPU seconds at tt and the slow corners and 816 at ff_cold, against 480. The block benches stay under a CPU-minute a run. CI prints each lane run's CPU time. Pending.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin

@@ -6,6 +6,8 @@ schematic simulation in ngspice (no layout, no model).
 
 ## Transmitter
 
+Figures in this section come from benches/tx.sp, benches/tx_sst_z.sp and benches/tx_ser4_margin.sp at the corner named, in the development runs of those decks.
+
 **Even/odd UI error in the half-rate mux (fixed).** The first mux2 selected with clocked tri-state inverters. The
 nodes between the stacked data and clock devices floated and shared charge from earlier symbols, so the even/odd
 UI error was -7.7 ps at tt and -12.8 ps at ss_hot against 10 ps. The select is now two pass gates driven by the
@@ -34,12 +36,16 @@ the internal step. A 10 ps maximum step with the 2 ps grid kept for `linearize` 
 
 ## Pad
 
+Figures in this section come from development runs of the lane bench (benches/lane.py).
+
 **Kit diodes stall the lane transient (fixed).** Every lane deck with the transistor pads stopped in the first
 nanosecond with "Timestep too small" at the pw2nd diode. The kit's diode subcircuits default to a sub-nanohm
 internal series resistance, which leaves the lane's matrix ill-conditioned. The pad now passes `rs_int=0` to both
 diodes, as the kit's own ESD wrappers do. Their capacitance is unchanged.
 
 ## Receive front end
+
+Figures in this section come from benches/ctle.sp and from operating-point and power-up decks of the bias and DAC kept outside the repository, in their development runs.
 
 **Bias core did not start (fixed).** The drain of the core device hung on a dangling net, so the core sat at 12 µA.
 Tied to the PMOS diode's gate, the core now starts from zero at all four corners.
@@ -75,6 +81,8 @@ A span that follows a bias current needs a bias input on the DAC.
 
 ## Decision path
 
+Figures in this section come from benches/slicer.sp (20 mismatch samples a corner where a worst sample is named) and benches/rx_digital.sp, in their development runs.
+
 **Current-steering trim far too coarse (fixed).** One minimum steering device moved the threshold by 29 mV. The
 trim is now capacitive: identical unit varactors on the integration nodes, switched between vss and vdd.
 
@@ -97,6 +105,8 @@ parameter, not by `m`. Every grouped instance now carries `mult` equal to `m`, a
 hold 40 mV at ss_cold. Untrimmed sigma is 15.5 mV rather than about 10 mV, set by the four 0.6 µm² input devices.
 
 ## Clock path
+
+Figures in this section come from benches/clock.sp, benches/dll_lock.sp and block decks of the clock buffers kept outside the repository, in their development runs.
 
 **Converter too slow (fixed).** A cross-coupled pair fought the slow first-stage edge (211 ps from CML to ck). It
 was removed, the first stage widened and the CML tail raised to 800 µA.
@@ -121,6 +131,8 @@ tail bias that does not fall when cold, is the fix still to try.
 up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
 
 ## Lane
+
+Figures in this section come from the lane bench (benches/lane.py), in development runs and in the CI run named in the README.
 
 **Lane CPU time (open at ff_cold).** An early lane run without the kit's ngspice start-up settings
 (`ngbehavior=hsa`) spent 150 s expanding the kit's MOSFET subcircuits before the first time point. With the
