@@ -201,6 +201,10 @@ def received_symbols(bits, order):
 def logic_value(voltage, vdd):
     """1 above 70 % of vdd, 0 below 30 %, else -1."""
     voltage = np.asarray(voltage, dtype=float)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    if not np.all(np.isfinite(voltage)):
+        raise ValueError("the sampled voltages hold nan or inf")
     value = np.full(voltage.shape, -1, dtype=int)
     value[voltage > 0.7 * vdd] = 1
     value[voltage < 0.3 * vdd] = 0
@@ -458,6 +462,7 @@ def analyse(table, stream, window, setup, plot):
         progress("the alignment is ambiguous")
     if result.bit_errors:
         progress(f"symbols in error: {list(result.error_symbols)}")
+    progress(f"{result.bits_compared // 2} of {window[1] - window[0]} PRBS symbols received and judged")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
 
@@ -489,6 +494,27 @@ def analyse(table, stream, window, setup, plot):
         progress(f"clock samples {offset:+.3f} UI from the eye's best phase; open spans about it {spans} UI")
     except ValueError as problem:
         progress(f"no eye figures: {problem}")
+
+    if choice is not None:
+        # opening about each threshold where the clock samples
+        try:
+            starts = choice.t_first + np.arange(len(prbs_levels)) * UI
+            edges, phases = sampling_edges(t, table, starts + open_centre(choice.eye), vdd)
+            sampled = waves.sample(t, ctle, edges)
+            openings, above, below = threshold_openings(sampled, prbs_levels, thresholds)
+            for e in range(3):
+                progress(f"eye {e} at the clock: opening {openings[e] * 1e3:.1f} mV, "
+                         f"{above[e] * 1e3:.1f} mV above and {below[e] * 1e3:.1f} mV below "
+                         f"its threshold of {thresholds[e] * 1e3:.1f} mV")
+            phases = np.array(phases)
+            for phase in ("a", "b"):
+                picked = phases == phase
+                by_phase, _, _ = threshold_openings(sampled[picked], prbs_levels[picked], thresholds)
+                progress(f"phase {phase.upper()} at the clock over {np.count_nonzero(picked)} symbols: openings "
+                         + ", ".join(f"{value * 1e3:.1f}" for value in by_phase) + " mV")
+            print(f"opening_at_clock_mv = {openings.min() * 1e3:.2f}")
+        except ValueError as problem:
+            progress(f"no opening_at_clock_mv: {problem}")
 
     if choice is not None:
         # latency from the receive pad
@@ -555,6 +581,34 @@ def sampling_edges(t, table, centres, vdd):
             raise ValueError(f"symbol {k}: no sampling edge within 0.5 UI of {centre * 1e12:.1f} ps")
         phases.append(phase)
     return edges, phases
+
+
+def threshold_openings(sampled, levels, thresholds):
+    """Opening of each eye about its own threshold, from voltages sampled at the clock's edges.
+
+    Returns the openings and the margins above and below each threshold. An
+    opening is twice the smaller margin, negative when a symbol lies on the wrong side.
+    """
+    sampled = np.asarray(sampled, dtype=float)
+    levels = np.asarray(levels)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if sampled.ndim != 1 or sampled.shape != levels.shape or sampled.size == 0:
+        raise ValueError(f"sampled voltages and levels differ in shape: {sampled.shape} and {levels.shape}")
+    if not np.all(np.isfinite(sampled)):
+        raise ValueError("the sampled voltages hold nan or inf")
+    if not np.all(np.isin(levels, (0, 1, 2, 3))):
+        raise ValueError("levels must be 0, 1, 2 or 3")
+    if thresholds.shape != (3,) or not np.all(np.isfinite(thresholds)) or not np.all(np.diff(thresholds) > 0):
+        raise ValueError(f"three increasing thresholds are needed, got {thresholds}")
+    above = np.empty(3)
+    below = np.empty(3)
+    for e in range(3):
+        high = levels > e
+        if not high.any() or high.all():
+            raise ValueError(f"eye {e} needs symbols on both sides")
+        above[e] = sampled[high].min() - thresholds[e]
+        below[e] = thresholds[e] - sampled[~high].max()
+    return 2 * np.minimum(above, below), above, below
 
 
 def lane_latency(t, table, choice, levels, thresholds, vdd):

@@ -55,7 +55,8 @@ def align(sent, received, window, max_delay):
     """Find the delay at which received[j] best matches sent[j - delay].
 
     Only sent symbols in window = (start, stop) are judged. A received symbol
-    that is missing (-1) or lies outside the received record costs 2 bit errors.
+    that is missing (-1) or lies outside the received record costs 2 bit errors
+    and is left out of bits_compared, which counts the bits of received symbols.
     """
     sent = _levels(sent, "sent", allow_missing=False)
     received = _levels(received, "received", allow_missing=True)
@@ -100,7 +101,7 @@ def align(sent, received, window, max_delay):
         delay=best,
         bit_errors=int(errors[best]),
         symbol_errors=int(np.count_nonzero(per_symbol)),
-        bits_compared=2 * judged.size,
+        bits_compared=2 * int(np.count_nonzero(paired != MISSING)),
         missing_symbols=int(np.count_nonzero(paired == MISSING)),
         runner_up_delay=runner_up,
         runner_up_bit_errors=None if runner_up is None else int(errors[runner_up]),

@@ -1,7 +1,8 @@
-"""Lane script parsing and assembly."""
+"""Lane script parsing, assembly and sampling."""
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -190,3 +191,177 @@ def test_report_effort_reads_rusage(capsys):
     lane.report_effort("Subckt and Param expansion time = 149.16\nTotal analysis time (seconds) = 175.675\n"
                        "Transient timepoints = 2012\n")
     assert "expansion 149.16, analysis 175.675, time points 2012" in capsys.readouterr().err
+
+
+# Logic levels
+
+def test_logic_value_band_edges():
+    values = lane.logic_value([0.53, 0.55, 1.25, 1.27], 1.8)
+    assert list(values) == [0, -1, -1, 1]
+
+
+def test_logic_value_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        lane.logic_value([0.0, np.nan], 1.8)
+    with pytest.raises(ValueError):
+        lane.logic_value([0.0, 1.8], 0.0)
+
+
+def test_received_symbols_reject_unequal_records():
+    bits = _received_bits(np.zeros(16, dtype=int), "ab")
+    bits["rx_b_lsb1"] = bits["rx_b_lsb1"][:1]
+    with pytest.raises(ValueError, match="different numbers"):
+        lane.received_symbols(bits, "ab")
+
+
+# Alignment of the received stream
+
+def test_best_alignment_counts_only_received_symbols():
+    stream, window = lane.symbol_stream()
+    received = np.concatenate((np.zeros(3, dtype=int), stream, np.full(16, -1)))
+    received[3 + window[0] + np.array([0, 50, 126])] = -1
+    order, results = lane.best_alignment(stream, {"ab": received}, window)
+    assert order == "ab"
+    assert results["ab"].delay == 3
+    assert results["ab"].bits_compared == 2 * 124
+    assert results["ab"].bit_errors == 2 * 3
+
+
+def test_best_alignment_rejects_garbled_symbols():
+    stream, window = lane.symbol_stream()
+    received = np.concatenate((stream, np.zeros(8, dtype=int)))
+    received[20] = 5
+    with pytest.raises(ValueError):
+        lane.best_alignment(stream, {"ab": received}, window)
+
+
+# Clock edges and symbol phase
+
+def _clock(t, first_rise, vdd, edge=30e-12):
+    """Square wave of 1 ns period whose rising edge crosses vdd/2 at first_rise + k ns."""
+    phase = np.mod(t - first_rise + edge / 2, lane.CK_PERIOD)
+    rise = np.clip(phase / edge, 0.0, 1.0)
+    fall = np.clip((phase - lane.CK_PERIOD / 2) / edge, 0.0, 1.0)
+    return vdd * (rise - fall)
+
+
+def _clock_table(clk_rise, clkb_rise, vdd=1.8):
+    t = np.arange(100e-12, 4.2e-9, 1e-12)
+    return t, {"clk": _clock(t, clk_rise, vdd), "clkb": _clock(t, clkb_rise, vdd)}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sampling_edges_pick_the_nearest_clock_in_both_orders(swap):
+    t, table = _clock_table(0.5e-9, 1.0e-9)
+    if swap:
+        table = {"clk": table["clkb"], "clkb": table["clk"]}
+    centres = np.array([0.52e-9, 1.07e-9, 1.41e-9, 2.05e-9])
+    edges, phases = lane.sampling_edges(t, table, centres, 1.8)
+    assert edges == pytest.approx([0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9], abs=0.5e-12)
+    expected = ["a", "b", "a", "b"]
+    if swap:
+        expected = ["b" if phase == "a" else "a" for phase in expected]
+    assert phases == expected
+
+
+def test_sampling_edges_fail_without_a_clock_edge():
+    t, table = _clock_table(0.5e-9, 1.0e-9)
+    table["clkb"] = np.zeros_like(t)
+    with pytest.raises(ValueError, match="never rises"):
+        lane.sampling_edges(t, table, np.array([1.0e-9]), 1.8)
+    t, table = _clock_table(0.5e-9, 1.0e-9)
+    with pytest.raises(ValueError, match="symbol 1"):
+        lane.sampling_edges(t, table, np.array([2.0e-9, 6.0e-9]), 1.8)
+
+
+def _crossing_wave(crossings):
+    """A waveform that crosses zero at the given times, alternately up and down."""
+    crossings = np.asarray(crossings)
+    middles = 0.5 * (crossings[:-1] + crossings[1:])
+    knots = np.sort(np.concatenate((crossings, middles)))
+    values = np.zeros(knots.size)
+    values[1::2] = np.where(np.arange(middles.size) % 2 == 0, 1.0, -1.0)
+    t = np.sort(np.concatenate((np.arange(knots[0], knots[-1], 1e-12), knots)))
+    t = np.unique(t)
+    return t, np.interp(t, knots, values)
+
+
+def test_boundary_phase_known_answer():
+    crossings = 1e-9 + 123e-12 + np.arange(20) * lane.UI
+    t, v = _crossing_wave(crossings)
+    starts = 1.2e-9 + np.arange(16) * lane.UI
+    assert lane.boundary_phase(t, v, starts) == pytest.approx(123e-12, abs=0.5e-12)
+
+
+def test_boundary_phase_averages_across_the_wrap():
+    # Boundaries 30 ps early and 10 ps late of a whole UI average to 10 ps early, not to mid-UI.
+    offsets = np.where(np.arange(20) % 2 == 0, -30e-12, 10e-12)
+    crossings = 1e-9 + np.arange(20) * lane.UI + offsets
+    t, v = _crossing_wave(crossings)
+    starts = 1.2e-9 + np.arange(16) * lane.UI
+    assert lane.boundary_phase(t, v, starts) == pytest.approx(lane.UI - 10e-12, abs=1e-12)
+
+
+def test_boundary_phase_fails_on_too_few_crossings():
+    crossings = 1e-9 + np.arange(5) * lane.UI
+    t, v = _crossing_wave(crossings)
+    with pytest.raises(ValueError, match="too few"):
+        lane.boundary_phase(t, v, 1.2e-9 + np.arange(4) * lane.UI)
+
+
+def test_open_centre_known_answer():
+    found = SimpleNamespace(width_spans=[(100e-12, 300e-12), None, (150e-12, 350e-12)])
+    assert lane.open_centre(found) == pytest.approx(225e-12)
+    found = SimpleNamespace(width_spans=[(150e-12, 350e-12), (100e-12, 300e-12), (-50e-12, 450e-12)])
+    assert lane.open_centre(found) == pytest.approx(650e-12 / 3)
+
+
+def test_open_centre_fails_when_every_eye_is_closed():
+    with pytest.raises(ValueError, match="closed"):
+        lane.open_centre(SimpleNamespace(width_spans=[None, None, None]))
+
+
+# Opening about the thresholds
+
+LEVEL_VOLTS = np.array([-0.3, -0.05, 0.08, 0.3])
+THRESHOLDS = np.array([-0.1, 0.0, 0.1])
+
+
+def test_threshold_openings_known_answer():
+    levels = np.array([0, 1, 2, 3, 3, 2, 1, 0])
+    openings, above, below = lane.threshold_openings(LEVEL_VOLTS[levels], levels, THRESHOLDS)
+    assert above == pytest.approx([0.05, 0.08, 0.2])
+    assert below == pytest.approx([0.2, 0.05, 0.02])
+    assert openings == pytest.approx([0.1, 0.1, 0.04])
+
+
+def test_threshold_openings_take_the_worse_side_in_both_orders():
+    # Mirror the levels about zero, so the side that limits each eye swaps.
+    levels = np.array([0, 1, 2, 3, 3, 2, 1, 0])
+    mirrored = 3 - levels
+    openings, above, below = lane.threshold_openings(-LEVEL_VOLTS[levels], mirrored, -THRESHOLDS[::-1])
+    assert above == pytest.approx([0.02, 0.05, 0.2])
+    assert below == pytest.approx([0.2, 0.08, 0.05])
+    assert openings == pytest.approx([0.04, 0.1, 0.1])
+
+
+def test_threshold_openings_go_negative_on_a_wrong_symbol():
+    levels = np.array([0, 1, 2, 3, 2])
+    sampled = LEVEL_VOLTS[levels]
+    sampled[-1] = -0.02
+    openings, above, _ = lane.threshold_openings(sampled, levels, THRESHOLDS)
+    assert above[1] == pytest.approx(-0.02)
+    assert openings[1] == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("sampled, levels, thresholds", [
+    ([0.1, np.nan, 0.2, 0.3], [0, 1, 2, 3], THRESHOLDS),
+    ([0.1, 0.2, 0.3], [0, 1, 2, 3], THRESHOLDS),
+    ([0.1, 0.2, 0.3, 0.4], [0, 1, 2, 4], THRESHOLDS),
+    ([0.1, 0.2, 0.3, 0.4], [0, 1, 2, 3], [0.1, 0.0, -0.1]),
+    ([0.1, 0.2, 0.3, 0.4], [0, 1, 1, 1], THRESHOLDS),
+    ([], [], THRESHOLDS),
+])
+def test_threshold_openings_reject_garbled_input(sampled, levels, thresholds):
+    with pytest.raises(ValueError):
+        lane.threshold_openings(sampled, levels, thresholds)

@@ -57,6 +57,7 @@ def test_align_counts_errors_at_best_delay():
     assert result.bit_errors == 2 + 2 + 1
     assert result.symbol_errors == 3
     assert result.missing_symbols == 1
+    assert result.bits_compared == 254 - 2
     assert list(result.error_symbols) == sent_index
 
 
@@ -75,8 +76,19 @@ def test_align_counts_absent_symbols():
     assert result.delay == 3
     assert result.bit_errors == 2 * 2
     assert result.missing_symbols == 2
+    assert result.bits_compared == 2 * 8
     assert list(result.error_symbols) == [8, 9]
     assert result.errors_by_delay[4] > result.bit_errors + 2
+
+
+def test_align_counts_only_received_symbols_as_compared():
+    received = received_with_delay(4)
+    received[4 + WINDOW[0] + np.arange(0, 127, 2)] = -1
+    result = align(SENT, received, WINDOW, 8)
+    assert result.delay == 4
+    assert result.missing_symbols == 64
+    assert result.bits_compared == 2 * 63
+    assert result.bit_errors == 2 * 64
 
 
 def test_align_reports_tie_as_ambiguous():
