@@ -11,16 +11,22 @@ RUNS := build/runs
 all: test lane
 
 # Run the lane by hand
-# signoff sim exits non-zero while any lane row is unmet or not measured, so the fresh eye plot is
-# what shows that the lane itself ran.
+# CORNER=ss runs both slow corners, one after the other. Every corner runs even when one fails, and the target
+# fails if signoff sim failed at any corner or left no eye plot.
+LANE_CORNERS = $(if $(filter ss,$(CORNER)),ss_hot ss_cold,$(CORNER))
+
 lane:
 ifeq ($(VIEW),behavioural)
 	mkdir -p $(RUNS)/lane-behavioural
 	$(PYTHON) benches/lane.py --view behavioural --dir $(RUNS)/lane-behavioural --plot $(RUNS)/lane-behavioural/eye.png
 else
-	rm -f doc/eye_$(CORNER).png
-	-IWASHI_PLOT=$(CURDIR)/doc/eye_$(CORNER).png $(SIGNOFF) sim signoff/iwashi.toml lane --corner $(CORNER)
-	test -f doc/eye_$(CORNER).png
+	status=0; \
+	for corner in $(LANE_CORNERS); do \
+		rm -f doc/eye_$$corner.png; \
+		IWASHI_PLOT=$(CURDIR)/doc/eye_$$corner.png $(SIGNOFF) sim signoff/iwashi.toml lane --corner $$corner || status=1; \
+		test -f doc/eye_$$corner.png || { echo "make lane: no eye plot at $$corner" >&2; status=1; }; \
+	done; \
+	exit $$status
 endif
 
 # Unit tests of the measurement code
