@@ -2,6 +2,7 @@
 """Channel loss and pulse check."""
 
 import argparse
+import importlib.util
 import os
 import pathlib
 import resource
@@ -18,6 +19,7 @@ from measure import channel  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
 TRACE = ROOT / "channel" / "trace12mm.sp"
+FIT = ROOT / "channel" / "fit.py"
 
 FIGURES_HZ = {
     "sdd21_dc_db": 1e3,
@@ -29,6 +31,8 @@ FIGURES_HZ = {
 TARGET_1G_DB = -6.0
 TOLERANCE_1G_DB = 0.2
 PULSE_LIMIT = 0.05
+LINE_LIMIT_DB = 0.2
+LINE_BAND_HZ = 2e9
 
 # FFT grid: 10 MHz steps to 40 GHz, so the window is 100 ns and the time step 12.5 ps
 FFT_STEP_HZ = 10e6
@@ -49,10 +53,10 @@ rln outn 0 50
 """
 
 
-def ac_deck():
+def ac_deck(trace):
     stop = 1.0 + FFT_STEP_HZ * (FFT_POINTS - 1)
     return f"""* trace12mm AC
-.include {TRACE}
+.include {trace}
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac 0.5 180
 {BENCH}
@@ -68,11 +72,11 @@ wrdata ac_lin.dat v(outp) v(outn)
 """
 
 
-def tran_deck():
+def tran_deck(trace):
     flat = PULSE_WIDTH - PULSE_EDGE
     pulse = f"{PULSE_START:.6g} {PULSE_EDGE:.6g} {PULSE_EDGE:.6g} {flat:.6g} 1"
     return f"""* trace12mm pulse
-.include {TRACE}
+.include {trace}
 vsp sp 0 pulse(0 0.5 {pulse})
 vsn sn 0 pulse(0 -0.5 {pulse})
 {BENCH}
@@ -107,6 +111,18 @@ def run_ngspice(run_dir, name, text):
     return (end.ru_utime + end.ru_stime) - (begin.ru_utime + begin.ru_stime)
 
 
+def line_response(frequency):
+    """Sdd21 of the distributed line whose RLGC(f) the ladder lumps into its sections."""
+    spec = importlib.util.spec_from_file_location("channel_fit", FIT)
+    fit = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fit)
+    base_c, branch_c = fit.fit_dielectric()
+    skin_r = fit.fit_skin(base_c, branch_c)
+    series = fit.section_impedance(frequency, skin_r) * fit.SECTIONS
+    shunt = fit.section_admittance(frequency, base_c, branch_c) * fit.SECTIONS
+    return channel.line_sdd21(series, shunt, fit.REFERENCE_OHM)
+
+
 def plot_loss(path, frequency, loss_db, at_1g_db):
     import matplotlib
     matplotlib.use("Agg")
@@ -130,23 +146,26 @@ def plot_loss(path, frequency, loss_db, at_1g_db):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Sdd21 of trace12mm and its pulse against an FFT of Sdd21.")
+    parser = argparse.ArgumentParser(description="Sdd21 of trace12mm and its pulse against the distributed line it lumps.")
     parser.add_argument("--dir", type=pathlib.Path, help="run folder for decks and data (default: a temporary one)")
     parser.add_argument("--plot", type=pathlib.Path, nargs="?", const=ROOT / "doc" / "channel_loss.png",
                         help="write the loss plot (default doc/channel_loss.png)")
+    parser.add_argument("--trace", type=pathlib.Path, default=TRACE,
+                        help="ladder netlist to check against the line (default channel/trace12mm.sp)")
     args = parser.parse_args()
 
     # prepare the run folder
-    if not TRACE.is_file():
-        sys.exit(f"channel_check: {TRACE} is missing")
+    trace = args.trace.resolve()
+    if not trace.is_file():
+        sys.exit(f"channel_check: {trace} is missing")
     run_dir = (args.dir or pathlib.Path(tempfile.mkdtemp(prefix="channel_"))).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     print(f"channel_check: decks in {run_dir}", flush=True)
 
     # run AC and transient
-    run_ngspice(run_dir, "ac", ac_deck())
-    tran_cpu = run_ngspice(run_dir, "tran", tran_deck())
+    run_ngspice(run_dir, "ac", ac_deck(trace))
+    tran_cpu = run_ngspice(run_dir, "tran", tran_deck(trace))
 
     # Sdd21 figures
     log_table = channel.read_ac_table(run_dir / "ac_log.dat")
@@ -155,10 +174,18 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.3f}", flush=True)
 
-    # pulse from the FFT against the transient
+    # ladder against the distributed line
+    line_log = line_response(log_table["frequency"])
+    band = log_table["frequency"] <= LINE_BAND_HZ
+    line_error = float(np.max(np.abs(channel.to_db(log_sdd21[band]) - channel.to_db(line_log[band]))))
+    for name, at in FIGURES_HZ.items():
+        print(f"line_{name} = {channel.db_at(log_table['frequency'], line_log, at):.3f}", flush=True)
+    print(f"line_error_db = {line_error:.4f}", flush=True)
+
+    # ladder's transient pulse against an FFT of the line's Sdd21
     lin_table = channel.read_ac_table(run_dir / "ac_lin.dat")
-    lin_sdd21 = channel.sdd21(lin_table["v(outp)"], lin_table["v(outn)"])
-    fft_time, fft_pulse = channel.pulse_response(lin_table["frequency"], lin_sdd21,
+    line_lin = line_response(lin_table["frequency"])
+    fft_time, fft_pulse = channel.pulse_response(lin_table["frequency"], line_lin,
                                                  width=PULSE_WIDTH, edge=PULSE_EDGE, start=PULSE_START)
     tran = read_table(run_dir / "tran.dat")
     tran_pulse = 2.0 * (tran["v(outp)"] - tran["v(outn)"])
@@ -167,6 +194,13 @@ def main():
     print(f"pulse_peak = {fft_pulse[peak_index]:.4f}", flush=True)
     print(f"pulse_peak_time_ps = {fft_time[peak_index] * 1e12:.1f}", flush=True)
     print(f"pulse_error_pct = {100 * error:.2f}", flush=True)
+
+    # the same transient against an FFT of the ladder's own Sdd21, which checks the simulator alone
+    lin_sdd21 = channel.sdd21(lin_table["v(outp)"], lin_table["v(outn)"])
+    own_time, own_pulse = channel.pulse_response(lin_table["frequency"], lin_sdd21,
+                                                 width=PULSE_WIDTH, edge=PULSE_EDGE, start=PULSE_START)
+    own_error = channel.pulse_difference(own_time, own_pulse, tran["time"], tran_pulse)
+    print(f"ladder_pulse_error_pct = {100 * own_error:.2f}", flush=True)
     print(f"tran_cpu_s = {tran_cpu:.2f}", flush=True)
 
     if args.plot:
@@ -176,8 +210,12 @@ def main():
     failures = []
     if abs(figures["sdd21_1g_db"] - TARGET_1G_DB) > TOLERANCE_1G_DB:
         failures.append(f"Sdd21 at 1 GHz is {figures['sdd21_1g_db']:.3f} dB, outside -6.0 +-0.2 dB")
+    if line_error > LINE_LIMIT_DB:
+        failures.append(f"Sdd21 differs from the distributed line by {line_error:.3f} dB up to 2 GHz, over 0.2 dB")
     if error > PULSE_LIMIT:
-        failures.append(f"pulse differs from the FFT by {100 * error:.2f} % of its peak, over 5 %")
+        failures.append(f"pulse differs from the FFT of the line by {100 * error:.2f} % of its peak, over 5 %")
+    if own_error > PULSE_LIMIT:
+        failures.append(f"pulse differs from the FFT of the ladder by {100 * own_error:.2f} % of its peak, over 5 %")
     for failure in failures:
         print(f"channel_check: FAIL {failure}", flush=True)
     if failures:

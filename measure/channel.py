@@ -67,6 +67,33 @@ def sdd21(v_outp, v_outn, source_diff=1.0):
     return response
 
 
+def line_sdd21(series, shunt, reference=50.0):
+    """Sdd21 of a uniform line from its whole series impedance and shunt admittance.
+
+    series and shunt are one conductor's per-length impedance and admittance
+    times the length, for a pair of uncoupled conductors, so the differential
+    reference is twice reference. The ABCD terms are written with sinh(g)/g,
+    where g = sqrt(series * shunt), so the line stays finite at DC.
+    """
+    series = np.asarray(series, dtype=complex)
+    shunt = np.asarray(shunt, dtype=complex)
+    if series.shape != shunt.shape or series.size == 0:
+        raise ValueError(f"series and shunt differ in shape or are empty: {series.shape} and {shunt.shape}")
+    if not (np.all(np.isfinite(series)) and np.all(np.isfinite(shunt))):
+        raise ValueError("the line's immittances hold nan or inf")
+    if not (np.isfinite(reference) and reference > 0):
+        raise ValueError(f"the reference impedance must be positive, got {reference}")
+
+    # cascade terms of the whole line
+    g = np.sqrt(series * shunt)
+    small = np.abs(g) < 1e-6
+    ratio = np.where(small, 1.0 + g * g / 6.0, np.sinh(np.where(small, 1.0, g)) / np.where(small, 1.0, g))
+    a = np.cosh(g)
+    b = series * ratio
+    c = shunt * ratio
+    return 2.0 / (2.0 * a + b / reference + c * reference)
+
+
 def to_db(response):
     magnitude = np.abs(np.asarray(response))
     if np.any(magnitude <= 0):

@@ -3,7 +3,9 @@
 import importlib.util
 import os
 import pathlib
+import re
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -76,6 +78,58 @@ def test_db_at_interpolates_on_log_frequency():
     assert channel.db_at(frequency, response, np.sqrt(1e8 * 1e9)) == pytest.approx(-3.5)
     with pytest.raises(ValueError):
         channel.db_at(frequency, response, 2e10)
+
+
+# Distributed line
+
+def test_line_sdd21_of_a_matched_lossless_line_is_its_delay():
+    frequency = np.array([1e8, 1e9, 3e9])
+    omega = 2 * np.pi * frequency
+    delay = 84e-12
+    response = channel.line_sdd21(1j * omega * 50.0 * delay, 1j * omega * delay / 50.0)
+    assert np.abs(response) == pytest.approx(np.ones(3), abs=1e-9)
+    assert np.angle(response) == pytest.approx(np.angle(np.exp(-1j * omega * delay)), abs=1e-9)
+
+
+def test_line_sdd21_of_a_quarter_wave_mismatched_line():
+    # 100 ohm quarter wave between 50 ohm ports: Sdd21 = 2 / (j (100/50 + 50/100)) = -0.8j
+    omega = 2 * np.pi * 1e9
+    delay = 0.25e-9
+    response = channel.line_sdd21(1j * omega * 100.0 * delay, 1j * omega * delay / 100.0)
+    assert response == pytest.approx(-0.8j, abs=1e-9)
+
+
+def test_line_sdd21_of_a_series_resistance_and_of_nothing():
+    assert channel.line_sdd21(60.0, 0.0)[()] == pytest.approx(0.625)
+    assert channel.line_sdd21(0.0, 0.0)[()] == pytest.approx(1.0)
+    assert channel.line_sdd21(0.0, 1.0 / 50.0)[()] == pytest.approx(2.0 / 3.0)
+
+
+def test_line_sdd21_approaches_a_fine_ladder():
+    frequency = np.array([1e8, 1e9, 2e9])
+    omega = 2 * np.pi * frequency
+    series = 60.0 + 1j * omega * 4.2e-9
+    shunt = 1e-4 + 1j * omega * 1.68e-12
+    sections = 400
+    a, b, c, d = (np.ones(3, dtype=complex), np.zeros(3, dtype=complex),
+                  np.zeros(3, dtype=complex), np.ones(3, dtype=complex))
+    for _ in range(sections):
+        b = a * series / sections + b
+        d = c * series / sections + d
+        a = a + b * shunt / sections
+        c = c + d * shunt / sections
+    ladder = 2.0 / (a + b / 50.0 + c * 50.0 + d)
+    response = channel.line_sdd21(series, shunt)
+    assert np.max(np.abs(channel.to_db(response) - channel.to_db(ladder))) < 0.01
+
+
+def test_line_sdd21_rejects_bad_input():
+    with pytest.raises(ValueError):
+        channel.line_sdd21(np.array([1.0, 2.0]), np.array([1.0]))
+    with pytest.raises(ValueError):
+        channel.line_sdd21(np.array([np.nan]), np.array([0.0]))
+    with pytest.raises(ValueError):
+        channel.line_sdd21(np.array([1.0]), np.array([0.0]), reference=0.0)
 
 
 # AC tables
@@ -208,3 +262,34 @@ def test_trace_netlist_is_current():
     base_c, branch_c = fit.fit_dielectric()
     skin_r = fit.fit_skin(base_c, branch_c)
     assert fit.netlist(skin_r, base_c, branch_c) == (ROOT / "channel" / "trace12mm.sp").read_text()
+
+
+# Ladder netlist against the distributed line, in ngspice
+
+def test_ladder_follows_the_distributed_line(tmp_path):
+    print("running benches/channel_check.py on channel/trace12mm.sp", flush=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "channel_check.py"), "--dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE)}
+    assert figures["line_error_db"] <= 0.2
+    assert figures["pulse_error_pct"] <= 5.0
+    assert figures["ladder_pulse_error_pct"] <= 5.0
+    assert figures["sdd21_1g_db"] == pytest.approx(-6.0, abs=0.2)
+    assert figures["line_sdd21_1g_db"] == pytest.approx(figures["sdd21_1g_db"], abs=0.2)
+
+
+def test_ladder_with_a_wrong_inductance_fails_the_line_check(tmp_path):
+    text = (ROOT / "channel" / "trace12mm.sp").read_text()
+    assert "l1 s0 s1 1.75e-10" in text
+    broken = tmp_path / "trace12mm.sp"
+    broken.write_text("* deliberate test bug: each section's inductance is doubled, so the ladder no longer follows the line\n"
+                      + text.replace("l1 s0 s1 1.75e-10", "l1 s0 s1 3.5e-10"))
+    print("running benches/channel_check.py on a ladder with doubled inductance", flush=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "channel_check.py"), "--dir", str(tmp_path / "run"),
+                             "--trace", str(broken)], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "differs from the distributed line" in result.stdout
+    assert "differs from the FFT of the line" in result.stdout
