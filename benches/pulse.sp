@@ -1,0 +1,106 @@
+* Pulse response at the slicer input
+
+* Circuits under test. The corner header (models, temperature, vdd) is included ahead of this deck by the runner.
+.include ../circuits/tx/sst.sp
+.include ../circuits/pad/pad.sp
+.include ../channel/trace12mm.sp
+.include ../circuits/bias/bias.sp
+.include ../circuits/rx/term.sp
+.include ../circuits/rx/divider.sp
+.include ../circuits/rx/ctle.sp
+.include ../circuits/rx/dac.sp
+.include ../circuits/rx/slicer.sp
+
+.options bypass=0
+
+* supplies
+vddtx vddtx 0 {vdd}
+vddrx vddrx 0 {vdd}
+
+* driver inputs
+* Level index 2*b1 + b0: level 0 to 1 ns, one symbol of level 3 at 1 ns, level 0 to 8 ns, then 2.5 ns each of
+* levels 1, 2 and 3 for the DC levels. Edges of 30 ps through 400 ohm stand for the mux2's output inverter.
+vb1 b1src 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.485n {vdd} 1.515n 0 10.485n 0 10.515n {vdd})
+vb0 b0src 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.485n {vdd} 1.515n 0 7.985n 0 8.015n {vdd} 10.485n {vdd} 10.515n 0
++ 12.985n 0 13.015n {vdd})
+rb1 b1src b1 400 $ mux2 output nfet w=2
+rb0 b0src b0 400 $ mux2 output nfet w=2
+
+* driver, pads and package trace
+xsst b1 b0 b1b b0b sstp sstn vddtx 0 sst
+xpad_txp padtxp sstp vddtx 0 pad
+xpad_txn padtxn sstn vddtx 0 pad
+xchan padtxp padtxn padrxp padrxn trace12mm
+xpad_rxp padrxp rxp vddrx 0 pad
+xpad_rxn padrxn rxn vddrx 0 pad
+
+* front end, as in the lane
+xbias nb_ctle nb_clkrx vcm_ref vddrx 0 bias
+xterm rxp rxn vddrx 0 term
+xdivider rxp rxn gp gn ref vddrx 0 divider
+xctle gp gn ref cal outp outn bst2 bst1 bst0 nb_ctle vddrx 0 ctle
+cw_outp outp 0 20f $ lane's route along six slicers
+cw_outn outn 0 20f $ lane's route along six slicers
+cw_vtp vtp 0 10f $ lane's route to four slicers
+cw_vtn vtn 0 10f $ lane's route to four slicers
+cw_vzp vzp 0 10f $ lane's route to two slicers
+cw_vzn vzn 0 10f $ lane's route to two slicers
+
+* control inputs, CMOS levels through 1 kohm
+vcal calsrc 0 0
+rcal calsrc cal 1k
+vbst2 bst2src 0 0
+rbst2 bst2src bst2 1k
+vbst1 bst1src 0 0
+rbst1 bst1src bst1 1k
+vbst0 bst0src 0 0
+rbst0 bst0src bst0 1k
+
+* slicer load
+* Six slicers held in precharge with the clock low and the trims at mid code, the DAC at code 24 on their
+* reference pairs, as the ctle bench loads the front end.
+vclk clksrc 0 0
+rclk clksrc clk 100
+vtrimhi trimhisrc 0 {vdd}
+rtrimhi trimhisrc trimhi 1k
+vtrimlo trimlosrc 0 0
+rtrimlo trimlosrc trimlo 1k
+rcodehi trimhisrc codehi 1k
+rcodelo trimlosrc codelo 1k
+xdac codelo codehi codehi codelo codelo codelo vcm_ref vtp vtn vzp vzn vddrx 0 dac
+xsl1 outp outn vtp vtn clk trimhi trimlo trimlo trimlo trimlo sl1p sl1n vddrx 0 slicer
+xsl2 outp outn vzp vzn clk trimhi trimlo trimlo trimlo trimlo sl2p sl2n vddrx 0 slicer
+xsl3 outp outn vtn vtp clk trimhi trimlo trimlo trimlo trimlo sl3p sl3n vddrx 0 slicer
+xsl4 outp outn vtp vtn clk trimhi trimlo trimlo trimlo trimlo sl4p sl4n vddrx 0 slicer
+xsl5 outp outn vzp vzn clk trimhi trimlo trimlo trimlo trimlo sl5p sl5n vddrx 0 slicer
+xsl6 outp outn vtn vtp clk trimhi trimlo trimlo trimlo trimlo sl6p sl6n vddrx 0 slicer
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* one transient a boost code
+let supply = @vddrx[dc]
+let code = 0
+while code < 8
+  setplot const
+  let high2 = floor(code/4) * supply
+  let high1 = (floor(code/2) - 2*floor(code/4)) * supply
+  let high0 = (code - 2*floor(code/2)) * supply
+  alter vbst2 dc = $&high2
+  alter vbst1 dc = $&high1
+  alter vbst0 dc = $&high0
+  set name = "$&code"
+  echo pulse bench: boost code $name
+  tran 5p 15.5n
+  linearize v(outp) v(outn)
+  let vout = 1000*(v(outp) - v(outn))
+  wrdata pulse_code{$name}.dat vout
+  destroy all
+  setplot const
+  let code = code + 1
+end
+echo pulse bench: done
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Statistical model of the lane."""

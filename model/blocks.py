@@ -1,0 +1,354 @@
+"""Model parameters from the block benches at a corner."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .params import BOOST_CODES, PHASE_CODES, CornerParams, save_case
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+PULSE_STEP_PS = 10.0
+UI_PS = 500.0
+
+# timing of the pattern in benches/pulse.sp
+LAUNCH_NS = 1.0
+PULSE_END_NS = 8.0
+LEVEL_ENDS_NS = {1: 10.5, 2: 13.0, 3: 15.5}
+SETTLED_NS = 0.2
+
+# assumed where no bench gives them
+NOISE_MV_RMS = 1.0
+JITTER_PS_RMS = 2.0
+
+
+def progress(text):
+    print(f"model: {text}", flush=True)
+
+
+# Decks and ngspice
+
+def bench_deck(bench, directory, header, netlist, cells=()):
+    """Write a run copy of a bench deck behind the corner header and the netlist.
+
+    With a netlist, the bench's own includes of circuits/ are dropped, because the netlist holds each cell in
+    the view being signed off. Other includes (the channel) are kept with absolute paths.
+    """
+    body = Path(bench).read_text().splitlines()
+    if not body:
+        raise ValueError(f"{bench} is empty")
+    lines = [body[0]]
+    if header:
+        lines.append(f".include {header}")
+    if netlist:
+        lines.append(f".include {netlist}")
+    lines += [f".include {path}" for path in cells]
+    for line in body[1:]:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            path = Path(fields[1])
+            if not path.is_absolute():
+                base = ROOT if (ROOT / path).exists() and not fields[1].startswith("..") else Path(bench).parent
+                path = (base / path).resolve()
+            if netlist and ROOT / "circuits" in path.parents:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    deck = Path(directory) / Path(bench).name
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def log_errors(text):
+    patterns = (r"^\s*error\b.*", r".*\bfatal\b.*", r".*singular matrix.*", r".*timestep too small.*",
+                r".*could not find a valid modelname.*", r".*unknown subckt.*")
+    found = []
+    for pattern in patterns:
+        found += re.findall(pattern, text, re.IGNORECASE | re.MULTILINE)
+    return found
+
+
+def run_ngspice(deck, directory):
+    deck = Path(deck)
+    log = Path(directory) / (deck.stem + ".log")
+    progress(f"running ngspice on {deck.name}")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    errors = log_errors(text)
+    if done.returncode != 0 or errors:
+        shown = "; ".join(errors[:5]) if errors else f"exit code {done.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck.name} ({shown}), see {log}")
+    return text
+
+
+def figures(text, names, bench):
+    """Read 'name = number' figures, failing on any that is missing, repeated or not finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise ValueError(f"{bench} bench printed no {name}")
+        if len(set(found)) > 1:
+            raise ValueError(f"{bench} bench printed {name} {len(found)} times with different values")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ValueError(f"{bench} bench printed {name} = {found[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{bench} bench printed {name} = {value}")
+        values[name] = value
+    return values
+
+
+# Pulse response
+
+def read_wave(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable wave ({error})") from None
+    if data.shape[1] != 2 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected two finite columns of time and voltage")
+    t, v = data[:, 0] * 1e9, data[:, 1]
+    if not np.all(np.diff(t) > 0) or t[-1] < LEVEL_ENDS_NS[3] - 1e-3:
+        raise ValueError(f"{path}: the wave must rise in time and reach {LEVEL_ENDS_NS[3]} ns")
+    return t, v
+
+
+def settled(t, v, end_ns):
+    window = (t >= end_ns - SETTLED_NS) & (t <= end_ns)
+    return float(v[window].mean())
+
+
+def compression_of(levels):
+    """Compression k from the DC levels, where v = u (1 - k (u/u_dc)^2).
+
+    The outer span is 2 u_dc (1 - k) and the inner 2 (u_dc/3)(1 - k/9), so their ratio r gives
+    k = (1 - 3r) / (1/9 - 3r).
+    """
+    y0, y1, y2, y3 = levels
+    if not (y0 < y1 < y2 < y3):
+        raise ValueError(f"DC levels {levels} are not in order")
+    ratio = (y2 - y1) / (y3 - y0)
+    return (1 - 3 * ratio) / (1 / 9 - 3 * ratio)
+
+
+def pulse_from_wave(t, v):
+    """Pulse at the 10 ps grid from the launch, its compression and the four DC levels."""
+    baseline = settled(t, v, LAUNCH_NS - 0.01)
+    levels = [baseline] + [settled(t, v, LEVEL_ENDS_NS[level]) for level in (1, 2, 3)]
+    k = compression_of(levels)
+    grid = LAUNCH_NS + np.arange(0, (PULSE_END_NS - LAUNCH_NS) * 1e3, PULSE_STEP_PS) * 1e-3
+    pulse = np.interp(grid, t, v) - baseline
+
+    # scale to the linear part, so that the cursors' DC sum less k gives the measured outer span
+    per_ui = int(round(UI_PS / PULSE_STEP_PS))
+    step_final = pulse.reshape(-1, per_ui).sum(axis=0).mean()
+    scale = (levels[3] - levels[0]) / ((1 - k) * step_final)
+    return pulse * scale, k, levels, scale
+
+
+def pulse_responses(directory):
+    pulses, compression, report = [], [], []
+    for code in range(BOOST_CODES):
+        t, v = read_wave(Path(directory) / f"pulse_code{code}.dat")
+        pulse, k, levels, scale = pulse_from_wave(t, v)
+        pulses.append([round(float(x), 4) for x in pulse])
+        compression.append(round(k, 5))
+        report.append((code, levels, k, scale, float(pulse.max())))
+    return pulses, compression, report
+
+
+# Block benches
+
+def run_pulse(directory, header, netlist, cells):
+    deck = bench_deck(BENCHES / "pulse.sp", directory, header, netlist, cells)
+    run_ngspice(deck, directory)
+    pulses, compression, report = pulse_responses(directory)
+    for code, levels, k, scale, peak in report:
+        shown = " ".join(f"{level:.1f}" for level in levels)
+        progress(f"boost {code}: DC levels {shown} mV, compression {k:.4f}, peak {peak:.1f} mV, "
+                 f"pulse scaled by {scale:.4f}")
+    return pulses, compression
+
+
+def run_block(name, deck_name, names, directory, header, netlist, cells):
+    folder = Path(directory) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = bench_deck(BENCHES / deck_name, folder, header, netlist, cells)
+    text = run_ngspice(deck, folder)
+    values = figures(text, names, name)
+    progress(f"{name} bench: " + ", ".join(f"{key} = {value:g}" for key, value in values.items()))
+    return values
+
+
+CLOCK_FIGURES = [f"phase_code{code}_ui" for code in PHASE_CODES] + ["phase_b_code8_ui", "duty_clk_pct",
+                                                                     "duty_clkb_pct"]
+SLICER_FIGURES = ["offset_untrimmed_mv", "trim_step_mv", "clk_to_q_ps"]
+DAC_FIGURES = ["full_scale_mv", "step_mv"]
+
+
+def offset_sigma(directory, header, netlist, cells, samples):
+    """Sample sigma of the untrimmed offset over seeded mismatch runs of the slicer bench."""
+    offsets = []
+    for seed in range(1, samples + 1):
+        folder = Path(directory) / f"slicer_mismatch{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        switch = folder / "mismatch.spice"
+        switch.write_text(f".param MC_MM_SWITCH=1\n.option seed={seed}\n")
+        deck = bench_deck(BENCHES / "slicer.sp", folder, header, netlist, list(cells) + [switch])
+        text = run_ngspice(deck, folder)
+        offsets.append(figures(text, ["offset_untrimmed_mv"], "slicer")["offset_untrimmed_mv"])
+    sigma = float(np.std(offsets, ddof=1))
+    progress(f"slicer offsets of {samples} mismatch samples: " + " ".join(f"{x:.2f}" for x in offsets)
+             + f" mV, sigma {sigma:.2f} mV")
+    return sigma
+
+
+def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=4):
+    """Run the block benches at the corner and return its CornerParams."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    progress(f"block benches at {corner} in {run_dir}")
+    pulses, compression = run_pulse(run_dir, header, netlist, cells)
+    clock = run_block("clock", "clock.sp", CLOCK_FIGURES, run_dir, header, netlist, cells)
+    slicer = run_block("slicer", "slicer.sp", SLICER_FIGURES, run_dir, header, netlist, cells)
+    dac = run_block("dac", "dac.sp", DAC_FIGURES, run_dir, header, netlist, cells)
+    sigma = offset_sigma(run_dir, header, netlist, cells, mismatch_samples)
+    progress(f"assumed noise {NOISE_MV_RMS} mV rms at the slicer input and jitter {JITTER_PS_RMS} ps rms")
+    run = f"block benches at {corner}, {run_dir}"
+    return CornerParams(
+        corner=corner,
+        pulse_step_ps=PULSE_STEP_PS,
+        pulse_mv=pulses,
+        compression=compression,
+        phase_code_ui={code: clock[f"phase_code{code}_ui"] for code in PHASE_CODES},
+        phase_b_code8_ui=clock["phase_b_code8_ui"],
+        phase_boost_code=4,
+        vt_full_scale_mv=dac["full_scale_mv"],
+        vt_step_mv=dac["step_mv"],
+        trim_step_mv=slicer["trim_step_mv"],
+        offset_mv=slicer["offset_untrimmed_mv"],
+        offset_sigma_mv=sigma,
+        noise_mv_rms=NOISE_MV_RMS,
+        jitter_ps_rms=JITTER_PS_RMS,
+        clk_to_q_ps=slicer["clk_to_q_ps"],
+        duty_clk_pct=clock["duty_clk_pct"],
+        duty_clkb_pct=clock["duty_clkb_pct"],
+        ui_ps=UI_PS,
+        sources={
+            "pulse_mv": f"benches/pulse.sp, {run}",
+            "compression": f"benches/pulse.sp DC levels, {run}",
+            "phase_code_ui": f"benches/clock.sp, {run}",
+            "trim_step_mv": f"benches/slicer.sp, nominal, {run}",
+            "offset_mv": f"benches/slicer.sp offset_untrimmed_mv, nominal, {run}",
+            "offset_sigma_mv": f"benches/slicer.sp, {mismatch_samples} mismatch samples, seeds 1 to "
+                               f"{mismatch_samples}, {run}",
+            "vt_full_scale_mv": f"benches/dac.sp, {run}",
+            "noise_mv_rms": "assumed, slicer input-referred noise of the architecture's budget",
+            "jitter_ps_rms": "assumed, the architecture's random-jitter budget",
+        },
+    )
+
+
+# Command line
+
+def corner_header(corner, directory):
+    """Corner header as signoff writes it, from the corner table of the locked limits."""
+    import tomllib
+
+    limits = tomllib.loads((ROOT / "signoff" / "iwashi.limits.toml").read_text())
+    table = {entry["name"]: entry for entry in limits.get("corner", [])}
+    if corner not in table:
+        raise SystemExit(f"model: no corner {corner!r} in the limits, only {sorted(table)}")
+    entry = table[corner]
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    if not pdk.exists():
+        raise SystemExit(f"model: no SKY130 models at {pdk}")
+    process, res, cap = entry["process"], entry.get("res", "typical"), entry.get("cap", "typical")
+    nominal = {"typical": "nom"}
+    lines = [f"* {corner}"]
+    lines += [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                            "process_mc_factor=1", "mismatch_factor=1")]
+    continuous = pdk / "continuous"
+    lines += [f".include {continuous / name}" for name in (
+        f"parameters_fet_{process}.spice", f"parameters_res_{nominal.get(res, res)}.spice",
+        f"parameters_cap_{nominal.get(cap, cap)}.spice", "models_global.spice", "models_fet.spice",
+        "models_bjt.spice", "models_diodes.spice", "models_resistors.spice", "models_capacitors.spice")]
+    lines += [f".include {pdk / 'corners' / (process + '.spice')}",
+              f".include {pdk / 'corners' / process / 'specialized_cells.spice'}",
+              f".include {pdk / 'rescap' / f'res_{res}__cap_{cap}.spice'}",
+              f".include {pdk / 'rescap' / f'res_{res}__cap_{cap}__lin.spice'}",
+              ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    for line in lines:
+        fields = line.split()
+        if fields[0] == ".include" and not Path(fields[1]).exists():
+            raise SystemExit(f"model: the corner header needs {fields[1]}, which is missing")
+    header = Path(directory) / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return header
+
+
+def typed_case(directory, typed_path, corner):
+    """Parameters from pulse waves already in a run folder and figures typed in from a file.
+
+    The typed file is a JSON object of CornerParams figures with a "sources" entry for each, and is used
+    where the block benches that give those figures have not been run.
+    """
+    typed = json.loads(Path(typed_path).read_text())
+    if not isinstance(typed, dict) or not isinstance(typed.get("sources"), dict):
+        raise ValueError(f"{typed_path}: a JSON object of figures with their sources is needed")
+    pulses, compression, report = pulse_responses(directory)
+    for code, levels, k, scale, peak in report:
+        shown = " ".join(f"{level:.1f}" for level in levels)
+        progress(f"boost {code}: DC levels {shown} mV, compression {k:.4f}, peak {peak:.1f} mV")
+    figures_in = dict(typed)
+    figures_in["phase_code_ui"] = {int(code): value for code, value in typed["phase_code_ui"].items()}
+    sources = dict(typed["sources"])
+    run = Path(directory).resolve()
+    run = run.relative_to(ROOT) if ROOT in run.parents else run
+    sources["pulse_mv"] = f"benches/pulse.sp at {corner} on the schematic, ngspice waves in {run}"
+    sources["compression"] = f"benches/pulse.sp DC levels at {corner} on the schematic, waves in {run}"
+    figures_in.update(corner=corner, pulse_step_ps=PULSE_STEP_PS, pulse_mv=pulses, compression=compression,
+                      ui_ps=UI_PS, sources=sources)
+    return CornerParams(**figures_in)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the model's parameters at a corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--header", help="corner header (default: built from the corner table)")
+    parser.add_argument("--netlist", help="netlist holding every transistor cell")
+    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--case", help="write the parameters to this case file")
+    parser.add_argument("--mismatch-samples", type=int, default=4)
+    parser.add_argument("--typed", help="read the pulse waves already in --dir and take every other figure "
+                                        "from this JSON file")
+    args = parser.parse_args(argv)
+    directory = Path(args.dir).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    if args.typed:
+        params = typed_case(directory, args.typed, args.corner)
+    else:
+        header = args.header or corner_header(args.corner, directory)
+        params = measure(directory, header, args.netlist, args.corner, mismatch_samples=args.mismatch_samples)
+    if args.case:
+        how = f"pulse waves and typed figures of {args.typed}" if args.typed else "block benches"
+        save_case(params, args.case, note=f"written by model/blocks.py at {args.corner} from {how}")
+        progress(f"wrote {args.case}")
+    return params
+
+
+if __name__ == "__main__":
+    main()
