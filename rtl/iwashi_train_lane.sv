@@ -1,0 +1,649 @@
+// Training sequencer of one lane
+
+module iwashi_train_lane (
+  input  logic        clk,
+  input  logic        rst,
+
+  // Group control
+  input  logic        clear,           // back to the reset codes and state
+  input  logic        start,
+  input  logic        abort,
+  input  logic [2:0]  abort_reason,
+  input  logic        tick_us,
+  input  logic [5:0]  vt_start,
+  input  logic [15:0] timeout_cal,
+  input  logic [15:0] timeout_eye,
+  input  logic [15:0] timeout_fine,
+  input  logic [15:0] timeout_align,
+
+  // Register writes
+  input  logic        write_codes,
+  input  logic        write_trims,
+  input  logic [31:0] write_data,
+
+  // Meter in the common receive clock
+  output logic        meter_request,
+  input  logic        meter_done,
+  input  logic [11:0] meter_errors,
+  input  logic [9:0]  meter_ones_a1,
+  input  logic [9:0]  meter_ones_a0,
+  input  logic [9:0]  meter_ones_b1,
+  input  logic [9:0]  meter_ones_b0,
+  input  logic        meter_aligned,
+  input  logic [3:0]  meter_rotation,
+
+  // Lane codes
+  output logic [2:0]  bst,
+  output logic [5:0]  vt,
+  output logic [3:0]  delay,
+  output logic [29:0] trim,
+  output logic        cal,
+  output logic [3:0]  shift,
+  output logic        fifo_reset,
+
+  // Status
+  output logic [31:0] codes_word,
+  output logic [31:0] trims_word,
+  output logic [31:0] status_word,
+  output logic [31:0] window_word,
+  output logic        trained,
+  output logic        flagged,
+  output logic        done
+);
+  // Reasons
+  localparam logic [2:0] REASON_NONE    = 3'd0;
+  localparam logic [2:0] REASON_RAIL    = 3'd1;
+  localparam logic [2:0] REASON_LOCK    = 3'd2;
+  localparam logic [2:0] REASON_RANGE   = 3'd3;
+  localparam logic [2:0] REASON_EMPTY   = 3'd4;
+  localparam logic [2:0] REASON_TIMEOUT = 3'd5;
+
+  // Loops
+  localparam logic [2:0] LOOP_NONE  = 3'd0;
+  localparam logic [2:0] LOOP_CAL   = 3'd1;
+  localparam logic [2:0] LOOP_EYE   = 3'd2;
+  localparam logic [2:0] LOOP_ZERO  = 3'd3;
+  localparam logic [2:0] LOOP_DELAY = 3'd4;
+  localparam logic [2:0] LOOP_VT    = 3'd5;
+  localparam logic [2:0] LOOP_ALIGN = 3'd6;
+
+  // Knobs of the window search
+  localparam logic [1:0] KNOB_VT    = 2'd0;
+  localparam logic [1:0] KNOB_DELAY = 2'd1;
+  localparam logic [1:0] KNOB_AZ    = 2'd2;
+  localparam logic [1:0] KNOB_BZ    = 2'd3;
+
+  // States
+  localparam logic [4:0] S_IDLE          = 5'd0;
+  localparam logic [4:0] S_CAL_START     = 5'd1;
+  localparam logic [4:0] S_CAL_STEP      = 5'd2;
+  localparam logic [4:0] S_CAL_ENDS      = 5'd3;
+  localparam logic [4:0] S_EYE_START     = 5'd4;
+  localparam logic [4:0] S_EYE_BOOST     = 5'd5;
+  localparam logic [4:0] S_EYE_SCORE     = 5'd6;
+  localparam logic [4:0] S_ZERO_A        = 5'd7;
+  localparam logic [4:0] S_ZERO_B        = 5'd8;
+  localparam logic [4:0] S_DELAY         = 5'd9;
+  localparam logic [4:0] S_FIFO_RESET    = 5'd10;
+  localparam logic [4:0] S_VT_AGAIN      = 5'd11;
+  localparam logic [4:0] S_VT_SET        = 5'd12;
+  localparam logic [4:0] S_ALIGN         = 5'd13;
+  localparam logic [4:0] S_ALIGN_CHECK   = 5'd14;
+  localparam logic [4:0] S_TRAINED       = 5'd15;
+  localparam logic [4:0] S_STOPPED       = 5'd16;
+  localparam logic [4:0] S_MEASURE       = 5'd17;
+  localparam logic [4:0] S_MEASURE_WAIT  = 5'd18;
+  localparam logic [4:0] S_WIN_START     = 5'd19;
+  localparam logic [4:0] S_WIN_TEST      = 5'd20;
+  localparam logic [4:0] S_WIN_COARSE    = 5'd21;
+  localparam logic [4:0] S_WIN_LOW       = 5'd22;
+  localparam logic [4:0] S_WIN_LOW_STEP  = 5'd23;
+  localparam logic [4:0] S_WIN_HIGH      = 5'd24;
+  localparam logic [4:0] S_WIN_HIGH_STEP = 5'd25;
+  localparam logic [4:0] S_WIN_PICK      = 5'd26;
+
+  localparam logic [9:0] HALF_SAMPLES = 10'd256;   // 64 words of 8 symbols a phase, halved
+  localparam logic [7:0] CODE_WAIT    = 8'd8;      // clk cycles from a code change to the request
+  localparam logic [7:0] FIFO_WAIT    = 8'd64;
+
+  logic [4:0]  state, resume;
+  logic [2:0]  loop;
+  logic [15:0] loop_time;
+  logic [7:0]  wait_count;
+
+  // Good codes
+  logic [2:0]  bst_good;
+  logic [5:0]  vt_good;
+  logic [3:0]  delay_good;
+  logic [4:0]  trim_good [6];
+  logic        cal_manual;
+
+  // Trials
+  logic        calibrating;
+  logic [4:0]  cal_bit;
+  logic [4:0]  cal_code [4];       // ap, an, bp, bn
+  logic        eye_running;
+  logic [2:0]  boost_trial;
+  logic        probing;
+  logic [1:0]  knob;
+  logic signed [7:0] probe;
+
+  // Window search
+  logic        window_coarse, window_found;
+  logic signed [7:0] window_start, window_max, window_centre, window_good, window_bad, window_low, window_high;
+  logic [2:0]  window_steps, window_limit;
+  logic [2:0]  coarse_index, run_start, run_length, best_start, best_length;
+  logic [4:0]  window_return;
+
+  // Eye search results
+  logic [6:0]  best_width;
+  logic [2:0]  best_boost;
+  logic [5:0]  best_low, best_high;
+  logic        eye_seen;
+  logic [3:0]  delay_low, delay_high;
+
+  // Meter results
+  logic        request, done_seen, done_previous;
+  logic [11:0] errors;
+  logic [9:0]  ones [4];           // a1, a0, b1, b0
+  logic        aligned;
+  logic [3:0]  rotation;
+
+  logic [2:0]  reason;
+  logic [5:0]  range_flags;
+  logic [15:0] loop_limit;
+
+  iwashi_sync_bit done_sync (.clk(clk), .rst(rst), .d(meter_done), .q(done_seen));
+
+  assign meter_request = request;
+
+  always_comb
+    case (loop)
+      LOOP_CAL:   loop_limit = timeout_cal;
+      LOOP_EYE:   loop_limit = timeout_eye;
+      LOOP_ALIGN: loop_limit = timeout_align;
+      default:    loop_limit = timeout_fine;
+    endcase
+
+  wire clean = (errors == 12'd0);
+  wire signed [7:0] window_mid_low  = (window_good + window_bad) >>> 1;
+  wire [6:0] window_width = 7'(window_high - window_low) + 7'd1;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      state <= S_IDLE;
+      resume <= S_IDLE;
+      loop <= LOOP_NONE;
+      loop_time <= '0;
+      wait_count <= '0;
+      bst_good <= 3'd0;
+      vt_good <= 6'd24;
+      delay_good <= 4'd8;
+      for (int i = 0; i < 6; i++) trim_good[i] <= 5'd16;
+      cal_manual <= 1'b0;
+      shift <= '0;
+      calibrating <= 1'b0;
+      cal_bit <= '0;
+      for (int i = 0; i < 4; i++) cal_code[i] <= 5'd16;
+      eye_running <= 1'b0;
+      boost_trial <= '0;
+      probing <= 1'b0;
+      knob <= KNOB_VT;
+      probe <= '0;
+      window_coarse <= 1'b0;
+      window_found <= 1'b0;
+      window_start <= '0;
+      window_centre <= '0;
+      window_max <= '0;
+      window_good <= '0;
+      window_bad <= '0;
+      window_low <= '0;
+      window_high <= '0;
+      window_steps <= '0;
+      window_limit <= '0;
+      coarse_index <= '0;
+      run_start <= '0;
+      run_length <= '0;
+      best_start <= '0;
+      best_length <= '0;
+      window_return <= S_IDLE;
+      best_width <= '0;
+      best_boost <= '0;
+      best_low <= '0;
+      best_high <= '0;
+      eye_seen <= 1'b0;
+      delay_low <= '0;
+      delay_high <= '0;
+      request <= 1'b0;
+      done_previous <= 1'b0;
+      errors <= '0;
+      for (int i = 0; i < 4; i++) ones[i] <= '0;
+      aligned <= 1'b0;
+      rotation <= '0;
+      reason <= REASON_NONE;
+      range_flags <= '0;
+      trained <= 1'b0;
+      flagged <= 1'b0;
+      done <= 1'b0;
+      fifo_reset <= 1'b0;
+    end else begin
+      done_previous <= done_seen;
+      if (tick_us && loop_time != 16'hFFFF) loop_time <= loop_time + 16'd1;
+
+      // Take register writes
+      if (write_codes) begin
+        bst_good   <= write_data[2:0];
+        vt_good    <= write_data[13:8];
+        delay_good <= write_data[19:16];
+        cal_manual <= write_data[24];
+        shift      <= write_data[31:28];
+      end
+      if (write_trims)
+        for (int i = 0; i < 6; i++) trim_good[i] <= write_data[5*i +: 5];
+
+      if (clear) begin
+        state <= S_IDLE;
+        loop <= LOOP_NONE;
+        bst_good <= 3'd0;
+        vt_good <= vt_start;
+        delay_good <= 4'd8;
+        for (int i = 0; i < 6; i++) trim_good[i] <= 5'd16;
+        cal_manual <= 1'b0;
+        shift <= '0;
+        calibrating <= 1'b0;
+        eye_running <= 1'b0;
+        probing <= 1'b0;
+        reason <= REASON_NONE;
+        range_flags <= '0;
+        trained <= 1'b0;
+        flagged <= 1'b0;
+        done <= 1'b0;
+        fifo_reset <= 1'b0;
+      end else if (abort && !done) begin
+        state <= S_STOPPED;
+        calibrating <= 1'b0;
+        eye_running <= 1'b0;
+        probing <= 1'b0;
+        flagged <= 1'b1;
+        reason <= abort_reason;
+        done <= 1'b1;
+        fifo_reset <= 1'b0;
+      end else if (loop != LOOP_NONE && loop_time >= loop_limit && !done) begin
+        // Stop at the last good codes when a loop runs out of time
+        state <= S_STOPPED;
+        calibrating <= 1'b0;
+        eye_running <= 1'b0;
+        probing <= 1'b0;
+        flagged <= 1'b1;
+        reason <= (loop == LOOP_EYE && !eye_seen) ? REASON_EMPTY : REASON_TIMEOUT;
+        done <= 1'b1;
+        fifo_reset <= 1'b0;
+      end else begin
+        case (state)
+          S_IDLE:
+            if (start) begin
+              state <= S_CAL_START;
+              fifo_reset <= 1'b1;
+            end
+
+          // Trim the outer slicers at VT 0 in calibration mode, all four at once
+          S_CAL_START: begin
+            fifo_reset <= 1'b0;
+            loop <= LOOP_CAL;
+            loop_time <= '0;
+            calibrating <= 1'b1;
+            cal_bit <= 5'b10000;
+            for (int i = 0; i < 4; i++) cal_code[i] <= 5'b10000;
+            resume <= S_CAL_STEP;
+            wait_count <= FIFO_WAIT;
+            state <= S_MEASURE;
+          end
+
+          S_CAL_STEP: begin
+            // A slicer that still reads mostly ones decides 1 too often, so it keeps the trial bit
+            for (int i = 0; i < 4; i++)
+              if (ones[i] <= HALF_SAMPLES) cal_code[i] <= cal_code[i] & ~cal_bit;
+            cal_bit <= cal_bit >> 1;
+            if (cal_bit == 5'b00001) begin
+              state <= S_CAL_ENDS;
+            end else begin
+              for (int i = 0; i < 4; i++)
+                cal_code[i] <= ((ones[i] <= HALF_SAMPLES) ? (cal_code[i] & ~cal_bit) : cal_code[i])
+                               | (cal_bit >> 1);
+              resume <= S_CAL_STEP;
+              wait_count <= CODE_WAIT;
+              state <= S_MEASURE;
+            end
+          end
+
+          // Measure the final codes once more, and flag a slicer that keeps its sign at an end code
+          S_CAL_ENDS: begin
+            if (cal_bit == 5'b00000) begin
+              cal_bit <= 5'b11111;
+              resume <= S_CAL_ENDS;
+              wait_count <= CODE_WAIT;
+              state <= S_MEASURE;
+            end else begin
+              if ((cal_code[0] == 5'd31 && ones[0] > HALF_SAMPLES) || (cal_code[0] == 5'd0 && ones[0] <= HALF_SAMPLES))
+                range_flags[0] <= 1'b1;
+              if ((cal_code[1] == 5'd31 && ones[1] > HALF_SAMPLES) || (cal_code[1] == 5'd0 && ones[1] <= HALF_SAMPLES))
+                range_flags[2] <= 1'b1;
+              if ((cal_code[2] == 5'd31 && ones[2] > HALF_SAMPLES) || (cal_code[2] == 5'd0 && ones[2] <= HALF_SAMPLES))
+                range_flags[3] <= 1'b1;
+              if ((cal_code[3] == 5'd31 && ones[3] > HALF_SAMPLES) || (cal_code[3] == 5'd0 && ones[3] <= HALF_SAMPLES))
+                range_flags[5] <= 1'b1;
+              trim_good[0] <= cal_code[0];
+              trim_good[2] <= cal_code[1];
+              trim_good[3] <= cal_code[2];
+              trim_good[5] <= cal_code[3];
+              calibrating <= 1'b0;
+              state <= S_EYE_START;
+            end
+          end
+
+          // Search VT at every boost code at mid delay
+          S_EYE_START: begin
+            if (range_flags != 6'd0 && !flagged) begin
+              flagged <= 1'b1;
+              reason <= REASON_RANGE;
+            end
+            loop <= LOOP_EYE;
+            if (loop != LOOP_EYE) loop_time <= '0;
+            eye_running <= 1'b1;
+            boost_trial <= 3'd0;
+            best_width <= '0;
+            state <= S_EYE_BOOST;
+          end
+
+          S_EYE_BOOST: begin
+            knob <= KNOB_VT;
+            window_start <= 8'(vt_start);
+            window_max <= 8'sd63;
+            window_limit <= 3'd6;
+            window_coarse <= 1'b1;
+            window_return <= S_EYE_SCORE;
+            state <= S_WIN_START;
+          end
+
+          S_EYE_SCORE: begin
+            if (window_found && window_width > best_width) begin
+              best_width <= window_width;
+              best_boost <= boost_trial;
+              best_low <= window_low[5:0];
+              best_high <= window_high[5:0];
+              eye_seen <= 1'b1;
+            end
+            if (boost_trial != 3'd7) begin
+              boost_trial <= boost_trial + 3'd1;
+              state <= S_EYE_BOOST;
+            end else if (best_width == 7'd0 && !(window_found && window_width != 7'd0)) begin
+              // Wait for a transmitter that has not started, until the loop's time-out
+              boost_trial <= 3'd0;
+              state <= S_EYE_BOOST;
+            end else begin
+              state <= S_ZERO_A;
+            end
+          end
+
+          // Centre each zero slicer in its eye
+          S_ZERO_A: begin
+            eye_running <= 1'b0;
+            bst_good <= best_boost;
+            vt_good <= 6'(({1'b0, best_low} + {1'b0, best_high}) >> 1);
+            loop <= LOOP_ZERO;
+            loop_time <= '0;
+            knob <= KNOB_AZ;
+            window_start <= 8'sd16;
+            window_max <= 8'sd31;
+            window_limit <= 3'd5;
+            window_coarse <= 1'b0;
+            window_return <= S_ZERO_B;
+            state <= S_WIN_START;
+          end
+
+          S_ZERO_B: begin
+            if (window_found) trim_good[1] <= 5'((window_low + window_high) >>> 1);
+            knob <= KNOB_BZ;
+            window_start <= 8'sd16;
+            window_return <= S_DELAY;
+            state <= S_WIN_START;
+          end
+
+          // Find both delay edges at the chosen boost and VT
+          S_DELAY: begin
+            if (knob == KNOB_BZ) begin
+              if (window_found) trim_good[4] <= 5'((window_low + window_high) >>> 1);
+              loop <= LOOP_DELAY;
+              loop_time <= '0;
+              knob <= KNOB_DELAY;
+              window_start <= 8'sd8;
+              window_max <= 8'sd15;
+              window_limit <= 3'd4;
+              window_return <= S_DELAY;
+              state <= S_WIN_START;
+            end else begin
+              if (window_found) begin
+                delay_good <= 4'((window_low + window_high) >>> 1);
+                delay_low <= window_low[3:0];
+                delay_high <= window_high[3:0];
+              end
+              fifo_reset <= 1'b1;
+              wait_count <= 8'd4;
+              state <= S_FIFO_RESET;
+            end
+          end
+
+          // Restart the FIFO after the last trim change
+          S_FIFO_RESET:
+            if (wait_count != 8'd0) begin
+              wait_count <= wait_count - 8'd1;
+            end else begin
+              fifo_reset <= 1'b0;
+              state <= S_VT_AGAIN;
+            end
+
+          S_VT_AGAIN: begin
+            loop <= LOOP_VT;
+            loop_time <= '0;
+            knob <= KNOB_VT;
+            window_start <= 8'(vt_good);
+            window_max <= 8'sd63;
+            window_limit <= 3'd6;
+            window_coarse <= 1'b1;
+            window_return <= S_VT_SET;
+            wait_count <= FIFO_WAIT;
+            state <= S_WIN_START;
+          end
+
+          S_VT_SET: begin
+            if (window_found) begin
+              vt_good <= 6'((window_low + window_high) >>> 1);
+              best_low <= window_low[5:0];
+              best_high <= window_high[5:0];
+            end
+            loop <= LOOP_ALIGN;
+            loop_time <= '0;
+            state <= S_ALIGN;
+          end
+
+          // Find the alignment word's rotation, shift it out, and confirm
+          S_ALIGN: begin
+            resume <= S_ALIGN_CHECK;
+            wait_count <= CODE_WAIT;
+            state <= S_MEASURE;
+          end
+
+          S_ALIGN_CHECK:
+            if (aligned && rotation == 4'd0) begin
+              state <= S_TRAINED;
+            end else begin
+              if (aligned) shift <= shift + rotation;
+              state <= S_ALIGN;
+            end
+
+          S_TRAINED: begin
+            loop <= LOOP_NONE;
+            trained <= 1'b1;
+            done <= 1'b1;
+          end
+
+          S_STOPPED: loop <= LOOP_NONE;
+
+          // Measure one point: let the codes settle, then ask the meter and wait for its answer
+          S_MEASURE:
+            if (wait_count != 8'd0) begin
+              wait_count <= wait_count - 8'd1;
+            end else begin
+              request <= ~request;
+              state <= S_MEASURE_WAIT;
+            end
+
+          S_MEASURE_WAIT:
+            if (done_seen != done_previous) begin
+              errors <= meter_errors;
+              ones[0] <= meter_ones_a1;
+              ones[1] <= meter_ones_a0;
+              ones[2] <= meter_ones_b1;
+              ones[3] <= meter_ones_b0;
+              aligned <= meter_aligned;
+              rotation <= meter_rotation;
+              state <= resume;
+            end
+
+          // Window search: test the start, or scan VT coarsely, then bisect each edge
+          S_WIN_START: begin
+            probing <= 1'b1;
+            probe <= window_start;
+            window_found <= 1'b0;
+            resume <= S_WIN_TEST;
+            if (wait_count < CODE_WAIT) wait_count <= CODE_WAIT;
+            state <= S_MEASURE;
+          end
+
+          S_WIN_TEST:
+            if (clean) begin
+              window_centre <= probe;
+              window_good <= probe;
+              window_bad <= -8'sd1;
+              window_steps <= '0;
+              state <= S_WIN_LOW;
+            end else if (window_coarse) begin
+              coarse_index <= '0;
+              run_length <= '0;
+              best_length <= '0;
+              probe <= 8'sd8;
+              resume <= S_WIN_COARSE;
+              wait_count <= CODE_WAIT;
+              state <= S_MEASURE;
+            end else begin
+              probing <= 1'b0;
+              state <= window_return;
+            end
+
+          S_WIN_COARSE: begin
+            if (clean) begin
+              run_length <= run_length + 3'd1;
+              if (run_length == 3'd0) run_start <= coarse_index;
+              if (run_length + 3'd1 > best_length) begin
+                best_length <= run_length + 3'd1;
+                best_start <= (run_length == 3'd0) ? coarse_index : run_start;
+              end
+            end else begin
+              run_length <= '0;
+            end
+            if (coarse_index != 3'd6) begin
+              coarse_index <= coarse_index + 3'd1;
+              probe <= probe + 8'sd8;
+              resume <= S_WIN_COARSE;
+              wait_count <= CODE_WAIT;
+              state <= S_MEASURE;
+            end else begin
+              state <= S_WIN_PICK;
+            end
+          end
+
+          // Start from the middle clean point of the longest clean run
+          S_WIN_PICK:
+            if (best_length == 3'd0) begin
+              probing <= 1'b0;
+              state <= window_return;
+            end else begin
+              window_centre <= 8'sd8 * (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1);
+              window_good <= 8'sd8 * (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1);
+              window_bad <= -8'sd1;
+              window_steps <= '0;
+              state <= S_WIN_LOW;
+            end
+
+          S_WIN_LOW:
+            if (window_good - window_bad <= 8'sd1 || window_steps == window_limit) begin
+              window_low <= window_good;
+              window_steps <= '0;
+              window_bad <= window_max + 8'sd1;
+              window_high <= window_centre;
+              state <= S_WIN_HIGH;
+            end else begin
+              probe <= window_mid_low;
+              window_steps <= window_steps + 3'd1;
+              resume <= S_WIN_LOW_STEP;
+              wait_count <= CODE_WAIT;
+              state <= S_MEASURE;
+            end
+
+          S_WIN_LOW_STEP: begin
+            if (clean) window_good <= probe;
+            else       window_bad <= probe;
+            state <= S_WIN_LOW;
+          end
+
+          S_WIN_HIGH:
+            if (window_bad - window_high <= 8'sd1 || window_steps == window_limit) begin
+              window_found <= 1'b1;
+              probing <= 1'b0;
+              state <= window_return;
+            end else begin
+              probe <= (window_high + window_bad) >>> 1;
+              window_steps <= window_steps + 3'd1;
+              resume <= S_WIN_HIGH_STEP;
+              wait_count <= CODE_WAIT;
+              state <= S_MEASURE;
+            end
+
+          S_WIN_HIGH_STEP: begin
+            if (clean) window_high <= probe;
+            else       window_bad <= probe;
+            state <= S_WIN_HIGH;
+          end
+
+          default: state <= S_IDLE;
+        endcase
+      end
+    end
+
+  // Drive the codes from flip-flops
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      bst <= 3'd0;
+      vt <= 6'd24;
+      delay <= 4'd8;
+      trim <= {6{5'd16}};
+      cal <= 1'b0;
+    end else begin
+      bst <= eye_running ? boost_trial : bst_good;
+      vt <= calibrating ? 6'd0 : (probing && knob == KNOB_VT) ? probe[5:0] : vt_good;
+      delay <= (probing && knob == KNOB_DELAY) ? probe[3:0] : delay_good;
+      trim[4:0]   <= calibrating ? cal_code[0] : trim_good[0];
+      trim[9:5]   <= (probing && knob == KNOB_AZ) ? probe[4:0] : trim_good[1];
+      trim[14:10] <= calibrating ? cal_code[1] : trim_good[2];
+      trim[19:15] <= calibrating ? cal_code[2] : trim_good[3];
+      trim[24:20] <= (probing && knob == KNOB_BZ) ? probe[4:0] : trim_good[4];
+      trim[29:25] <= calibrating ? cal_code[3] : trim_good[5];
+      cal <= calibrating || cal_manual;
+    end
+
+  // Register views
+  assign codes_word  = {shift, 3'd0, cal_manual, 4'd0, delay_good, 2'd0, vt_good, 5'd0, bst_good};
+  assign trims_word  = {2'd0, trim_good[5], trim_good[4], trim_good[3], trim_good[2], trim_good[1], trim_good[0]};
+  assign status_word = {8'd0, 2'd0, range_flags, 1'b0, reason, 1'b0, loop, done, flagged, trained, state};
+  assign window_word = {5'd0, best_boost, delay_high, delay_low, 2'd0, best_high, 2'd0, best_low};
+endmodule

@@ -1,0 +1,77 @@
+// Transmit patterns and 2:1 to the word clock
+
+module iwashi_tx
+  import iwashi_pkg::*;
+#(
+  parameter int LANES = 8
+) (
+  input  logic                clk,
+  input  logic                rst_clk,
+  input  logic                tx_clk250,
+  input  logic                rst_tx,
+  input  logic [LANES*2-1:0]  pattern,
+  input  logic [LANES*32-1:0] tx_data,
+  output logic [LANES*16-1:0] tx_word
+);
+  localparam logic [1:0] PATTERN_OFF   = 2'd0;
+  localparam logic [1:0] PATTERN_USER  = 2'd1;
+  localparam logic [1:0] PATTERN_PRBS  = 2'd2;
+  localparam logic [1:0] PATTERN_ALIGN = 2'd3;
+
+  logic [6:0]          prbs_history;
+  logic [31:0]         prbs_stream;
+  logic [LANES*32-1:0] level_word;
+  logic                word_toggle;
+
+  // Run one PRBS7 for every lane, 32 bits a word
+  always_ff @(posedge clk or posedge rst_clk)
+    if (rst_clk) begin
+      prbs_history <= PRBS_SEED;
+      prbs_stream    <= '0;
+    end else begin
+      {prbs_history, prbs_stream} <= prbs7_next(prbs_history);
+    end
+
+  // Pick each lane's pattern and map it to levels
+  always_ff @(posedge clk or posedge rst_clk)
+    if (rst_clk) begin
+      level_word  <= '0;
+      word_toggle <= 1'b0;
+    end else begin
+      word_toggle <= ~word_toggle;
+      for (int l = 0; l < LANES; l++)
+        case (pattern[2*l +: 2])
+          PATTERN_USER:  level_word[32*l +: 32] <= gray_to_level(tx_data[32*l +: 32]);
+          PATTERN_PRBS:  level_word[32*l +: 32] <= gray_to_level(stream_to_word(prbs_stream));
+          PATTERN_ALIGN: level_word[32*l +: 32] <= gray_to_level(ALIGN_WORD);
+          default:       level_word[32*l +: 32] <= '0;
+        endcase
+    end
+
+  // Find the first half of each clk cycle.
+  // The falling edge of tx_clk250 sits midway between the rising edges that clk and tx_clk250 share, so
+  // the toggle is read there free of the race between the two clocks, and the low half is taken on the
+  // next rising edge, 4 ns after level_word changed.
+  logic toggle_falling, toggle_previous;
+  logic [LANES*16-1:0] high_half;
+
+  always_ff @(negedge tx_clk250 or posedge rst_tx)
+    if (rst_tx) toggle_falling <= 1'b0;
+    else        toggle_falling <= word_toggle;
+
+  always_ff @(posedge tx_clk250 or posedge rst_tx)
+    if (rst_tx) begin
+      toggle_previous <= 1'b0;
+      high_half       <= '0;
+      tx_word         <= '0;
+    end else begin
+      toggle_previous <= toggle_falling;
+      if (toggle_falling != toggle_previous)
+        for (int l = 0; l < LANES; l++) begin
+          tx_word[16*l +: 16]   <= level_word[32*l +: 16];
+          high_half[16*l +: 16] <= level_word[32*l + 16 +: 16];
+        end
+      else
+        tx_word <= high_half;
+    end
+endmodule
