@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 RUNS := build/runs
 
-.PHONY: all lane test sizing channel ctle clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean
+.PHONY: all lane test sizing channel ctle clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test
 
 all: test lane
 
@@ -44,6 +44,25 @@ channel:
 
 ctle:
 	$(SIGNOFF) sim signoff/iwashi.toml ctle --corner $(CORNER)
+
+# Lane logic
+RTL := rtl/iwashi_pkg.sv rtl/iwashi_sync.sv rtl/iwashi_tx.sv rtl/iwashi_rx_fifo.sv rtl/iwashi_rx_lane.sv \
+	rtl/iwashi_trim_walk.sv rtl/iwashi_train_lane.sv rtl/iwashi_logic.sv
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+rtl:
+	test -f $(LIBERTY)
+	mkdir -p $(RUNS)/rtl
+	yosys -q -l $(RUNS)/rtl/yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $(RTL) --top iwashi_logic; \
+		synth -top iwashi_logic -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+		opt_clean; check -assert; tee -o $(RUNS)/rtl/stat.txt stat -liberty $(LIBERTY)"
+	@awk '/cells$$/ && !done {print "cells = " $$1; done = 1}' $(RUNS)/rtl/stat.txt | grep . 
+
+reset:
+	bash benches/reset.sh
+
+rtl-test:
+	bash tests/rtl/run.sh
 
 clock:
 	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)
