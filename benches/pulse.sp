@@ -18,18 +18,21 @@ vddtx vddtx 0 {vdd}
 vddrx vddrx 0 {vdd}
 
 * driver inputs
-* Level index 2*b1 + b0: level 0 to 1 ns, one symbol of level 3 at 1 ns, level 0 to 8 ns, then 2.5 ns each of
-* levels 1, 2 and 3 for the DC levels. Edges of 30 ps through 400 ohm stand for the mux2's output inverter.
-vb1 b1src 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.485n {vdd} 1.515n 0 10.485n 0 10.515n {vdd})
-vb0 b0src 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.485n {vdd} 1.515n 0 7.985n 0 8.015n {vdd} 10.485n {vdd} 10.515n 0
-+ 12.985n 0 13.015n {vdd})
+* Level index 2*b1 + b0: level 0, then one symbol of level 3 from 1 ns to 1.5 ns. Edges of 30 ps through 400 ohm
+* stand for the mux2's output inverter.
+vb1 b1src 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.485n {vdd} 1.515n 0)
+vb0 b0src 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.485n {vdd} 1.515n 0)
 rb1 b1src b1 400 $ mux2 output nfet w=2
 rb0 b0src b0 400 $ mux2 output nfet w=2
 
 * driver, pads and package trace
+* vinjp and vinjn are 0 V in the transient and carry the differential stimulus of the AC runs, with the
+* driver's own output impedance behind them.
 xsst b1 b0 b1b b0b sstp sstn vddtx 0 sst
-xpad_txp padtxp sstp vddtx 0 pad
-xpad_txn padtxn sstn vddtx 0 pad
+vinjp sstp sstp_pad dc 0 ac 0.5
+vinjn sstn sstn_pad dc 0 ac -0.5
+xpad_txp padtxp sstp_pad vddtx 0 pad
+xpad_txn padtxn sstn_pad vddtx 0 pad
 xchan padtxp padtxn padrxp padrxn trace12mm
 xpad_rxp padrxp rxp vddrx 0 pad
 xpad_rxn padrxn rxn vddrx 0 pad
@@ -78,12 +81,44 @@ xsl6 outp outn vtn vtp clk trimhi trimlo trimlo trimlo trimlo sl6p sl6n vddrx 0 
 .control
 set wr_singlescale
 set wr_vecnames
-
-* one transient a boost code
 let supply = @vddrx[dc]
 let code = 0
-while code < 8
+let high2 = 0
+let high1 = 0
+let high0 = 0
+
+* pulse at the reference boost code 4
+* The step is held at 5 ps, where the pulse agrees with a 2 ps run within 2 mV.
+alter vbst2 dc = $&supply
+echo pulse bench: transient at boost code 4
+tran 5p 8n 0 5p
+linearize v(outp) v(outn)
+let vout = 1000*(v(outp) - v(outn))
+wrdata pulse_tran.dat vout
+destroy all
+setplot const
+
+* DC levels 0 to 3
+echo pulse bench: DC levels
+let level = 0
+while level < 4
+  let b1level = floor(level/2) * supply
+  let b0level = (level - 2*floor(level/2)) * supply
+  alter @vb1[pwl] = [ 0 $&b1level 1n $&b1level ]
+  alter @vb0[pwl] = [ 0 $&b0level 1n $&b0level ]
+  op
+  let value = 1000*(v(outp) - v(outn))
+  set levelname = "$&const.level"
+  echo level{$levelname}_mv = $&value
+  destroy all
   setplot const
+  let level = level + 1
+end
+
+* small-signal transfer at each boost code, at level 0
+alter @vb1[pwl] = [ 0 0 1n 0 ]
+alter @vb0[pwl] = [ 0 0 1n 0 ]
+while code < 8
   let high2 = floor(code/4) * supply
   let high1 = (floor(code/2) - 2*floor(code/4)) * supply
   let high0 = (code - 2*floor(code/2)) * supply
@@ -91,15 +126,20 @@ while code < 8
   alter vbst1 dc = $&high1
   alter vbst0 dc = $&high0
   set name = "$&code"
-  echo pulse bench: boost code $name
-  tran 5p 15.5n
-  linearize v(outp) v(outn)
-  let vout = 1000*(v(outp) - v(outn))
-  wrdata pulse_code{$name}.dat vout
+  echo pulse bench: AC at boost code $name
+  ac dec 40 10meg 40g
+  let hre = real(v(outp) - v(outn))
+  let him = imag(v(outp) - v(outn))
+  wrdata ac_code{$name}.dat hre him
   destroy all
   setplot const
   let code = code + 1
 end
+* output noise at the top code, the widest band
+echo pulse bench: noise at boost code 7
+noise v(outp,outn) vinjp dec 20 10meg 20g
+let noise_mv = 1000*onoise_total
+echo ctle_noise_mv = $&noise_mv
 echo pulse bench: done
 .endc
 

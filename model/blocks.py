@@ -17,14 +17,16 @@ BENCHES = ROOT / "benches"
 PULSE_STEP_PS = 10.0
 UI_PS = 500.0
 
-# timing of the pattern in benches/pulse.sp
+# pattern and reference code of benches/pulse.sp
 LAUNCH_NS = 1.0
 PULSE_END_NS = 8.0
-LEVEL_ENDS_NS = {1: 10.5, 2: 13.0, 3: 15.5}
+REFERENCE_CODE = 4
 SETTLED_NS = 0.2
+LEVEL_FIGURES = [f"level{level}_mv" for level in range(4)]
+PULSE_FIGURES = LEVEL_FIGURES + ["ctle_noise_mv"]
 
 # assumed where no bench gives them
-NOISE_MV_RMS = 1.0
+SLICER_NOISE_MV_RMS = 1.0
 JITTER_PS_RMS = 2.0
 
 
@@ -78,6 +80,9 @@ def run_ngspice(deck, directory):
     deck = Path(deck)
     log = Path(directory) / (deck.stem + ".log")
     progress(f"running ngspice on {deck.name}")
+
+    # one thread a run, and the kit's HSPICE compatibility, as signoff starts ngspice
+    (Path(directory) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle,
                               stderr=subprocess.STDOUT, check=False)
@@ -110,20 +115,32 @@ def figures(text, names, bench):
 
 # Pulse response
 
-def read_wave(path):
+def read_columns(path, columns, minimum_rows):
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path} was not written")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
-        raise ValueError(f"{path}: unreadable wave ({error})") from None
-    if data.shape[1] != 2 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected two finite columns of time and voltage")
+        raise ValueError(f"{path}: unreadable ({error})") from None
+    if data.shape[1] != columns or data.shape[0] < minimum_rows or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected {columns} finite columns and at least {minimum_rows} rows")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise ValueError(f"{path}: the first column must rise")
+    return data
+
+
+def read_wave(path):
+    data = read_columns(path, 2, 100)
     t, v = data[:, 0] * 1e9, data[:, 1]
-    if not np.all(np.diff(t) > 0) or t[-1] < LEVEL_ENDS_NS[3] - 1e-3:
-        raise ValueError(f"{path}: the wave must rise in time and reach {LEVEL_ENDS_NS[3]} ns")
+    if t[0] > 0.5 or t[-1] < PULSE_END_NS - 1e-3:
+        raise ValueError(f"{path}: the wave must span 0.5 to {PULSE_END_NS} ns")
     return t, v
+
+
+def read_transfer(path):
+    data = read_columns(path, 3, 20)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
 def settled(t, v, end_ns):
@@ -144,42 +161,78 @@ def compression_of(levels):
     return (1 - 3 * ratio) / (1 / 9 - 3 * ratio)
 
 
-def pulse_from_wave(t, v):
-    """Pulse at the 10 ps grid from the launch, its compression and the four DC levels."""
+def _interpolate_transfer(f, h, freqs):
+    """Complex transfer at freqs, linear in log f, held at the ends of the sweep."""
+    x = np.log10(np.clip(freqs, f[0], f[-1]))
+    return np.interp(x, np.log10(f), h.real) + 1j * np.interp(x, np.log10(f), h.imag)
+
+
+def pulse_at_code(t, v, transfers, code, reference=REFERENCE_CODE, step_ps=PULSE_STEP_PS):
+    """Pulse at a boost code from the transient pulse at the reference code.
+
+    p_b = IFFT(FFT(p_ref) H_b/H_ref), where H is the small-signal transfer from the driver's output to the
+    slicer input. The time grid starts at the symbol's launch.
+    """
     baseline = settled(t, v, LAUNCH_NS - 0.01)
-    levels = [baseline] + [settled(t, v, LEVEL_ENDS_NS[level]) for level in (1, 2, 3)]
-    k = compression_of(levels)
-    grid = LAUNCH_NS + np.arange(0, (PULSE_END_NS - LAUNCH_NS) * 1e3, PULSE_STEP_PS) * 1e-3
+    fine_ps = 5.0
+    grid = LAUNCH_NS + np.arange(0, (PULSE_END_NS - LAUNCH_NS) * 1e3, fine_ps) * 1e-3
     pulse = np.interp(grid, t, v) - baseline
+    if code != reference:
+        f, h = transfers[code]
+        f_ref, h_ref = transfers[reference]
+        if f.shape != f_ref.shape or not np.allclose(f, f_ref):
+            raise ValueError(f"AC sweeps of codes {code} and {reference} differ")
+        padded = 4 * pulse.size
+        freqs = np.fft.rfftfreq(padded, d=fine_ps * 1e-12)
+        ratio = _interpolate_transfer(f, h / h_ref, freqs)
+        pulse = np.fft.irfft(np.fft.rfft(pulse, padded) * ratio, padded)[:pulse.size]
+    keep = int(round(step_ps / fine_ps))
+    return pulse[::keep]
 
-    # scale to the linear part, so that the cursors' DC sum less k gives the measured outer span
+
+def pulse_responses(directory, levels, reference=REFERENCE_CODE):
+    """Pulses of every boost code, scaled to their linear part, and the compression."""
+    t, v = read_wave(Path(directory) / "pulse_tran.dat")
+    transfers = {code: read_transfer(Path(directory) / f"ac_code{code}.dat") for code in range(BOOST_CODES)}
+    k = compression_of(levels)
     per_ui = int(round(UI_PS / PULSE_STEP_PS))
-    step_final = pulse.reshape(-1, per_ui).sum(axis=0).mean()
-    scale = (levels[3] - levels[0]) / ((1 - k) * step_final)
-    return pulse * scale, k, levels, scale
-
-
-def pulse_responses(directory):
-    pulses, compression, report = [], [], []
+    pulses, report = [], []
     for code in range(BOOST_CODES):
-        t, v = read_wave(Path(directory) / f"pulse_code{code}.dat")
-        pulse, k, levels, scale = pulse_from_wave(t, v)
-        pulses.append([round(float(x), 4) for x in pulse])
-        compression.append(round(k, 5))
-        report.append((code, levels, k, scale, float(pulse.max())))
-    return pulses, compression, report
+        pulse = pulse_at_code(t, v, transfers, code, reference)
+
+        # scale to the linear part, so that the cursors' DC sum less k gives the measured outer span
+        whole = pulse.size // per_ui * per_ui
+        step_final = pulse[:whole].reshape(-1, per_ui).sum(axis=0).mean()
+        scale = (levels[3] - levels[0]) / ((1 - k) * step_final)
+        pulses.append([round(float(x), 4) for x in pulse * scale])
+        report.append((code, scale, float((pulse * scale).max())))
+    return pulses, [round(k, 5)] * BOOST_CODES, report
 
 
 # Block benches
 
 def run_pulse(directory, header, netlist, cells):
     deck = bench_deck(BENCHES / "pulse.sp", directory, header, netlist, cells)
-    run_ngspice(deck, directory)
-    pulses, compression, report = pulse_responses(directory)
-    for code, levels, k, scale, peak in report:
-        shown = " ".join(f"{level:.1f}" for level in levels)
-        progress(f"boost {code}: DC levels {shown} mV, compression {k:.4f}, peak {peak:.1f} mV, "
-                 f"pulse scaled by {scale:.4f}")
+    text = run_ngspice(deck, directory)
+    found = figures(text, PULSE_FIGURES, "pulse")
+    pulses, compression = pulses_with_report(directory, [found[name] for name in LEVEL_FIGURES])
+    return pulses, compression, found["ctle_noise_mv"]
+
+
+def total_noise(ctle_noise_mv):
+    """Front-end noise from .noise and the slicer's own, assumed, added in power."""
+    noise = math.hypot(ctle_noise_mv, SLICER_NOISE_MV_RMS)
+    progress(f"noise at the slicer input {noise:.2f} mV rms: front end {ctle_noise_mv:.2f} mV from .noise at "
+             f"boost code 7, slicer {SLICER_NOISE_MV_RMS} mV assumed")
+    return noise
+
+
+def pulses_with_report(directory, levels):
+    pulses, compression, report = pulse_responses(directory, levels)
+    shown = " ".join(f"{level:.1f}" for level in levels)
+    progress(f"DC levels {shown} mV, compression {compression[0]:.4f}")
+    for code, scale, peak in report:
+        progress(f"boost {code}: pulse peak {peak:.1f} mV, scaled by {scale:.4f} to the DC span")
     return pulses, compression
 
 
@@ -199,15 +252,29 @@ SLICER_FIGURES = ["offset_untrimmed_mv", "trim_step_mv", "clk_to_q_ps"]
 DAC_FIGURES = ["full_scale_mv", "step_mv"]
 
 
+def mismatch_header(header, seed, directory):
+    """Copy of the corner header with device mismatch on and its own seed."""
+    text = Path(header).read_text()
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
+    seeding = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.MULTILINE | re.IGNORECASE)
+    if not switch.search(text) or not seeding.search(text):
+        raise ValueError(f"{header} sets no MC_MM_SWITCH=0 or no seed to replace")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    text = seeding.sub(f".option seed={seed}", text)
+    path = Path(directory) / f"header_seed{seed}.spice"
+    path.write_text(text)
+    return path
+
+
 def offset_sigma(directory, header, netlist, cells, samples):
     """Sample sigma of the untrimmed offset over seeded mismatch runs of the slicer bench."""
+    if samples < 2:
+        raise ValueError("the offset sigma needs at least two mismatch samples")
     offsets = []
     for seed in range(1, samples + 1):
-        folder = Path(directory) / f"slicer_mismatch{seed}"
+        folder = Path(directory) / f"slicer_seed{seed}"
         folder.mkdir(parents=True, exist_ok=True)
-        switch = folder / "mismatch.spice"
-        switch.write_text(f".param MC_MM_SWITCH=1\n.option seed={seed}\n")
-        deck = bench_deck(BENCHES / "slicer.sp", folder, header, netlist, list(cells) + [switch])
+        deck = bench_deck(BENCHES / "slicer.sp", folder, mismatch_header(header, seed, folder), netlist, cells)
         text = run_ngspice(deck, folder)
         offsets.append(figures(text, ["offset_untrimmed_mv"], "slicer")["offset_untrimmed_mv"])
     sigma = float(np.std(offsets, ddof=1))
@@ -221,12 +288,13 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=4):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     progress(f"block benches at {corner} in {run_dir}")
-    pulses, compression = run_pulse(run_dir, header, netlist, cells)
+    pulses, compression, ctle_noise = run_pulse(run_dir, header, netlist, cells)
     clock = run_block("clock", "clock.sp", CLOCK_FIGURES, run_dir, header, netlist, cells)
     slicer = run_block("slicer", "slicer.sp", SLICER_FIGURES, run_dir, header, netlist, cells)
     dac = run_block("dac", "dac.sp", DAC_FIGURES, run_dir, header, netlist, cells)
     sigma = offset_sigma(run_dir, header, netlist, cells, mismatch_samples)
-    progress(f"assumed noise {NOISE_MV_RMS} mV rms at the slicer input and jitter {JITTER_PS_RMS} ps rms")
+    noise = total_noise(ctle_noise)
+    progress(f"assumed random jitter {JITTER_PS_RMS} ps rms")
     run = f"block benches at {corner}, {run_dir}"
     return CornerParams(
         corner=corner,
@@ -241,14 +309,15 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=4):
         trim_step_mv=slicer["trim_step_mv"],
         offset_mv=slicer["offset_untrimmed_mv"],
         offset_sigma_mv=sigma,
-        noise_mv_rms=NOISE_MV_RMS,
+        noise_mv_rms=round(noise, 3),
         jitter_ps_rms=JITTER_PS_RMS,
         clk_to_q_ps=slicer["clk_to_q_ps"],
         duty_clk_pct=clock["duty_clk_pct"],
         duty_clkb_pct=clock["duty_clkb_pct"],
         ui_ps=UI_PS,
         sources={
-            "pulse_mv": f"benches/pulse.sp, {run}",
+            "pulse_mv": f"benches/pulse.sp, transient at boost code {REFERENCE_CODE} and the AC transfer ratio "
+                        f"for the other codes, {run}",
             "compression": f"benches/pulse.sp DC levels, {run}",
             "phase_code_ui": f"benches/clock.sp, {run}",
             "trim_step_mv": f"benches/slicer.sp, nominal, {run}",
@@ -256,7 +325,8 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=4):
             "offset_sigma_mv": f"benches/slicer.sp, {mismatch_samples} mismatch samples, seeds 1 to "
                                f"{mismatch_samples}, {run}",
             "vt_full_scale_mv": f"benches/dac.sp, {run}",
-            "noise_mv_rms": "assumed, slicer input-referred noise of the architecture's budget",
+            "noise_mv_rms": f"benches/pulse.sp .noise of the front end at boost code 7 ({ctle_noise:.2f} mV), "
+                            f"added in power to an assumed {SLICER_NOISE_MV_RMS} mV of slicer noise, {run}",
             "jitter_ps_rms": "assumed, the architecture's random-jitter budget",
         },
     )
@@ -309,19 +379,25 @@ def typed_case(directory, typed_path, corner):
     typed = json.loads(Path(typed_path).read_text())
     if not isinstance(typed, dict) or not isinstance(typed.get("sources"), dict):
         raise ValueError(f"{typed_path}: a JSON object of figures with their sources is needed")
-    pulses, compression, report = pulse_responses(directory)
-    for code, levels, k, scale, peak in report:
-        shown = " ".join(f"{level:.1f}" for level in levels)
-        progress(f"boost {code}: DC levels {shown} mV, compression {k:.4f}, peak {peak:.1f} mV")
+    log = Path(directory) / "pulse.log"
+    if not log.exists():
+        raise FileNotFoundError(f"{log} holds no pulse bench run")
+    found = figures(log.read_text(errors="replace"), PULSE_FIGURES, "pulse")
+    pulses, compression = pulses_with_report(directory, [found[name] for name in LEVEL_FIGURES])
+    noise = total_noise(found["ctle_noise_mv"])
     figures_in = dict(typed)
     figures_in["phase_code_ui"] = {int(code): value for code, value in typed["phase_code_ui"].items()}
     sources = dict(typed["sources"])
     run = Path(directory).resolve()
     run = run.relative_to(ROOT) if ROOT in run.parents else run
-    sources["pulse_mv"] = f"benches/pulse.sp at {corner} on the schematic, ngspice waves in {run}"
-    sources["compression"] = f"benches/pulse.sp DC levels at {corner} on the schematic, waves in {run}"
+    sources["pulse_mv"] = (f"benches/pulse.sp at {corner} on the schematic, run in {run}: transient at boost "
+                           f"code {REFERENCE_CODE}, other codes through the AC transfer ratio")
+    sources["compression"] = f"benches/pulse.sp DC levels at {corner} on the schematic, run in {run}"
+    sources["noise_mv_rms"] = (f"benches/pulse.sp .noise of the front end at boost code 7 "
+                               f"({found['ctle_noise_mv']:.2f} mV) at {corner}, added in power to an assumed "
+                               f"{SLICER_NOISE_MV_RMS} mV of slicer noise")
     figures_in.update(corner=corner, pulse_step_ps=PULSE_STEP_PS, pulse_mv=pulses, compression=compression,
-                      ui_ps=UI_PS, sources=sources)
+                      noise_mv_rms=round(noise, 3), ui_ps=UI_PS, sources=sources)
     return CornerParams(**figures_in)
 
 

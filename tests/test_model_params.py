@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import compression_of, figures, pulse_from_wave
+from model.blocks import compression_of, figures, pulse_at_code, read_transfer, read_wave
 from model.params import load_case, save_case
 from model_params import make_params
 
@@ -72,17 +72,45 @@ def test_compression_known_answers():
         compression_of([-300.0, 100.0, -100.0, 300.0])
 
 
-def test_pulse_from_wave_scales_to_the_dc_span():
-    # a 400 mV one-UI pulse launched at 1 ns and reaching the output 0.3 ns later, on -200 mV,
-    # then DC levels -200, -66.7, 66.7 and 200 mV
-    t = np.arange(0, 15.5001, 0.005)
-    v = np.full_like(t, -200.0)
-    v[(t >= 1.3) & (t < 1.8)] += 400.0
-    v[(t >= 8.0) & (t < 10.5)] = -200 / 3
-    v[(t >= 10.5) & (t < 13.0)] = 200 / 3
-    v[t >= 13.0] = 200.0
-    pulse, k, levels, scale = pulse_from_wave(t, v)
-    assert k == pytest.approx(0.0, abs=1e-9)
-    assert scale == pytest.approx(1.0, abs=0.01)
-    assert pulse.max() == pytest.approx(400.0, rel=0.01)
-    assert np.argmax(pulse) * 10.0 == pytest.approx(300.0, abs=10.0)
+def launch_wave():
+    """A 400 mV one-UI pulse with 50 ps edges reaching the output 0.3 ns after its launch at 1 ns, on -200 mV."""
+    t = np.arange(0, 8.0001, 0.005)
+    rise = np.clip((t - 1.275) / 0.05, 0, 1)
+    fall = np.clip((t - 1.775) / 0.05, 0, 1)
+    return t, -200.0 + 400.0 * (rise - fall)
+
+
+def flat_transfers(gain, delay_ps=0.0):
+    f = np.logspace(7, 10.6, 60)
+    reference = np.ones_like(f) + 0j
+    other = gain * np.exp(-2j * np.pi * f * delay_ps * 1e-12)
+    return {4: (f, reference), 0: (f, other)}
+
+
+def test_pulse_at_reference_code_starts_at_launch():
+    t, v = launch_wave()
+    pulse = pulse_at_code(t, v, flat_transfers(1.0), 4)
+    assert pulse.size == 700
+    assert pulse.max() == pytest.approx(400.0)
+    assert np.flatnonzero(pulse > 200)[0] * 10.0 == pytest.approx(310.0, abs=10.0)
+
+
+def test_pulse_at_other_code_follows_the_transfer_ratio():
+    t, v = launch_wave()
+    doubled = pulse_at_code(t, v, flat_transfers(2.0), 0)
+    assert doubled.max() == pytest.approx(800.0, rel=0.01)
+
+    # a ratio of exp(-j w 100 ps) delays the pulse by 100 ps
+    delayed = pulse_at_code(t, v, flat_transfers(1.0, delay_ps=100.0), 0)
+    assert np.flatnonzero(delayed > 200)[0] * 10.0 == pytest.approx(410.0, abs=10.0)
+
+
+def test_garbled_waves_fail(tmp_path):
+    (tmp_path / "wave.dat").write_text("time vout\n0 1\n1e-9 x\n")
+    with pytest.raises(ValueError):
+        read_wave(tmp_path / "wave.dat")
+    (tmp_path / "ac.dat").write_text("frequency hre him\n" + "1e7 1 0\n" * 30)
+    with pytest.raises(ValueError):
+        read_transfer(tmp_path / "ac.dat")
+    with pytest.raises(FileNotFoundError):
+        read_wave(tmp_path / "nowave.dat")
