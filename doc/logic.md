@@ -1,39 +1,191 @@
 # Lane logic
 
-The lane logic is not written yet. This page holds the rules that it must follow, so that the RTL, its bench
-and the model are written against them. Until it exists, the lane runs at the hand-set codes of
-`benches/lane_codes.toml`.
+The lane logic trains and runs a group of 8 lanes. It is synthesisable SystemVerilog in `rtl/`, with the top
+module `iwashi_logic` and the parameter `LANES = 8`. It holds the register block, the transmit patterns and the
+2:1 to the serialisers, each lane's receive FIFO, barrel shift, Gray decode and PRBS checker, the delay trim
+walk, and a training sequencer that runs every lane at once with its own loop state.
 
-## Clocks
+| File | Contents |
+|---|---|
+| `rtl/iwashi_logic.sv` | Top level, register block, lock wait and group control |
+| `rtl/iwashi_train_lane.sv` | Training sequencer of one lane |
+| `rtl/iwashi_rx_lane.sv` | Receive FIFO, barrel shift, Gray decode, PRBS checker and the meter |
+| `rtl/iwashi_rx_fifo.sv` | 8-entry FIFO with Gray pointers |
+| `rtl/iwashi_tx.sv` | PRBS7 generator, pattern select, Gray mapping and 2:1 |
+| `rtl/iwashi_trim_walk.sv` | Delay trim walk in the lane's word clock |
+| `rtl/iwashi_sync.sv` | Bit, reset and code synchronisers |
+| `rtl/iwashi_pkg.sv` | Alignment word, PRBS7, Gray and rotation functions |
 
-The logic runs at 125 MHz for 8 lanes. Each lane's 16-bit receive word at 250 MHz is written into an 8-entry
-FIFO with Gray pointers from that lane's receive word clock, which follows the lane's delay trim. The common
-receive 125 MHz clock that reads every FIFO must be divided from the forwarded clock ahead of the lane trims.
-It must never be the receiving die's own transmit clock, because the two dies need not share a reference, and a
-100 ppm offset would use up a half-full FIFO in about 160 µs. The logic bench must run with the local transmit
-clock offset in frequency from the forwarded clock.
+## Rules
 
-The trim code moves one LSB per word, retimed to the trimmed clock, so that a change never makes a runt. The
-FIFO is reset after the last trim change.
+These rules are requirements on the logic, its bench and the model.
+
+- The logic runs at 125 MHz for 8 lanes. Each lane's 16-bit receive word at 250 MHz is written into an 8-entry
+  FIFO with Gray pointers from that lane's receive word clock, which follows the lane's delay trim.
+- The common receive 125 MHz clock that reads every FIFO must be divided from the forwarded clock ahead of the
+  lane trims. It must never be the receiving die's own transmit clock, because the two dies need not share a
+  reference, and a 100 ppm offset would use up a half-full FIFO in about 160 µs. The logic bench must run with
+  the local transmit clock offset in frequency from the forwarded clock.
+- The trim code moves one LSB per word, retimed to the trimmed clock, so that a change never makes a runt. The
+  FIFO is reset after the last trim change.
+- Training starts once the DLL reports lock. Offset calibration sets VT to 0, closes the CTLE's calibration
+  switches and binary-searches each trim over 64 words a step. The zero slicers are trimmed first in normal
+  mode, then the outer slicers in calibration mode, where the decode passes (t2, t0) on (b1, b0). A slicer whose
+  output keeps its sign at both end codes is flagged.
+- The eye search tests its start point before each bisection and falls back to a coarse VT scan (codes 8 to 56
+  in steps of 8) when the start point has errors. A lane with an empty window at every boost code is flagged.
+- The PRBS checker seeds itself from the received bits. It must count an error whenever seven successive
+  received bits are zero, which PRBS7 never holds, so that a transmitter that holds its data at zero while its
+  clock runs cannot train a lane. Such a lane waits, and is flagged when its time-out runs out.
+- A PRBS cannot set the word boundary. Transmit word N starts at PRBS7 phase 32N mod 127, and since
+  32 × 24 = 6 × 127 + 6, a stream that starts three symbols late is itself a valid PRBS stream, so every barrel
+  shift passes the checker. Alignment must therefore send, after the PRBS, a word that differs from each of its
+  symbol rotations, and set each lane's barrel shift from it. The logic bench must check arbitrary user words
+  from every starting state of the receive divider.
+
+The zero slicers do not yet meet the calibration rule as written, for the reason given under Open points.
+
+## Clocks and resets
+
+You drive five clocks. `clk` runs the registers, the sequencer and the 32-bit transmit side. `tx_clk250` comes
+from the same source with its rising edges on clk's, and clocks `tx_word`. `rx_clk125` is the common receive
+clock, divided from the forwarded clock ahead of the trims, and reads every lane's FIFO. Each `rx_clk250[l]`
+is lane l's word clock from its trimmed clock, and writes that lane's FIFO and steps its delay walk.
+
+`rst` is asserted asynchronously and released by a two-flip-flop synchroniser in each domain. The FIFO of a
+lane also resets from the sequencer, through the same kind of synchroniser on both its sides.
+
+| Crossing | From | To | How |
+|---|---|---|---|
+| Lock, deskew lock, rail | pins | clk | two flip-flops each |
+| Receive words | rx_clk250[l] | rx_clk125 | 8-entry FIFO, write pointer in Gray code through two flip-flops |
+| Delay target | clk | rx_clk250[l] | two flip-flops, taken only when two successive samples agree |
+| Barrel shift | clk | rx_clk125 | as the delay target |
+| Meter request and answer | clk, rx_clk125 | each other | toggle through two flip-flops; the counts stay still until the next request |
+| 32-bit transmit word | clk | tx_clk250 | clk's toggle sampled on tx_clk250's falling edge, word taken 4 ns after it changed |
+
+The FIFO's read side starts once it sees two words written and then reads a pair of words every cycle. Since the
+lane clock and the common clock have the same frequency, the read side keeps the lead it started with, four to
+six words of the eight. A read pointer that the synchronised write pointer shows to be ahead sets the lane's
+`slip` bit.
+
+## Register map
+
+Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserved bits read as 0.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x00 | ID | read | 0x49570100 | |
+| 0x01 | CONTROL | read, write | [0] start training after reset; [1] restart training (write 1, reads 0) | 1 |
+| 0x02 | STATUS | read | [0] train_done, [1] DLL lock, [2] deskew lock, [3] deskew rail, [6:4] group state, [15:8] lane_ok, [23:16] lane_flag | |
+| 0x03 | TX_PATTERN | read, write | lane l at [2l+1:2l]: 0 zeros, 1 user word, 2 PRBS7, 3 alignment word | 0 |
+| 0x04 | VT_START | read, write | [5:0] VT code where each boost code's search starts | 24 |
+| 0x05 | SETTLE | read, write | [15:0] wait after lock for the duty-cycle corrector, µs | 2 |
+| 0x06 | TIMEOUT_LOCK | read, write | [15:0] wait for DLL and deskew lock, µs | 50 |
+| 0x07 | TIMEOUT_CAL | read, write | [15:0] offset calibration loop, µs | 40 |
+| 0x08 | TIMEOUT_EYE | read, write | [15:0] eye search over the boost codes, µs | 200 |
+| 0x09 | TIMEOUT_FINE | read, write | [15:0] each of the zero-slicer, delay and second VT loops, µs | 40 |
+| 0x0A | TIMEOUT_ALIGN | read, write | [15:0] alignment loop, µs | 100 |
+| 0x0B | TRAIN_TIME | read | [15:0] µs from the start of the lock wait to train_done | 0 |
+| 0x20 + 4l | CODES | read, write | [2:0] bst, [13:8] vt, [19:16] delay, [24] cal, [31:28] barrel shift | 0, 24, 8, 0, 0 |
+| 0x21 + 4l | TRIMS | read, write | ap [4:0], az [9:5], an [14:10], bp [19:15], bz [24:20], bn [29:25] | 16 each |
+| 0x22 + 4l | LANE_STATUS | read | [4:0] state, [5] trained, [6] flagged, [7] done, [10:8] loop, [14:12] reason, [21:16] beyond-range flags (ap az an bp bz bn), [24] FIFO slip | |
+| 0x23 + 4l | WINDOW | read | [5:0] VT low edge, [13:8] VT high edge, [19:16] delay low edge, [23:20] delay high edge, [26:24] boost code | |
+
+CODES and TRIMS read the lane's trained codes. A write sets them at once, and training overwrites them when it
+next sets that code. The VT read here is the trained centre. During a search the pins carry the trial codes.
+
+| Reason | Meaning |
+|---|---|
+| 0 | none |
+| 1 | the deskew loop railed |
+| 2 | DLL or deskew lock timed out |
+| 3 | an outer slicer kept its sign at both end codes |
+| 4 | empty window at every boost code until the eye search timed out |
+| 5 | a loop timed out |
+
+| Loop | Name |
+|---|---|
+| 1 | offset calibration |
+| 2 | eye search |
+| 3 | zero slicers |
+| 4 | delay |
+| 5 | second VT search |
+| 6 | alignment |
+
+## Transmit
+
+Each lane sends zeros, the user word from `tx_data`, PRBS7 or the alignment word, as TX_PATTERN selects. One
+PRBS7 generator (x^7 + x^6 + 1) gives 32 bits a clk cycle to every lane. Stream bit 2k is g1 of symbol k and bit
+2k+1 is its g0. The Gray mapping b1 = g1, b0 = g1 xor g0 gives the level index, and the low 16 bits of the
+32-bit word go out first. A user word is Gray-mapped the same way, so `rx_data` returns the `tx_data` that the far
+die sent.
+
+The alignment word holds the Gray symbols 0 1 2 3 3 2 1 0 0 0 3 3 1 2 2 1 (0x69F01BE4). Its halves differ, so
+none of its 16 symbol rotations equals another.
+
+## Receive
+
+Each lane's FIFO delivers 32 bits a cycle of `rx_clk125`. The barrel shift takes 16 symbols from that word and
+the one before, starting 0 to 15 symbols in. The Gray decode (g1 = b1, g0 = b1 xor b0) gives `rx_data`, and
+`rx_valid` is high once the lane has trained and aligned.
+
+The PRBS checker works on the decoded, shifted symbols. It predicts each stream bit from the received bits seven
+and six before it, so it needs no seed, and it counts an error where the prediction fails or where the bit ends
+a run of seven zeros. One wrong bit costs three counts. An idle transmitter, which sends zeros, counts an error on
+every bit, so its lane finds no window.
+
+Each lane has a meter in `rx_clk125`. A request from the sequencer makes it wait 16 words and then count over 64
+words the PRBS errors, the ones of b1 and b0 of the even symbols (phase A) and of the odd symbols (phase B) ahead
+of the barrel shift, and whether every word was the same rotation of the alignment word.
 
 ## Training
 
-Training starts once the DLL reports lock. Offset calibration sets VT to 0, closes the CTLE's calibration
-switches and binary-searches each trim over 64 words a step. The zero slicers are trimmed first in normal mode,
-then the outer slicers in calibration mode, where the decode passes (t2, t0) on (b1, b0). A slicer whose output
-keeps its sign at both end codes is flagged.
+The group waits for the DLL and the deskew loop to report lock, then for SETTLE, and then starts all 8 lanes. A
+deskew rail at any time before training ends flags every lane, and so does a lock that does not come within
+TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counter.
 
-The eye search tests its start point before each bisection and falls back to a coarse VT scan (codes 8 to 56 in
-steps of 8) when the start point has errors. A lane with an empty window at every boost code is flagged.
+1. Offset calibration. With VT at 0 and cal set, the four outer slicers are binary-searched together over 5
+   steps, each step deciding by the majority of that slicer's 512 decisions in 64 words: b1 is t2 and b0 is t0.
+   A slicer still deciding 1 at code 31, or still deciding 0 at code 0 on a last point at the final codes, is
+   flagged as beyond range. Training goes on, and the lane is reported flagged.
+2. Eye search at delay 8. For each boost code, VT starts at VT_START. If that point has errors, VT codes 8 to 56
+   in steps of 8 are scanned, and the search starts from the middle clean point of the longest clean run, or
+   the boost code scores 0. The lower and upper VT edges are bisected over at most 6 steps each, and the boost
+   code with the widest window is kept. An edge not reached by the end code is taken at the end code. If no
+   boost code has a window, the lane starts the search again, so that a transmitter that starts late can still
+   train it, until TIMEOUT_EYE.
+3. Zero slicers. At the chosen boost and the VT window's centre, the zero slicer of phase A and then that of
+   phase B is set to the middle of its error-free trim window, bisected over 5 steps each side from code 16.
+4. Delay. Both delay edges are bisected from code 8 over 4 steps each, and the delay is set to their mean.
+5. The FIFO is reset, since the delay no longer changes.
+6. VT again. VT is searched as in step 2 at the chosen boost, and set to the window's centre.
+7. Alignment. The meter looks for the alignment word. When every counted word is the same rotation of it, the
+   barrel shift moves by that rotation, and a further point must find rotation 0. The lane is then trained.
 
-The PRBS checker seeds itself from the received bits. It must count an error whenever seven successive received
-bits are zero, which PRBS7 never holds, so that a transmitter that holds its data at zero while its clock runs
-cannot train a lane. Such a lane waits, and is flagged when its time-out runs out.
+Every point waits 8 clk cycles for the codes to settle, then 16 words, and counts 64 words, about 0.78 µs. A lane
+that runs out of time in any loop is flagged with its loop and reason and left at its last good codes, which
+are those that training had set before the loop began.
 
-## Alignment
+The far die's transmitter is set by whoever coordinates the two dies. It must send PRBS7 before this die's
+eye search starts, and the alignment word once a lane's state reads 13 or 14 (alignment).
 
-A PRBS cannot set the word boundary. Transmit word N starts at PRBS7 phase 32N mod 127, and since
-32 × 24 = 6 × 127 + 6, a stream that starts three symbols late is itself a valid PRBS stream, so every barrel
-shift passes the checker. Alignment must therefore send, after the PRBS, a word that differs from each of its
-symbol rotations, and set each lane's barrel shift from it. The logic bench must check arbitrary user words from
-every starting state of the receive divider.
+## Building and tests
+
+| Command | What it runs |
+|---|---|
+| `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
+| `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
+| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations |
+
+The RTL also compiles under `iverilog -g2012`.
+
+## Open points
+
+The lane has one `cal` pin per lane, and it both ties the CTLE's gates to ref and switches the decode to
+(t2, t0). The zero slicers' decision t1 therefore never reaches the logic while the input is at zero, and their
+majority in normal mode follows the data on the line instead of their offset. The logic so trims the zero
+slicers by centring them in their eye on the PRBS (step 3 above), after the eye search. Where the inner eye is
+wider than the trim range, both edges are taken at the end codes and the zero slicer stays near code 16.
+Calibrating the zero slicers at zero input, as the rules ask, needs a decode select apart from the CTLE's
+calibration switches.
