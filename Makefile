@@ -73,8 +73,12 @@ signoff:
 ci:
 	bash .ci/run
 
+# Peak-distortion budget of the three eyes from the pulse bench
+budget:
+	$(PYTHON) -m model.budget --corner $(CORNER)
+
 # Parts not built yet
-budget slicer-mc train ctle-gds datasheet sweep:
+slicer-mc train ctle-gds datasheet sweep:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

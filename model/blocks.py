@@ -167,6 +167,44 @@ def _interpolate_transfer(f, h, freqs):
     return np.interp(x, np.log10(f), h.real) + 1j * np.interp(x, np.log10(f), h.imag)
 
 
+def rebuilt_step(pulse, fine_ps, period_ps):
+    """s(t) = sum_k p(t - k period), on the pulse's grid."""
+    t = np.arange(pulse.size) * fine_ps
+    step = np.zeros_like(pulse)
+    for k in range(int(t[-1] // period_ps) + 1):
+        step += np.interp(t - k * period_ps, t, pulse, left=0.0)
+    return step
+
+
+def width_error_ps(pulse, fine_ps, span_ps=60.0):
+    """Amount by which the measured symbol is wider than a UI.
+
+    A symbol whose falling edge lags its rising edge by d is a pulse of width T + d, and only the steps rebuilt
+    with that period settle flat, so d is the period that leaves the least ripple in the last 3 UI.
+    """
+    tail = pulse.size - int(round(3 * UI_PS / fine_ps))
+    trials = np.arange(-span_ps, span_ps + 0.01, 1.0)
+    ripple = [np.ptp(rebuilt_step(pulse, fine_ps, UI_PS + d)[tail:]) for d in trials]
+    best = int(np.argmin(ripple))
+    if best in (0, trials.size - 1):
+        raise ValueError(f"the symbol's width error lies beyond {span_ps} ps")
+    return float(trials[best])
+
+
+def one_ui_pulse(pulse, fine_ps):
+    """Pulse of one UI, p(t) = s(t + d/2) - s(t + d/2 - T), from a measured symbol of width T + d.
+
+    Superposed, it gives every run of equal symbols its DC level at every phase. Each edge of the symbol moves
+    by d/2, so rising and falling edges keep their mean timing.
+    """
+    d = width_error_ps(pulse, fine_ps)
+    step = rebuilt_step(pulse, fine_ps, UI_PS + d)
+    t = np.arange(pulse.size) * fine_ps
+    shifted = np.interp(t + d / 2, t, step, left=0.0)
+    delayed = np.interp(t + d / 2 - UI_PS, t, step, left=0.0)
+    return shifted - delayed, d
+
+
 def pulse_at_code(t, v, transfers, code, reference=REFERENCE_CODE, step_ps=PULSE_STEP_PS):
     """Pulse at a boost code from the transient pulse at the reference code.
 
@@ -176,7 +214,7 @@ def pulse_at_code(t, v, transfers, code, reference=REFERENCE_CODE, step_ps=PULSE
     baseline = settled(t, v, LAUNCH_NS - 0.01)
     fine_ps = 5.0
     grid = LAUNCH_NS + np.arange(0, (PULSE_END_NS - LAUNCH_NS) * 1e3, fine_ps) * 1e-3
-    pulse = np.interp(grid, t, v) - baseline
+    pulse, _ = one_ui_pulse(np.interp(grid, t, v) - baseline, fine_ps)
     if code != reference:
         f, h = transfers[code]
         f_ref, h_ref = transfers[reference]

@@ -134,3 +134,23 @@ def worst_patterns(params, codes):
         levels, _, _, _ = worst_pattern(values, first, e)
         patterns.append(levels)
     return patterns
+
+
+def best_codes(params, trims=(16,) * 6):
+    """Boost, VT and delay codes with the largest worst margin about the thresholds, as training aims for.
+
+    VT is set at the mean centre of the two outer eyes at each boost and delay code.
+    """
+    from .emulate import Codes
+
+    best = None
+    for boost in range(8):
+        for delay in range(16):
+            eyes = trained_eyes(params, Codes(boost, 0, delay, tuple(trims)))
+            centres = [0.5 * (eye.upper[2] + eye.lower[2] - eye.upper[0] - eye.lower[0]) / 2 for eye in eyes]
+            vt = int(np.clip(round(np.mean(centres) / (params.vt_full_scale_mv / 63)), 0, 63))
+            codes = Codes(boost, vt, delay, tuple(trims))
+            margin = inner_heights(params, codes)["margins_mv"].min()
+            if best is None or margin > best[0] + 1e-9:
+                best = (margin, codes)
+    return best[1]

@@ -138,7 +138,37 @@ def plot(tub, params, codes, path, run):
     axes.text(0.02, 0.03, f"noise {tub.noise_mv_rms:g} mV rms, jitter {tub.jitter_ps_rms:g} ps rms, "
                           f"boost {codes.boost}, VT code {codes.vt}, delay {codes.delay}",
               transform=axes.transAxes, fontsize=7)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="center right")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def main(argv=None):
+    from .params import load_case
+    from .pda import best_codes, inner_heights
+
+    parser = argparse.ArgumentParser(description="Statistical eye and timing margin of a model case.")
+    parser.add_argument("--case", required=True, help="model case file")
+    parser.add_argument("--plot", help="write the bathtub to this PNG")
+    args = parser.parse_args(argv)
+    params = load_case(args.case)
+    codes = best_codes(params)
+    print(f"stateye: {params.corner}, codes of the largest peak-distortion margin: boost {codes.boost}, "
+          f"VT {codes.vt}, delay {codes.delay}", flush=True)
+    margins = inner_heights(params, codes)["margins_mv"]
+    print("stateye: peak-distortion margins about the thresholds " + " ".join(f"{m:.1f}" for m in margins)
+          + " mV (lower, middle, upper)", flush=True)
+    tub = bathtub(params, codes)
+    print(f"stateye: assumed noise {tub.noise_mv_rms:.2f} mV rms and random jitter {tub.jitter_ps_rms:.2f} ps rms")
+    print("stateye: open width at 1e-12 " + " ".join(f"{w:.3f}" for w in tub.widths_ui) + " UI")
+    print(f"timing_margin_ui = {tub.timing_margin_ui:.4f}")
+    if args.plot:
+        source = params.sources.get("pulse_mv", "pulse source not stated").split(",")[0]
+        plot(tub, params, codes, args.plot, f"{params.corner}, case {args.case}, pulse from {source}")
+        print(f"stateye: wrote {args.plot}")
+    return tub
+
+
+if __name__ == "__main__":
+    main()

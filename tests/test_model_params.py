@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import compression_of, figures, pulse_at_code, read_transfer, read_wave
+from model.blocks import (compression_of, figures, one_ui_pulse, pulse_at_code, read_transfer, read_wave,
+                          rebuilt_step, width_error_ps)
 from model.params import load_case, save_case
 from model_params import make_params
 
@@ -114,3 +115,18 @@ def test_garbled_waves_fail(tmp_path):
         read_transfer(tmp_path / "ac.dat")
     with pytest.raises(FileNotFoundError):
         read_wave(tmp_path / "nowave.dat")
+
+
+def test_symbol_width_error_is_found_and_removed():
+    # a symbol 20 ps wider than a UI, with 50 ps edges and a 1.5 UI tail
+    t = np.arange(0, 7000.0, 5.0)
+    for extra in (20.0, -15.0):
+        rise = np.clip((t - 300.0) / 50.0, 0, 1)
+        fall = np.clip((t - 800.0 - extra) / 50.0, 0, 1)
+        tail = 30.0 * np.exp(-np.clip(t - 850.0, 0, None) / 300.0) * (t > 850.0)
+        pulse = 400.0 * (rise - fall) + tail - np.interp(t - 500.0 - extra, t, tail, left=0.0)
+        assert width_error_ps(pulse, 5.0) == pytest.approx(extra, abs=1.0)
+        fixed, found = one_ui_pulse(pulse, 5.0)
+        flat = rebuilt_step(fixed, 5.0, 500.0)[-600:]
+        assert np.ptp(flat) < 2.0
+        assert flat.mean() == pytest.approx(400.0, rel=0.01)
