@@ -67,6 +67,12 @@ rtl-test:
 clock:
 	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)
 
+# Block benches at the crossed corners, outside CI
+# BENCH and CROSSING narrow the run to one bench or one crossing, and the table then stays in the run folder.
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py $(if $(BENCH),--bench $(BENCH)) $(if $(CROSSING),--crossing $(CROSSING))
+
 signoff:
 	$(SIGNOFF) run signoff/iwashi.toml
 
