@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+"""Logic bench."""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.logic import sim  # noqa: E402
+from benches.logic.system import LOOP_ALIGN  # noqa: E402
+from model.emulate import TRIM_CENTRE  # noqa: E402
+from model.params import load_case  # noqa: E402
+
+CASE_FILE = ROOT / "tests" / "cases" / "model_tt.json"
+LANES = 8
+JOBS = 4
+OUTER = (0, 2, 3, 5)
+WORDS_PER_US = 125
+REASON_RANGE, REASON_LOCK, REASON_EMPTY = 3, 2, 4
+LOOP_EYE = 2
+
+
+def xorshift(x):
+    x ^= (x << 13) & 0xFFFFFFFF
+    x ^= x >> 17
+    x ^= (x << 5) & 0xFFFFFFFF
+    return x
+
+
+def user_sequence(lane, count):
+    """Words that the far die's user generator sends on a lane, as in the bench's wrapper."""
+    x = 0x9E3779B9 ^ ((0x01010101 * (lane + 1)) & 0xFFFFFFFF)
+    words = []
+    for _ in range(count):
+        words.append(x)
+        x = xorshift(x)
+    return words
+
+
+def base_config(params, seed):
+    return sim.normal_config(CASE_FILE, params, seed, LANES)
+
+
+# Case list
+def cases(params):
+    trim_range = params.trim_step_mv * TRIM_CENTRE
+    listed = []
+
+    def case(name, config, judge):
+        listed.append((name, config, judge))
+
+    config = base_config(params, seed=11)
+    case("normal_start", config, judge_trained)
+
+    # an outer slicer on lane 2 and a zero slicer on lane 6 at twice their trim range
+    config = base_config(params, seed=12)
+    config["offsets_mv"][2][0] = 2.0 * trim_range
+    config["offsets_mv"][6][1] = 2.0 * trim_range
+    config["user_us"] = 0
+    config["flagged_lanes"] = {2: [REASON_RANGE], 6: [REASON_RANGE, REASON_EMPTY]}
+    case("offset_beyond_trim", config, judge_flagged_range)
+
+    # outer slicers of opposite sign on every lane
+    config = base_config(params, seed=13)
+    outer = 0.6 * trim_range
+    for lane, offsets in enumerate(config["offsets_mv"]):
+        sign = 1 if lane % 2 == 0 else -1
+        offsets[0], offsets[2] = sign * outer, -sign * outer
+        offsets[3], offsets[5] = -sign * outer, sign * outer
+    case("outer_opposite_sign", config, judge_outer_trims)
+
+    # the eye search starting from a VT code above every eye
+    config = base_config(params, seed=11)
+    config["near_registers"] = {"vt_start": 62}
+    config["compare_with"] = "normal_start"
+    case("start_outside_eye", config, judge_trained)
+
+    config = base_config(params, seed=14)
+    config["transmit_start_us"] = 40.0
+    config["user_us"] = 0
+    case("transmitter_late", config, judge_late)
+
+    # lane 5's transmitter holds its data at zero while its clock runs
+    config = base_config(params, seed=15)
+    config["silent_lanes"] = [5]
+    config["user_us"] = 0
+    case("transmitter_never", config, judge_silent)
+
+    config = base_config(params, seed=16)
+    config["deskew_lock_us"] = None
+    config["user_us"] = 0
+    case("deskew_never_locks", config, judge_no_lock)
+
+    # every receive divider start, half of them in each run
+    for half in range(2):
+        config = base_config(params, seed=17 + half)
+        rng = np.random.default_rng(170 + half)
+        config["rotations"] = [int(r) for r in rng.permutation(8) + 8 * half]
+        config["user_us"] = 8
+        case(f"divider_start_{8 * half}_to_{8 * half + 7}", config, judge_trained)
+
+    # the local clock 100 ppm fast, user words long enough to empty a half-full FIFO read by it
+    config = base_config(params, seed=19)
+    config["near_ppm"] = 100.0
+    config["user_us"] = 170
+    case("local_clock_100ppm", config, judge_trained)
+    return listed
+
+
+# Judges: each returns a list of misses
+def _user_misses(config, result, lanes):
+    misses = []
+    users = result.get("user")
+    if users is None:
+        return ["no user words were checked"]
+    expected = config["user_us"] * WORDS_PER_US
+    words = user_sequence_cache(lanes, int(result["sim_us"] * WORDS_PER_US) + 1000)
+    for lane in lanes:
+        user = users[lane]
+        if user["checked"] < 0.95 * expected:
+            misses.append(f"lane {lane} checked {user['checked']} user words of about {expected}")
+        if user["errors"] or user["dropped"]:
+            misses.append(f"lane {lane} has {user['errors']} wrong and {user['dropped']} missing user words")
+        if user["first"] not in words[lane]:
+            misses.append(f"lane {lane}'s first user word {user['first']:#010x} was never sent on it")
+    return misses
+
+
+_SEQUENCES = {}
+
+
+def user_sequence_cache(lanes, count):
+    return {lane: set(_SEQUENCES.setdefault((lane, count), user_sequence(lane, count))) for lane in lanes}
+
+
+def _trained_misses(result, lanes):
+    misses = []
+    if not result["train_done"]:
+        misses.append("training did not finish")
+    for lane in lanes:
+        status = result["status"][lane]
+        if not result["lane_ok"][lane] or result["lane_flag"][lane]:
+            misses.append(f"lane {lane} not trained (flag {result['lane_flag'][lane]}, reason {status['reason']}, "
+                          f"loop {status['loop']})")
+        elif status["slip"]:
+            misses.append(f"lane {lane}'s receive FIFO slipped")
+        else:
+            codes, window = result["codes"][lane], result["windows"][lane]
+            if not window["vt_low"] < codes["vt"] < window["vt_high"]:
+                misses.append(f"lane {lane} runs at VT code {codes['vt']}, not inside its window "
+                              f"{window['vt_low']} to {window['vt_high']}")
+    return misses
+
+
+def compare_windows(result, reference):
+    """Misses where a lane's chosen eye window is narrower than the same lane's in the reference run."""
+    misses = []
+    for lane, (window, other) in enumerate(zip(result["windows"], reference["windows"])):
+        width = window["vt_high"] - window["vt_low"]
+        other_width = other["vt_high"] - other["vt_low"]
+        if width < other_width - 1:
+            misses.append(f"lane {lane} kept a VT window of {width} codes at boost {window['boost']}, against "
+                          f"{other_width} at boost {other['boost']} from the default start")
+    return misses
+
+
+def judge_trained(config, result):
+    lanes = range(config["lanes"])
+    misses = _trained_misses(result, lanes)
+    if not misses and config["user_us"] > 0:
+        misses += _user_misses(config, result, lanes)
+    return misses
+
+
+def judge_flagged_range(config, result):
+    flagged = {int(lane): reasons for lane, reasons in config["flagged_lanes"].items()}
+    misses = _trained_misses(result, [l for l in range(config["lanes"]) if l not in flagged])
+    for lane, reasons in flagged.items():
+        if not result["lane_flag"][lane] or result["lane_ok"][lane]:
+            misses.append(f"lane {lane} with a slicer beyond trim range was not flagged")
+        elif result["status"][lane]["reason"] not in reasons:
+            misses.append(f"lane {lane} was flagged for reason {result['status'][lane]['reason']}, not {reasons}")
+    return misses
+
+
+def judge_outer_trims(config, result, params=None):
+    misses = judge_trained(config, result)
+    params = params or load_case(config["params"])
+    step = params.trim_step_mv
+    for lane, codes in enumerate(result["codes"]):
+        for slicer in OUTER:
+            residual = config["offsets_mv"][lane][slicer] + (codes["trims"][slicer] - TRIM_CENTRE) * step
+            if abs(residual) > 1.5 * step:
+                misses.append(f"lane {lane} slicer {slicer} left {residual:+.1f} mV after trim code "
+                              f"{codes['trims'][slicer]}")
+    return misses
+
+
+def judge_late(config, result):
+    misses = judge_trained(config, result)
+    if result["train_us"] is not None and result["train_us"] < config["transmit_start_us"]:
+        misses.append(f"training ended at {result['train_us']:.1f} us, before the transmitter started")
+    return misses
+
+
+def judge_silent(config, result):
+    silent = config["silent_lanes"]
+    misses = _trained_misses(result, [l for l in range(config["lanes"]) if l not in silent])
+    for lane in silent:
+        if not result["lane_flag"][lane] or result["lane_ok"][lane]:
+            misses.append(f"lane {lane} with a transmitter at zero was not flagged")
+        if max(result["loops_seen"][lane], default=0) > LOOP_EYE:
+            misses.append(f"lane {lane} with a transmitter at zero passed the eye search "
+                          f"(loops seen {result['loops_seen'][lane]})")
+        if result["status"][lane]["reason"] != REASON_EMPTY:
+            misses.append(f"lane {lane} was flagged for reason {result['status'][lane]['reason']}, not an empty eye")
+    return misses
+
+
+def judge_no_lock(config, result):
+    misses = []
+    if not result["train_done"]:
+        misses.append("training did not end without the deskew lock")
+    for lane in range(config["lanes"]):
+        if result["lane_ok"][lane] or not result["lane_flag"][lane]:
+            misses.append(f"lane {lane} was not flagged without the deskew lock")
+        elif result["status"][lane]["reason"] != REASON_LOCK:
+            misses.append(f"lane {lane} was flagged for reason {result['status'][lane]['reason']}, not lock")
+        if result["loops_seen"][lane] != [0]:
+            misses.append(f"lane {lane} ran loops {result['loops_seen'][lane]} without the deskew lock")
+    return misses
+
+
+def run_one(name, config, judge, run_root, build_dir):
+    started = time.time()
+    try:
+        result = sim.run(config, run_root / name, build_dir)
+        misses = judge(config, result)
+        if any(result["glitches"]):
+            misses.append(f"the model's words were not played once each on every lane: {result['glitches']}")
+    except Exception as error:  # a case that can't run fails
+        return name, {"cpu_s": 0.0}, [f"could not run: {error}"], time.time() - started
+    return name, result, misses, time.time() - started
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--only", nargs="*", help="run these cases alone")
+    parser.add_argument("--dir", help="run folder")
+    args = parser.parse_args()
+
+    run_root = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic" / "bench")
+    run_root = run_root.resolve()
+    run_root.mkdir(parents=True, exist_ok=True)
+    params = load_case(CASE_FILE)
+    listed = cases(params)
+    if args.only:
+        unknown = set(args.only) - {name for name, _, _ in listed}
+        if unknown:
+            parser.error(f"unknown cases {sorted(unknown)}")
+        listed = [item for item in listed if item[0] in args.only]
+
+    # build once
+    print(f"building the two-die simulation in {run_root / 'build'}", flush=True)
+    sim.build(run_root / "build")
+
+    # run the cases, at most JOBS at once
+    failures = 0
+    cpu = 0.0
+    print(f"running {len(listed)} cases, {args.jobs} at once, model case {CASE_FILE.relative_to(ROOT)}", flush=True)
+    results = {}
+    waiting = {}
+
+    def report(name, result, misses, wall):
+        nonlocal failures
+        trained = sum(result.get("lane_ok", []))
+        took = "" if result.get("train_us") is None else f", training {result['train_us']:.1f} us"
+        if misses:
+            failures += 1
+            print(f"case {name}: FAIL, {trained} lanes trained{took}", flush=True)
+            for miss in misses:
+                print(f"    {miss}", flush=True)
+        else:
+            print(f"case {name}: pass, {trained} lanes trained{took} ({wall:.0f} s)", flush=True)
+
+    configs = {name: config for name, config, _ in listed}
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        futures = [pool.submit(run_one, name, config, judge, run_root, run_root / "build")
+                   for name, config, judge in listed]
+        for future in as_completed(futures):
+            name, result, misses, wall = future.result()
+            cpu += result.get("cpu_s", 0.0)
+            results[name] = result
+            waiting[name] = (result, misses, wall)
+
+            # report each case once the run it is compared with has ended
+            for pending in list(waiting):
+                reference = configs[pending].get("compare_with")
+                if reference and reference in configs and reference not in results:
+                    continue
+                result, misses, wall = waiting.pop(pending)
+                if reference and not misses:
+                    if "windows" in results[reference]:
+                        misses = compare_windows(result, results[reference])
+                    else:
+                        misses = [f"the reference case {reference} did not run"]
+                report(pending, result, misses, wall)
+
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"cases = {len(listed)}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
