@@ -2,6 +2,7 @@
 """Lane bench."""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import energy, eye, latency, prbs, waves, words  # noqa: E402
+from measure import agreement, energy, eye, latency, prbs, waves, words  # noqa: E402
 
 UI = 500e-12
 CK_PERIOD = 1e-9
@@ -32,6 +33,9 @@ TAIL = [1]
 RECEIVE_SAMPLE = 2.5e-9
 RECEIVE_FLUSH = 10e-9
 STEP = 1e-12
+LANES = 8
+TRAIN_SEED = 1
+TRAINED_FILE = "trained_codes.json"
 
 BLOCK_FILES = {
     "txdiv": "circuits/tx/txdiv.sp",
@@ -123,12 +127,21 @@ def code_levels(codes):
 
 # Symbol stream
 
-def symbol_stream():
-    """Preamble, 127 Gray-coded PRBS7 symbols and tail, with the PRBS window."""
+def symbol_stream(patterns=()):
+    """Preamble, 127 Gray-coded PRBS7 symbols, the given patterns and tail, with the PRBS window.
+
+    The tail is repeated up to a whole word. The patterns follow the PRBS window directly, in order.
+    """
     prbs_levels = prbs.gray_levels(prbs.prbs7(2 * PRBS_SYMBOLS))
-    stream = np.concatenate((PREAMBLE, prbs_levels, TAIL)).astype(int)
-    if stream.size % SYMBOLS_PER_WORD:
-        raise ValueError(f"the stream of {stream.size} symbols is not whole words")
+    parts = [np.asarray(PREAMBLE), prbs_levels]
+    for pattern in patterns:
+        pattern = np.asarray(pattern, dtype=int)
+        if pattern.ndim != 1 or pattern.size == 0 or not np.all(np.isin(pattern, (0, 1, 2, 3))):
+            raise ValueError("a pattern must be levels 0 to 3")
+        parts.append(pattern)
+    body = np.concatenate(parts).astype(int)
+    short = -(body.size + len(TAIL)) % SYMBOLS_PER_WORD
+    stream = np.concatenate((body, np.resize(TAIL, len(TAIL) + short))).astype(int)
     return stream, (len(PREAMBLE), len(PREAMBLE) + PRBS_SYMBOLS)
 
 
@@ -288,6 +301,7 @@ class Setup:
         for block in BLOCK_FILES:
             if block in self.behavioural:
                 lines.append(f".include {ROOT / 'benches' / 'behavioural' / (block + '.sp')}")
+        lines.append(f".include {ROOT / 'circuits' / 'route.sp'}")
         lines.append(f".include {ROOT / 'circuits' / 'lane.sp'}")
         return lines
 
@@ -430,9 +444,110 @@ def lane_deck(setup, codes, stream, stop, vctl, title):
     return "\n".join(lines) + "\n"
 
 
+# Model and training
+
+class Trained:
+    """What training on the model found for the lane whose offsets are the transistors' own."""
+
+    def __init__(self, params, codes, patterns):
+        self.params = params
+        self.codes = codes
+        self.patterns = patterns
+
+    @property
+    def model_codes(self):
+        from model.emulate import Codes
+
+        trims = tuple(self.codes["trims"][name] for name in TRIM_NAMES)
+        return Codes(self.codes["boost"], self.codes["vt"], self.codes["delay"], trims)
+
+
+def train_on_model(setup, directory):
+    """Measure the blocks at the corner, train the group of lanes on the model and print the model's figures."""
+    from benches.logic.train import train
+    from model import agreement as model_agreement
+    from model import blocks, stateye
+
+    params = blocks.measure(directory / "blocks", setup.header, setup.netlist, setup.corner, cells=setup.cells)
+
+    # The lane's own slicers carry no mismatch, so lane 0 gets the nominal offset of the slicer bench on
+    # all six, and the other lanes draw theirs from the measured sigma.
+    own = (params.offset_mv,) * len(TRIM_NAMES)
+    progress(f"training {LANES} lanes on the model at {setup.corner}, seed {TRAIN_SEED}, lane 0 with the "
+             f"transistors' offset of {params.offset_mv:.2f} mV")
+    result = train(params, seed=TRAIN_SEED, lanes=LANES, lane0_offsets_mv=own, run_dir=directory / "train")
+    for lane, found in enumerate(result["codes"]):
+        state = "flagged" if result["lane_flag"][lane] else "trained"
+        progress(f"lane {lane} {state}: boost {found['boost']}, vt {found['vt']}, delay {found['delay']}, trims "
+                 + " ".join(f"{name} {found[name]}" for name in TRIM_NAMES)
+                 + ", offsets " + " ".join(f"{x:.1f}" for x in result["offsets_mv"][lane]) + " mV")
+    if result["train_us"] is None:
+        raise RuntimeError("training did not end within the logic bench's limit")
+    print(f"train_us = {result['train_us']:.2f}")
+    print(f"lanes_trained = {result['lanes_trained']}")
+
+    first = result["codes"][0]
+    codes = {"boost": first["boost"], "vt": first["vt"], "delay": first["delay"],
+             "trims": {name: first[name] for name in TRIM_NAMES}}
+    trained = Trained(params, codes, [])
+
+    # timing margin at lane 0's codes
+    tub = stateye.bathtub(params, trained.model_codes)
+    progress(f"timing margin at an estimated BER of 1e-12 assumes {tub.noise_mv_rms:.2f} mV rms noise and "
+             f"{tub.jitter_ps_rms:.2f} ps rms random jitter; open widths "
+             + " ".join(f"{w:.3f}" for w in tub.widths_ui) + " UI")
+    print(f"timing_margin_ui = {tub.timing_margin_ui:.4f}")
+
+    trained.patterns = model_agreement.eye_patterns(params, trained.model_codes)
+    for pattern in trained.patterns:
+        progress(f"worst-case pattern of eye {pattern.eye}: {''.join(map(str, pattern.levels))}, "
+                 f"bounded by symbols {pattern.upper_at} and {pattern.lower_at}")
+    return trained
+
+
+def save_trained(trained, directory):
+    """Keep the corner's model case and the codes found, so that --measure-only can read them back."""
+    from model.params import save_case
+
+    save_case(trained.params, Path(directory) / "trained_params.json", note="model case of the lane run")
+    (Path(directory) / TRAINED_FILE).write_text(json.dumps(trained.codes, indent=1) + "\n")
+
+
+def load_trained(directory):
+    from model import agreement as model_agreement
+    from model.params import load_case
+
+    params = load_case(Path(directory) / "trained_params.json")
+    codes = json.loads((Path(directory) / TRAINED_FILE).read_text())
+    if set(codes) != {"boost", "vt", "delay", "trims"} or set(codes["trims"]) != set(TRIM_NAMES):
+        raise ValueError(f"{Path(directory) / TRAINED_FILE} does not hold the lane's codes")
+    trained = Trained(params, codes, [])
+    trained.patterns = model_agreement.eye_patterns(params, trained.model_codes)
+    return trained
+
+
+def model_agreement(t, ctle, table, trained, stream, first_index, pattern_starts, t_first, centre, vdd):
+    """Inner-eye opening of each worst-case pattern from peak distortion against the transistors'."""
+    from model import agreement as model_agreement
+
+    model_mv, transistor_mv = [], []
+    for pattern, start in zip(trained.patterns, pattern_starts):
+        indices = np.array([start + pattern.upper_at, start + pattern.lower_at])
+        centres = t_first + (indices - first_index) * UI + centre
+        edges, phases = sampling_edges(t, table, centres, vdd)
+        measured = waves.sample(t, ctle, edges) * 1e3
+        predicted = model_agreement.sampled_levels(trained.params, trained.model_codes, stream, indices,
+                                                   [phase == "b" for phase in phases])
+        model_mv.append(predicted[0] - predicted[1])
+        transistor_mv.append(measured[0] - measured[1])
+        progress(f"eye {pattern.eye} on its pattern: model {model_mv[-1]:.1f} mV, transistors "
+                 f"{transistor_mv[-1]:.1f} mV (phases {'/'.join(phases).upper()})")
+    return agreement.error_pct(model_mv, transistor_mv)
+
+
 # Measurements
 
-def analyse(table, stream, window, setup, plot):
+def analyse(table, stream, window, setup, plot, trained=None):
     t = table["time"]
     vdd = float(np.median(table["vdd"]))
     prbs_levels = stream[window[0]:window[1]]
@@ -542,7 +657,21 @@ def analyse(table, stream, window, setup, plot):
             eye_plot.plot_eye(plot, choice.eye, t, ctle, choice.t_first, UI, prbs_levels,
                               f"slicer input, lane bench at {setup.corner}, {setup.view}, 127 PRBS7 symbols")
             progress(f"eye plot written to {plot}")
-    progress("no pda_error_pct: the peak-distortion patterns are not part of this lane")
+
+    # model agreement on the worst-case patterns
+    if trained is None or not trained.patterns:
+        progress("no pda_error_pct: this lane ran without the model's worst-case patterns")
+    elif choice is None:
+        progress("no pda_error_pct: the PRBS eye gave no sampling phase")
+    else:
+        try:
+            starts = [window[1] + sum(len(p.levels) for p in trained.patterns[:k]) for k in range(len(trained.patterns))]
+            error, worst = model_agreement(t, ctle, table, trained, stream, window[0], starts, choice.t_first,
+                                           open_centre(choice.eye), vdd)
+            progress(f"model agreement worst at eye {worst}")
+            print(f"pda_error_pct = {error:.2f}")
+        except ValueError as problem:
+            progress(f"no pda_error_pct: {problem}")
 
 
 def boundary_phase(t, v, starts):
@@ -646,7 +775,9 @@ def lane_latency(t, table, choice, levels, thresholds, vdd):
 # Main
 
 def arguments():
-    parser = argparse.ArgumentParser(description="Run the lane and compare the PRBS.")
+    parser = argparse.ArgumentParser(description="Train the lanes on the model, run the lane and compare the PRBS.")
+    parser.add_argument("--bench", choices=("model", "lane"), default="lane",
+                        help="model: block benches, model and training only; lane: then the transistor lane")
     parser.add_argument("--view", choices=("transistor", "behavioural"), default="transistor")
     parser.add_argument("--header", help="corner header with models, .temp and vdd")
     parser.add_argument("--netlist", help="netlist holding every transistor cell")
@@ -654,7 +785,8 @@ def arguments():
                         help="cell files that replace the project's file of the same block")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks kept behavioural")
     parser.add_argument("--corner", help="corner name for the codes (default tt)")
-    parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
+    parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"),
+                        help="hand-set codes, for the behavioural view only")
     parser.add_argument("--dir", help="run folder")
     parser.add_argument("--plot", help="write the eye plot to this PNG")
     parser.add_argument("--measure-only", action="store_true",
@@ -705,11 +837,28 @@ def main():
     setup = Setup(header, netlist, cells, behavioural, corner)
     progress(f"corner {corner}, transistor blocks: {', '.join(setup.transistor_blocks) or 'none'}")
 
-    codes = load_codes(args.codes, corner)
+    # codes from training on the model, or hand-set for the behavioural view
+    trained = None
+    if setup.behavioural:
+        if args.bench == "model":
+            raise SystemExit("lane: the model bench needs the transistor blocks")
+        codes = load_codes(args.codes, corner)
+        progress(f"hand-set codes of {args.codes}")
+    elif args.measure_only:
+        trained = load_trained(directory)
+        codes = trained.codes
+        progress(f"codes that training found, read back from {directory / TRAINED_FILE}")
+    else:
+        trained = train_on_model(setup, directory)
+        save_trained(trained, directory)
+        codes = trained.codes
     progress(f"codes boost {codes['boost']}, vt {codes['vt']}, delay {codes['delay']}, trims "
              + ", ".join(f"{k} {v}" for k, v in codes["trims"].items()))
+    if args.bench == "model":
+        return report_cpu()
 
-    stream, window = symbol_stream()
+    patterns = [p.levels for p in trained.patterns] if trained else []
+    stream, window = symbol_stream(patterns)
     if args.measure_only:
         progress(f"measuring the waveforms in {directory} without simulating")
     else:
@@ -720,7 +869,7 @@ def main():
             progress(f"DLL loop capacitor starts at {vctl:.4f} V")
 
         # build and run the lane
-        last_launch = FIRST_LAUNCH + (window[1] - 1) * UI
+        last_launch = FIRST_LAUNCH + (window[1] + sum(map(len, patterns)) - 1) * UI
         stop = last_launch + RECEIVE_FLUSH
         deck = directory / "lane.sp"
         deck.write_text(lane_deck(setup, codes, stream, stop, vctl, f"iwashi-pam lane at {corner}"))
@@ -730,11 +879,15 @@ def main():
 
     # measure
     table = waves.read_table(directory / "lane_waves.txt")
-    analyse(table, stream, window, setup, args.plot)
+    analyse(table, stream, window, setup, args.plot, trained)
 
     if args.measure_only:
         progress("no cpu_s: nothing was simulated")
         return 0
+    return report_cpu()
+
+
+def report_cpu():
     usage_self = resource.getrusage(resource.RUSAGE_SELF)
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime
