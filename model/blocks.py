@@ -47,10 +47,10 @@ def bench_deck(bench, directory, header, netlist, cells=()):
         raise ValueError(f"{bench} is empty")
     lines = [body[0]]
     if header:
-        lines.append(f".include {header}")
+        lines.append(f".include {Path(header).resolve()}")
     if netlist:
-        lines.append(f".include {netlist}")
-    lines += [f".include {path}" for path in cells]
+        lines.append(f".include {Path(netlist).resolve()}")
+    lines += [f".include {Path(path).resolve()}" for path in cells]
     for line in body[1:]:
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include":

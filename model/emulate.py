@@ -21,6 +21,7 @@ class Codes:
     cal: bool = False
 
     def __post_init__(self):
+        object.__setattr__(self, "trims", tuple(self.trims))
         for name, top in (("boost", 7), ("vt", 63), ("delay", 15)):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
@@ -49,7 +50,7 @@ def decode(t2, t1, t0, cal):
     """Thermometer to (b1, b0), or the outer slicers alone in calibration mode."""
     if cal:
         return t2, t0
-    return t1, t2 or (t0 and not t1)
+    return t1, np.logical_or(t2, np.logical_and(t0, np.logical_not(t1)))
 
 
 def draw_offsets(params, seed, lanes=8):
@@ -79,9 +80,15 @@ class LaneEmulator:
         self.skew_ps = float(skew_ps)
         self.rotation = rotation
         self.rng = np.random.default_rng(seed)
-        self.sent = []
         self.received = 0
         self._cursor_cache = {}
+        self._threshold_cache = {}
+
+        # values of the symbols sent, of which only the span that the cursors reach is kept
+        span = len(params.pulse_mv[0]) * params.pulse_step_ps / params.ui_ps
+        self._keep = int(span) + 2 * SYMBOLS_PER_WORD * (LATENCY_WORDS + 2)
+        self._history = np.full(self._keep, SYMBOL_VALUES[0])
+        self._sent = 0
 
     # cursors of one phase at the current codes
     def _cursors(self, boost, delay, phase_b):
@@ -95,9 +102,6 @@ class LaneEmulator:
             self._cursor_cache[key] = (first, values, slopes, dc_outer)
         return self._cursor_cache[key]
 
-    def _sent_value(self, m):
-        return SYMBOL_VALUES[self.sent[m]] if m >= 0 else SYMBOL_VALUES[0]
-
     def _thresholds(self, codes, phase_b):
         vt = self.params.vt_mv(codes.vt)
         base = 3 if phase_b else 0
@@ -105,35 +109,43 @@ class LaneEmulator:
         trims = np.array(codes.trims[base:base + 3]) - TRIM_CENTRE
         return nominal + self.offsets_mv[base:base + 3] + trims * self.params.trim_step_mv
 
+    def _word_thresholds(self, codes):
+        key = (codes.vt, codes.trims)
+        if key not in self._threshold_cache:
+            pair = [self._thresholds(codes, phase_b) for phase_b in (False, True)]
+            self._threshold_cache[key] = np.array([pair[n % 2] for n in range(SYMBOLS_PER_WORD)])
+        return self._threshold_cache[key]
+
     def word(self, tx_word, codes):
         """Send one transmit word and return the receive word of the same 4 ns."""
-        self.sent.extend(unpack_word(tx_word))
+        levels = unpack_word(tx_word)
+        self._history = np.concatenate((self._history[SYMBOLS_PER_WORD:], SYMBOL_VALUES[levels]))
+        self._sent += SYMBOLS_PER_WORD
         params = self.params
-        levels = []
-        for k in range(SYMBOLS_PER_WORD):
-            n = self.received + k
-            phase_b = n % 2 == 1
 
-            # draw noise and jitter in a fixed count per symbol, whatever the mode
-            noise = params.noise_mv_rms * self.rng.standard_normal(3)
-            jitter = params.jitter_ps_rms * self.rng.standard_normal()
+        # draw noise and jitter in a fixed count per symbol, whatever the mode
+        draws = self.rng.standard_normal((SYMBOLS_PER_WORD, 4))
+        noise = params.noise_mv_rms * draws[:, :3]
+        jitter = params.jitter_ps_rms * draws[:, 3]
 
-            # sum the cursors of the sampled symbol and its neighbours
-            if codes.cal:
-                v = 0.0
-            else:
+        # sum the cursors of each sampled symbol and its neighbours, phase A on even and B on odd symbols
+        v = np.zeros(SYMBOLS_PER_WORD)
+        if not codes.cal:
+            for phase_b in (False, True):
+                k = np.arange(int(phase_b), SYMBOLS_PER_WORD, 2)
                 first, values, slopes, dc_outer = self._cursors(codes.boost, codes.delay, phase_b)
-                m = n - self.rotation - SYMBOLS_PER_WORD * LATENCY_WORDS
-                symbols = np.array([self._sent_value(m - j) for j in range(first, first + values.size)])
-                u = values @ symbols + jitter * (slopes @ symbols)
-                v = compress(u, params, codes.boost, dc_outer)
+                m = self.received + k - self.rotation - SYMBOLS_PER_WORD * LATENCY_WORDS
+                index = m[:, None] - np.arange(first, first + values.size)[None, :]
+                symbols = self._history[index - (self._sent - self._keep)]
+                u = symbols @ values + jitter[k] * (symbols @ slopes)
+                v[k] = compress(u, params, codes.boost, dc_outer)
 
-            # slice against +VT, 0 and -VT and decode
-            t2, t1, t0 = (v + noise) > self._thresholds(codes, phase_b)
-            b1, b0 = decode(bool(t2), bool(t1), bool(t0), codes.cal)
-            levels.append(2 * int(b1) + int(b0))
+        # slice against +VT, 0 and -VT and decode
+        thresholds = self._word_thresholds(codes)
+        t2, t1, t0 = ((v[:, None] + noise) > thresholds).T
+        b1, b0 = decode(t2, t1, t0, codes.cal)
         self.received += SYMBOLS_PER_WORD
-        return pack_word(levels)
+        return pack_word(list(2 * np.asarray(b1, dtype=int) + np.asarray(b0, dtype=int)))
 
     def words(self, tx_words, codes):
         return [self.word(tx, codes) for tx in tx_words]

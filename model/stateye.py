@@ -134,7 +134,7 @@ def plot(tub, params, codes, path, run):
     axes.set_ylim(1e-30, 1)
     axes.set_xlabel("sampling instant from the eye centre (UI)")
     axes.set_ylabel("symbol error ratio")
-    axes.set_title(f"Model bathtub, {run}", fontsize=8)
+    axes.set_title(f"Model bathtub at {run}", fontsize=8)
     axes.text(0.02, 0.03, f"noise {tub.noise_mv_rms:g} mV rms, jitter {tub.jitter_ps_rms:g} ps rms, "
                           f"boost {codes.boost}, VT code {codes.vt}, delay {codes.delay}",
               transform=axes.transAxes, fontsize=7)
@@ -165,7 +165,7 @@ def main(argv=None):
     print(f"timing_margin_ui = {tub.timing_margin_ui:.4f}")
     if args.plot:
         source = params.sources.get("pulse_mv", "pulse source not stated").split(",")[0]
-        plot(tub, params, codes, args.plot, f"{params.corner}, case {args.case}, pulse from {source}")
+        plot(tub, params, codes, args.plot, f"{params.corner}, case {args.case}\npulse from {source}")
         print(f"stateye: wrote {args.plot}")
     return tub
 
