@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 RUNS := build/runs
 
-.PHONY: all lane test sizing channel ctle clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test
+.PHONY: all lane test sizing channel ctle clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay
 
 all: test lane
 
@@ -28,6 +28,16 @@ else
 	done; \
 	exit $$status
 endif
+
+# Replay the slicers at tight tolerance on a lane run's recorded inputs
+# LANE_RUN defaults to the first folder with the corner's lane waveforms: a lane.py run of your own, then signoff's.
+LANE_RUN ?= $(patsubst %/lane_waves.txt,%,$(firstword $(wildcard $(RUNS)/lane-$(CORNER)/lane_waves.txt \
+	build/signoff/iwashi.sim.lane/spec/lane/$(CORNER)/lane_waves.txt build/signoff/iwashi/spec/lane/$(CORNER)/lane_waves.txt)))
+
+replay:
+	@test -n "$(LANE_RUN)" || { echo "make replay: no lane waveforms at $(CORNER), run make lane CORNER=$(CORNER) first" >&2; exit 1; }
+	mkdir -p $(RUNS)/replay-$(CORNER)
+	$(PYTHON) benches/replay.py --run $(LANE_RUN) --dir $(RUNS)/replay-$(CORNER)
 
 # Unit tests of the measurement code
 test:
