@@ -7,6 +7,7 @@
 .include ../circuits/rx/ctle.sp
 .include ../circuits/rx/dac.sp
 .include ../circuits/rx/slicer.sp
+.include ../circuits/route.sp
 
 * supplies
 * The front end (termination, divider, CTLE) has its own supply so that its power is read alone.
@@ -40,23 +41,42 @@ vbst0 bst0src 0 {vdd}
 rbst0 bst0src bst0 1k
 
 * slicer load
-* Six slicers (circuits/rx/slicer.sp) load the CTLE, held in precharge with the clock low and the trims at mid
-* code. The DAC sits at code 24 and feeds their reference pairs as in the lane, two slicers each on +VT, 0 and -VT.
-vclk clksrc 0 0
+* Six slicers (circuits/rx/slicer.sp) and the lane's route load the CTLE. Phase A's three evaluate with clk high and
+* phase B's three precharge with clkb low, the state in which the CTLE sees its heaviest load. The DAC sits at code 24
+* and feeds their reference pairs as in the lane.
+vclk clksrc 0 {vdd}
 rclk clksrc clk 100
+vclkb clkbsrc 0 0
+rclkb clkbsrc clkb 100
 vtrimhi trimhisrc 0 {vdd}
 rtrimhi trimhisrc trimhi 1k
 vtrimlo trimlosrc 0 0
 rtrimlo trimlosrc trimlo 1k
 rcodehi trimhisrc codehi 1k
 rcodelo trimlosrc codelo 1k
+rtrimup trimhisrc trimup 1k
 xdac codelo codehi codehi codelo codelo codelo vcm_ref vtp vtn vzp vzn vdda 0 dac
-xsl1 outp outn vtp vtn clk trimhi trimlo trimlo trimlo trimlo sl1p sl1n vdda 0 slicer
-xsl2 outp outn vzp vzn clk trimhi trimlo trimlo trimlo trimlo sl2p sl2n vdda 0 slicer
-xsl3 outp outn vtn vtp clk trimhi trimlo trimlo trimlo trimlo sl3p sl3n vdda 0 slicer
-xsl4 outp outn vtp vtn clk trimhi trimlo trimlo trimlo trimlo sl4p sl4n vdda 0 slicer
-xsl5 outp outn vzp vzn clk trimhi trimlo trimlo trimlo trimlo sl5p sl5n vdda 0 slicer
-xsl6 outp outn vtn vtp clk trimhi trimlo trimlo trimlo trimlo sl6p sl6n vdda 0 slicer
+xroute outp outn vtp vtn vzp vzn 0 route
+
+* phase A, evaluating
+* With clk held high, each latch also has a DC solution at its balance point, where the solver lands. A resistor
+* from each output to the rail that its decision drives it to removes that solution, and carries no current once
+* the latch has decided. The zero slicer sits one trim step above centre so that its decision with no input is
+* defined.
+rdecapp sapp 0 1k
+rdecapn sapn vdda 1k
+rdecazp sazp 0 1k
+rdecazn sazn vdda 1k
+rdecanp sanp vdda 1k
+rdecann sann 0 1k
+xsl_a_p outp outn vtp vtn clk trimhi trimlo trimlo trimlo trimlo sapp sapn vdda 0 slicer
+xsl_a_z outp outn vzp vzn clk trimhi trimlo trimlo trimlo trimup sazp sazn vdda 0 slicer
+xsl_a_n outp outn vtn vtp clk trimhi trimlo trimlo trimlo trimlo sanp sann vdda 0 slicer
+
+* phase B, precharging
+xsl_b_p outp outn vtp vtn clkb trimhi trimlo trimlo trimlo trimlo sbpp sbpn vdda 0 slicer
+xsl_b_z outp outn vzp vzn clkb trimhi trimlo trimlo trimlo trimlo sbzp sbzn vdda 0 slicer
+xsl_b_n outp outn vtn vtp clkb trimhi trimlo trimlo trimlo trimlo sbnp sbnn vdda 0 slicer
 
 .control
 set wr_singlescale

@@ -60,6 +60,9 @@ BLOCK_FILES = {
     "dll": "circuits/clock/dll.sp",
     "trim": "circuits/clock/trim.sp",
     "clkbuf": "circuits/clock/clkbuf.sp",
+    "deskew": "circuits/clock/deskew.sp",
+    "quarter": "circuits/clock/quarter.sp",
+    "dcc": "circuits/clock/dcc.sp",
 }
 TRIM_NAMES = ("ap", "az", "an", "bp", "bz", "bn")
 TX_GROUPS = ("msb_even", "msb_odd", "lsb_even", "lsb_odd")
@@ -322,13 +325,20 @@ def report_effort(text):
         progress("ngspice " + ", ".join(found))
 
 
-def dll_voltage(setup, directory):
-    """Run the DLL's lock bench at the corner and return its final loop voltage."""
-    bench = ROOT / "benches" / "dll_lock.sp"
+LOOP_CAPACITORS = {
+    "dll_vctl_v": "xdll.vctl",
+    "deskew_vctl_v": "xdeskew.vctl",
+    "dcc_fall_v": "fall",
+}
+
+
+def loop_voltages(setup, directory):
+    """Run the clock path's lock deck at the corner and return each loop capacitor's settled voltage."""
+    bench = ROOT / "benches" / "clock_lock.sp"
     body = bench.read_text().splitlines()
     if not body:
         raise ValueError(f"{bench} is empty")
-    deck = directory / "dll_lock.sp"
+    deck = directory / "clock_lock.sp"
     lines = [body[0]]
     if setup.header:
         lines.append(f".include {setup.header}")
@@ -343,11 +353,11 @@ def dll_voltage(setup, directory):
             line = f".include {(bench.parent / fields[1]).resolve()}"
         lines.append(line)
     deck.write_text("\n".join(lines) + "\n")
-    text = run_ngspice(deck, directory, "dll_lock")
-    return parse_figure(text, "vctl_final_v")
+    text = run_ngspice(deck, directory, "clock_lock")
+    return {node: parse_figure(text, figure) for figure, node in LOOP_CAPACITORS.items()}
 
 
-def lane_deck(setup, codes, stream, stop, vctl, title):
+def lane_deck(setup, codes, stream, stop, presets, title):
     lines = [f"* {title}"]
     lines += setup.include_lines()
     if not setup.header:
@@ -389,16 +399,20 @@ def lane_deck(setup, codes, stream, stop, vctl, title):
     ports += [f"vt{i}" for i in range(5, -1, -1)] + [f"delay{i}" for i in range(3, -1, -1)]
     ports += [f"trim_{name}{i}" for name in TRIM_NAMES for i in range(4, -1, -1)]
     ports += ["cal"] + [f"{group}{i}" for group in RX_GROUPS for i in (3, 2, 1, 0)]
-    ports += ["clk250", "clk250_tx", "vdd_tx", "vdd_rx", "vdd_ck", "0"]
+    ports += ["clk250", "clk250_tx", "dll_lock", "deskew_lock", "deskew_rail", "clk125_rx"]
+    ports += ["vdd_tx", "vdd_rx", "vdd_ck", "0"]
     lines.append("")
     lines.append("xlane " + " ".join(ports) + " lane")
-    for name in ("clk250", "clk250_tx"):
+    for name in ("clk250", "clk250_tx", "dll_lock", "deskew_lock", "deskew_rail", "clk125_rx"):
         lines.append(f"cload_{name} {name} 0 10f")
     for group in RX_GROUPS:
         for i in range(4):
             lines.append(f"cload_{group}{i} {group}{i} 0 5f")
-    if vctl is not None:
-        lines.append(f".ic v(xlane.xdll.vctl)={vctl:.6g}")
+    # a bare number presets the DLL's loop capacitor alone
+    if isinstance(presets, (int, float)):
+        presets = {LOOP_CAPACITORS["dll_vctl_v"]: presets}
+    for node, voltage in (presets or {}).items():
+        lines.append(f".ic v(xlane.{node})={voltage:.6g}")
 
     # analysis
     lines.append("")
@@ -862,17 +876,18 @@ def main():
     if args.measure_only:
         progress(f"measuring the waveforms in {directory} without simulating")
     else:
-        # lock the DLL at the corner
-        vctl = None
-        if "dll" not in behavioural:
-            vctl = dll_voltage(setup, directory)
-            progress(f"DLL loop capacitor starts at {vctl:.4f} V")
+        # lock the clock path's loops at the corner
+        presets = None
+        if not {"dll", "deskew", "dcc"} & behavioural:
+            presets = loop_voltages(setup, directory)
+            for node, voltage in presets.items():
+                progress(f"loop capacitor {node} starts at {voltage:.4f} V")
 
         # build and run the lane
         last_launch = FIRST_LAUNCH + (window[1] + sum(map(len, patterns)) - 1) * UI
         stop = last_launch + RECEIVE_FLUSH
         deck = directory / "lane.sp"
-        deck.write_text(lane_deck(setup, codes, stream, stop, vctl, f"iwashi-pam lane at {corner}"))
+        deck.write_text(lane_deck(setup, codes, stream, stop, presets, f"iwashi-pam lane at {corner}"))
         progress(f"{stream.size} symbols, PRBS symbols {window[0]} to {window[1] - 1}, {stop * 1e9:.1f} ns")
         text = run_ngspice(deck, directory, "lane")
         report_effort(text)

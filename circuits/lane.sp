@@ -10,7 +10,7 @@
 + cal
 + rx_a_msb3 rx_a_msb2 rx_a_msb1 rx_a_msb0 rx_a_lsb3 rx_a_lsb2 rx_a_lsb1 rx_a_lsb0
 + rx_b_msb3 rx_b_msb2 rx_b_msb1 rx_b_msb0 rx_b_lsb3 rx_b_lsb2 rx_b_lsb1 rx_b_lsb0
-+ clk250 clk250_tx vdd_tx vdd_rx vdd_ck vss
++ clk250 clk250_tx dll_lock deskew_lock deskew_rail clk125_rx vdd_tx vdd_rx vdd_ck vss
 
 * transmit word clocks
 xtxdiv ck ckb rst_tx load clk250_tx clk125_tx vdd_tx vss txdiv
@@ -58,12 +58,7 @@ xdivider rxp rxn gp gn ref vdd_rx vss divider
 xctle gp gn ref cal outp outn bst2 bst1 bst0 nb_ctle vdd_rx vss ctle
 xbias nb_ctle nb_clkrx vcm_ref vdd_rx vss bias
 xdac vt5 vt4 vt3 vt2 vt1 vt0 vcm_ref vtp vtn vzp vzn vdd_rx vss dac
-cw_outp outp vss 20f $ estimated route along six slicers
-cw_outn outn vss 20f $ estimated route along six slicers
-cw_vtp vtp vss 10f $ estimated route to four slicers
-cw_vtn vtn vss 10f $ estimated route to four slicers
-cw_vzp vzp vss 10f $ estimated route to two slicers
-cw_vzn vzn vss 10f $ estimated route to two slicers
+xroute outp outn vtp vtn vzp vzn vss route
 
 * slicers, phase A on clk and phase B on clkb
 xsl_a_p outp outn vtp vtn clk trim_ap4 trim_ap3 trim_ap2 trim_ap1 trim_ap0 sl_a_p_p sl_a_p_n vdd_rx vss slicer
@@ -107,16 +102,47 @@ cw_ck4 ck4 vss 15f $ estimated route to four demuxes
 * forwarded-clock path
 xclkrx crxp crxn ckp ckn nb_clkrx vdd_ck vss clkrx
 xc2c ckp ckn ckc ckcb vdd_ck vss c2c
-xdll ckc ckcb rst_rx vbp vbn lock vdd_ck vss dll
-xtrim ckc delay3 delay2 delay1 delay0 vbp vbn cktrim vdd_ck vss trim
-xclkbuf cktrim vbp vbn clk clkb vdd_ck vss clkbuf
+xdll ckc ckcb rst_rx vbp vbn dll_lock vdd_ck vss dll
+xdeskew ckc fbc rst_rx cky ckrep attp attn deskew_lock deskew_rail vdd_ck vss deskew
+xtrim cky delay3 delay2 delay1 delay0 vbp vbn cktrim vdd_ck vss trim
+xquarter cktrim vbp vbn ckq vdd_ck vss quarter
+xclkbuf ckq fall clk clkb vdd_ck vss clkbuf
+xdcc clk clkb fall vdd_ck vss dcc
 cw_ckp ckp vss 5f $ estimated local wire
 cw_ckn ckn vss 5f $ estimated local wire
-cw_ckc ckc vss 10f $ estimated route to the trim and the DLL
+cw_ckc ckc vss 10f $ estimated route to the deskew line, the DLL and the receive divider
 cw_ckcb ckcb vss 10f $ estimated route to the DLL
+cw_cky cky vss 5f $ estimated route to the trim and its replica
 cw_cktrim cktrim vss 5f $ estimated local wire
-cw_lock lock vss 2f $ lock flag, local wire
+cw_ckq ckq vss 5f $ estimated local wire
+cw_dll_lock dll_lock vss 2f $ lock flag, local wire
+cw_deskew_lock deskew_lock vss 2f $ lock flag, local wire
+cw_deskew_rail deskew_rail vss 2f $ rail flag, local wire
 cw_clk clk vss 30f $ estimated route along three slicers and the RX divider
 cw_clkb clkb vss 30f $ estimated route along three slicers and the RX divider
+
+* deskew replicas
+* The replica path runs from the line's output through the trim at code 8, the buffers with the DCC's control,
+* the attenuator, the clock receiver and the converter, and the deskew loop holds it to one period.
+xtrim_rep cky vdd_ck vss vss vss vbp vbn cktrim_rep vdd_ck vss trim
+xclkbuf_rep cktrim_rep fall ckrep ckrepb vdd_ck vss clkbuf
+xcrep ckrep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ the slicer row, divider and route that clk drives
+xcrepb ckrepb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches xcrep
+xclkrx_rep attp attn ckp_rep ckn_rep nb_clkrx vdd_ck vss clkrx
+xc2c_rep ckp_rep ckn_rep fbc fbcb vdd_ck vss c2c
+xcfbc fbc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the DLL, the line and the receive divider, which ckc drives besides the detector
+cw_cktrim_rep cktrim_rep vss 5f $ estimated local wire
+cw_ckp_rep ckp_rep vss 5f $ estimated local wire
+cw_ckn_rep ckn_rep vss 5f $ estimated local wire
+cw_fbc fbc vss 10f $ estimated route to the detector, as cw_ckc
+cw_fbcb fbcb vss 10f $ as cw_ckcb
+
+* common receive clock
+* The forwarded clock divided by eight ahead of the deskew line and the trims, so every lane's word crosses into
+* one 125 MHz domain whatever its own trim.
+xrxdiv125 ckc ckcb rst_rx rx_load rx_clk250 clk125_rx vdd_ck vss txdiv
+cw_rx_load rx_load vss 2f $ unused load strobe, local wire
+cw_rx_clk250 rx_clk250 vss 2f $ unused 250 MHz output, local wire
+cw_clk125_rx clk125_rx vss 10f $ estimated route to the receive FIFOs
 .ends lane
 

@@ -15,20 +15,18 @@ xstart1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=
 xstart2 kick core1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low while core1 is up
 xstart3 pgate kick core1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror gate down from the zero-current state
 
-* CTLE bias leg
-xpctle nb_ctle pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xpcore1, 100 uA
-xnctle nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the nb unit, W=4 L=1 at 100 uA
-cwctle nb_ctle vss 20f $ route to the CTLE tails
+* CTLE output common-mode target
+* Four equal units put target at three quarters of vdd, the level that the input divider gives the CTLE's gates.
+xrtarget1 vdd target vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit
+xrtarget2 target tap2 vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit
+xrtarget3 tap2 tap3 vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit
+xrtarget4 tap3 vss vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit
+xctarget target vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF filters supply noise on the target
 
-* clock receiver bias leg
-xpclkrx nb_clkrx pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xpcore1, 100 uA
-xnclkrx nb_clkrx nb_clkrx vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the nb unit, W=4 L=1 at 100 uA
-cwclkrx nb_clkrx vss 20f $ route to the clock receiver
-
-* output common-mode replica
-* An eighth-scale copy of the CTLE load and tail: eight load resistors in series carry an eighth of one tail
-* current, so vcmrep follows vdd minus the tail current times the load resistance over process, supply and
-* temperature.
+* load replica
+* An eighth-scale copy of one CTLE half: eight load resistors in series, an eighth-width pair device and an
+* eighth-width tail on nb_ctle. The pair device's gate sits on its drain at about the CTLE's gate level, so the tail
+* copy works at the real tail's Vds and the two currents match.
 xrrep1 vdd rep1 vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ equal to the CTLE load resistor
 xrrep2 rep1 rep2 vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ equal to the CTLE load resistor
 xrrep3 rep2 rep3 vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ equal to the CTLE load resistor
@@ -37,8 +35,27 @@ xrrep5 rep4 rep5 vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ equal to the CTLE l
 xrrep6 rep5 rep6 vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ equal to the CTLE load resistor
 xrrep7 rep6 rep7 vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ equal to the CTLE load resistor
 xrrep8 rep7 vcmrep vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ equal to the CTLE load resistor
-xnrep vcmrep nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=1 ad=1.48 as=1.48 pd=10.78 ps=10.78 $ an eighth of the CTLE tail, trimmed up 2 % so vcm_ref lands on the CTLE output at tt
-xcrep vcmrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF filters the replica
+xprep vcmrep vcmrep srcrep vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.18 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ an eighth of the CTLE pair device
+xnrep srcrep nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ an eighth of the CTLE tail
+cwrep vcmrep vss 5f $ local wiring of the replica
+
+* tail current loop
+* The amplifier moves nb_ctle until the replica's drop equals vdd - target, so the tails carry a quarter of vdd over the
+* load resistance at every corner. Its first stage output carries the dominant pole.
+xampa ampd target ampt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail room with target at 1.3 V
+xampb ampx vcmrep ampt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xampa
+xamppa ampd ampd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load at 5 uA
+xamppb ampx ampd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xamppa
+xamptail ampt core1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about a fifth of xcore1, 10 uA keeps the loop slow
+xampcc ampx vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, dominant pole of the loop
+xampout nb_ctle ampx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twenty times xamppb, about 100 uA into the nb unit
+xnctle nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the nb unit, keeps nb_ctle a low-impedance node for the tails
+cwctle nb_ctle vss 20f $ route to the CTLE tails
+
+* clock receiver bias leg
+xpclkrx nb_clkrx pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xpcore1, 100 uA
+xnclkrx nb_clkrx nb_clkrx vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the nb unit, W=4 L=1 at 100 uA
+cwclkrx nb_clkrx vss 20f $ route to the clock receiver
 
 * vcm_ref buffer
 * The DAC's reference string hangs its midpoint on vcm_ref and pushes or pulls current as its own midpoint (a fixed

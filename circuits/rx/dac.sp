@@ -77,7 +77,6 @@ xsp5onn swp5 code5 spanhi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xsp5offp swp5 code5 vcm_ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xsp5onp
 xsp5offn swp5 codeb5 vcm_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsp5onn
 xcvtp vtp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds the reference against StrongARM kickback
-cwvtp vtp vss 30f $ route to three slicers
 
 * ladder to vtn
 xtermnp termn vss vcm_ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matches the leg switches
@@ -126,7 +125,6 @@ xsn5onn swn5 code5 spanlo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xsn5offp swn5 code5 vcm_ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xsn5onp
 xsn5offn swn5 codeb5 vcm_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsn5onn
 xcvtn vtn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds the reference against StrongARM kickback
-cwvtn vtn vss 30f $ route to three slicers
 
 * zero pair
 * Each zero reference sees the ladder's own 20 kohm output resistance and decoupling, so kickback settles alike on
@@ -135,7 +133,5 @@ xrzp vcm_ref vzp vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ equal to the ladde
 xrzn vcm_ref vzn vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ equal to the ladder output resistance
 xcvzp vzp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, as on vtp
 xcvzn vzn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, as on vtp
-cwvzp vzp vss 30f $ route to two slicers
-cwvzn vzn vss 30f $ route to two slicers
 
 .ends dac
