@@ -22,6 +22,7 @@ CASE_FILE = ROOT / "tests" / "cases" / "model_tt.json"
 LANES = 8
 JOBS = 4
 OUTER = (0, 2, 3, 5)
+ZERO = (1, 4)
 WORDS_PER_US = 125
 REASON_RANGE, REASON_LOCK, REASON_EMPTY = 3, 2, 4
 LOOP_EYE = 2
@@ -58,6 +59,9 @@ def cases(params):
 
     config = base_config(params, seed=11)
     case("normal_start", config, judge_trained)
+
+    # the zero slicers' trims of the normal start against their drawn offsets
+    case("zero_slicer_trims", {"derived_from": "normal_start", **config}, judge_zero_trims)
 
     # an outer slicer on lane 2 and a zero slicer on lane 6 at twice their trim range
     config = base_config(params, seed=12)
@@ -190,17 +194,24 @@ def judge_flagged_range(config, result):
     return misses
 
 
-def judge_outer_trims(config, result, params=None):
-    misses = judge_trained(config, result)
-    params = params or load_case(config["params"])
-    step = params.trim_step_mv
+def _trim_misses(config, result, slicers):
+    misses = []
+    step = load_case(config["params"]).trim_step_mv
     for lane, codes in enumerate(result["codes"]):
-        for slicer in OUTER:
+        for slicer in slicers:
             residual = config["offsets_mv"][lane][slicer] + (codes["trims"][slicer] - TRIM_CENTRE) * step
             if abs(residual) > 1.5 * step:
                 misses.append(f"lane {lane} slicer {slicer} left {residual:+.1f} mV after trim code "
                               f"{codes['trims'][slicer]}")
     return misses
+
+
+def judge_outer_trims(config, result):
+    return judge_trained(config, result) + _trim_misses(config, result, OUTER)
+
+
+def judge_zero_trims(config, result):
+    return _trim_misses(config, result, ZERO)
 
 
 def judge_late(config, result):
@@ -252,7 +263,8 @@ def run_one(name, config, judge, run_root, build_dir):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("IWASHI_LOGIC_JOBS", JOBS)),
+                        help=f"cases at once (default {JOBS}, or IWASHI_LOGIC_JOBS)")
     parser.add_argument("--only", nargs="*", help="run these cases alone")
     parser.add_argument("--dir", help="run folder")
     args = parser.parse_args()
@@ -292,9 +304,11 @@ def main():
             print(f"case {name}: pass, {trained} lanes trained{took} ({wall:.0f} s)", flush=True)
 
     configs = {name: config for name, config, _ in listed}
+    judges = {name: judge for name, _, judge in listed}
+    derived = [name for name, config, _ in listed if config.get("derived_from")]
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_one, name, config, judge, run_root, run_root / "build")
-                   for name, config, judge in listed]
+                   for name, config, judge in listed if name not in derived]
         for future in as_completed(futures):
             name, result, misses, wall = future.result()
             cpu += result.get("cpu_s", 0.0)
@@ -313,6 +327,22 @@ def main():
                     else:
                         misses = [f"the reference case {reference} did not run"]
                 report(pending, result, misses, wall)
+
+            # judge the cases that read another case's run
+            for pending in list(derived):
+                source = configs[pending]["derived_from"]
+                if source not in results:
+                    continue
+                derived.remove(pending)
+                try:
+                    misses = judges[pending](configs[pending], results[source])
+                except Exception as error:  # a check that can't run fails
+                    misses = [f"could not judge the run of {source}: {error}"]
+                report(pending, results[source], misses, 0.0)
+
+    for pending in derived:
+        failures += 1
+        print(f"case {pending}: FAIL, the run of {configs[pending]['derived_from']} is not in this bench")
 
     print(f"cpu_s = {cpu:.0f}")
     print(f"cases = {len(listed)}")
