@@ -78,6 +78,9 @@ def print_budget(params, rows):
     print(f"isi_peak_mv = {best['isi_peak_mv']:.2f}")
     print(f"outer_level_mv = {best['outer_mv']:.2f}")
     print(f"The {EYES[worst]} eye is the smallest at boost {best['boost']}.")
+    print(f"Against the architecture's budgets: outer level {best['outer_mv']:.1f} mV (200 to 300), residual ISI "
+          f"{best['isi_peak_mv']:.1f} mV peak per eye (at most 40), noise {params.noise_mv_rms:.2f} mV rms (1.5), "
+          f"eye height {best['heights'].min():.1f} mV (at least 70 at the slow corners, target 90).")
 
 
 def main(argv=None):

@@ -120,20 +120,26 @@ def worst_pattern(values, first, eye):
     return best
 
 
-def worst_patterns(params, codes):
-    """Worst-case symbol levels of each eye (lower, middle, upper), PATTERN_UI symbols each.
+def worst_pattern_details(params, codes):
+    """Worst-case pattern of each eye (lower, middle, upper) with its two decided symbols and opening.
 
     Each pattern is built on the cursors of the phase with the smaller opening of that eye.
     """
     eyes = trained_eyes(params, codes)
-    patterns = []
+    details = []
     for e in range(len(EYES)):
-        phase_b = eyes[1].heights[e] < eyes[0].heights[e]
+        phase_b = bool(eyes[1].heights[e] < eyes[0].heights[e])
         t = sample_time_ps(params, codes.boost, codes.delay, phase_b)
         first, values, _ = cursors(params, codes.boost, t)
-        levels, _, _, _ = worst_pattern(values, first, e)
-        patterns.append(levels)
-    return patterns
+        levels, opening, upper_at, lower_at = worst_pattern(values, first, e)
+        details.append(dict(eye=EYES[e], levels=levels, upper_at=upper_at, lower_at=lower_at,
+                            opening_mv=float(opening), phase_b=phase_b))
+    return details
+
+
+def worst_patterns(params, codes):
+    """Worst-case symbol levels of each eye (lower, middle, upper), PATTERN_UI symbols each."""
+    return [detail["levels"] for detail in worst_pattern_details(params, codes)]
 
 
 def best_codes(params, trims=(16,) * 6):

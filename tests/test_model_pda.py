@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from model.emulate import Codes
-from model.pda import best_phase_heights, eye_at, inner_heights, worst_eye, worst_pattern, worst_patterns
+from model.pda import (best_codes, best_phase_heights, eye_at, inner_heights, worst_eye, worst_pattern, worst_pattern_details,
+                       worst_patterns)
 from model.pulse import SYMBOL_VALUES, cursors
 from model_params import make_params, trapezoid
 
@@ -83,6 +84,11 @@ def test_trained_codes_and_patterns():
     assert result["heights_mv"] == pytest.approx([400 / 3 - 95] * 3, abs=0.5)
     patterns = worst_patterns(params, codes)
     assert len(patterns) == 3 and all(len(p) == 12 and set(p) <= {0, 1, 2, 3} for p in patterns)
+    for eye, detail in enumerate(worst_pattern_details(params, codes)):
+        assert detail["levels"] == patterns[eye]
+        assert detail["levels"][detail["upper_at"]] == eye + 1
+        assert detail["levels"][detail["lower_at"]] == eye
+        assert detail["opening_mv"] == pytest.approx(400 / 3 - 95, abs=0.5)
 
 
 def test_best_phase_is_at_the_flat_top():
@@ -90,3 +96,11 @@ def test_best_phase_is_at_the_flat_top():
     heights, times = best_phase_heights(params, 0)
     assert heights == pytest.approx([400 / 3 - 95] * 3)
     assert np.all((times >= 1050.0) & (times <= 1450.0))
+
+
+def test_best_codes_centre_vt_on_the_outer_eyes():
+    # outer eye centres at +-(400/3) mV, 21.2 steps of 6.3 mV
+    params = make_params(pulse=cursor_pulse())
+    codes = best_codes(params)
+    assert codes.vt == 21
+    assert inner_heights(params, codes)["margins_mv"].min() > 0
