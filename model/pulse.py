@@ -22,16 +22,44 @@ def step_response(params, boost):
     return step
 
 
+def alternating_response(params, boost):
+    """Response to levels 3, 0, 3, 0 ..., w(t) = sum_k (-1)^k p(t - kT) / 2, over the pulse's span."""
+    pulse = pulse_of(params, boost)
+    per_ui = int(round(params.ui_ps / params.pulse_step_ps))
+    wave = np.zeros(pulse.size)
+    for k, shift in enumerate(range(-pulse.size // per_ui * per_ui, pulse.size, per_ui)):
+        sign = 0.5 if (shift // per_ui) % 2 == 0 else -0.5
+        if shift >= 0:
+            wave[shift:] += sign * pulse[:pulse.size - shift]
+        else:
+            wave[:shift] += sign * pulse[-shift:]
+    return wave
+
+
 def eye_centre_ps(params, boost):
-    """Half a UI after the step's 50 % crossing, as the clock bench takes the eye centre."""
+    """Half a UI after the data crossing, as the clock bench takes the eye centre.
+
+    The clock bench sends alternating outer levels, so the crossing is the zero crossing of that pattern
+    nearest to the 50 % point of the step into the symbol.
+    """
     step = step_response(params, boost)
     half = 0.5 * step[-1]
     above = np.flatnonzero(step >= half)
     if step[-1] <= 0 or above.size == 0 or above[0] == 0:
         raise ValueError(f"the step response at boost code {boost} has no rising 50 % crossing")
     i = above[0]
-    fraction = (half - step[i - 1]) / (step[i] - step[i - 1])
-    return (i - 1 + fraction) * params.pulse_step_ps + params.ui_ps / 2
+    coarse = (i - 1 + (half - step[i - 1]) / (step[i] - step[i - 1])) * params.pulse_step_ps
+
+    wave = alternating_response(params, boost)
+    signs = np.signbit(wave)
+    crossings = np.flatnonzero(signs[1:] != signs[:-1])
+    if crossings.size == 0:
+        raise ValueError(f"the alternating pattern at boost code {boost} never crosses zero")
+    times = (crossings + wave[crossings] / (wave[crossings] - wave[crossings + 1])) * params.pulse_step_ps
+    crossing = times[np.argmin(np.abs(times - coarse))]
+    if abs(crossing - coarse) > params.ui_ps / 2:
+        raise ValueError(f"no crossing of the alternating pattern near the step at boost code {boost}")
+    return float(crossing) + params.ui_ps / 2
 
 
 def sample_time_ps(params, boost, delay, phase_b=False, skew_ps=0.0):
