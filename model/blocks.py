@@ -67,13 +67,21 @@ def bench_deck(bench, directory, header, netlist, cells=()):
     return deck
 
 
+ERROR_LINE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                        r"timestep too small|no such command|unable to open input file|could not find include file|"
+                        r"could not find a valid modelname|unknown subckt|^too (few|many) parameters for subcircuit",
+                        re.IGNORECASE)
+FAILED_MEASURE = re.compile(r"^\s*error: measure\s+\S+", re.IGNORECASE)
+
+
 def log_errors(text):
-    patterns = (r"^\s*error\b.*", r".*\bfatal\b.*", r".*singular matrix.*", r".*timestep too small.*",
-                r".*could not find a valid modelname.*", r".*unknown subckt.*")
-    found = []
-    for pattern in patterns:
-        found += re.findall(pattern, text, re.IGNORECASE | re.MULTILINE)
-    return found
+    """Lines of an ngspice log that void its figures.
+
+    A failed measure alone is not among them, because searches expect some to fail, but every figure read
+    must still be printed.
+    """
+    return [line.strip()[:200] for line in text.splitlines()
+            if ERROR_LINE.search(line) and not FAILED_MEASURE.match(line)]
 
 
 def run_ngspice(deck, directory):

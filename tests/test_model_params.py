@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import (compression_of, figures, one_ui_pulse, pulse_at_code, read_transfer, read_wave,
+from model.blocks import (compression_of, figures, log_errors, one_ui_pulse, pulse_at_code, read_transfer, read_wave,
                           rebuilt_step, width_error_ps)
 from model.params import load_case, save_case
 from model_params import make_params
@@ -130,3 +130,11 @@ def test_symbol_width_error_is_found_and_removed():
         flat = rebuilt_step(fixed, 5.0, 500.0)[-600:]
         assert np.ptp(flat) < 2.0
         assert flat.mean() == pytest.approx(400.0, rel=0.01)
+
+
+def test_log_errors_pass_failed_measures_only():
+    assert log_errors("Error: measure  tq0  when(WHEN) : out of interval\nphase_code0_ui = 0.1\n") == []
+    assert log_errors('Error: RHS "a - b" invalid\n') == ['Error: RHS "a - b" invalid']
+    assert log_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") != []
+    assert log_errors("Error: Could not find include file x.spice\n") != []
+    assert log_errors("dc_gain = 0.9\n") == []
