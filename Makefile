@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 RUNS := build/runs
 
-.PHONY: all lane test sizing channel ctle clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay
+.PHONY: all lane test sizing channel ctle dac clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay
 
 all: test lane
 
@@ -73,6 +73,9 @@ reset:
 
 rtl-test:
 	bash tests/rtl/run.sh
+
+dac:
+	$(SIGNOFF) sim signoff/iwashi.toml dac --corner $(CORNER)
 
 clock:
 	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)

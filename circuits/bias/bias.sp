@@ -58,16 +58,16 @@ xnclkrx nb_clkrx nb_clkrx vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 cwclkrx nb_clkrx vss 20f $ route to the clock receiver
 
 * vcm_ref buffer
-* The DAC's reference string hangs its midpoint on vcm_ref and pushes or pulls current as its own midpoint (a fixed
-* fraction of vdd) parts from the replica over the corners, so the replica drives vcm_ref through a two-stage
-* amplifier in unity gain instead of directly.
-xbufa bufd vcm_ref buft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail room with vcm_ref at 1.05 V (ss_hot)
+* The DAC's ladders hang their idle legs on vcm_ref, so the replica drives it through a two-stage amplifier in
+* unity gain. The output stage runs ten times the first stage's branch current, as its size ratio gives, so the
+* buffer has no systematic offset.
+xbufa bufd vcm_ref buft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail room with vcm_ref at 1.28 V
 xbufb bufx vcmrep buft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbufa
-xbufpa bufd bufd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load at 10 uA
+xbufpa bufd bufd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load at 9 uA
 xbufpb bufx bufd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xbufpa
-xbuftail buft nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ a fifth of the nb unit, 20 uA
-xbufout vcm_ref bufx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide, so it stays saturated with 0.35 V across it at ss_cold
-xbufsink vcm_ref nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two nb units, 200 uA, room for the DAC string's push
+xbuftail buft nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ a fifth of the nb unit, 18 uA
+xbufout vcm_ref bufx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times xbufpb, 90 uA
+xbufsink vcm_ref nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nb unit, 90 uA
 xbufcc bufx vcm_ref sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF Miller capacitor, sets the dominant pole against the 1.8 pF on vcm_ref
 xcout vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds vcm_ref against DAC switching
 

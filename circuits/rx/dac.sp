@@ -2,17 +2,29 @@
 
 .subckt dac code5 code4 code3 code2 code1 code0 vcm_ref vtp vtn vzp vzn vdd vss
 
-* reference string
-* The string's midpoint is vcm_ref itself, and at tt its taps sit 201.6 mV above and below it, so each ladder spans
-* 64 steps of 3.15 mV and vtp - vtn moves 6.3 mV a step. The string runs 200 uA, about 25 times the ladder current,
-* so the ladders' code-dependent load on the taps costs about half a step of DNL.
-xrtop vdd spanhi vss sky130_fd_pr__res_high_po_1p41 l=5.48 $ 1.54 kohm, drops vdd to vcm_ref + 201.6 mV at tt
-xrhi spanhi vcm_ref vss sky130_fd_pr__res_high_po_1p41 l=3.2 $ 1.02 kohm, 201.6 mV at 200 uA
-xrlo vcm_ref spanlo vss sky130_fd_pr__res_high_po_1p41 l=3.2 $ matches xrhi
-xrbot spanlo vss vss sky130_fd_pr__res_high_po_1p41 l=22.4 $ 5.44 kohm, holds the string midpoint at vcm_ref (1.29 V) at tt
+* span string
+* One current runs down the string, and the sink loop below holds the string's midpoint on vcm_ref, so both half
+* spans are that current through matched resistors. The current is vdd - vcm_ref, a quarter of vdd, over xrtop and
+* xrhi, so each half span is an eighth of vdd and the full scale follows the data levels, which the transmitter
+* also sets from vdd. At 1.71 V each ladder spans 64 steps of 3.3 mV and vtp - vtn moves 6.6 mV a step.
+xrtop vdd spanhi vss sky130_fd_pr__res_high_po_1p41 l=3.2 $ 1.02 kohm, equal to xrhi, so spanhi sits halfway from vcm_ref to vdd
+xrhi spanhi mid vss sky130_fd_pr__res_high_po_1p41 l=3.2 $ 1.02 kohm, about 210 uA, 20 times the ladder current so that its load costs under a step
+xrlo mid spanlo vss sky130_fd_pr__res_high_po_1p41 l=3.2 $ matches xrhi
+xsink spanlo sinkg vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the string current with its gate near 1.05 V, inside the amplifier's output range
 xcspanhi spanhi vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against switching glitches
 xcmid vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against switching glitches
 xcspanlo spanlo vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against switching glitches
+
+* sink loop
+xerra errd mid errt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for a small offset between mid and vcm_ref
+xerrb sinkg vcm_ref errt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xerra
+xerrpa errd errd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load at 5 uA
+xerrpb sinkg errd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xerrpa
+xrerrt1 errt errt1 vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit of the 80 kohm tail, about 10 uA
+xrerrt2 errt1 errt2 vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit
+xrerrt3 errt2 errt3 vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit
+xrerrt4 errt3 vss vss sky130_fd_pr__res_high_po_0p35 l=19.15 $ 20 kohm unit
+xcerr sinkg spanlo sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF Miller capacitor, splits the poles against the 1 pF on spanlo
 
 * code inverters
 xinvp5 codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum drive
