@@ -127,7 +127,7 @@ while code < 8
   alter vbst0 dc = $&high0
   set name = "$&code"
   echo pulse bench: AC at boost code $name
-  ac dec 40 10meg 40g
+  ac dec 25 10meg 40g
   let hre = real(v(outp) - v(outn))
   let him = imag(v(outp) - v(outn))
   wrdata ac_code{$name}.dat hre him
