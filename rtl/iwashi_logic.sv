@@ -225,6 +225,7 @@ module iwashi_logic #(
   for (genvar l = 0; l < LANES; l++) begin : lane
     logic        meter_request, meter_done, meter_aligned, fifo_reset, slip;
     logic [11:0] meter_errors;
+    logic [9:0]  errors_a1, errors_a0, errors_b1, errors_b0;
     logic [9:0]  ones_a1, ones_a0, ones_b1, ones_b0;
     logic [3:0]  meter_rotation, shift, delay_target;
 
@@ -239,7 +240,8 @@ module iwashi_logic #(
       .timeout_align(timeout_align),
       .write_codes(write_codes), .write_trims(write_trims), .write_data(reg_wdata),
       .meter_request(meter_request), .meter_done(meter_done), .meter_errors(meter_errors),
-      .meter_ones_a1(ones_a1), .meter_ones_a0(ones_a0), .meter_ones_b1(ones_b1), .meter_ones_b0(ones_b0),
+      .meter_errors_a1(errors_a1), .meter_errors_a0(errors_a0), .meter_errors_b1(errors_b1),
+      .meter_errors_b0(errors_b0), .meter_ones_a1(ones_a1), .meter_ones_a0(ones_a0), .meter_ones_b1(ones_b1), .meter_ones_b0(ones_b0),
       .meter_aligned(meter_aligned), .meter_rotation(meter_rotation),
       .bst(bst[3*l +: 3]), .vt(vt[6*l +: 6]), .delay(delay_target), .trim(trim[30*l +: 30]),
       .cal(cal[l]), .shift(shift), .fifo_reset(fifo_reset),
@@ -257,6 +259,7 @@ module iwashi_logic #(
       .rx_clk125(rx_clk125), .rst_rx125(rst_rx125),
       .shift_code(shift), .trained(lane_trained[l]),
       .meter_request(meter_request), .meter_done(meter_done), .errors(meter_errors),
+      .errors_a1(errors_a1), .errors_a0(errors_a0), .errors_b1(errors_b1), .errors_b0(errors_b0),
       .ones_a1(ones_a1), .ones_a0(ones_a0), .ones_b1(ones_b1), .ones_b0(ones_b0),
       .aligned(meter_aligned), .rotation(meter_rotation), .slip(slip),
       .rx_data(rx_data[32*l +: 32]), .rx_valid(rx_valid[l])

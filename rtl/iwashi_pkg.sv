@@ -69,6 +69,33 @@ package iwashi_pkg;
     return e;
   endfunction
 
+  // Check one of the four quarter streams, 8 bits a word.
+  // Taking every fourth bit of an m-sequence gives the same sequence shifted, so each quarter obeys the
+  // PRBS7 recurrence on its own and never holds seven zeros.
+  function automatic logic [7:0] prbs7_errors8(input logic [6:0] history, input logic [7:0] s);
+    logic [6:0] h;
+    logic [7:0] e;
+    h = history;
+    for (int i = 0; i < 8; i++) begin
+      e[i] = (s[i] != (h[5] ^ h[6])) || (h[5:0] == 6'd0 && !s[i]);
+      h = {h[5:0], s[i]};
+    end
+    return e;
+  endfunction
+
+  // Quarter stream q of a word: stream bits q, q + 4, q + 8 and so on
+  function automatic logic [7:0] quarter_stream(input logic [31:0] s, input int q);
+    logic [7:0] b;
+    for (int m = 0; m < 8; m++) b[m] = s[4*m + q];
+    return b;
+  endfunction
+
+  function automatic logic [6:0] quarter_history(input logic [7:0] b);
+    logic [6:0] h;
+    for (int i = 0; i < 7; i++) h[i] = b[7-i];
+    return h;
+  endfunction
+
   // Last seven stream bits of a word as a history
   function automatic logic [6:0] stream_history(input logic [31:0] s);
     logic [6:0] h;

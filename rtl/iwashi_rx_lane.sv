@@ -13,6 +13,10 @@ module iwashi_rx_lane
   input  logic        meter_request,   // clk domain, toggles to start a point
   output logic        meter_done,      // rx_clk125 domain, toggles when the results are held
   output logic [11:0] errors,
+  output logic [9:0]  errors_a1,       // quarter streams: phase A g1 (zero slicer), phase A g0 (outer),
+  output logic [9:0]  errors_a0,       // phase B g1 and phase B g0
+  output logic [9:0]  errors_b1,
+  output logic [9:0]  errors_b0,
   output logic [9:0]  ones_a1,
   output logic [9:0]  ones_a0,
   output logic [9:0]  ones_b1,
@@ -75,9 +79,13 @@ module iwashi_rx_lane
   logic        match_hit, match_hit_late;
   logic [3:0]  match_rotation, match_rotation_late;
   logic [3:0]  count_a1, count_a0, count_b1, count_b0;
-  logic [31:0] stream;
+  logic [31:0] stream, raw_stream;
+  logic [6:0]  quarter_history_bits [4];
+  logic [7:0]  quarter_error_bits [4];
+  logic [3:0]  quarter_word_errors [4];
 
   assign stream = word_to_stream(gray_word);
+  assign raw_stream = word_to_stream(level_to_gray(raw_held));
 
   always_ff @(posedge rx_clk125 or posedge rst_rx125)
     if (rst_rx125) begin
@@ -89,7 +97,19 @@ module iwashi_rx_lane
       match_hit_late <= 1'b0;
       match_rotation_late <= '0;
       {count_a1, count_a0, count_b1, count_b0} <= '0;
+      for (int q = 0; q < 4; q++) begin
+        quarter_history_bits[q] <= '0;
+        quarter_error_bits[q]   <= '0;
+        quarter_word_errors[q]  <= '0;
+      end
     end else begin
+      // Check each quarter stream ahead of the shift, so that errors of g1 and g0 and of each phase stay apart
+      for (int q = 0; q < 4; q++) begin
+        quarter_history_bits[q] <= quarter_history(quarter_stream(raw_stream, q));
+        quarter_error_bits[q]   <= prbs7_errors8(quarter_history_bits[q], quarter_stream(raw_stream, q));
+        quarter_word_errors[q]  <= popcount8(quarter_error_bits[q]);
+      end
+
       history     <= stream_history(stream);
       error_bits  <= prbs7_errors(history, stream);
       word_errors <= popcount32(error_bits);
@@ -127,6 +147,7 @@ module iwashi_rx_lane
       word_count <= '0;
       meter_done <= 1'b0;
       errors     <= '0;
+      {errors_a1, errors_a0, errors_b1, errors_b0} <= '0;
       {ones_a1, ones_a0, ones_b1, ones_b0} <= '0;
       aligned    <= 1'b0;
       rotation   <= '0;
@@ -138,6 +159,7 @@ module iwashi_rx_lane
         first_word <= 1'b1;
         word_count <= '0;
         errors     <= '0;
+        {errors_a1, errors_a0, errors_b1, errors_b0} <= '0;
         {ones_a1, ones_a0, ones_b1, ones_b0} <= '0;
         aligned    <= 1'b0;
         rotation   <= '0;
@@ -145,6 +167,10 @@ module iwashi_rx_lane
         word_count <= word_count + 7'd1;
         if (word_count >= SETTLE_WORDS) begin
           errors  <= errors + word_errors;
+          errors_a1 <= errors_a1 + quarter_word_errors[0];
+          errors_a0 <= errors_a0 + quarter_word_errors[1];
+          errors_b1 <= errors_b1 + quarter_word_errors[2];
+          errors_b0 <= errors_b0 + quarter_word_errors[3];
           ones_a1 <= ones_a1 + count_a1;
           ones_a0 <= ones_a0 + count_a0;
           ones_b1 <= ones_b1 + count_b1;

@@ -25,6 +25,10 @@ module iwashi_train_lane (
   output logic        meter_request,
   input  logic        meter_done,
   input  logic [11:0] meter_errors,
+  input  logic [9:0]  meter_errors_a1,
+  input  logic [9:0]  meter_errors_a0,
+  input  logic [9:0]  meter_errors_b1,
+  input  logic [9:0]  meter_errors_b0,
   input  logic [9:0]  meter_ones_a1,
   input  logic [9:0]  meter_ones_a0,
   input  logic [9:0]  meter_ones_b1,
@@ -72,6 +76,12 @@ module iwashi_train_lane (
   localparam logic [1:0] KNOB_DELAY = 2'd1;
   localparam logic [1:0] KNOB_AZ    = 2'd2;
   localparam logic [1:0] KNOB_BZ    = 2'd3;
+
+  // Errors that a window search counts
+  localparam logic [1:0] COUNT_ALL    = 2'd0;   // every bit, after the barrel shift
+  localparam logic [1:0] COUNT_OUTER  = 2'd1;   // g0 of both phases, which only the outer slicers move
+  localparam logic [1:0] COUNT_ZERO_A = 2'd2;   // g1 of phase A, which only its zero slicer moves
+  localparam logic [1:0] COUNT_ZERO_B = 2'd3;
 
   // States
   localparam logic [4:0] S_IDLE          = 5'd0;
@@ -129,7 +139,8 @@ module iwashi_train_lane (
   logic signed [7:0] probe;
 
   // Window search
-  logic        window_coarse, window_found;
+  logic        window_found;
+  logic [1:0]  window_coarse;      // coarse step as a power of two: 8 for VT, 4 for a trim, 2 for delay
   logic signed [7:0] window_start, window_max, window_centre, window_good, window_bad, window_low, window_high;
   logic [2:0]  window_steps, window_limit;
   logic [2:0]  coarse_index, run_start, run_length, best_start, best_length;
@@ -145,6 +156,9 @@ module iwashi_train_lane (
   // Meter results
   logic        request, done_seen, done_previous;
   logic [11:0] errors;
+  logic [9:0]  quarter_errors [4];  // a1, a0, b1, b0
+  logic [1:0]  window_count;
+  logic        clean;
   logic [9:0]  ones [4];           // a1, a0, b1, b0
   logic        aligned;
   logic [3:0]  rotation;
@@ -165,7 +179,13 @@ module iwashi_train_lane (
       default:    loop_limit = timeout_fine;
     endcase
 
-  wire clean = (errors == 12'd0);
+  always_comb
+    case (window_count)
+      COUNT_OUTER:  clean = quarter_errors[1] == 10'd0 && quarter_errors[3] == 10'd0;
+      COUNT_ZERO_A: clean = quarter_errors[0] == 10'd0;
+      COUNT_ZERO_B: clean = quarter_errors[2] == 10'd0;
+      default:      clean = errors == 12'd0;
+    endcase
   wire signed [7:0] window_mid_low  = (window_good + window_bad) >>> 1;
   wire [6:0] window_width = 7'(window_high - window_low) + 7'd1;
 
@@ -190,7 +210,7 @@ module iwashi_train_lane (
       probing <= 1'b0;
       knob <= KNOB_VT;
       probe <= '0;
-      window_coarse <= 1'b0;
+      window_coarse <= 2'd3;
       window_found <= 1'b0;
       window_start <= '0;
       window_centre <= '0;
@@ -218,6 +238,8 @@ module iwashi_train_lane (
       done_previous <= 1'b0;
       errors <= '0;
       for (int i = 0; i < 4; i++) ones[i] <= '0;
+      for (int i = 0; i < 4; i++) quarter_errors[i] <= '0;
+      window_count <= COUNT_ALL;
       aligned <= 1'b0;
       rotation <= '0;
       reason <= REASON_NONE;
@@ -357,10 +379,11 @@ module iwashi_train_lane (
 
           S_EYE_BOOST: begin
             knob <= KNOB_VT;
+            window_count <= COUNT_OUTER;
             window_start <= 8'(vt_start);
             window_max <= 8'sd63;
             window_limit <= 3'd6;
-            window_coarse <= 1'b1;
+            window_coarse <= 2'd3;
             window_return <= S_EYE_SCORE;
             state <= S_WIN_START;
           end
@@ -393,10 +416,11 @@ module iwashi_train_lane (
             loop <= LOOP_ZERO;
             loop_time <= '0;
             knob <= KNOB_AZ;
+            window_count <= COUNT_ZERO_A;
             window_start <= 8'sd16;
             window_max <= 8'sd31;
             window_limit <= 3'd5;
-            window_coarse <= 1'b0;
+            window_coarse <= 2'd2;
             window_return <= S_ZERO_B;
             state <= S_WIN_START;
           end
@@ -404,6 +428,7 @@ module iwashi_train_lane (
           S_ZERO_B: begin
             if (window_found) trim_good[1] <= 5'((window_low + window_high) >>> 1);
             knob <= KNOB_BZ;
+            window_count <= COUNT_ZERO_B;
             window_start <= 8'sd16;
             window_return <= S_DELAY;
             state <= S_WIN_START;
@@ -416,7 +441,9 @@ module iwashi_train_lane (
               loop <= LOOP_DELAY;
               loop_time <= '0;
               knob <= KNOB_DELAY;
+              window_count <= COUNT_ALL;
               window_start <= 8'sd8;
+              window_coarse <= 2'd1;
               window_max <= 8'sd15;
               window_limit <= 3'd4;
               window_return <= S_DELAY;
@@ -446,10 +473,11 @@ module iwashi_train_lane (
             loop <= LOOP_VT;
             loop_time <= '0;
             knob <= KNOB_VT;
+            window_count <= COUNT_OUTER;
             window_start <= 8'(vt_good);
             window_max <= 8'sd63;
             window_limit <= 3'd6;
-            window_coarse <= 1'b1;
+            window_coarse <= 2'd3;
             window_return <= S_VT_SET;
             wait_count <= FIFO_WAIT;
             state <= S_WIN_START;
@@ -501,6 +529,10 @@ module iwashi_train_lane (
           S_MEASURE_WAIT:
             if (done_seen != done_previous) begin
               errors <= meter_errors;
+              quarter_errors[0] <= meter_errors_a1;
+              quarter_errors[1] <= meter_errors_a0;
+              quarter_errors[2] <= meter_errors_b1;
+              quarter_errors[3] <= meter_errors_b0;
               ones[0] <= meter_ones_a1;
               ones[1] <= meter_ones_a0;
               ones[2] <= meter_ones_b1;
@@ -510,7 +542,7 @@ module iwashi_train_lane (
               state <= resume;
             end
 
-          // Window search: test the start, or scan VT coarsely, then bisect each edge
+          // Window search: test the start, or scan the knob coarsely from its lowest step, then bisect each edge
           S_WIN_START: begin
             probing <= 1'b1;
             probe <= window_start;
@@ -527,17 +559,14 @@ module iwashi_train_lane (
               window_bad <= -8'sd1;
               window_steps <= '0;
               state <= S_WIN_LOW;
-            end else if (window_coarse) begin
+            end else begin
               coarse_index <= '0;
               run_length <= '0;
               best_length <= '0;
-              probe <= 8'sd8;
+              probe <= 8'sd1 <<< window_coarse;
               resume <= S_WIN_COARSE;
               wait_count <= CODE_WAIT;
               state <= S_MEASURE;
-            end else begin
-              probing <= 1'b0;
-              state <= window_return;
             end
 
           S_WIN_COARSE: begin
@@ -553,7 +582,7 @@ module iwashi_train_lane (
             end
             if (coarse_index != 3'd6) begin
               coarse_index <= coarse_index + 3'd1;
-              probe <= probe + 8'sd8;
+              probe <= probe + (8'sd1 <<< window_coarse);
               resume <= S_WIN_COARSE;
               wait_count <= CODE_WAIT;
               state <= S_MEASURE;
@@ -568,8 +597,8 @@ module iwashi_train_lane (
               probing <= 1'b0;
               state <= window_return;
             end else begin
-              window_centre <= 8'sd8 * (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1);
-              window_good <= 8'sd8 * (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1);
+              window_centre <= (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1) <<< window_coarse;
+              window_good <= (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1) <<< window_coarse;
               window_bad <= -8'sd1;
               window_steps <= '0;
               state <= S_WIN_LOW;

@@ -46,6 +46,23 @@ module prbs_tb;
     history = stream_history(stream[2]);
     expect_count("second word after a late start", popcount32(prbs7_errors(history, stream[3])), 0);
 
+    // Each quarter stream checks clean on its own, and a flipped bit counts in its quarter alone
+    for (int q = 0; q < 4; q++) begin
+      logic [6:0] quarter;
+      int flipped;
+      count = 0;
+      quarter = quarter_history(quarter_stream(stream[0], q));
+      for (int w = 1; w < 4; w++) begin
+        count += popcount8(prbs7_errors8(quarter, quarter_stream(stream[w], q)));
+        quarter = quarter_history(quarter_stream(stream[w], q));
+      end
+      expect_count($sformatf("quarter %0d clean", q), count, 0);
+      quarter = quarter_history(quarter_stream(stream[0], q));
+      flipped = popcount8(prbs7_errors8(quarter, quarter_stream(stream[1] ^ 32'h0000_0004, q)));
+      expect_count($sformatf("quarter %0d with stream bit 2 flipped", q), flipped, (q == 2) ? 3 : 0);
+      expect_count($sformatf("quarter %0d of zeros", q), popcount8(prbs7_errors8(7'd0, 8'd0)), 8);
+    end
+
     $display("prbs: failures = %0d", failures);
     if (failures != 0) $fatal(1, "prbs: failed");
     $finish;

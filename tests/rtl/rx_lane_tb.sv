@@ -68,7 +68,8 @@ module rx_lane_tb;
       .rx_clk250(rx_clk250), .rx_word(rx_word), .fifo_reset(rst),
       .rx_clk125(rx_clk125), .rst_rx125(rst),
       .shift_code(shift), .trained(1'b1), .meter_request(request), .meter_done(done),
-      .errors(errors), .ones_a1(), .ones_a0(), .ones_b1(), .ones_b0(),
+      .errors(errors), .errors_a1(), .errors_a0(), .errors_b1(), .errors_b0(),
+      .ones_a1(), .ones_a0(), .ones_b1(), .ones_b0(),
       .aligned(aligned), .rotation(rotation), .slip(), .rx_data(rx_data), .rx_valid(rx_valid)
     );
 

@@ -89,7 +89,7 @@ Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserv
 | 0x0B | TRAIN_TIME | read | [15:0] µs from the start of the lock wait to train_done | 0 |
 | 0x20 + 4l | CODES | read, write | [2:0] bst, [13:8] vt, [19:16] delay, [24] cal, [31:28] barrel shift | 0, 24, 8, 0, 0 |
 | 0x21 + 4l | TRIMS | read, write | ap [4:0], az [9:5], an [14:10], bp [19:15], bz [24:20], bn [29:25] | 16 each |
-| 0x22 + 4l | LANE_STATUS | read | [4:0] state, [5] trained, [6] flagged, [7] done, [10:8] loop, [14:12] reason, [21:16] beyond-range flags (ap az an bp bz bn), [24] FIFO slip | |
+| 0x22 + 4l | LANE_STATUS | read | [4:0] state, [5] trained, [6] flagged, [7] done, [10:8] loop, [14:12] reason, [21:16] beyond-range flags (ap az an bp bz bn, az and bz read 0), [24] FIFO slip | |
 | 0x23 + 4l | WINDOW | read | [5:0] VT low edge, [13:8] VT high edge, [19:16] delay low edge, [23:20] delay high edge, [26:24] boost code | |
 
 CODES and TRIMS read the lane's trained codes. A write sets them at once, and training overwrites them when it
@@ -135,9 +135,16 @@ and six before it, so it needs no seed, and it counts an error where the predict
 a run of seven zeros. One wrong bit costs three counts. An idle transmitter, which sends zeros, counts an error on
 every bit, so its lane finds no window.
 
+Four more checkers of the same kind split the errors by slicer. Every fourth bit of PRBS7 is PRBS7 again, so
+the stream of g1 of phase A, g0 of phase A, g1 of phase B and g0 of phase B each obeys the recurrence alone and
+never holds seven zeros. These checkers read the decoded word ahead of the barrel shift, where even symbols are
+phase A. Through the Gray code, a wrong zero-slicer decision flips only g1 of its symbol and a wrong outer-slicer
+decision only g0, so the g0 counts see the outer slicers and each g1 count sees one zero slicer.
+
 Each lane has a meter in `rx_clk125`. A request from the sequencer makes it wait 16 words and then count over 64
-words the PRBS errors, the ones of b1 and b0 of the even symbols (phase A) and of the odd symbols (phase B) ahead
-of the barrel shift, and whether every word was the same rotation of the alignment word.
+words the PRBS errors of the whole stream and of each quarter stream, the ones of b1 and b0 of the even symbols
+(phase A) and of the odd symbols (phase B) ahead of the barrel shift, and whether every word was the same
+rotation of the alignment word.
 
 ## Training
 
@@ -149,15 +156,19 @@ TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counte
    steps, each step deciding by the majority of that slicer's 512 decisions in 64 words: b1 is t2 and b0 is t0.
    A slicer still deciding 1 at code 31, or still deciding 0 at code 0 on a last point at the final codes, is
    flagged as beyond range. Training goes on, and the lane is reported flagged.
-2. Eye search at delay 8. For each boost code, VT starts at VT_START. If that point has errors, VT codes 8 to 56
+2. Eye search at delay 8, counting the g0 errors of both phases. For each boost code, VT starts at VT_START. If that point has errors, VT codes 8 to 56
    in steps of 8 are scanned, and the search starts from the middle clean point of the longest clean run, or
    the boost code scores 0. The lower and upper VT edges are bisected over at most 6 steps each, and the boost
    code with the widest window is kept. An edge not reached by the end code is taken at the end code. If no
    boost code has a window, the lane starts the search again, so that a transmitter that starts late can still
    train it, until TIMEOUT_EYE.
 3. Zero slicers. At the chosen boost and the VT window's centre, the zero slicer of phase A and then that of
-   phase B is set to the middle of its error-free trim window, bisected over 5 steps each side from code 16.
-4. Delay. Both delay edges are bisected from code 8 over 4 steps each, and the delay is set to their mean.
+   phase B is set to the middle of its error-free trim window, bisected over 5 steps each side from code 16,
+   each counting the g1 errors of its own phase. If code 16 has errors, trim codes 4 to 28 in steps of 4 are
+   scanned as VT is in step 2. A zero slicer with no clean code stays at 16.
+4. Delay. Both delay edges are bisected from code 8 over 4 steps each, counting every error, and the delay is
+   set to their mean. If code 8 has errors, delay codes 2 to 14 in steps of 2 are scanned first. A lane with no
+   clean delay keeps code 8.
 5. The FIFO is reset, since the delay no longer changes.
 6. VT again. VT is searched as in step 2 at the chosen boost, and set to the window's centre.
 7. Alignment. The meter looks for the alignment word. When every counted word is the same rotation of it, the
@@ -176,7 +187,8 @@ eye search starts, and the alignment word once a lane's state reads 13 or 14 (al
 |---|---|
 | `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
 | `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
-| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations |
+| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations |
+| `bash tests/rtl/run.sh --train` | The same, then 8 lanes trained on a behavioural lane in the bench itself, with user words checked after training |
 
 The RTL also compiles under `iverilog -g2012`.
 
@@ -185,7 +197,8 @@ The RTL also compiles under `iverilog -g2012`.
 The lane has one `cal` pin per lane, and it both ties the CTLE's gates to ref and switches the decode to
 (t2, t0). The zero slicers' decision t1 therefore never reaches the logic while the input is at zero, and their
 majority in normal mode follows the data on the line instead of their offset. The logic so trims the zero
-slicers by centring them in their eye on the PRBS (step 3 above), after the eye search. Where the inner eye is
+slicers by centring them in their eye on the PRBS (step 3 above), after the eye search. Since the eye search
+counts only g0 errors, a zero slicer far off centre does not close the VT window on the way. Where the inner eye is
 wider than the trim range, both edges are taken at the end codes and the zero slicer stays near code 16.
 Calibrating the zero slicers at zero input, as the rules ask, needs a decode select apart from the CTLE's
 calibration switches.
