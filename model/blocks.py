@@ -50,7 +50,8 @@ def bench_deck(bench, directory, header, netlist, cells=()):
         lines.append(f".include {Path(header).resolve()}")
     if netlist:
         lines.append(f".include {Path(netlist).resolve()}")
-    lines += [f".include {Path(path).resolve()}" for path in cells]
+    given = [Path(path).resolve() for path in cells]
+    lines += [f".include {path}" for path in given]
     for line in body[1:]:
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include":
@@ -58,7 +59,7 @@ def bench_deck(bench, directory, header, netlist, cells=()):
             if not path.is_absolute():
                 base = ROOT if (ROOT / path).exists() and not fields[1].startswith("..") else Path(bench).parent
                 path = (base / path).resolve()
-            if netlist and ROOT / "circuits" in path.parents:
+            if netlist and ROOT / "circuits" in path.parents or path in given:
                 continue
             line = f".include {path}"
         lines.append(line)

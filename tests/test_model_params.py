@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import (compression_of, figures, log_errors, one_ui_pulse, pulse_at_code, read_transfer, read_wave,
-                          rebuilt_step, width_error_ps)
+from model.blocks import (ROOT, bench_deck, compression_of, figures, log_errors, one_ui_pulse, pulse_at_code,
+                          read_transfer, read_wave, rebuilt_step, width_error_ps)
 from model.params import load_case, save_case
 from model_params import make_params
 
@@ -138,3 +138,17 @@ def test_log_errors_pass_failed_measures_only():
     assert log_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") != []
     assert log_errors("Error: Could not find include file x.spice\n") != []
     assert log_errors("dc_gain = 0.9\n") == []
+
+
+def test_bench_deck_includes(tmp_path):
+    channel = str(ROOT / "channel" / "trace12mm.sp")
+    deck = bench_deck(ROOT / "benches" / "pulse.sp", tmp_path, tmp_path / "h.spice", tmp_path / "cells.spice",
+                      [channel])
+    includes = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include")]
+    assert includes == [str(tmp_path / "h.spice"), str(tmp_path / "cells.spice"), channel]
+
+    # without a netlist every cell comes from the project, with whole paths
+    deck = bench_deck(ROOT / "benches" / "pulse.sp", tmp_path, tmp_path / "h.spice", None)
+    includes = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include")]
+    assert str(ROOT / "circuits" / "rx" / "ctle.sp") in includes and channel in includes
+    assert all(Path(path).is_absolute() for path in includes)
