@@ -417,7 +417,7 @@ def corner_header(corner, directory):
     return header
 
 
-def typed_case(directory, typed_path, corner):
+def typed_case(directory, typed_path, corner, circuits="the working tree"):
     """Parameters from pulse waves already in a run folder and figures typed in from a file.
 
     The typed file is a JSON object of CornerParams figures with a "sources" entry for each, and is used
@@ -437,11 +437,12 @@ def typed_case(directory, typed_path, corner):
     sources = dict(typed["sources"])
     run = Path(directory).resolve()
     run = run.relative_to(ROOT) if ROOT in run.parents else run
-    sources["pulse_mv"] = (f"benches/pulse.sp at {corner} on the schematic, run in {run}: transient at boost "
-                           f"code {REFERENCE_CODE}, other codes through the AC transfer ratio")
-    sources["compression"] = f"benches/pulse.sp DC levels at {corner} on the schematic, run in {run}"
+    sources["pulse_mv"] = (f"benches/pulse.sp at {corner} on the schematic of {circuits}, run in {run}: transient "
+                           f"at boost code {REFERENCE_CODE}, other codes through the AC transfer ratio")
+    sources["compression"] = f"benches/pulse.sp DC levels at {corner} on the schematic of {circuits}, run in {run}"
     sources["noise_mv_rms"] = (f"benches/pulse.sp .noise of the front end at boost code 7 "
-                               f"({found['ctle_noise_mv']:.2f} mV) at {corner}, added in power to an assumed "
+                               f"({found['ctle_noise_mv']:.2f} mV) at {corner} on {circuits}, added in power to an "
+                               f"assumed "
                                f"{SLICER_NOISE_MV_RMS} mV of slicer noise")
     figures_in.update(corner=corner, pulse_step_ps=PULSE_STEP_PS, pulse_mv=pulses, compression=compression,
                       noise_mv_rms=round(noise, 3), ui_ps=UI_PS, sources=sources)
@@ -458,11 +459,12 @@ def main(argv=None):
     parser.add_argument("--mismatch-samples", type=int, default=4)
     parser.add_argument("--typed", help="read the pulse waves already in --dir and take every other figure "
                                         "from this JSON file")
+    parser.add_argument("--circuits", default="the working tree", help="what the waves were simulated on")
     args = parser.parse_args(argv)
     directory = Path(args.dir).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     if args.typed:
-        params = typed_case(directory, args.typed, args.corner)
+        params = typed_case(directory, args.typed, args.corner, args.circuits)
     else:
         header = args.header or corner_header(args.corner, directory)
         params = measure(directory, header, args.netlist, args.corner, mismatch_samples=args.mismatch_samples)
