@@ -108,8 +108,10 @@ while level < 4
   alter @vb0[pwl] = [ 0 $&b0level 1n $&b0level ]
   op
   let value = 1000*(v(outp) - v(outn))
+  let middle = (v(outp) + v(outn))/2
   set levelname = "$&const.level"
   echo level{$levelname}_mv = $&value
+  echo level{$levelname}_cm_v = $&middle
   destroy all
   setplot const
   let level = level + 1

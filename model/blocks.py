@@ -23,7 +23,7 @@ PULSE_END_NS = 8.0
 REFERENCE_CODE = 4
 SETTLED_NS = 0.2
 LEVEL_FIGURES = [f"level{level}_mv" for level in range(4)]
-PULSE_FIGURES = LEVEL_FIGURES + ["ctle_noise_mv"]
+PULSE_FIGURES = LEVEL_FIGURES + ["level0_cm_v", "ctle_noise_mv"]
 
 # assumed where no bench gives them
 SLICER_NOISE_MV_RMS = 1.0
@@ -263,7 +263,7 @@ def run_pulse(directory, header, netlist, cells):
     text = run_ngspice(deck, directory)
     found = figures(text, PULSE_FIGURES, "pulse")
     pulses, compression = pulses_with_report(directory, [found[name] for name in LEVEL_FIGURES])
-    return pulses, compression, found["ctle_noise_mv"]
+    return pulses, compression, found["ctle_noise_mv"], found["level0_cm_v"]
 
 
 def total_noise(ctle_noise_mv):
@@ -313,33 +313,73 @@ def mismatch_header(header, seed, directory):
     return path
 
 
-def offset_sigma(directory, header, netlist, cells, samples):
-    """Sample sigma of the untrimmed offset over seeded mismatch runs of the slicer bench."""
+# pattern of benches/slicer_offset.sp
+RAMP_START_NS = 1.0
+RAMP_MV = (-60.0, 60.0)
+RAMP_CYCLES = 120
+FIRST_EDGE_NS = 0.5
+DECIDED_NS = 0.45
+
+
+def ramp_threshold(t_ns, q, vdd):
+    """Input at which the slicer's decisions turn from 0 to 1 along the ramp, in mV."""
+    edges = FIRST_EDGE_NS + np.arange(1, RAMP_CYCLES + 1)
+    decisions = np.interp(edges + DECIDED_NS, t_ns, q) > vdd / 2
+    inputs = np.interp(edges, [RAMP_START_NS, RAMP_START_NS + RAMP_CYCLES], RAMP_MV)
+    flips = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if flips.size != 1 or decisions[0] or not decisions[-1]:
+        raise ValueError(f"the slicer's decisions along the ramp do not turn once from 0 to 1 ({flips.size} turns)")
+    return float(0.5 * (inputs[flips[0]] + inputs[flips[0] + 1]))
+
+
+def slicer_threshold(folder, header, netlist, cells, cm_v, vdd):
+    """Run the offset ramp once and return the slicer's threshold in mV."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = bench_deck(BENCHES / "slicer_offset.sp", folder, header, netlist, cells)
+    text = deck.read_text()
+    default = ".param cm = 1.35"
+    if text.count(default) != 1:
+        raise ValueError(f"{deck} holds no single line '{default}' to set the common mode")
+    deck.write_text(text.replace(default, f".param cm = {cm_v:.4f}"))
+    run_ngspice(deck, folder)
+    data = read_columns(folder / "slicer_ramp.dat", 2, 1000)
+    return ramp_threshold(data[:, 0] * 1e9, data[:, 1], vdd)
+
+
+def offset_sigma(directory, header, netlist, cells, samples, cm_v, vdd):
+    """Sample sigma of the slicer's threshold over seeded mismatch runs of the offset ramp."""
     if samples < 2:
         raise ValueError("the offset sigma needs at least two mismatch samples")
     offsets = []
     for seed in range(1, samples + 1):
         folder = Path(directory) / f"slicer_seed{seed}"
         folder.mkdir(parents=True, exist_ok=True)
-        deck = bench_deck(BENCHES / "slicer.sp", folder, mismatch_header(header, seed, folder), netlist, cells)
-        text = run_ngspice(deck, folder)
-        offsets.append(figures(text, ["offset_untrimmed_mv"], "slicer")["offset_untrimmed_mv"])
+        offsets.append(slicer_threshold(folder, mismatch_header(header, seed, folder), netlist, cells, cm_v, vdd))
     sigma = float(np.std(offsets, ddof=1))
-    progress(f"slicer offsets of {samples} mismatch samples: " + " ".join(f"{x:.2f}" for x in offsets)
-             + f" mV, sigma {sigma:.2f} mV")
+    progress(f"slicer thresholds of {samples} mismatch samples at {cm_v:.3f} V: "
+             + " ".join(f"{x:.1f}" for x in offsets) + f" mV, sigma {sigma:.2f} mV")
     return sigma
 
 
-def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=4):
+def supply_of(header):
+    """vdd of a corner header."""
+    found = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", Path(header).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{header} sets vdd {len(found)} times")
+    return float(found[0])
+
+
+def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=6):
     """Run the block benches at the corner and return its CornerParams."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     progress(f"block benches at {corner} in {run_dir}")
-    pulses, compression, ctle_noise = run_pulse(run_dir, header, netlist, cells)
+    pulses, compression, ctle_noise, cm_v = run_pulse(run_dir, header, netlist, cells)
     clock = run_block("clock", "clock.sp", CLOCK_FIGURES, run_dir, header, netlist, cells)
     slicer = run_block("slicer", "slicer.sp", SLICER_FIGURES, run_dir, header, netlist, cells)
     dac = run_block("dac", "dac.sp", DAC_FIGURES, run_dir, header, netlist, cells)
-    sigma = offset_sigma(run_dir, header, netlist, cells, mismatch_samples)
+    sigma = offset_sigma(run_dir, header, netlist, cells, mismatch_samples, cm_v, supply_of(header))
     noise = total_noise(ctle_noise)
     progress(f"assumed random jitter {JITTER_PS_RMS} ps rms")
     run = f"block benches at {corner}, {run_dir}"
@@ -369,8 +409,8 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=4):
             "phase_code_ui": f"benches/clock.sp, {run}",
             "trim_step_mv": f"benches/slicer.sp, nominal, {run}",
             "offset_mv": f"benches/slicer.sp offset_untrimmed_mv, nominal, {run}",
-            "offset_sigma_mv": f"benches/slicer.sp, {mismatch_samples} mismatch samples, seeds 1 to "
-                               f"{mismatch_samples}, {run}",
+            "offset_sigma_mv": f"benches/slicer_offset.sp at the CTLE's output common mode, {mismatch_samples} "
+                               f"mismatch samples, seeds 1 to {mismatch_samples}, {run}",
             "vt_full_scale_mv": f"benches/dac.sp, {run}",
             "noise_mv_rms": f"benches/pulse.sp .noise of the front end at boost code 7 ({ctle_noise:.2f} mV), "
                             f"added in power to an assumed {SLICER_NOISE_MV_RMS} mV of slicer noise, {run}",
@@ -456,7 +496,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="netlist holding every transistor cell")
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--case", help="write the parameters to this case file")
-    parser.add_argument("--mismatch-samples", type=int, default=4)
+    parser.add_argument("--mismatch-samples", type=int, default=6)
     parser.add_argument("--typed", help="read the pulse waves already in --dir and take every other figure "
                                         "from this JSON file")
     parser.add_argument("--circuits", default="the working tree", help="what the waves were simulated on")

@@ -94,7 +94,7 @@ def main(argv=None):
     directory.mkdir(parents=True, exist_ok=True)
     header = args.header or corner_header(args.corner, directory)
     progress(f"pulse bench at {args.corner} in {directory}")
-    pulses, compression, ctle_noise = run_pulse(directory, header, args.netlist, [])
+    pulses, compression, ctle_noise, _ = run_pulse(directory, header, args.netlist, [])
     params = CornerParams(corner=args.corner, pulse_step_ps=PULSE_STEP_PS, pulse_mv=pulses, compression=compression,
                           noise_mv_rms=total_noise(ctle_noise), ui_ps=UI_PS, **PLACEHOLDERS)
     print_budget(params, budget_rows(params))

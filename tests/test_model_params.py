@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.blocks import (ROOT, bench_deck, compression_of, figures, log_errors, one_ui_pulse, pulse_at_code,
-                          read_transfer, read_wave, rebuilt_step, width_error_ps)
+                          ramp_threshold, read_transfer, read_wave, rebuilt_step, width_error_ps)
 from model.params import load_case, save_case
 from model_params import make_params
 
@@ -152,3 +152,27 @@ def test_bench_deck_includes(tmp_path):
     includes = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include")]
     assert str(ROOT / "circuits" / "rx" / "ctle.sp") in includes and channel in includes
     assert all(Path(path).is_absolute() for path in includes)
+
+
+def ramp_decisions(threshold_mv, flicker_at=None):
+    """q of a slicer on the offset ramp: high from the first decision whose input exceeds the threshold."""
+    t = np.arange(0, 122.0, 0.01)
+    q = np.zeros_like(t)
+    for k in range(1, 121):
+        edge = 0.5 + k
+        vin = -60.0 + (edge - 1.0)
+        if vin > threshold_mv or k == flicker_at:
+            q[(t >= edge + 0.2) & (t < edge + 1.0)] = 1.8
+    return t, q
+
+
+def test_ramp_threshold_known_answers():
+    for threshold in (7.2, -23.0):
+        t, q = ramp_decisions(threshold)
+        assert ramp_threshold(t, q, 1.8) == pytest.approx(threshold, abs=0.5)
+    t, q = ramp_decisions(7.2, flicker_at=20)
+    with pytest.raises(ValueError):
+        ramp_threshold(t, q, 1.8)
+    t, q = ramp_decisions(-80.0)
+    with pytest.raises(ValueError):
+        ramp_threshold(t, q, 1.8)
