@@ -104,3 +104,20 @@ def test_best_codes_centre_vt_on_the_outer_eyes():
     codes = best_codes(params)
     assert codes.vt == 21
     assert inner_heights(params, codes)["margins_mv"].min() > 0
+
+
+def test_emulator_errs_on_the_worst_pattern_exactly_when_the_margin_is_negative():
+    from model.emulate import LaneEmulator, pack_word, unpack_word
+
+    # main 400 mV; post-cursors of 40 and 30 mV leave 66.7 - 35 mV about zero, 80 and 70 mV leave 66.7 - 75
+    for post, closed in ((40.0, False), (80.0, True)):
+        params = make_params(pulse=cursor_pulse({0: 400.0, 1: post, 2: post - 10.0}))
+        codes = Codes(boost=0, vt=21, delay=8, trims=(16,) * 6)
+        assert (inner_heights(params, codes)["margins_mv"][1] < 0) == closed
+        pattern = worst_patterns(params, codes)[1]
+        sent = (pattern + pattern[:4]) * 4
+        lane = LaneEmulator(params)
+        received = [lvl for w in lane.words([pack_word(sent[k:k + 8]) for k in range(0, len(sent), 8)], codes)
+                    for lvl in unpack_word(w)]
+        errors = sum(a != b for a, b in zip(sent[:-8], received[8:]))
+        assert (errors > 0) == closed
