@@ -26,13 +26,13 @@ rb1 b1src b1 400 $ mux2 output nfet w=2
 rb0 b0src b0 400 $ mux2 output nfet w=2
 
 * driver, pads and package trace
-* vinjp and vinjn are 0 V in the transient and carry the differential stimulus of the AC runs, with the
-* driver's own output impedance behind them.
+* iinjp and iinjn carry no current in the transient and inject the differential stimulus of the AC runs into
+* the driver's outputs, beside its own output impedance.
 xsst b1 b0 b1b b0b sstp sstn vddtx 0 sst
-vinjp sstp sstp_pad dc 0 ac 0.5
-vinjn sstn sstn_pad dc 0 ac -0.5
-xpad_txp padtxp sstp_pad vddtx 0 pad
-xpad_txn padtxn sstn_pad vddtx 0 pad
+iinjp 0 sstp dc 0 ac 0.5m
+iinjn 0 sstn dc 0 ac -0.5m
+xpad_txp padtxp sstp vddtx 0 pad
+xpad_txn padtxn sstn vddtx 0 pad
 xchan padtxp padtxn padrxp padrxn trace12mm
 xpad_rxp padrxp rxp vddrx 0 pad
 xpad_rxn padrxn rxn vddrx 0 pad
@@ -139,7 +139,7 @@ while code < 8
 end
 * output noise at the top code, the widest band
 echo pulse bench: noise at boost code 7
-noise v(outp,outn) vinjp dec 20 10meg 20g
+noise v(outp,outn) iinjp dec 20 10meg 20g
 let noise_mv = 1000*onoise_total
 echo ctle_noise_mv = $&noise_mv
 echo pulse bench: done
