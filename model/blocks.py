@@ -278,6 +278,11 @@ def pulses_with_report(directory, levels):
     pulses, compression, report = pulse_responses(directory, levels)
     shown = " ".join(f"{level:.1f}" for level in levels)
     progress(f"DC levels {shown} mV, compression {compression[0]:.4f}")
+    t, v = read_wave(Path(directory) / "pulse_tran.dat")
+    grid = LAUNCH_NS + np.arange(0, (PULSE_END_NS - LAUNCH_NS) * 1e3, 5.0) * 1e-3
+    width = width_error_ps(np.interp(grid, t, v) - settled(t, v, LAUNCH_NS - 0.01), 5.0)
+    progress(f"a symbol of level 3 reaches the slicer {width:+.0f} ps wider than a UI, which the model's "
+             f"one-UI pulse spreads evenly over its two edges")
     for code, scale, peak in report:
         progress(f"boost {code}: pulse peak {peak:.1f} mV, scaled by {scale:.4f} to the DC span")
     return pulses, compression
