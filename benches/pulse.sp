@@ -118,6 +118,7 @@ while level < 4
 end
 
 * small-signal transfer at each boost code, at level 0
+* The model carries the pulse to the other codes by the ratio of these transfers to that of code 4.
 alter @vb1[pwl] = [ 0 0 1n 0 ]
 alter @vb0[pwl] = [ 0 0 1n 0 ]
 while code < 8
@@ -137,6 +138,7 @@ while code < 8
   setplot const
   let code = code + 1
 end
+
 * output noise at the top code, the widest band
 echo pulse bench: noise at boost code 7
 noise v(outp,outn) iinjp dec 20 10meg 20g
