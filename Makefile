@@ -82,9 +82,11 @@ clock:
 
 # Block benches at the crossed corners, outside CI
 # BENCH and CROSSING narrow the run to one bench or one crossing, and the table then stays in the run folder.
+# REUSE=1 takes an earlier run's figures wherever the deck with its circuits and the post script are unchanged.
 .PHONY: crossings
 crossings:
-	$(PYTHON) benches/crossings.py $(if $(BENCH),--bench $(BENCH)) $(if $(CROSSING),--crossing $(CROSSING))
+	$(PYTHON) benches/crossings.py $(if $(BENCH),--bench $(BENCH)) $(if $(CROSSING),--crossing $(CROSSING)) \
+		$(if $(REUSE),--reuse)
 
 signoff:
 	$(SIGNOFF) run signoff/iwashi.toml

@@ -2,6 +2,8 @@
 
 import argparse
 import datetime
+import hashlib
+import json
 import math
 import os
 import re
@@ -271,6 +273,22 @@ def spice_init(folder, root=ROOT):
     return folder
 
 
+def digest(deck_text, bench, root=ROOT):
+    """Fingerprint of what decides a run: the whole deck with every circuit read in, and the post script."""
+    post = (root / bench.post).read_text() if bench.post and (root / bench.post).is_file() else bench.post
+    return hashlib.sha256((deck_text + "\n" + post).encode()).hexdigest()
+
+
+def stored(bench, crossing, kit, runs=RUNS, root=ROOT):
+    """An earlier run's result whose deck and post script equal today's, or None."""
+    try:
+        result = json.loads((runs / crossing.name / bench.name / "result.json").read_text())
+        same = result["digest"] == digest(build_deck(bench, crossing, kit, root), bench, root)
+    except (OSError, ValueError, KeyError, RunError):
+        return None
+    return result if same and not result["failure"] else None
+
+
 def run_bench(bench, crossing, kit, runs=RUNS, root=ROOT):
     """Figures of one bench at one crossing, and the reason it failed to run ('' when it ran)."""
     folder = runs / crossing.name / bench.name
@@ -279,9 +297,21 @@ def run_bench(bench, crossing, kit, runs=RUNS, root=ROOT):
         if old.is_file():
             old.unlink()
     try:
-        (folder / "run.sp").write_text(build_deck(bench, crossing, kit, root))
+        deck = build_deck(bench, crossing, kit, root)
     except RunError as error:
         return {}, str(error)
+    (folder / "run.sp").write_text(deck)
+    figures, failure = simulate(bench, crossing, folder, runs, root)
+
+    # Keep the result with the deck's fingerprint for a later pass
+    result = {"bench": bench.name, "crossing": crossing.name, "digest": digest(deck, bench, root),
+              "finished": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+              "figures": figures, "failure": failure}
+    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    return figures, failure
+
+
+def simulate(bench, crossing, folder, runs, root):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init(runs / "spice", root)))
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": crossing.name, "SIGNOFF_PROCESS": crossing.process,
                     "SIGNOFF_VDD": f"{crossing.vdd:g}", "SIGNOFF_TEMP": f"{crossing.temp:g}", "SIGNOFF_SEED": "0"}
@@ -345,6 +375,7 @@ def row_line(crossing, bench, name, value, limit, verdict):
 
 
 def table(results, run_name, folder="build/runs/crossings"):
+    """The Markdown page. Each result is (crossing, bench, rows, run), where run says which pass made the figures."""
     lines = [
         "# Crossed corners",
         "",
@@ -362,13 +393,13 @@ def table(results, run_name, folder="build/runs/crossings"):
         "| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors | Purpose |",
         "|---|---|---|---|---|---|",
     ]
-    crossings = list(dict.fromkeys(crossing for crossing, _, _ in results))
+    crossings = list(dict.fromkeys(result[0] for result in results))
     for crossing in crossings:
         lines.append(f"| {crossing.name} | {crossing.process} | {crossing.vdd:g} | {crossing.temp:g} | "
                      f"{crossing.passives} | {crossing.about} |")
     counts = {"pass": 0, "miss": 0, "fail": 0}
     body = ["", "## Figures", "", "| Crossing | Bench | Figure | Value | Limit | Verdict |", "|---|---|---|---|---|---|"]
-    for crossing, bench, rows in results:
+    for crossing, bench, rows, _ in results:
         for name, value, limit, verdict in rows:
             body.append(row_line(crossing, bench, name, value, limit, verdict))
             key = verdict.split(":")[0]
@@ -377,12 +408,14 @@ def table(results, run_name, folder="build/runs/crossings"):
     lines += ["", "## Summary", "",
               f"{counts['pass']} figures meet their limits, {counts['miss']} miss them and {counts['fail']} were not "
               f"measured. Figures without a limit are printed as reported."]
-    misses = [(crossing, bench, row) for crossing, bench, rows in results for row in rows if row[3] != "pass"
-              and row[3] != "reported"]
+    misses = [(crossing, bench, row) for crossing, bench, rows, _ in results for row in rows
+              if row[3] not in ("pass", "reported")]
     if misses:
         lines += ["", "| Crossing | Bench | Figure | Value | Limit | Verdict |", "|---|---|---|---|---|---|"]
         for crossing, bench, row in misses:
             lines.append(row_line(crossing, bench, *row))
+    lines += ["", "## Runs", "", "| Crossing | Bench | Run |", "|---|---|---|"]
+    lines += [f"| {crossing.name} | {bench.name} | {cell(run)} |" for crossing, bench, _, run in results]
     return "\n".join(lines + body) + "\n", counts
 
 
@@ -402,6 +435,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", default=[], help="run this bench only (repeatable)")
     parser.add_argument("--crossing", action="append", default=[], help="run at this crossing only (repeatable)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take an earlier run's figures where its deck, circuits and post script are unchanged")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--out", type=Path, help="table to write (doc/crossings.md for a whole run)")
     arguments = parser.parse_args(argv)
@@ -414,21 +449,35 @@ def main(argv=None):
     limits = all_limits()
 
     # Run each bench at each crossing, one ngspice at a time
+    # The page in doc lists every pair, and a pair left out of this pass fails there.
     started = datetime.datetime.now(datetime.timezone.utc)
     tree = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    listed = [(crossing, bench) for crossing in (CROSSINGS if out.resolve() == DOC else crossings)
+              for bench in (BENCHES if out.resolve() == DOC else benches)]
     results = []
-    for crossing in crossings:
-        for bench in benches:
+    for crossing, bench in listed:
+        if crossing not in crossings or bench not in benches:
+            rows = judge(bench, {}, "not run in this pass", limits)
+            results.append((crossing, bench, rows, "not run in this pass"))
+            continue
+        earlier = stored(bench, crossing, kit, arguments.runs) if arguments.reuse else None
+        if earlier:
+            figures, failure = earlier["figures"], ""
+            run = f"earlier pass of {earlier['finished']}, with the same deck and circuits"
+            print(f"crossings: {bench.name} at {crossing.name}: figures of {earlier['finished']} reused", flush=True)
+        else:
             print(f"crossings: {bench.name} at {crossing.name} ({crossing})", flush=True)
-            begun = datetime.datetime.now()
+            begun = datetime.datetime.now(datetime.timezone.utc)
             figures, failure = run_bench(bench, crossing, kit, arguments.runs)
-            rows = judge(bench, figures, failure, limits)
-            results.append((crossing, bench, rows))
-            seconds = (datetime.datetime.now() - begun).total_seconds()
-            verdicts = [row[3].split(":")[0] for row in rows]
-            print(f"crossings: {bench.name} at {crossing.name}: {verdicts.count('pass')} pass, "
-                  f"{verdicts.count('miss')} miss, {verdicts.count('fail')} fail, {seconds:.0f} s"
-                  + (f" ({failure})" if failure else ""), flush=True)
+            seconds = (datetime.datetime.now(datetime.timezone.utc) - begun).total_seconds()
+            run = f"this pass, {begun:%H:%M} UTC, {seconds:.0f} s"
+        figures = {name: math.nan if value is None else value for name, value in figures.items()}
+        rows = judge(bench, figures, failure, limits)
+        results.append((crossing, bench, rows, run))
+        verdicts = [row[3].split(":")[0] for row in rows]
+        print(f"crossings: {bench.name} at {crossing.name}: {verdicts.count('pass')} pass, "
+              f"{verdicts.count('miss')} miss, {verdicts.count('fail')} fail" + (f" ({failure})" if failure else ""),
+              flush=True)
 
     # Write the table
     run_name = f"{started:%Y-%m-%d %H:%M} UTC on tree {tree or 'unknown'}"
