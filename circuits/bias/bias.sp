@@ -61,12 +61,12 @@ cwclkrx nb_clkrx vss 20f $ route to the clock receiver
 * The DAC's ladders hang their idle legs on vcm_ref, so the replica drives it through a two-stage amplifier in
 * unity gain. The output stage runs ten times the first stage's branch current, as its size ratio gives, so the
 * buffer has no systematic offset.
-xbufa bufd vcm_ref buft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail room with vcm_ref at 1.28 V
-xbufb bufx vcmrep buft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbufa
-xbufpa bufd bufd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load at 9 uA
-xbufpb bufx bufd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xbufpa
+xbufa bufd vcm_ref buft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail room with vcm_ref at 1.28 V, long for gain
+xbufb bufx vcmrep buft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbufa
+xbufpa bufd bufd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror load at 9 uA, wide so that its drop leaves the input pair in saturation
+xbufpb bufx bufd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xbufpa
 xbuftail buft nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ a fifth of the nb unit, 18 uA
-xbufout vcm_ref bufx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times xbufpb, 90 uA
+xbufout vcm_ref bufx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ten fingers of xbufpb, 90 uA
 xbufsink vcm_ref nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nb unit, 90 uA
 xbufcc bufx vcm_ref sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF Miller capacitor, sets the dominant pole against the 1.8 pF on vcm_ref
 xcout vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds vcm_ref against DAC switching
