@@ -114,7 +114,8 @@ module iwashi_train_lane (
 
   localparam logic [9:0] HALF_SAMPLES = 10'd256;   // 64 words of 8 symbols a phase, halved
   localparam logic [7:0] CODE_WAIT    = 8'd8;      // clk cycles from a code change to the request
-  localparam logic [7:0] FIFO_WAIT    = 8'd64;
+  localparam logic [7:0] FIFO_WAIT    = 8'd64;     // clk cycles from a FIFO reset to the first request
+  localparam logic [7:0] FIFO_DELAY   = 8'd24;     // clk cycles for the walk of 15 steps and its synchroniser
 
   logic [4:0]  state, resume;
   logic [2:0]  loop;
@@ -454,16 +455,16 @@ module iwashi_train_lane (
                 delay_low <= window_low[3:0];
                 delay_high <= window_high[3:0];
               end
-              fifo_reset <= 1'b1;
-              wait_count <= 8'd4;
+              wait_count <= FIFO_DELAY + 8'd4;
               state <= S_FIFO_RESET;
             end
           end
 
-          // Restart the FIFO after the last trim change
+          // Restart the FIFO once the delay has walked to its last code
           S_FIFO_RESET:
             if (wait_count != 8'd0) begin
               wait_count <= wait_count - 8'd1;
+              fifo_reset <= wait_count <= 8'd4;
             end else begin
               fifo_reset <= 1'b0;
               state <= S_VT_AGAIN;
@@ -515,7 +516,8 @@ module iwashi_train_lane (
             done <= 1'b1;
           end
 
-          S_STOPPED: loop <= LOOP_NONE;
+          // Keep the loop that stopped the lane for the status register
+          S_STOPPED: ;
 
           // Measure one point: let the codes settle, then ask the meter and wait for its answer
           S_MEASURE:

@@ -60,6 +60,8 @@ module train_tb;
 
     initial begin
       for (int i = 0; i < 6; i++) offset[i] = ((l * 7 + i * 13) % 31 - 15) * 1.3;
+      // Give lane 3 a zero slicer far off centre, within the trim range
+      if (l == 3) offset[1] = 35.0;
       rotation = (l * 5 + 3) % 16;
       history = 0;
       noise_state = 32'hACE1 + l;
@@ -125,6 +127,13 @@ module train_tb;
     far_write = 0;
   endtask
 
+  task automatic near_reg(input logic [7:0] a, input logic [31:0] d);
+    @(negedge near_clk);
+    near_addr = a; near_wdata = d; near_write = 1;
+    @(negedge near_clk);
+    near_write = 0;
+  endtask
+
   task automatic near_read(input logic [7:0] a, output logic [31:0] d);
     @(negedge near_clk);
     near_addr = a;
@@ -141,14 +150,17 @@ module train_tb;
     far_tx_data = '0;
     #20000 rst = 0;
     far_reg(8'h01, 32'h0);
-    pattern = {LANES{2'd2}};
+    near_reg(8'h08, 32'd100);
+
+    // Lane 7's far transmitter never starts, so it must wait and then be flagged
+    pattern = {2'd0, {(LANES - 1){2'd2}}};
     far_reg(8'h03, {16'd0, pattern});
     polls = 0;
     while (!near_done && polls < 40000) begin
       @(negedge near_clk);
       for (int l = 0; l < LANES; l++) begin
         near_read(8'h22 + 8'(4 * l), status);
-        if (status[4:0] == 5'd13 || status[4:0] == 5'd14) pattern[2*l +: 2] = 2'd3;
+        if (l != LANES - 1 && (status[4:0] == 5'd13 || status[4:0] == 5'd14)) pattern[2*l +: 2] = 2'd3;
         if (status[5]) pattern[2*l +: 2] = 2'd1;
       end
       far_reg(8'h03, {16'd0, pattern});
@@ -174,14 +186,20 @@ module train_tb;
       for (int l = 0; l < LANES; l++) sent[32*l +: 32] = $urandom;
       @(posedge far_clk) far_tx_data <= sent;
       repeat (40) @(posedge rx_clk125);
-      for (int l = 0; l < LANES; l++)
+      for (int l = 0; l < LANES - 1; l++)
         if (near_rx_data[32*l +: 32] !== sent[32*l +: 32] || !near_rx_valid[l]) begin
           $display("lane %0d: user word %h arrived as %h, valid %b", l, sent[32*l +: 32],
                    near_rx_data[32*l +: 32], near_rx_valid[l]);
           failures++;
         end
     end
-    for (int l = 0; l < LANES; l++) if (!near_ok[l]) failures++;
+    for (int l = 0; l < LANES - 1; l++) if (!near_ok[l]) failures++;
+    near_read(8'h22 + 8'(4 * (LANES - 1)), status);
+    $display("lane %0d with an idle transmitter: ok %b flag %b reason %0d loop %0d", LANES - 1,
+             near_ok[LANES - 1], near_flag[LANES - 1], status[14:12], status[10:8]);
+    if (near_ok[LANES - 1] || !near_flag[LANES - 1] || status[14:12] != 3'd4 || status[10:8] != 3'd2
+        || near_rx_valid[LANES - 1])
+      failures++;
     $display("train: failures = %0d", failures);
     $finish;
   end

@@ -104,6 +104,8 @@ next sets that code. The VT read here is the trained centre. During a search the
 | 4 | empty window at every boost code until the eye search timed out |
 | 5 | a loop timed out |
 
+The loop field keeps the loop in which the lane stopped.
+
 | Loop | Name |
 |---|---|
 | 1 | offset calibration |
@@ -169,7 +171,7 @@ TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counte
 4. Delay. Both delay edges are bisected from code 8 over 4 steps each, counting every error, and the delay is
    set to their mean. If code 8 has errors, delay codes 2 to 14 in steps of 2 are scanned first. A lane with no
    clean delay keeps code 8.
-5. The FIFO is reset, since the delay no longer changes.
+5. The FIFO is reset once the delay has walked to its final code, since the delay no longer changes.
 6. VT again. VT is searched as in step 2 at the chosen boost, and set to the window's centre.
 7. Alignment. The meter looks for the alignment word. When every counted word is the same rotation of it, the
    barrel shift moves by that rotation, and a further point must find rotation 0. The lane is then trained.
@@ -187,10 +189,28 @@ eye search starts, and the alignment word once a lane's state reads 13 or 14 (al
 |---|---|
 | `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
 | `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
-| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations |
-| `bash tests/rtl/run.sh --train` | The same, then 8 lanes trained on a behavioural lane in the bench itself, with user words checked after training |
+| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, every lane flagged on a deskew rail and on a lock time-out |
+| `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself, one of them with an idle far transmitter: 7 lanes trained and user words checked, the idle one flagged for an empty window |
 
 The RTL also compiles under `iverilog -g2012`.
+
+## Results
+
+These figures come from the RTL of this page's commit. None of them comes from the model or from a
+transistor lane, and no timing has been run on the netlist.
+
+| Figure | Value | Run |
+|---|---|---|
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 43175 | `make rtl` |
+| Cell area | 0.416 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
+| Flip-flops | 7262, of which 1024 hold the FIFO words | `make rtl` |
+| Output bits unknown after reset, of 793 checked | 0 | `signoff sim signoff/iwashi.toml reset` |
+| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (7 trained, 1 with an idle transmitter flagged at a 100 µs eye time-out) | 109.6 µs | `bash tests/rtl/run.sh --train` |
+
+The behavioural lane in `tests/rtl/train_tb.sv` is a few lines of the bench, with fixed slicer offsets, a
+linear ISI term per boost code, a gain that falls off either side of delay 7 and uniform noise of ±6 mV. It
+shows that the loops close and that user words arrive after alignment, not that the lane trains on the
+transistors or on the model. The logic bench closes the loops around the model.
 
 ## Open points
 
