@@ -3,7 +3,7 @@
 .subckt slicer inp inn refp refn clk trim4 trim3 trim2 trim1 trim0 outp outn vdd vss
 
 * clocked tail
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak on purpose, so the pairs work at moderate overdrive for integration gain, low noise and a fine trim step
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sets clock to output under 200 ps at 35 mV at ss_hot and the CTLE's 1.28 V common mode
 
 * input and reference pairs
 * inp and refn discharge intn (under outn), inn and refp discharge intp, so outp stays high when (inp - inn) > (refp - refn).
@@ -13,8 +13,8 @@ xrefn intn refn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 xrefp intp refp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xrefn
 
 * regenerative latch
-xlatn outn outp intn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm against the latch and output load
-xlatp outp outn intp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatn
+xlatn outn outp intn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration gm against the SR latch's input inverter and pull-up
+xlatp outp outn intp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xlatn
 xlupn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side within the precharge
 xlupp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlupn
 

@@ -1,24 +1,36 @@
-* NAND SR latch
+* SR latch after the slicer
 
 .subckt srlatch sb rb q qb vdd vss
 
-* set side, q = nand(sb, qb)
-* The slicer inputs drive the bottom devices of both stacks, so their channels are on in either held state and the slicer sees
-* the same load on outp and outn whatever the last decision was. With the inputs on top the load follows the state and
-* the slicer shows several mV of hysteresis.
-xpsq q sb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ q follows outn in about 100 ps at tt into the decode and demux load
-xpfq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds q through precharge
-xnfq q qb nq vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, twice the unit width
-xnsq nq sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, twice the unit width
+* input inverters
+* Each slicer output drives one pull-up and one inverter, both alike on either side, so the slicer sees the same load
+* on outp and outn whatever the last decision was. The inverters trip high so the pull-downs start early in the
+* slicer's slow falling edge.
+xisp sbi sb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=0.653 as=1.305 pd=5.08 ps=10.16 $ two fingers, shared drain, ten times the NMOS, trips near 1 V
+xisn sbi sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only resets sbi in precharge
+xirp rbi rb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=0.653 as=1.305 pd=5.08 ps=10.16 $ two fingers, shared drain, matches xisp
+xirn rbi rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xisn
 
-* reset side, qb = nand(rb, q)
-xprqb qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xpsq
-xpfqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xpfq
-xnfqb qb q nqb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ mirror of xnfq
-xnrqb nqb rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ mirror of xnsq
+* set drivers
+* A falling sb pulls q up and, through its inverter, qb down, so neither output waits on the other.
+xpq q sb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ two fingers, shared drain, q rises within 60 ps at ss_hot into the decode and its wire
+xnqb qb sbi vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=0.653 as=1.305 pd=5.08 ps=10.16 $ two fingers, shared drain, single device, matches the rise of q
+
+* reset drivers
+xpqb qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ two fingers, shared drain, matches xpq
+xnq q rbi vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=0.653 as=1.305 pd=5.08 ps=10.16 $ two fingers, shared drain, matches xnqb
+
+* keeper
+* Cross-coupled inverters hold the decision while the slicer precharges and every driver is off.
+xkpq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a tenth of the drivers
+xknq q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xkpqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xkpq
+xknqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xknq
 
 * estimated wire loads
 cwq q vss 1f
 cwqb qb vss 1f
+cwsbi sbi vss 0.5f
+cwrbi rbi vss 0.5f
 
 .ends srlatch
