@@ -337,11 +337,11 @@ def ramp_threshold(t_ns, q, vdd):
     return float(0.5 * (inputs[flips[0]] + inputs[flips[0] + 1]))
 
 
-def slicer_threshold(folder, header, netlist, cells, cm_v, vdd):
+def slicer_threshold(folder, header, netlist, cells, cm_v, vdd, benches=BENCHES):
     """Run the offset ramp once and return the slicer's threshold in mV."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = bench_deck(BENCHES / "slicer_offset.sp", folder, header, netlist, cells)
+    deck = bench_deck(Path(benches) / "slicer_offset.sp", folder, header, netlist, cells)
     text = deck.read_text()
     default = ".param cm = 1.35"
     if text.count(default) != 1:
