@@ -63,9 +63,10 @@ cwsrcp srcp vss 10f $ pair, tail and bank on the source node
 cwsrcn srcn vss 10f $ matches cwsrcp
 
 * divider balance
-* The input divider's upper capacitor was sized with a larger pair's gate on gp. These make up the difference, so the
-* divider stays flat within 0.5 dB to 3 GHz.
-xcbalp gatep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, the gate capacitance that the narrower pair gave up
-xcbaln gaten vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcbalp
+* The input divider's upper capacitor was sized with a larger pair's gate behind the switches. These make up the
+* difference on gp and gn, ahead of the switches so that the gate droop does not grow, and keep the divider flat
+* within 0.5 dB to 3 GHz.
+xcbalp gp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, the gate capacitance that the narrower pair gave up
+xcbaln gn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcbalp
 
 .ends ctle
