@@ -304,7 +304,8 @@ class Setup:
         for block in BLOCK_FILES:
             if block in self.behavioural:
                 lines.append(f".include {ROOT / 'benches' / 'behavioural' / (block + '.sp')}")
-        lines.append(f".include {ROOT / 'circuits' / 'route.sp'}")
+        if not self.netlist:
+            lines.append(f".include {ROOT / 'circuits' / 'route.sp'}")
         lines.append(f".include {ROOT / 'circuits' / 'lane.sp'}")
         return lines
 
