@@ -23,6 +23,7 @@ run_bench() {
 run_bench prbs "$rtl/iwashi_pkg.sv" "$root/tests/rtl/prbs_tb.sv"
 run_bench rx_lane "$rtl/iwashi_pkg.sv" "$rtl/iwashi_sync.sv" "$rtl/iwashi_rx_fifo.sv" \
   "$rtl/iwashi_rx_lane.sv" "$root/tests/rtl/rx_lane_tb.sv"
+run_bench walk "$rtl/iwashi_sync.sv" "$rtl/iwashi_trim_walk.sv" "$root/tests/rtl/walk_tb.sv"
 run_bench group "$rtl/iwashi_pkg.sv" "$rtl/iwashi_sync.sv" "$rtl/iwashi_tx.sv" "$rtl/iwashi_rx_fifo.sv" \
   "$rtl/iwashi_rx_lane.sv" "$rtl/iwashi_trim_walk.sv" "$rtl/iwashi_train_lane.sv" "$rtl/iwashi_logic.sv" \
   "$root/tests/rtl/group_tb.sv"

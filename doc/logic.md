@@ -16,6 +16,34 @@ walk, and a training sequencer that runs every lane at once with its own loop st
 | `rtl/iwashi_sync.sv` | Bit, reset and code synchronisers |
 | `rtl/iwashi_pkg.sv` | Alignment word, PRBS7, Gray and rotation functions |
 
+## Ports
+
+Lane l of a flat vector sits at bits [l*W +: W], with W the width per lane.
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| clk | in | 1 | | 125 MHz logic clock |
+| rst | in | 1 | asynchronous | reset, active high |
+| tx_clk250 | in | 1 | | 250 MHz transmit word clock, rising with clk |
+| rx_clk125 | in | 1 | | common receive clock, divided from the forwarded clock ahead of the trims |
+| rx_clk250 | in | LANES | | each lane's receive word clock |
+| dll_lock, deskew_lock, deskew_rail | in | 1 each | asynchronous | clock-path status |
+| tx_word | out | LANES×16 | tx_clk250 | transmit word to the serialisers |
+| rx_word | in | LANES×16 | rx_clk250[l] | receive word from the demuxes |
+| bst | out | LANES×3 | clk | boost code |
+| vt | out | LANES×6 | clk | threshold DAC code |
+| delay | out | LANES×4 | rx_clk250[l] | delay trim code |
+| trim | out | LANES×30 | clk | slicer trims ap [4:0], az [9:5], an [14:10], bp [19:15], bz [24:20], bn [29:25] |
+| cal | out | LANES | clk | calibration mode |
+| tx_data | in | LANES×32 | clk | user word, low half first on the line |
+| rx_data | out | LANES×32 | rx_clk125 | received user word |
+| rx_valid | out | LANES | rx_clk125 | lane trained and aligned |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 8, 32, 1, 32 | clk | register block; reg_rdata follows reg_addr without a clock |
+| train_done | out | 1 | clk | every lane trained or flagged |
+| lane_ok, lane_flag | out | LANES each | clk | lane trained and unflagged, lane flagged |
+
+Word packing follows the lane: bits [2k+1:2k] of a 16-bit word are (b1, b0) of symbol k, symbol 0 first.
+
 ## Rules
 
 These rules are requirements on the logic, its bench and the model.
@@ -158,9 +186,9 @@ TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counte
    steps, each step deciding by the majority of that slicer's 512 decisions in 64 words: b1 is t2 and b0 is t0.
    A slicer still deciding 1 at code 31, or still deciding 0 at code 0 on a last point at the final codes, is
    flagged as beyond range. Training goes on, and the lane is reported flagged.
-2. Eye search at delay 8, counting the g0 errors of both phases. For each boost code, VT starts at VT_START. If that point has errors, VT codes 8 to 56
-   in steps of 8 are scanned, and the search starts from the middle clean point of the longest clean run, or
-   the boost code scores 0. The lower and upper VT edges are bisected over at most 6 steps each, and the boost
+2. Eye search at delay 8, counting the g0 errors of both phases. For each boost code, VT starts at VT_START.
+   If that point has errors, VT codes 8 to 56 in steps of 8 are scanned, and the search starts from the middle
+   clean point of the longest clean run, or the boost code scores 0. The lower and upper VT edges are bisected over at most 6 steps each, and the boost
    code with the widest window is kept. An edge not reached by the end code is taken at the end code. If no
    boost code has a window, the lane starts the search again, so that a transmitter that starts late can still
    train it, until TIMEOUT_EYE.
@@ -189,7 +217,7 @@ eye search starts, and the alignment word once a lane's state reads 13 or 14 (al
 |---|---|
 | `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
 | `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
-| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, every lane flagged on a deskew rail and on a lock time-out |
+| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out |
 | `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself, one of them with an idle far transmitter: 7 lanes trained and user words checked, the idle one flagged for an empty window |
 
 The RTL also compiles under `iverilog -g2012`.
@@ -218,7 +246,7 @@ The lane has one `cal` pin per lane, and it both ties the CTLE's gates to ref an
 (t2, t0). The zero slicers' decision t1 therefore never reaches the logic while the input is at zero, and their
 majority in normal mode follows the data on the line instead of their offset. The logic so trims the zero
 slicers by centring them in their eye on the PRBS (step 3 above), after the eye search. Since the eye search
-counts only g0 errors, a zero slicer far off centre does not close the VT window on the way. Where the inner eye is
-wider than the trim range, both edges are taken at the end codes and the zero slicer stays near code 16.
-Calibrating the zero slicers at zero input, as the rules ask, needs a decode select apart from the CTLE's
-calibration switches.
+counts only g0 errors, a zero slicer far off centre does not close the VT window on the way. Where the inner
+eye is wider than the trim range, an edge is taken at its end code, and the mean of the edges then leaves part
+of the offset in place. Calibrating the zero slicers at zero input, as the rules ask, needs a decode select
+apart from the CTLE's calibration switches.
