@@ -145,18 +145,20 @@ def worst_patterns(params, codes):
 def best_codes(params, trims=(16,) * 6):
     """Boost, VT and delay codes with the largest worst margin about the thresholds, as training aims for.
 
-    VT is set at the mean centre of the two outer eyes at each boost and delay code.
+    VT is set at the mean centre of the two outer eyes at each boost and delay code, and a delay code counts
+    the worst margin over itself and both neighbouring codes at that VT, so that the choice keeps clear of the
+    eye's edges in time.
     """
     from .emulate import Codes
 
     best = None
     for boost in range(8):
-        for delay in range(16):
+        for delay in range(1, 15):
             eyes = trained_eyes(params, Codes(boost, 0, delay, tuple(trims)))
             centres = [0.5 * (eye.upper[2] + eye.lower[2] - eye.upper[0] - eye.lower[0]) / 2 for eye in eyes]
             vt = int(np.clip(round(np.mean(centres) / (params.vt_full_scale_mv / 63)), 0, 63))
-            codes = Codes(boost, vt, delay, tuple(trims))
-            margin = inner_heights(params, codes)["margins_mv"].min()
+            margin = min(inner_heights(params, Codes(boost, vt, d, tuple(trims)))["margins_mv"].min()
+                         for d in (delay - 1, delay, delay + 1))
             if best is None or margin > best[0] + 1e-9:
-                best = (margin, codes)
+                best = (margin, Codes(boost, vt, delay, tuple(trims)))
     return best[1]

@@ -125,7 +125,7 @@ def plot(tub, params, codes, path, run):
     import matplotlib.pyplot as plt
 
     centre = eye_centre_ps(params, codes.boost)
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for e, name in enumerate(("lower", "middle", "upper")):
         axes.semilogy((tub.times_ps - centre) / params.ui_ps, np.maximum(tub.ratios[:, e], 1e-30), label=name)
     for t in tub.sampled_ps:
@@ -145,17 +145,29 @@ def plot(tub, params, codes, path, run):
 
 
 def main(argv=None):
+    from .emulate import Codes
     from .params import load_case
     from .pda import best_codes, inner_heights
 
     parser = argparse.ArgumentParser(description="Statistical eye and timing margin of a model case.")
     parser.add_argument("--case", required=True, help="model case file")
     parser.add_argument("--plot", help="write the bathtub to this PNG")
+    parser.add_argument("--codes", help="boost,vt,delay to evaluate, such as training found (default: the codes "
+                                        "of the largest peak-distortion margin)")
+    parser.add_argument("--codes-from", default="", help="where the codes came from, for the plot")
     args = parser.parse_args(argv)
     params = load_case(args.case)
-    codes = best_codes(params)
-    print(f"stateye: {params.corner}, codes of the largest peak-distortion margin: boost {codes.boost}, "
-          f"VT {codes.vt}, delay {codes.delay}", flush=True)
+    if args.codes:
+        try:
+            boost, vt, delay = (int(x) for x in args.codes.split(","))
+        except ValueError:
+            raise SystemExit(f"stateye: --codes takes boost,vt,delay, got {args.codes!r}") from None
+        codes = Codes(boost, vt, delay, (16,) * 6)
+        print(f"stateye: {params.corner}, given codes: boost {boost}, VT {vt}, delay {delay}", flush=True)
+    else:
+        codes = best_codes(params)
+        print(f"stateye: {params.corner}, codes of the largest peak-distortion margin: boost {codes.boost}, "
+              f"VT {codes.vt}, delay {codes.delay}", flush=True)
     margins = inner_heights(params, codes)["margins_mv"]
     print("stateye: peak-distortion margins about the thresholds " + " ".join(f"{m:.1f}" for m in margins)
           + " mV (lower, middle, upper)", flush=True)
@@ -165,7 +177,8 @@ def main(argv=None):
     print(f"timing_margin_ui = {tub.timing_margin_ui:.4f}")
     if args.plot:
         source = params.sources.get("pulse_mv", "pulse source not stated").split(",")[0]
-        plot(tub, params, codes, args.plot, f"{params.corner}, case {args.case}\npulse from {source}")
+        codes_from = f"\ncodes {args.codes_from}" if args.codes_from else ""
+        plot(tub, params, codes, args.plot, f"{params.corner}, case {args.case}\npulse from {source}{codes_from}")
         print(f"stateye: wrote {args.plot}")
     return tub
 

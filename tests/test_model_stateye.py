@@ -56,3 +56,18 @@ def test_middle_eye_width_of_a_trapezoid():
     assert tub.margins_ui[1] == pytest.approx(0.42, abs=0.01)
     assert tub.timing_margin_ui <= tub.margins_ui[1]
     assert tub.noise_mv_rms == 0.0 and tub.jitter_ps_rms == 0.0
+
+
+def test_command_line_states_its_assumptions(tmp_path, capsys):
+    from model.params import save_case
+    from model.stateye import main
+
+    save_case(make_params(noise_mv_rms=1.5, jitter_ps_rms=2.0), tmp_path / "case.json")
+    main(["--case", str(tmp_path / "case.json"), "--codes", "0,21,8"])
+    text = capsys.readouterr().out
+    assert "assumed noise 1.50 mV rms and random jitter 2.00 ps rms" in text
+    # the outer eyes are open over 0.8 UI about the centre, and phase B samples 0.02 UI late
+    margin = float(text.split("timing_margin_ui = ")[1].split()[0])
+    assert margin == pytest.approx(0.38, abs=0.011)
+    with pytest.raises(SystemExit):
+        main(["--case", str(tmp_path / "case.json"), "--codes", "0,21"])
