@@ -176,3 +176,38 @@ def test_ramp_threshold_known_answers():
     t, q = ramp_decisions(-80.0)
     with pytest.raises(ValueError):
         ramp_threshold(t, q, 1.8)
+
+
+def test_measure_maps_each_bench_figure(tmp_path, monkeypatch):
+    import model.blocks as blocks
+
+    pulse = list(map(float, make_params().pulse_mv[0]))
+    clock = {"phase_code0_ui": -0.31, "phase_code4_ui": -0.12, "phase_code8_ui": 0.03, "phase_code12_ui": 0.19,
+             "phase_code15_ui": 0.33, "phase_b_code8_ui": 0.05, "duty_clk_pct": 49.0, "duty_clkb_pct": 51.0}
+    slicer = {"offset_untrimmed_mv": 1.5, "trim_step_mv": 2.7, "clk_to_q_ps": 210.0}
+    dac = {"full_scale_mv": 430.0, "step_mv": 6.8}
+    printed = {"clock": clock, "slicer": slicer, "dac": dac}
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    monkeypatch.setattr(blocks, "run_pulse", lambda *args: ([pulse] * 8, [0.01] * 8, 0.8, 1.35))
+    monkeypatch.setattr(blocks, "run_block", lambda name, deck, names, *args: {n: printed[name][n] for n in names})
+    monkeypatch.setattr(blocks, "offset_sigma", lambda *args: 9.5)
+    params = blocks.measure(tmp_path, header, None, "tt")
+    assert params.phase_code_ui == {0: -0.31, 4: -0.12, 8: 0.03, 12: 0.19, 15: 0.33}
+    assert params.phase_b_code8_ui == 0.05
+    assert (params.duty_clk_pct, params.duty_clkb_pct) == (49.0, 51.0)
+    assert (params.offset_mv, params.trim_step_mv, params.clk_to_q_ps) == (1.5, 2.7, 210.0)
+    assert (params.vt_full_scale_mv, params.vt_step_mv) == (430.0, 6.8)
+    assert params.offset_sigma_mv == 9.5
+    assert params.noise_mv_rms == pytest.approx(np.hypot(0.8, 1.0), abs=1e-3)
+    assert params.compression == [0.01] * 8
+
+
+
+def test_block_bench_without_a_figure_fails(tmp_path, monkeypatch):
+    import model.blocks as blocks
+
+    text = "".join(f"{name} = 0.1\n" for name in blocks.CLOCK_FIGURES if name != "phase_code12_ui")
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck, folder: text)
+    with pytest.raises(ValueError, match="phase_code12_ui"):
+        blocks.run_block("clock", "clock.sp", blocks.CLOCK_FIGURES, tmp_path, None, None, [])
