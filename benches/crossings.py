@@ -317,21 +317,23 @@ def simulate(bench, crossing, folder, runs, root):
                     "SIGNOFF_VDD": f"{crossing.vdd:g}", "SIGNOFF_TEMP": f"{crossing.temp:g}", "SIGNOFF_SEED": "0"}
 
     # Run the deck in its folder
+    # The log is written as ngspice goes, so that a run cut at its time limit leaves what it printed.
+    log = folder / "run.log"
     try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=60 * bench.minutes)
+        with open(log, "w") as handle:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                  stdout=handle, stderr=subprocess.STDOUT, text=True, timeout=60 * bench.minutes)
     except FileNotFoundError as error:
         return {}, f"cannot start ngspice: {error}"
     except subprocess.TimeoutExpired:
         return {}, f"ngspice ran past {bench.minutes} minutes"
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
+    text = log.read_text(errors="replace")
     errors = log_errors(text, crossing.temp)
     if done.returncode != 0:
         errors.append(f"ngspice exit code {done.returncode}")
     if errors:
         return {}, "; ".join(dict.fromkeys(errors[:2]))
-    figures = read_figures(done.stdout)
+    figures = read_figures(text)
 
     # Run the post script on what the deck wrote
     if bench.post:
@@ -439,6 +441,7 @@ def main(argv=None):
                         help="take an earlier run's figures where its deck, circuits and post script are unchanged")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--out", type=Path, help="table to write (doc/crossings.md for a whole run)")
+    parser.add_argument("--tree", help="name of the tree that is run, where git cannot tell it (an exported commit)")
     arguments = parser.parse_args(argv)
     benches = choose(arguments.bench, BENCHES, "bench")
     crossings = choose(arguments.crossing, CROSSINGS, "crossing")
@@ -449,11 +452,12 @@ def main(argv=None):
     limits = all_limits()
 
     # Run each bench at each crossing, one ngspice at a time
-    # The page in doc lists every pair, and a pair left out of this pass fails there.
+    # A page for doc lists every pair, and a pair left out of this pass fails there.
     started = datetime.datetime.now(datetime.timezone.utc)
-    tree = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    listed = [(crossing, bench) for crossing in (CROSSINGS if out.resolve() == DOC else crossings)
-              for bench in (BENCHES if out.resolve() == DOC else benches)]
+    tree = arguments.tree or subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                            text=True).stdout.strip()
+    full = whole or arguments.out is not None
+    listed = [(crossing, bench) for crossing in (CROSSINGS if full else crossings) for bench in (BENCHES if full else benches)]
     results = []
     for crossing, bench in listed:
         if crossing not in crossings or bench not in benches:
@@ -483,8 +487,8 @@ def main(argv=None):
     run_name = f"{started:%Y-%m-%d %H:%M} UTC on tree {tree or 'unknown'}"
     if not whole:
         run_name += f", benches {', '.join(bench.name for bench in benches)} at {', '.join(c.name for c in crossings)}"
-    folder = arguments.runs.resolve()
-    text, counts = table(results, run_name, folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)
+    folder, project = arguments.runs.resolve(), out.resolve().parent.parent if arguments.out else ROOT
+    text, counts = table(results, run_name, folder.relative_to(project) if folder.is_relative_to(project) else folder)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"crossings: {counts['pass']} pass, {counts['miss']} miss, {counts['fail']} fail; table in {out}")
