@@ -330,6 +330,8 @@ LOOP_CAPACITORS = {
     "dll_vctl_v": "xdll.vctl",
     "deskew_vctl_v": "xdeskew.vctl",
     "dcc_fall_v": "fall",
+    "dcc_clk_mean_v": "xdcc.mp",
+    "dcc_clkb_mean_v": "xdcc.mn",
 }
 
 

@@ -103,7 +103,7 @@ cw_ck4 ck4 vss 15f $ estimated route to four demuxes
 xclkrx crxp crxn ckp ckn nb_clkrx vdd_ck vss clkrx
 xc2c ckp ckn ckc ckcb vdd_ck vss c2c
 xdll ckc ckcb rst_rx vbp vbn dll_lock vdd_ck vss dll
-xdeskew ckc fbc rst_rx cky ckrep attp attn deskew_lock deskew_rail vdd_ck vss deskew
+xdeskew ckc fbc rst_rx cky ckrep ckrepb attp attn deskew_lock deskew_rail vdd_ck vss deskew
 xtrim cky delay3 delay2 delay1 delay0 vbp vbn cktrim vdd_ck vss trim
 xquarter cktrim vbp vbn ckq vdd_ck vss quarter
 xclkbuf ckq fall clk clkb vdd_ck vss clkbuf
@@ -112,7 +112,7 @@ cw_ckp ckp vss 5f $ estimated local wire
 cw_ckn ckn vss 5f $ estimated local wire
 cw_ckc ckc vss 10f $ estimated route to the deskew line, the DLL and the receive divider
 cw_ckcb ckcb vss 10f $ estimated route to the DLL
-cw_cky cky vss 5f $ estimated route to the trim and its replica
+cw_cky cky vss 5f $ estimated route to the trim and the replica buffers
 cw_cktrim cktrim vss 5f $ estimated local wire
 cw_ckq ckq vss 5f $ estimated local wire
 cw_dll_lock dll_lock vss 2f $ lock flag, local wire
@@ -122,16 +122,13 @@ cw_clk clk vss 30f $ estimated route along three slicers and the RX divider
 cw_clkb clkb vss 30f $ estimated route along three slicers and the RX divider
 
 * deskew replicas
-* The replica path runs from the line's output through the trim at code 8, the buffers with the DCC's control,
-* the attenuator, the clock receiver and the converter, and the deskew loop holds it to one period.
-xtrim_rep cky vdd_ck vss vss vss vbp vbn cktrim_rep vdd_ck vss trim
-xclkbuf_rep cktrim_rep fall ckrep ckrepb vdd_ck vss clkbuf
-xcrep ckrep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ the slicer row, divider and route that clk drives
-xcrepb ckrepb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches xcrep
+* The replica path runs from the line's output through the buffers with the DCC's control, the attenuator, the
+* clock receiver and the converter, and the deskew loop holds it to one period. The trim and the quarter-period
+* stage stay out of the loop, because the DLL holds their delay to a fixed part of the period.
+xclkbuf_rep cky fall ckrep ckrepb vdd_ck vss clkbuf
 xclkrx_rep attp attn ckp_rep ckn_rep nb_clkrx vdd_ck vss clkrx
 xc2c_rep ckp_rep ckn_rep fbc fbcb vdd_ck vss c2c
 xcfbc fbc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the DLL, the line and the receive divider, which ckc drives besides the detector
-cw_cktrim_rep cktrim_rep vss 5f $ estimated local wire
 cw_ckp_rep ckp_rep vss 5f $ estimated local wire
 cw_ckn_rep ckn_rep vss 5f $ estimated local wire
 cw_fbc fbc vss 10f $ estimated route to the detector, as cw_ckc
