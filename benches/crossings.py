@@ -280,13 +280,13 @@ def digest(deck_text, bench, root=ROOT):
 
 
 def stored(bench, crossing, kit, runs=RUNS, root=ROOT):
-    """An earlier run's result whose deck and post script equal today's, or None."""
+    """An earlier run's result, failed or not, whose deck and post script equal today's, or None."""
     try:
         result = json.loads((runs / crossing.name / bench.name / "result.json").read_text())
         same = result["digest"] == digest(build_deck(bench, crossing, kit, root), bench, root)
     except (OSError, ValueError, KeyError, RunError):
         return None
-    return result if same and not result["failure"] else None
+    return result if same else None
 
 
 def run_bench(bench, crossing, kit, runs=RUNS, root=ROOT):
@@ -439,6 +439,8 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", default=[], help="run at this crossing only (repeatable)")
     parser.add_argument("--reuse", action="store_true",
                         help="take an earlier run's figures where its deck, circuits and post script are unchanged")
+    parser.add_argument("--reuse-only", action="store_true",
+                        help="run nothing, and write the page from earlier runs whose deck and circuits are unchanged")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--out", type=Path, help="table to write (doc/crossings.md for a whole run)")
     parser.add_argument("--tree", help="name of the tree that is run, where git cannot tell it (an exported commit)")
@@ -464,11 +466,14 @@ def main(argv=None):
             rows = judge(bench, {}, "not run in this pass", limits)
             results.append((crossing, bench, rows, "not run in this pass"))
             continue
-        earlier = stored(bench, crossing, kit, arguments.runs) if arguments.reuse else None
-        if earlier:
-            figures, failure = earlier["figures"], ""
+        earlier = stored(bench, crossing, kit, arguments.runs) if arguments.reuse or arguments.reuse_only else None
+        if earlier and (arguments.reuse_only or not earlier["failure"]):
+            figures, failure = earlier["figures"], earlier["failure"]
             run = f"earlier pass of {earlier['finished']}, with the same deck and circuits"
             print(f"crossings: {bench.name} at {crossing.name}: figures of {earlier['finished']} reused", flush=True)
+        elif arguments.reuse_only:
+            figures, failure = {}, "not run with the deck and circuits as they stand"
+            run = "no run with the deck and circuits as they stand"
         else:
             print(f"crossings: {bench.name} at {crossing.name} ({crossing})", flush=True)
             begun = datetime.datetime.now(datetime.timezone.utc)

@@ -176,6 +176,6 @@ def test_stored_result_needs_same_deck(kit, tmp_path):
     assert crossings.stored(bench, crossing, kit, runs, root) is None
     (root / "benches" / "one.sp").write_text("* title\nr1 a 0 1k\n.end\n")
     (folder / "result.json").write_text(crossings.json.dumps(result | {"failure": "ngspice exit code 1"}))
-    assert crossings.stored(bench, crossing, kit, runs, root) is None
+    assert crossings.stored(bench, crossing, kit, runs, root)["failure"] == "ngspice exit code 1"
     (folder / "result.json").write_text("{garbled")
     assert crossings.stored(bench, crossing, kit, runs, root) is None
