@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -22,9 +23,13 @@ CASE_FILE = ROOT / "tests" / "cases" / "model_tt.json"
 LANES = 8
 JOBS = 4
 OUTER = (0, 2, 3, 5)
+TRIM_TOP = 31
 ZERO = (1, 4)
 WORDS_PER_US = 125
 REASON_RANGE, REASON_LOCK, REASON_EMPTY = 3, 2, 4
+
+# the longest runs start first, so that the cases pack into the fewest rounds
+START_FIRST = ("local_clock_100ppm", "transmitter_never", "offset_beyond_trim", "deskew_never_locks")
 LOOP_EYE = 2
 
 
@@ -45,17 +50,16 @@ def user_sequence(lane, count):
     return words
 
 
-def base_config(params, seed):
-    return sim.normal_config(CASE_FILE, params, seed, LANES)
-
-
 # Case list
-def cases(params):
+def cases(params, case_path=CASE_FILE):
     trim_range = params.trim_step_mv * TRIM_CENTRE
     listed = []
 
     def case(name, config, judge):
         listed.append((name, config, judge))
+
+    def base_config(params, seed):
+        return sim.normal_config(case_path, params, seed, LANES)
 
     config = base_config(params, seed=11)
     case("normal_start", config, judge_trained)
@@ -89,6 +93,7 @@ def cases(params):
     config = base_config(params, seed=14)
     config["transmit_start_us"] = 40.0
     config["user_us"] = 0
+    config["compare_with"] = "normal_start"
     case("transmitter_late", config, judge_late)
 
     # lane 5's transmitter holds its data at zero while its clock runs
@@ -144,6 +149,40 @@ def user_sequence_cache(lanes, count):
     return {lane: set(_SEQUENCES.setdefault((lane, count), user_sequence(lane, count))) for lane in lanes}
 
 
+def drawn_flags(config):
+    """Lanes whose drawn offsets lie beyond a slicer's trim range, and lanes within a step of its ends.
+
+    Trim codes 0 to 31 cancel offsets from -15 to +16 steps. A lane beyond that by more than a step must be
+    flagged (for range when an outer slicer is out), and one within a step of either end may go either way.
+    """
+    step = load_case(config["params"]).trim_step_mv
+    flags, marginal = {}, set()
+    for lane, offsets in enumerate(config["offsets_mv"]):
+        for slicer, offset in enumerate(offsets):
+            excess = max(offset - TRIM_CENTRE * step, -(TRIM_TOP - TRIM_CENTRE) * step - offset)
+            if excess > step:
+                reasons = [REASON_RANGE] if slicer in OUTER else [REASON_RANGE, REASON_EMPTY]
+                flags[lane] = sorted(set(flags.get(lane, reasons)) & set(reasons))
+            elif excess > -step:
+                marginal.add(lane)
+    return flags, marginal - set(flags)
+
+
+def _expected_trained(config, lanes):
+    flags, marginal = drawn_flags(config)
+    return [lane for lane in lanes if lane not in flags and lane not in marginal], flags
+
+
+def _flag_misses(result, flags):
+    misses = []
+    for lane, reasons in flags.items():
+        if not result["lane_flag"][lane] or result["lane_ok"][lane]:
+            misses.append(f"lane {lane} with a slicer beyond trim range was not flagged")
+        elif result["status"][lane]["reason"] not in reasons:
+            misses.append(f"lane {lane} was flagged for reason {result['status'][lane]['reason']}, not {reasons}")
+    return misses
+
+
 def _trained_misses(result, lanes):
     misses = []
     if not result["train_done"]:
@@ -167,17 +206,19 @@ def compare_windows(result, reference):
     """Misses where a lane's chosen eye window is narrower than the same lane's in the reference run."""
     misses = []
     for lane, (window, other) in enumerate(zip(result["windows"], reference["windows"])):
+        if not (result["lane_ok"][lane] and reference["lane_ok"][lane]):
+            continue
         width = window["vt_high"] - window["vt_low"]
         other_width = other["vt_high"] - other["vt_low"]
         if width < other_width - 1:
             misses.append(f"lane {lane} kept a VT window of {width} codes at boost {window['boost']}, against "
-                          f"{other_width} at boost {other['boost']} from the default start")
+                          f"{other_width} at boost {other['boost']} in the reference run")
     return misses
 
 
-def judge_trained(config, result):
-    lanes = range(config["lanes"])
-    misses = _trained_misses(result, lanes)
+def judge_trained(config, result, skip=()):
+    lanes, flags = _expected_trained(config, [l for l in range(config["lanes"]) if l not in skip])
+    misses = _trained_misses(result, lanes) + _flag_misses(result, {l: r for l, r in flags.items() if l not in skip})
     if not misses and config["user_us"] > 0:
         misses += _user_misses(config, result, lanes)
     return misses
@@ -185,19 +226,15 @@ def judge_trained(config, result):
 
 def judge_flagged_range(config, result):
     flagged = {int(lane): reasons for lane, reasons in config["flagged_lanes"].items()}
-    misses = _trained_misses(result, [l for l in range(config["lanes"]) if l not in flagged])
-    for lane, reasons in flagged.items():
-        if not result["lane_flag"][lane] or result["lane_ok"][lane]:
-            misses.append(f"lane {lane} with a slicer beyond trim range was not flagged")
-        elif result["status"][lane]["reason"] not in reasons:
-            misses.append(f"lane {lane} was flagged for reason {result['status'][lane]['reason']}, not {reasons}")
-    return misses
+    return judge_trained(config, result, skip=flagged) + _flag_misses(result, flagged)
 
 
 def _trim_misses(config, result, slicers):
     misses = []
     step = load_case(config["params"]).trim_step_mv
-    for lane, codes in enumerate(result["codes"]):
+    lanes, _ = _expected_trained(config, range(config["lanes"]))
+    for lane in lanes:
+        codes = result["codes"][lane]
         for slicer in slicers:
             residual = config["offsets_mv"][lane][slicer] + (codes["trims"][slicer] - TRIM_CENTRE) * step
             if abs(residual) > 1.5 * step:
@@ -223,7 +260,7 @@ def judge_late(config, result):
 
 def judge_silent(config, result):
     silent = config["silent_lanes"]
-    misses = _trained_misses(result, [l for l in range(config["lanes"]) if l not in silent])
+    misses = judge_trained(config, result, skip=silent)
     for lane in silent:
         if not result["lane_flag"][lane] or result["lane_ok"][lane]:
             misses.append(f"lane {lane} with a transmitter at zero was not flagged")
@@ -272,8 +309,11 @@ def main():
     run_root = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic" / "bench")
     run_root = run_root.resolve()
     run_root.mkdir(parents=True, exist_ok=True)
-    params = load_case(CASE_FILE)
-    listed = cases(params)
+    # take the model case once, so that every case runs on the same parameters
+    case_copy = run_root / "model_case.json"
+    shutil.copyfile(CASE_FILE, case_copy)
+    params = load_case(case_copy)
+    listed = cases(params, case_copy)
     if args.only:
         unknown = set(args.only) - {name for name, _, _ in listed}
         if unknown:
@@ -307,8 +347,10 @@ def main():
     judges = {name: judge for name, _, judge in listed}
     derived = [name for name, config, _ in listed if config.get("derived_from")]
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        runs = sorted((item for item in listed if item[0] not in derived),
+                      key=lambda item: START_FIRST.index(item[0]) if item[0] in START_FIRST else len(START_FIRST))
         futures = [pool.submit(run_one, name, config, judge, run_root, run_root / "build")
-                   for name, config, judge in listed if name not in derived]
+                   for name, config, judge in runs]
         for future in as_completed(futures):
             name, result, misses, wall = future.result()
             cpu += result.get("cpu_s", 0.0)

@@ -166,3 +166,22 @@ def test_zero_slicer_left_at_mid_code_is_a_miss():
     assert len(misses) == 1 and "lane 1 slicer 4" in misses[0]
     untrimmed["codes"][1]["trims"][4] = 20
     assert bench.judge_zero_trims(config(offsets_mv=offsets), untrimmed) == []
+
+
+# Lanes whose drawn offsets no trim code can cancel
+@pytest.mark.parametrize("offset_steps, flagged, marginal", [(18, {2: [3]}, set()), (-17, {2: [3]}, set()),
+                                                              (16, {}, {2}), (-15.5, {}, {2}), (14, {}, set())])
+def test_drawn_flags_at_both_ends_of_the_trim_range(offset_steps, flagged, marginal):
+    offsets = config()["offsets_mv"]
+    offsets[2][3] = offset_steps * STEP_MV
+    assert bench.drawn_flags(config(offsets_mv=offsets)) == (flagged, marginal)
+
+
+def test_lane_beyond_trim_range_must_be_flagged_even_when_others_train():
+    offsets = config()["offsets_mv"]
+    offsets[3][0] = -18 * STEP_MV
+    assert len(bench.judge_trained(config(offsets_mv=offsets), result())) == 1
+    flagged = result()
+    flagged["lane_ok"][3], flagged["lane_flag"][3] = 0, 1
+    flagged["status"][3]["reason"] = bench.REASON_RANGE
+    assert bench.judge_trained(config(offsets_mv=offsets), flagged) == []
