@@ -109,7 +109,6 @@ cwckq ckq 0 5f
 xclkbuf_rep cky fall ckrep ckrepb vddck 0 clkbuf
 xclkrx_rep attp attn ckp_rep ckn_rep nb_clkrx vddck 0 clkrx
 xc2c_rep ckp_rep ckn_rep fbc fbcb vddck 0 c2c
-xcfbc fbc 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as in the lane
 cwckp_rep ckp_rep 0 5f
 cwckn_rep ckn_rep 0 5f
 cwfbc fbc 0 10f
@@ -143,7 +142,7 @@ isense sensesup sense 300u
 xsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .param vdll = 1.009
 .param vdeskew = 0.85
-.param vfall = 1.35
+.param vfall = 1.2
 .ic v(xdll.vctl) = {vdll} v(xdeskew.vctl) = {vdeskew} v(fall) = {vfall} v(xdcc.mp) = {vdd/2} v(xdcc.mn) = {vdd/2}
 
 .control
@@ -156,26 +155,27 @@ end
 if v(vddck) < 1.75
   if v(sense) < 0.94
     alterparam vdll = 1.055
-    alterparam vdeskew = 0.95
-    alterparam vfall = 1.35
+    alterparam vdeskew = 1.0
+    alterparam vfall = 1.3
   else
     alterparam vdll = 1.121
-    alterparam vdeskew = 0.95
-    alterparam vfall = 1.35
+    alterparam vdeskew = 1.04
+    alterparam vfall = 1.3
   end
 end
 reset
-tran 10p 7.2n
+tran 10p 8n
 let half = v(vddck)[0] / 2
 let vpadc = v(crxp) - v(crxn)
 let vdata = v(outp) - v(outn)
 
 * code-8 edges over three periods
 * Each edge is found as the first one after the stage before it, so a delay longer than a period is read whole.
+* The first clock edge at the pad, near 3 ns, still meets the stages' start-up and is left out.
 let edge_ps = vector(3)
 let w = 0
 while w < 3
-  let tw = 2.4e-9 + 1e-9 * w
+  let tw = 3.4e-9 + 1e-9 * w
   meas tran tpadw when vpadc = 0 rise=1 from=$&tw
   meas tran tckcw when v(ckc) = half rise=1 from=$&tpadw
   meas tran tckyw when v(cky) = half rise=1 from=$&tckcw
@@ -246,10 +246,10 @@ let replica_receiver_ps = (tfb - tattp) * 1e12
 let deskew_error_ps = (tfb - tnext) * 1e12
 
 * loop state and clock-path power
-meas tran dll_vctl_v avg v(xdll.vctl) from=3n to=7n
-meas tran deskew_vctl_v avg v(xdeskew.vctl) from=3n to=7n
-meas tran dcc_fall_v avg v(fall) from=3n to=7n
-meas tran deskew_rail_v avg v(deskew_rail) from=6.5n to=7n
+meas tran dll_vctl_v avg v(xdll.vctl) from=4n to=8n
+meas tran deskew_vctl_v avg v(xdeskew.vctl) from=4n to=8n
+meas tran dcc_fall_v avg v(fall) from=4n to=8n
+meas tran deskew_rail_v avg v(deskew_rail) from=7.5n to=8n
 let deskew_rail = 0
 if deskew_rail_v > half
   let deskew_rail = 1

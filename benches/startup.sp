@@ -58,7 +58,6 @@ cslclkb clkb 0 100f
 xclkbuf_rep cky fall ckrep ckrepb vddck 0 clkbuf
 xclkrx_rep attp attn ckp_rep ckn_rep nb_clkrx vddck 0 clkrx
 xc2c_rep ckp_rep ckn_rep fbc fbcb vddck 0 c2c
-xcfbc fbc 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as in the lane
 cwckp_rep ckp_rep 0 5f
 cwckn_rep ckn_rep 0 5f
 cwfbc fbc 0 10f

@@ -128,7 +128,6 @@ cw_clkb clkb vss 30f $ estimated route along three slicers and the RX divider
 xclkbuf_rep cky fall ckrep ckrepb vdd_ck vss clkbuf
 xclkrx_rep attp attn ckp_rep ckn_rep nb_clkrx vdd_ck vss clkrx
 xc2c_rep ckp_rep ckn_rep fbc fbcb vdd_ck vss c2c
-xcfbc fbc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the DLL, the line and the receive divider, which ckc drives besides the detector
 cw_ckp_rep ckp_rep vss 5f $ estimated local wire
 cw_ckn_rep ckn_rep vss 5f $ estimated local wire
 cw_fbc fbc vss 10f $ estimated route to the detector, as cw_ckc

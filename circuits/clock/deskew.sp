@@ -52,6 +52,7 @@ xpbufc1 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xnbufc1 ab a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xnbufr1
 xpbufc2 refd ab vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbufc2 refd ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcfb fb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the DLL, the line and the receive divider, which a drives besides the detector
 cwrepd repd vss 2f $ local wiring
 cwrefd refd vss 2f $ matches cwrepd
 
@@ -126,11 +127,11 @@ xcloop vctl vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF, near 1 mV a cycle
 xreset vctl rstn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges the loop capacitor from 0 V within a few ns of reset
 
 * rail flag
-* Two inverters with skewed trip points flag vctl near either rail, where the line has no range left.
+* Two skewed stages flag vctl near either rail, where the line has no range left.
 xrlowp lowb vctl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, trips near the nfet threshold
 xrlown lowb vctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong
-xrhighp highb vctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, trips a pfet threshold below vdd
-xrhighn highb vctl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
+xrhighp highb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed pull-up near 30 uA
+xrhighn highb vctl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outpulls xrhighp above about 1.4 V, where the line has no range left
 xrhighip highq highb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrhighin highq highb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrnorp1 rnor_x lowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
