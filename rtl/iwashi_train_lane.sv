@@ -111,6 +111,8 @@ module iwashi_train_lane (
   localparam logic [4:0] S_WIN_HIGH      = 5'd24;
   localparam logic [4:0] S_WIN_HIGH_STEP = 5'd25;
   localparam logic [4:0] S_WIN_PICK      = 5'd26;
+  localparam logic [4:0] S_EDGE_B        = 5'd27;
+  localparam logic [4:0] S_EDGE_END      = 5'd28;
 
   localparam logic [9:0] HALF_SAMPLES = 10'd256;   // 64 words of 8 symbols a phase, halved
   localparam logic [7:0] CODE_WAIT    = 8'd8;      // clk cycles from a code change to the request
@@ -152,7 +154,7 @@ module iwashi_train_lane (
   logic [2:0]  best_boost;
   logic [5:0]  best_low, best_high;
   logic        eye_seen;
-  logic [3:0]  delay_low, delay_high;
+  logic [3:0]  delay_low, delay_high, delay_mean;
 
   // Meter results
   logic        request, done_seen, done_previous;
@@ -235,6 +237,7 @@ module iwashi_train_lane (
       eye_seen <= 1'b0;
       delay_low <= '0;
       delay_high <= '0;
+      delay_mean <= 4'd8;
       request <= 1'b0;
       done_previous <= 1'b0;
       errors <= '0;
@@ -428,6 +431,7 @@ module iwashi_train_lane (
 
           S_ZERO_B: begin
             if (window_found) trim_good[1] <= 5'((window_low + window_high) >>> 1);
+            else              range_flags[1] <= 1'b1;
             knob <= KNOB_BZ;
             window_count <= COUNT_ZERO_B;
             window_start <= 8'sd16;
@@ -437,8 +441,15 @@ module iwashi_train_lane (
 
           // Find both delay edges at the chosen boost and VT
           S_DELAY: begin
-            if (knob == KNOB_BZ) begin
-              if (window_found) trim_good[4] <= 5'((window_low + window_high) >>> 1);
+            if (knob == KNOB_BZ && (!window_found || range_flags[1])) begin
+              // Stop a lane whose zero slicer has errors at every trim code, since no code can carry data
+              if (!window_found) range_flags[4] <= 1'b1;
+              if (!flagged) reason <= REASON_RANGE;
+              flagged <= 1'b1;
+              done <= 1'b1;
+              state <= S_STOPPED;
+            end else if (knob == KNOB_BZ) begin
+              trim_good[4] <= 5'((window_low + window_high) >>> 1);
               loop <= LOOP_DELAY;
               loop_time <= '0;
               knob <= KNOB_DELAY;
@@ -451,13 +462,47 @@ module iwashi_train_lane (
               state <= S_WIN_START;
             end else begin
               if (window_found) begin
-                delay_good <= 4'((window_low + window_high) >>> 1);
                 delay_low <= window_low[3:0];
                 delay_high <= window_high[3:0];
+                delay_mean <= 4'((window_low + window_high) >>> 1);
               end
-              wait_count <= FIFO_DELAY + 8'd4;
-              state <= S_FIFO_RESET;
+              if (window_found && (window_low != 8'sd0 || window_high != 8'sd15)) begin
+                // Trim the zero slicers again at a delay edge, where their eye is small enough for the
+                // trims to reach both its edges; the eye stays centred on zero at any sampling phase
+                delay_good <= (window_low != 8'sd0) ? window_low[3:0] : window_high[3:0];
+                loop <= LOOP_ZERO;
+                loop_time <= '0;
+                knob <= KNOB_AZ;
+                window_count <= COUNT_ZERO_A;
+                window_start <= 8'(trim_good[1]);
+                window_coarse <= 2'd2;
+                window_max <= 8'sd31;
+                window_limit <= 3'd5;
+                window_return <= S_EDGE_B;
+                wait_count <= FIFO_DELAY;
+                state <= S_WIN_START;
+              end else begin
+                if (window_found) delay_good <= 4'((window_low + window_high) >>> 1);
+                wait_count <= FIFO_DELAY + 8'd4;
+                state <= S_FIFO_RESET;
+              end
             end
+          end
+
+          S_EDGE_B: begin
+            if (window_found) trim_good[1] <= 5'((window_low + window_high) >>> 1);
+            knob <= KNOB_BZ;
+            window_count <= COUNT_ZERO_B;
+            window_start <= 8'(trim_good[4]);
+            window_return <= S_EDGE_END;
+            state <= S_WIN_START;
+          end
+
+          S_EDGE_END: begin
+            if (window_found) trim_good[4] <= 5'((window_low + window_high) >>> 1);
+            delay_good <= delay_mean;
+            wait_count <= FIFO_DELAY + 8'd4;
+            state <= S_FIFO_RESET;
           end
 
           // Restart the FIFO once the delay has walked to its last code

@@ -62,6 +62,9 @@ module train_tb;
       for (int i = 0; i < 6; i++) offset[i] = ((l * 7 + i * 13) % 31 - 15) * 1.3;
       // Give lane 3 a zero slicer far off centre, within the trim range
       if (l == 3) offset[1] = 35.0;
+
+      // Put lane 5's phase B zero slicer past its trim range and its eye
+      if (l == 5) offset[4] = 120.0;
       rotation = (l * 5 + 3) % 16;
       history = 0;
       noise_state = 32'hACE1 + l;
@@ -170,6 +173,7 @@ module train_tb;
 
     // Switch every trained lane to user words
     for (int l = 0; l < LANES; l++) if (near_ok[l]) pattern[2*l +: 2] = 2'd1;
+    pattern[11:10] = 2'd1;
     far_reg(8'h03, {16'd0, pattern});
     for (int l = 0; l < LANES; l++) begin
       logic [31:0] codes, trims, status, window;
@@ -187,13 +191,18 @@ module train_tb;
       @(posedge far_clk) far_tx_data <= sent;
       repeat (40) @(posedge rx_clk125);
       for (int l = 0; l < LANES - 1; l++)
-        if (near_rx_data[32*l +: 32] !== sent[32*l +: 32] || !near_rx_valid[l]) begin
+        if (l != 5 && (near_rx_data[32*l +: 32] !== sent[32*l +: 32] || !near_rx_valid[l])) begin
           $display("lane %0d: user word %h arrived as %h, valid %b", l, sent[32*l +: 32],
                    near_rx_data[32*l +: 32], near_rx_valid[l]);
           failures++;
         end
     end
-    for (int l = 0; l < LANES - 1; l++) if (!near_ok[l]) failures++;
+    for (int l = 0; l < LANES - 1; l++) if (l != 5 && !near_ok[l]) failures++;
+    near_read(8'h22 + 8'(4 * 5), status);
+    $display("lane 5 with a zero slicer beyond range: ok %b flag %b reason %0d loop %0d range flags %b",
+             near_ok[5], near_flag[5], status[14:12], status[10:8], status[21:16]);
+    if (near_ok[5] || !near_flag[5] || status[14:12] != 3'd3 || status[20] != 1'b1 || near_rx_valid[5])
+      failures++;
     near_read(8'h22 + 8'(4 * (LANES - 1)), status);
     $display("lane %0d with an idle transmitter: ok %b flag %b reason %0d loop %0d", LANES - 1,
              near_ok[LANES - 1], near_flag[LANES - 1], status[14:12], status[10:8]);

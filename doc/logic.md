@@ -117,7 +117,7 @@ Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserv
 | 0x0B | TRAIN_TIME | read | [15:0] µs from the start of the lock wait to train_done | 0 |
 | 0x20 + 4l | CODES | read, write | [2:0] bst, [13:8] vt, [19:16] delay, [24] cal, [31:28] barrel shift | 0, 24, 8, 0, 0 |
 | 0x21 + 4l | TRIMS | read, write | ap [4:0], az [9:5], an [14:10], bp [19:15], bz [24:20], bn [29:25] | 16 each |
-| 0x22 + 4l | LANE_STATUS | read | [4:0] state, [5] trained, [6] flagged, [7] done, [10:8] loop, [14:12] reason, [21:16] beyond-range flags (ap az an bp bz bn, az and bz read 0), [24] FIFO slip | |
+| 0x22 + 4l | LANE_STATUS | read | [4:0] state, [5] trained, [6] flagged, [7] done, [10:8] loop, [14:12] reason, [21:16] beyond-range flags (ap az an bp bz bn), [24] FIFO slip | |
 | 0x23 + 4l | WINDOW | read | [5:0] VT low edge, [13:8] VT high edge, [19:16] delay low edge, [23:20] delay high edge, [26:24] boost code | |
 
 CODES and TRIMS read the lane's trained codes. A write sets them at once, and training overwrites them when it
@@ -128,7 +128,7 @@ next sets that code. The VT read here is the trained centre. During a search the
 | 0 | none |
 | 1 | the deskew loop railed |
 | 2 | DLL or deskew lock timed out |
-| 3 | an outer slicer kept its sign at both end codes |
+| 3 | an outer slicer kept its sign at both end codes, or a zero slicer had errors at every trim code |
 | 4 | empty window at every boost code until the eye search timed out |
 | 5 | a loop timed out |
 
@@ -195,13 +195,17 @@ TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counte
 3. Zero slicers. At the chosen boost and the VT window's centre, the zero slicer of phase A and then that of
    phase B is set to the middle of its error-free trim window, bisected over 5 steps each side from code 16,
    each counting the g1 errors of its own phase. If code 16 has errors, trim codes 4 to 28 in steps of 4 are
-   scanned as VT is in step 2. A zero slicer with no clean code stays at 16.
-4. Delay. Both delay edges are bisected from code 8 over 4 steps each, counting every error, and the delay is
-   set to their mean. If code 8 has errors, delay codes 2 to 14 in steps of 2 are scanned first. A lane with no
-   clean delay keeps code 8.
-5. The FIFO is reset once the delay has walked to its final code, since the delay no longer changes.
-6. VT again. VT is searched as in step 2 at the chosen boost, and set to the window's centre.
-7. Alignment. The meter looks for the alignment word. When every counted word is the same rotation of it, the
+   scanned as VT is in step 2. A zero slicer with errors at every trim code is flagged as beyond range, and the
+   lane stops there, since no code of that slicer can carry data.
+4. Delay. Both delay edges are bisected from code 8 over 4 steps each, counting every error. If code 8 has
+   errors, delay codes 2 to 14 in steps of 2 are scanned first. A lane with no clean delay keeps code 8.
+5. Zero slicers again. At the lower delay edge, or at the upper one if the lower edge was not reached, the eye
+   is nearly closed, so the trims can reach both edges of the middle eye, which stays centred on zero at any
+   sampling phase. Each zero slicer is centred in its trim window there as in step 3, and the delay is then set
+   to the mean of its edges.
+6. The FIFO is reset once the delay has walked to its final code, since the delay no longer changes.
+7. VT again. VT is searched as in step 2 at the chosen boost, and set to the window's centre.
+8. Alignment. The meter looks for the alignment word. When every counted word is the same rotation of it, the
    barrel shift moves by that rotation, and a further point must find rotation 0. The lane is then trained.
 
 Every point waits 8 clk cycles for the codes to settle, then 16 words, and counts 64 words, about 0.78 µs. A lane
@@ -218,7 +222,7 @@ eye search starts, and the alignment word once a lane's state reads 13 or 14 (al
 | `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
 | `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
 | `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out |
-| `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself, one of them with an idle far transmitter: 7 lanes trained and user words checked, the idle one flagged for an empty window |
+| `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself: 6 lanes trained and user words checked, one with an idle far transmitter flagged for an empty window, one with a zero slicer 120 mV off flagged as beyond range |
 
 The RTL also compiles under `iverilog -g2012`.
 
@@ -229,11 +233,11 @@ transistor lane, and no timing has been run on the netlist.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 43175 | `make rtl` |
-| Cell area | 0.416 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
-| Flip-flops | 7262, of which 1024 hold the FIFO words | `make rtl` |
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 44150 | `make rtl` |
+| Cell area | 0.422 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
+| Flip-flops | 8326, of which 1024 hold the FIFO words | `make rtl` |
 | Output bits unknown after reset, of 793 checked | 0 | `signoff sim signoff/iwashi.toml reset` |
-| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (7 trained, 1 with an idle transmitter flagged at a 100 µs eye time-out) | 109.6 µs | `bash tests/rtl/run.sh --train` |
+| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at a 100 µs eye time-out, 1 with a zero slicer beyond range) | 123.6 µs | `bash tests/rtl/run.sh --train` |
 
 The behavioural lane in `tests/rtl/train_tb.sv` is a few lines of the bench, with fixed slicer offsets, a
 linear ISI term per boost code, a gain that falls off either side of delay 7 and uniform noise of ±6 mV. It
@@ -245,8 +249,8 @@ transistors or on the model. The logic bench closes the loops around the model.
 The lane has one `cal` pin per lane, and it both ties the CTLE's gates to ref and switches the decode to
 (t2, t0). The zero slicers' decision t1 therefore never reaches the logic while the input is at zero, and their
 majority in normal mode follows the data on the line instead of their offset. The logic so trims the zero
-slicers by centring them in their eye on the PRBS (step 3 above), after the eye search. Since the eye search
-counts only g0 errors, a zero slicer far off centre does not close the VT window on the way. Where the inner
-eye is wider than the trim range, an edge is taken at its end code, and the mean of the edges then leaves part
-of the offset in place. Calibrating the zero slicers at zero input, as the rules ask, needs a decode select
-apart from the CTLE's calibration switches.
+slicers by centring them in their eye on the PRBS (steps 3 and 5 above), after the eye search. Since the eye
+search counts only g0 errors, a zero slicer far off centre does not close the VT window on the way. Where the
+middle eye is still wider than the trim range at the delay edge, an edge is taken at its end code, and the mean
+of the edges then leaves part of the offset in place. Calibrating the zero slicers at zero input, as the rules
+ask, needs a decode select apart from the CTLE's calibration switches.
