@@ -15,6 +15,14 @@ vckb ckbd 0 pulse({vdd} 0 0.2n 30p 30p 470p 1n)
 rck ckd clk 100
 rckb ckbd clkb 100
 
+* demux clocks, on their own route
+* The hold check runs once as drawn and once with 20 ps of extra route on the demux clocks.
+.param demux_delay=0
+vckm ckmd 0 pulse(0 {vdd} {0.2n + demux_delay} 30p 30p 470p 1n)
+vckbm ckbmd 0 pulse({vdd} 0 {0.2n + demux_delay} 30p 30p 470p 1n)
+rckm ckmd clkm 100
+rckbm ckbmd clkbm 100
+
 * asynchronous reset, released between clock edges
 vrst rstd 0 pwl(0 {vdd} 3.45n {vdd} 3.5n 0)
 rrst rstd rst 1k
@@ -127,11 +135,11 @@ xda ta2 ta1 ta0 lo ab1 ab0 vdd 0 decode
 xdb tb2 tb1 tb0 lo bb1 bb0 vdd 0 decode
 
 * divider and demultiplexers
-xdiv clk clkb rst ck2 ck4 clk250 vdd 0 rxdiv
-xma1 ab1 clk ck2 ck4 qa13 qa12 qa11 qa10 vdd 0 demux4
-xma0 ab0 clk ck2 ck4 qa03 qa02 qa01 qa00 vdd 0 demux4
-xmb1 bb1 clkb ck2 ck4 qb13 qb12 qb11 qb10 vdd 0 demux4
-xmb0 bb0 clkb ck2 ck4 qb03 qb02 qb01 qb00 vdd 0 demux4
+xdiv clk clkb rst ck2 ck4 ck2a ck4a clk250 vdd 0 rxdiv
+xma1 ab1 clkm ck2a ck4a qa13 qa12 qa11 qa10 vdd 0 demux4
+xma0 ab0 clkm ck2a ck4a qa03 qa02 qa01 qa00 vdd 0 demux4
+xmb1 bb1 clkbm ck2 ck4 qb13 qb12 qb11 qb10 vdd 0 demux4
+xmb0 bb0 clkbm ck2 ck4 qb03 qb02 qb01 qb00 vdd 0 demux4
 
 * receive logic inputs and their wires
 cwclk250 clk250 0 20f
@@ -177,84 +185,188 @@ let mid = 0
 let late = 0
 let bit1 = 0
 let bit0 = 0
+let hold = 0
+let setup = 0
+let retime = 0
+let tchange = 0
+let tfirst = 0
+let tsample = 0
+let n = 0
 
-echo rx digital bench: transient to 31 ns
-tran 20p 31n
+foreach delay 0 20e-12
+  set suffix = ""
+  if $delay > 0
+    set suffix = "_late"
+  end
+  echo rx digital bench: demux clock delay $delay s, transient to 31 ns
+  alterparam demux_delay = $delay
+  reset
+  let bad = 0
+  let done = 0
+  let words = 0
+  let checked = 0
+  let errors = 0
+  let unstable = 0
+  let last = 0
+  tran 20p 31n
 
 * walk the clk250 rising edges
-let edge = 1
-while edge le 10
-  if done eq 0
-    meas tran tcross when v(clk250)=0.9 rise=$&edge
-    let tedge = tcross
-    if tedge le last
-      let done = 1
+  let edge = 1
+  while edge le 10
+    if done eq 0
+      meas tran tcross when v(clk250)=0.9 rise=$&edge
+      let tedge = tcross
+      if tedge le last
+        let done = 1
+      end
     end
-  end
-  if done eq 0
-    let last = tedge
-    if tedge gt 10e-9
-      if tedge lt 27.4e-9
-        echo rx digital bench: word at clk250 edge $&edge
-        let words = words + 1
+    if done eq 0
+      let last = tedge
+      if tedge gt 10e-9
+        if tedge lt 27.4e-9
+          echo rx digital bench: word at clk250 edge $&edge
+          let words = words + 1
 
 * Each output must hold one value from 1.5 ns to 3.5 ns after the edge.
-        foreach node qa13 qa12 qa11 qa10 qa03 qa02 qa01 qa00 qb13 qb12 qb11 qb10 qb03 qb02 qb01 qb00
-          let sample = tedge + 1.5e-9
-          meas tran early find v($node) at=$&sample
-          let sample = tedge + 2.5e-9
-          meas tran mid find v($node) at=$&sample
-          let sample = tedge + 3.5e-9
-          meas tran late find v($node) at=$&sample
-          if (early gt 0.9) ne (mid gt 0.9)
-            let unstable = unstable + 1
+          foreach node qa13 qa12 qa11 qa10 qa03 qa02 qa01 qa00 qb13 qb12 qb11 qb10 qb03 qb02 qb01 qb00
+            let sample = tedge + 1.5e-9
+            meas tran early find v($node) at=$&sample
+            let sample = tedge + 2.5e-9
+            meas tran mid find v($node) at=$&sample
+            let sample = tedge + 3.5e-9
+            meas tran late find v($node) at=$&sample
+            if (early gt 0.9) ne (mid gt 0.9)
+              let unstable = unstable + 1
+            end
+            if (late gt 0.9) ne (mid gt 0.9)
+              let unstable = unstable + 1
+            end
+            if abs(mid - 0.9) lt 0.6
+              let unstable = unstable + 1
+            end
           end
-          if (late gt 0.9) ne (mid gt 0.9)
-            let unstable = unstable + 1
-          end
-          if abs(mid - 0.9) lt 0.6
-            let unstable = unstable + 1
-          end
-        end
 
 * The word holds the eight symbols sampled from 3.5 ns to 0 ns before the clk edge that precedes clk250.
-        let j = 0
-        while j lt 8
-          let k = floor(j / 2)
-          let tsym = floor((tedge - 0.2e-9) / 1e-9) * 1e-9 + 0.2e-9 - 3.5e-9 + j * 0.5e-9 + 20e-12
-          meas tran vp find v(inp) at=$&tsym
-          meas tran vn find v(inn) at=$&tsym
-          let diff = vp - vn
-          let expect = (diff gt 0.1) + (diff gt 0) + (diff gt -0.1)
-          let sample = tedge + 2.5e-9
-          if j - 2 * k eq 0
-            meas tran bit1 find v(qb1$&k) at=$&sample
-            meas tran bit0 find v(qb0$&k) at=$&sample
-          else
-            meas tran bit1 find v(qa1$&k) at=$&sample
-            meas tran bit0 find v(qa0$&k) at=$&sample
+          let j = 0
+          while j lt 8
+            let k = floor(j / 2)
+            let tsym = floor((tedge - 0.2e-9) / 1e-9) * 1e-9 + 0.2e-9 - 3.5e-9 + j * 0.5e-9 + 20e-12
+            meas tran vp find v(inp) at=$&tsym
+            meas tran vn find v(inn) at=$&tsym
+            let diff = vp - vn
+            let expect = (diff gt 0.1) + (diff gt 0) + (diff gt -0.1)
+            let sample = tedge + 2.5e-9
+            if j - 2 * k eq 0
+              meas tran bit1 find v(qb1$&k) at=$&sample
+              meas tran bit0 find v(qb0$&k) at=$&sample
+            else
+              meas tran bit1 find v(qa1$&k) at=$&sample
+              meas tran bit0 find v(qa0$&k) at=$&sample
+            end
+            let got = 2 * (bit1 gt 0.9) + (bit0 gt 0.9)
+            let checked = checked + 1
+            if got ne expect
+              let errors = errors + 1
+              echo rx digital bench: symbol $&j of the word at $&tedge expected $&expect got $&got
+            end
+            let j = j + 1
           end
-          let got = 2 * (bit1 gt 0.9) + (bit0 gt 0.9)
-          let checked = checked + 1
-          if got ne expect
-            let errors = errors + 1
-            echo rx digital bench: symbol $&j of the word at $&tedge expected $&expect got $&got
-          end
-          let j = j + 1
         end
       end
     end
+    let edge = edge + 1
   end
-  let edge = edge + 1
-end
 
-if words lt 3
-  echo rx digital bench: fewer than three words found, no figures printed
-else
-  echo words_checked = $&words
-  echo symbols_checked = $&checked
-  echo symbol_errors = $&errors
-  echo outputs_unstable_in_window = $&unstable
+* hold and setup of the demux flip-flops that sample the divider state
+* Every change of the state between 5 ns and 28 ns is set against the rising edge of the demux's local clock
+* before it (hold) and after it (setup). The clock is periodic, so those edges follow from the first one.
+  let hold = 1
+  let setup = 1
+  foreach pair 1 2 3 4
+    set sampler = xma1.ckp
+    set state = ck2a
+    if $pair = 2
+      set state = ck4a
+    end
+    if $pair = 3
+      set sampler = xmb1.ckp
+      set state = ck2
+    end
+    if $pair = 4
+      set sampler = xmb1.ckp
+      set state = ck4
+    end
+    let tfirst = -1
+    meas tran tfirst when v($sampler)=0.9 rise=2
+    if tfirst lt 0
+      let bad = 1
+    end
+    let n = 1
+    let tchange = 0
+    while tchange lt 28e-9
+      let tchange = 1
+      meas tran tchange when v($state)=0.9 cross=$&n
+      if tchange gt 5e-9
+        if tchange lt 28e-9
+          let tsample = tfirst + floor((tchange - tfirst) / 1e-9) * 1e-9
+          if tchange - tsample lt hold
+            let hold = tchange - tsample
+          end
+          if tsample + 1e-9 - tchange lt setup
+            let setup = tsample + 1e-9 - tchange
+          end
+        end
+      end
+      let n = n + 1
+      if n gt 40
+        let tchange = 1
+      end
+    end
+  end
+
+* hold of the retiming latches at their inputs, which they hold from clk's rise
+  let retime = 1
+  let tfirst = -1
+  meas tran tfirst when v(clk)=0.9 rise=2
+  foreach state xdiv.a2d2 xdiv.a4d2
+    let n = 1
+    let tchange = 0
+    while tchange lt 28e-9
+      let tchange = 1
+      meas tran tchange when v($state)=0.9 cross=$&n
+      if tchange gt 5e-9
+        if tchange lt 28e-9
+          let tsample = tfirst + floor((tchange - tfirst) / 1e-9) * 1e-9
+          if tchange - tsample lt retime
+            let retime = tchange - tsample
+          end
+        end
+      end
+      let n = n + 1
+      if n gt 40
+        let tchange = 1
+      end
+    end
+  end
+  let hold = hold * 1e12
+  let setup = setup * 1e12
+  let retime = retime * 1e12
+
+  if words lt 3
+    echo rx digital bench: fewer than three words found, no figures printed
+  else
+    if bad gt 0
+      echo rx digital bench: a clock edge was not found, no figures printed
+    else
+      echo words_checked$suffix = $&words
+      echo symbols_checked$suffix = $&checked
+      echo symbol_errors$suffix = $&errors
+      echo outputs_unstable_in_window$suffix = $&unstable
+      echo demux_hold_margin_ps$suffix = $&hold
+      echo demux_setup_margin_ps$suffix = $&setup
+      echo retime_hold_margin_ps$suffix = $&retime
+    end
+  end
 end
 .endc
 

@@ -91,13 +91,15 @@ cw_b1_b b1_b vss 4f $ estimated route to the demux
 cw_b0_b b0_b vss 4f $ estimated route to the demux
 
 * demuxes and receive word clock
-xrxdiv clk clkb rst_rx ck2 ck4 clk250 vdd_rx vss rxdiv
-xdmx_a_msb b1_a clk ck2 ck4 rx_a_msb3 rx_a_msb2 rx_a_msb1 rx_a_msb0 vdd_rx vss demux4
-xdmx_a_lsb b0_a clk ck2 ck4 rx_a_lsb3 rx_a_lsb2 rx_a_lsb1 rx_a_lsb0 vdd_rx vss demux4
+xrxdiv clk clkb rst_rx ck2 ck4 ck2a ck4a clk250 vdd_rx vss rxdiv
+xdmx_a_msb b1_a clk ck2a ck4a rx_a_msb3 rx_a_msb2 rx_a_msb1 rx_a_msb0 vdd_rx vss demux4
+xdmx_a_lsb b0_a clk ck2a ck4a rx_a_lsb3 rx_a_lsb2 rx_a_lsb1 rx_a_lsb0 vdd_rx vss demux4
 xdmx_b_msb b1_b clkb ck2 ck4 rx_b_msb3 rx_b_msb2 rx_b_msb1 rx_b_msb0 vdd_rx vss demux4
 xdmx_b_lsb b0_b clkb ck2 ck4 rx_b_lsb3 rx_b_lsb2 rx_b_lsb1 rx_b_lsb0 vdd_rx vss demux4
-cw_ck2 ck2 vss 15f $ estimated route to four demuxes
-cw_ck4 ck4 vss 15f $ estimated route to four demuxes
+cw_ck2 ck2 vss 8f $ estimated route to the phase B demuxes
+cw_ck4 ck4 vss 8f $ estimated route to the phase B demuxes
+cw_ck2a ck2a vss 8f $ estimated route to the phase A demuxes
+cw_ck4a ck4a vss 8f $ estimated route to the phase A demuxes
 
 * forwarded-clock path
 xclkrx crxp crxn ckp ckn nb_clkrx vdd_ck vss clkrx

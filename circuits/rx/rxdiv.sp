@@ -1,6 +1,6 @@
 * Receive divider
 
-.subckt rxdiv clk clkb rst ck2 ck4 clk250 vdd vss
+.subckt rxdiv clk clkb rst ck2 ck4 ck2a ck4a clk250 vdd vss
 
 * The flip-flops take clk and clkb directly, with no local buffer, so the state changes early enough for the
 * phase B demultiplexers to sample it half a period later.
@@ -105,6 +105,49 @@ xf4fsn2 f4fsn ck4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xf4fsp1 f4s clk f4fsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper, minimum
 xf4fsp2 f4fsp ck4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper, minimum
 
+* retimed state for the phase A demultiplexers
+* ck2 and ck4 change just after clk rises, which is the edge on which phase A samples. A latch open while clk is low
+* holds each of them through the high phase, so ck2a and ck4a change after clk falls, half a period from phase A's
+* edge. The latch closes on the same clk edge that launches the state through a whole flip-flop, and two inverters
+* ahead of it add their delay to that flip-flop's, so it holds by more than 100 ps at ff_cold. Phase B, which
+* samples on clkb, takes ck2 and ck4 directly.
+
+* delay ck2 into its latch
+xa2d1p a2d1 ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, adds hold margin
+xa2d1n a2d1 ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xa2d2p a2d2 a2d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+xa2d2n a2d2 a2d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* latch ck2 to ck2a
+xa2tn a2d2 clkb a2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate, open while the clock is low
+xa2tp a2d2 clk a2m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ gate, open while the clock is low
+xa2ip a2mb a2m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+xa2in a2mb a2m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xa2fn1 a2m clk a2fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa2fn2 a2fn a2mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa2fp1 a2m clkb a2fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa2fp2 a2fp a2mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa2op ck2a a2mb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ output, drives two demultiplexers and their wire
+xa2on ck2a a2mb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ output, drives two demultiplexers and their wire
+
+* delay ck4 into its latch
+xa4d1p a4d1 ck4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, adds hold margin
+xa4d1n a4d1 ck4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xa4d2p a4d2 a4d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+xa4d2n a4d2 a4d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* latch ck4 to ck4a
+xa4tn a4d2 clkb a4m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate, open while the clock is low
+xa4tp a4d2 clk a4m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ gate, open while the clock is low
+xa4ip a4mb a4m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+xa4in a4mb a4m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xa4fn1 a4m clk a4fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa4fn2 a4fn a4mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa4fp1 a4m clkb a4fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa4fp2 a4fp a4mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+xa4op ck4a a4mb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ output, drives two demultiplexers and their wire
+xa4on ck4a a4mb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ output, drives two demultiplexers and their wire
+
 * word clock
 * clk250 is high in states 0 and 1. It rises 0.5 ns before the phase B load and 1 ns before the phase A load,
 * so the demultiplexer outputs hold from about 1 ns to 4.5 ns after its edge.
@@ -127,8 +170,10 @@ xfwfsp1 fws clk fwfsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xfwfsp2 fwfsp clk250 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper, minimum
 
 * estimated wire loads
-cwck2 ck2 vss 10f $ route to the four demultiplexers
-cwck4 ck4 vss 10f $ route to the four demultiplexers
+cwck2 ck2 vss 5f $ route to the phase B demultiplexers and the retiming latch
+cwck4 ck4 vss 5f $ route to the phase B demultiplexers and the retiming latch
+cwck2a ck2a vss 5f $ route to the phase A demultiplexers
+cwck4a ck4a vss 5f $ route to the phase A demultiplexers
 cwclk250 clk250 vss 5f
 
 .ends rxdiv
