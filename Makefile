@@ -102,8 +102,15 @@ ci:
 budget:
 	$(PYTHON) -m model.budget --corner $(CORNER)
 
+# Train 8 lanes under cocotb on the model case of the corner, and plot their codes
+TRAIN_CASE ?= tests/cases/model_$(CORNER).json
+
+train:
+	mkdir -p $(RUNS)/train-$(CORNER)
+	$(PYTHON) benches/logic/train.py --case $(TRAIN_CASE) --dir $(RUNS)/train-$(CORNER) --plot doc/training_trace.png
+
 # Parts not built yet
-slicer-mc train ctle-gds datasheet sweep:
+slicer-mc ctle-gds datasheet sweep:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -335,13 +335,14 @@ def main():
         nonlocal failures
         trained = sum(result.get("lane_ok", []))
         took = "" if result.get("train_us") is None else f", training {result['train_us']:.1f} us"
+        spent = f" ({result.get('cpu_s', 0.0):.0f} CPU s, {wall:.0f} s)" if wall else ""
         if misses:
             failures += 1
-            print(f"case {name}: FAIL, {trained} lanes trained{took}", flush=True)
+            print(f"case {name}: FAIL, {trained} lanes trained{took}{spent}", flush=True)
             for miss in misses:
                 print(f"    {miss}", flush=True)
         else:
-            print(f"case {name}: pass, {trained} lanes trained{took} ({wall:.0f} s)", flush=True)
+            print(f"case {name}: pass, {trained} lanes trained{took}{spent}", flush=True)
 
     configs = {name: config for name, config, _ in listed}
     judges = {name: judge for name, _, judge in listed}

@@ -110,8 +110,8 @@ def main():
     print(f"lanes_trained = {result['lanes_trained']}")
     if args.plot:
         took = f"{train_us:.1f} us" if train_us is not None else "not finished"
-        title = (f"Training codes, logic on the model, {Path(args.case).name} ({params.corner}), seed {args.seed}: "
-                 f"{result['lanes_trained']} of {args.lanes} lanes trained, {took}")
+        title = (f"make train: codes of the logic trained on the model, {Path(args.case).name} ({params.corner}), "
+                 f"seed {args.seed}\n{result['lanes_trained']} of {args.lanes} lanes trained, {took}")
         plot(result, title, args.plot)
         print(f"wrote {args.plot}")
     return 0 if train_us is not None else 1
