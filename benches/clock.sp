@@ -145,6 +145,9 @@ xsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 .param vfall = 1.2
 .ic v(xdll.vctl) = {vdll} v(xdeskew.vctl) = {vdeskew} v(fall) = {vfall} v(xdcc.mp) = {vdd/2} v(xdcc.mn) = {vdd/2}
 
+* Device bypass stays off, because the slicers and the loops' arbiters regenerate.
+.options bypass=0
+
 .control
 op
 if v(vddck) > 1.85
@@ -159,7 +162,7 @@ if v(vddck) < 1.75
     alterparam vfall = 1.3
   else
     alterparam vdll = 1.121
-    alterparam vdeskew = 1.04
+    alterparam vdeskew = 0.985
     alterparam vfall = 1.3
   end
 end

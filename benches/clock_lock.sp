@@ -80,41 +80,44 @@ vsense sensesup 0 {vdd}
 isense sensesup sense 300u
 xsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .param vdll = 1.009
-.param vdeskew = 1.0
-.param vfall = 1.4
+.param vdeskew = 0.85
+.param vfall = 1.2
 .ic v(xdll.vctl) = {vdll} v(xdeskew.vctl) = {vdeskew} v(fall) = {vfall} v(xdcc.mp) = {vdd/2} v(xdcc.mn) = {vdd/2}
+
+* Device bypass stays off, because the slicers and the loops' arbiters regenerate.
+.options bypass=0
 
 .control
 op
 if v(vddck) > 1.85
   alterparam vdll = 0.942
-  alterparam vdeskew = 1.0
-  alterparam vfall = 1.4
+  alterparam vdeskew = 0.8
+  alterparam vfall = 1.35
 end
 if v(vddck) < 1.75
   if v(sense) < 0.94
     alterparam vdll = 1.055
     alterparam vdeskew = 1.0
-    alterparam vfall = 1.4
+    alterparam vfall = 1.3
   else
     alterparam vdll = 1.121
-    alterparam vdeskew = 1.0
-    alterparam vfall = 1.4
+    alterparam vdeskew = 0.985
+    alterparam vfall = 1.3
   end
 end
 reset
-tran 10p 40n
+tran 10p 24n
 let half = v(vddck)[0] / 2
 
-* settled loop voltages over the last 10 ns
-meas tran dll_vctl_v avg v(xdll.vctl) from=30n to=40n
-meas tran deskew_vctl_v avg v(xdeskew.vctl) from=30n to=40n
-meas tran dcc_fall_v avg v(fall) from=30n to=40n
-meas tran dcc_clk_mean_v avg v(xdcc.mp) from=30n to=40n
-meas tran dcc_clkb_mean_v avg v(xdcc.mn) from=30n to=40n
-meas tran deskew_lock_v avg v(deskew_lock) from=38n to=40n
-meas tran dll_lock_v avg v(dll_lock) from=38n to=40n
-meas tran deskew_rail_v avg v(deskew_rail) from=38n to=40n
+* settled loop voltages over the last 8 ns
+meas tran dll_vctl_v avg v(xdll.vctl) from=16n to=24n
+meas tran deskew_vctl_v avg v(xdeskew.vctl) from=16n to=24n
+meas tran dcc_fall_v avg v(fall) from=16n to=24n
+meas tran dcc_clk_mean_v avg v(xdcc.mp) from=16n to=24n
+meas tran dcc_clkb_mean_v avg v(xdcc.mn) from=16n to=24n
+meas tran deskew_lock_v avg v(deskew_lock) from=22n to=24n
+meas tran dll_lock_v avg v(dll_lock) from=22n to=24n
+meas tran deskew_rail_v avg v(deskew_rail) from=22n to=24n
 let deskew_locked = deskew_lock_v > half
 let dll_locked = dll_lock_v > half
 let deskew_rail = deskew_rail_v > half

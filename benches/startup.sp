@@ -70,6 +70,9 @@ vrst rstsrc 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 rrst rstsrc rst 1k
 .ic v(xdll.vctl) = 0 v(xdeskew.vctl) = 0 v(fall) = 0 v(xdcc.mp) = 0 v(xdcc.mn) = 0
 
+* Device bypass stays off, because the slicers and the loops' arbiters regenerate.
+.options bypass=0
+
 .control
 tran 20p 3u
 let half = v(vddck)[0] / 2
