@@ -36,16 +36,17 @@ module iwashi_rx_fifo
 
   assign level = gray_to_binary4(write_seen_gray) - read_binary;
 
-  // Start once two words are seen, then read a pair every cycle.
-  // The lane clock and the common clock share the forwarded clock's frequency, so the read side keeps
-  // the lead it started with, about four to six words, and needs no empty test after the start.
+  // Start on the first word seen, then read a pair every cycle.
+  // The write pointer arrives two common-clock cycles late, so the first read already finds four or more
+  // words. The lane clock and the common clock share the forwarded clock's frequency, so the read side keeps
+  // that lead, five or six words of the eight, and needs no empty test after the start.
   always_ff @(posedge rclk or posedge rrst)
     if (rrst) begin
       read_binary <= 4'd0;
       rdata       <= '0;
       rvalid      <= 1'b0;
       slip        <= 1'b0;
-    end else if (rvalid || level >= 4'd2) begin
+    end else if (rvalid || level >= 4'd1) begin
       rdata       <= {memory[read_binary[2:0] + 3'd1], memory[read_binary[2:0]]};
       rvalid      <= 1'b1;
       read_binary <= read_binary + 4'd2;

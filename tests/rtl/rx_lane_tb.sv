@@ -42,14 +42,19 @@ module rx_lane_tb;
     logic [31:0] pair, last_pair;
     logic pair_valid, slip;
     int fifo_errors = 0, pairs = 0;
+    int lead, lead_min = 99, lead_max = -99;
 
     iwashi_rx_fifo fifo (
       .wclk(rx_clk250), .wrst(rst), .wdata(count_word),
       .rclk(rx_clk125), .rrst(rst), .rdata(pair), .rvalid(pair_valid), .slip(slip)
     );
 
+    // Words written and not yet read, just ahead of each read edge
     always @(posedge rx_clk125)
       if (pair_valid) begin
+        lead = int'(4'(fifo.write_binary - fifo.read_binary));
+        if (lead < lead_min) lead_min = lead;
+        if (lead > lead_max) lead_max = lead;
         if (pair[31:16] != pair[15:0] + 16'd1) fifo_errors++;
         if (pairs > 0 && pair[15:0] != last_pair[31:16] + 16'd1) fifo_errors++;
         if (slip) fifo_errors++;
@@ -104,8 +109,9 @@ module rx_lane_tb;
           failures++;
         end
       end
-      $display("rx_lane: case %0d FIFO pairs %0d, errors %0d", c, pairs, fifo_errors);
-      if (fifo_errors != 0 || pairs < 100) failures++;
+      $display("rx_lane: case %0d FIFO pairs %0d, errors %0d, lead %0d to %0d words", c, pairs, fifo_errors,
+               lead_min, lead_max);
+      if (fifo_errors != 0 || pairs < 100 || lead_min < 2 || lead_max > 7) failures++;
       done_cases++;
     end
   end

@@ -92,10 +92,11 @@ lane also resets from the sequencer, through the same kind of synchroniser on bo
 | Meter request and answer | clk, rx_clk125 | each other | toggle through two flip-flops; the counts stay still until the next request |
 | 32-bit transmit word | clk | tx_clk250 | clk's toggle sampled on tx_clk250's falling edge, word taken 4 ns after it changed |
 
-The FIFO's read side starts once it sees two words written and then reads a pair of words every cycle. Since the
-lane clock and the common clock have the same frequency, the read side keeps the lead it started with, four to
-six words of the eight. A read pointer that the synchronised write pointer shows to be ahead sets the lane's
-`slip` bit.
+The FIFO's read side starts on the first word it sees written and then reads a pair of words every cycle. The
+write pointer reaches it two cycles late, so the first read already finds four or more words. Since the lane
+clock and the common clock have the same frequency, the read side keeps the lead it started with. The unit test
+measured five or six words of the eight just ahead of each read, at four lane clock phases. A read pointer that
+the synchronised write pointer shows to be ahead sets the lane's `slip` bit.
 
 ## Register map
 
@@ -221,7 +222,7 @@ eye search starts, and the alignment word once a lane's state reads 13 or 14 (al
 |---|---|
 | `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
 | `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
-| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out |
+| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order and lead at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out |
 | `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself: 6 lanes trained and user words checked, one with an idle far transmitter flagged for an empty window, one with a zero slicer 120 mV off flagged as beyond range |
 
 The RTL also compiles under `iverilog -g2012`.
@@ -233,7 +234,7 @@ transistor lane, and no timing has been run on the netlist.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 44150 | `make rtl` |
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 44216 | `make rtl` |
 | Cell area | 0.422 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
 | Flip-flops | 8326, of which 1024 hold the FIFO words | `make rtl` |
 | Output bits unknown after reset, of 793 checked | 0 | `signoff sim signoff/iwashi.toml reset` |
@@ -254,3 +255,11 @@ search counts only g0 errors, a zero slicer far off centre does not close the VT
 middle eye is still wider than the trim range at the delay edge, an edge is taken at its end code, and the mean
 of the edges then leaves part of the offset in place. Calibrating the zero slicers at zero input, as the rules
 ask, needs a decode select apart from the CTLE's calibration switches.
+
+The logic bench showed the cost on the model at tt. Its cases normal_start, zero_slicer_trims and
+offset_beyond_trim ran on the RTL of commit b1fe07d, which differs from this page's only in the FIFO's start
+threshold, with `python3 benches/logic.py --only normal_start zero_slicer_trims offset_beyond_trim`. All 8
+lanes trained in 108.1 µs. The middle eye stayed clean over every delay code, so step 5 had no edge to work at,
+and 13 of the 16 zero slicers were left more than 1.5 trim steps off, the worst by 15.4 mV. A zero slicer
+83.2 mV off, twice its trim range, still gave an error-free lane and was not flagged, which that case counts
+as a miss.
