@@ -365,7 +365,7 @@ def main():
                     continue
                 result, misses, wall = waiting.pop(pending)
                 if reference and not misses:
-                    if "windows" in results[reference]:
+                    if "windows" in results.get(reference, {}):
                         misses = compare_windows(result, results[reference])
                     else:
                         misses = [f"the reference case {reference} did not run"]
