@@ -118,9 +118,18 @@ meas tran dcc_clkb_mean_v avg v(xdcc.mn) from=16n to=24n
 meas tran deskew_lock_v avg v(deskew_lock) from=22n to=24n
 meas tran dll_lock_v avg v(dll_lock) from=22n to=24n
 meas tran deskew_rail_v avg v(deskew_rail) from=22n to=24n
-let deskew_locked = deskew_lock_v > half
-let dll_locked = dll_lock_v > half
-let deskew_rail = deskew_rail_v > half
+let deskew_locked = 0
+if deskew_lock_v > half
+  let deskew_locked = 1
+end
+let dll_locked = 0
+if dll_lock_v > half
+  let dll_locked = 1
+end
+let deskew_rail = 0
+if deskew_rail_v > half
+  let deskew_rail = 1
+end
 print dll_vctl_v
 print deskew_vctl_v
 print dcc_fall_v
