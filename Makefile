@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 RUNS := build/runs
 
-.PHONY: all lane test sizing channel ctle dac clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay startup
+.PHONY: all lane test sizing channel ctle dac clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay
 
 all: test lane
 
@@ -79,10 +79,6 @@ dac:
 
 clock:
 	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)
-
-# Start every clock loop from a discharged capacitor after the 20 ns reset (hours of CPU a corner)
-startup:
-	$(PYTHON) benches/startup.py --corner $(CORNER)
 
 # Block benches at the crossed corners, outside CI
 # BENCH and CROSSING narrow the run to one bench or one crossing, and the table then stays in the run folder.

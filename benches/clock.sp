@@ -3,9 +3,6 @@
 * Circuits under test. The corner header (models, temperature, vdd) is included ahead of this deck by the runner.
 .include ../circuits/pad/pad.sp
 .include ../channel/trace12mm.sp
-.include ../circuits/tx/mux2.sp
-.include ../circuits/tx/sst.sp
-.include ../circuits/tx/clkdrv.sp
 .include ../circuits/bias/bias.sp
 .include ../circuits/rx/term.sp
 .include ../circuits/rx/divider.sp
@@ -14,23 +11,44 @@
 .include ../circuits/clock/clkrx.sp
 .include ../circuits/clock/c2c.sp
 .include ../circuits/clock/dll.sp
-.include ../circuits/clock/deskew.sp
 .include ../circuits/clock/trim.sp
-.include ../circuits/clock/quarter.sp
 .include ../circuits/clock/clkbuf.sp
-.include ../circuits/clock/dcc.sp
 
 * supplies
-vddtx vddtx 0 {vdd}
 vddck vddck 0 {vdd}
 vddrx vddrx 0 {vdd}
 
-* transmit clock
-* 1 GHz CMOS pair with 30 ps edges through 100 ohm, as the lane's transmit clock
-vck cksrc 0 pulse(0 {vdd} 0.485n 30p 30p 470p 1n)
-vckb ckbsrc 0 pulse({vdd} 0 0.485n 30p 30p 470p 1n)
-rck cksrc ck 100
-rckb ckbsrc ckb 100
+* transmit side
+* Both lanes carry the same 1 GHz square wave, 0 to vdd a side with 30 ps edges through 50 ohm, which is the
+* forwarded clock on the clock lane and alternating outer symbols on the data lane, so the two leave edge-aligned.
+vclkp clkpsrc 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
+vclkn clknsrc 0 pulse({vdd} 0 0.5n 30p 30p 470p 1n)
+rclkp clkpsrc ctxp 50
+rclkn clknsrc ctxn 50
+vdatp datpsrc 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
+vdatn datnsrc 0 pulse({vdd} 0 0.5n 30p 30p 470p 1n)
+rdatp datpsrc dtxp 50
+rdatn datnsrc dtxn 50
+
+* pads and package traces
+xpad_ctxp ctxp ctxp_core vddck 0 pad
+xpad_ctxn ctxn ctxn_core vddck 0 pad
+xpad_dtxp dtxp dtxp_core vddrx 0 pad
+xpad_dtxn dtxn dtxn_core vddrx 0 pad
+xchan_clk ctxp ctxn crxp crxn trace12mm
+xchan_data dtxp dtxn drxp drxn trace12mm
+xpad_crxp crxp crxp_core vddck 0 pad
+xpad_crxn crxn crxn_core vddck 0 pad
+xpad_drxp drxp drxp_core vddrx 0 pad
+xpad_drxn drxn drxn_core vddrx 0 pad
+
+* data front end
+xbias nb_ctle nb_clkrx vcm_ref vddrx 0 bias
+xterm drxp_core drxn_core vddrx 0 term
+xdivider drxp_core drxn_core gp gn ref vddrx 0 divider
+xctle gp gn ref cal outp outn bst2 bst1 bst0 nb_ctle vddrx 0 ctle
+cwoutp outp 0 20f
+cwoutn outn 0 20f
 
 * control inputs, CMOS levels through 1 kohm
 * The CTLE sits at boost code 4, the middle of the eye search, and the slicers at trim code 16 (mid).
@@ -42,36 +60,32 @@ rbst1 lowsrc bst1 1k
 rbst0 lowsrc bst0 1k
 rtrimhi highsrc trimhi 1k
 rtrimlo lowsrc trimlo 1k
-reven highsrc even 1k
-rodd lowsrc odd 1k
 
-* data lane
-* Both bits pass a mux2 with even high and odd low, so the SST sends outer symbols that alternate on every
-* clock edge and leave edge-aligned with the forwarded clock, which passes the same mux and driver slice.
-xmux_m even odd ck ckb tx_b1 vddtx 0 mux2
-xmux_l even odd ck ckb tx_b0 vddtx 0 mux2
-xsst tx_b1 tx_b0 tx_b1b tx_b0b sst_p sst_n vddtx 0 sst
-xpad_dtxp dtxp sst_p vddtx 0 pad
-xpad_dtxn dtxn sst_n vddtx 0 pad
-xchan_data dtxp dtxn drxp drxn trace12mm
-xpad_drxp drxp drxp_core vddrx 0 pad
-xpad_drxn drxn drxn_core vddrx 0 pad
+* forwarded-clock path
+xclkrx crxp_core crxn_core ckp ckn nb_clkrx vddck 0 clkrx
+xc2c ckp ckn ckc ckcb vddck 0 c2c
+xdll ckc ckcb rst vbp vbn lock vddck 0 dll
+xtrim ckc code3 code2 code1 code0 vbp vbn cktrim vddck 0 trim
+xclkbuf cktrim vbp vbn clk clkb vddck 0 clkbuf
+cwckp ckp 0 5f
+cwckn ckn 0 5f
+cwckc ckc 0 10f
+cwckcb ckcb 0 10f
+cwcktrim cktrim 0 5f
 
-* clock lane
-xclkdrv ck ckb clkdrv_p clkdrv_n vddck 0 clkdrv
-xpad_ctxp ctxp clkdrv_p vddck 0 pad
-xpad_ctxn ctxn clkdrv_n vddck 0 pad
-xchan_clk ctxp ctxn crxp crxn trace12mm
-xpad_crxp crxp crxp_core vddck 0 pad
-xpad_crxn crxn crxn_core vddck 0 pad
+* DLL held out of reset
+* The loop starts at its lock voltage from a preset loop capacitor, as in the lane.
+vrst rstsrc 0 0
+rrst rstsrc rst 1k
+.param vstart = 1.010
+.ic v(xdll.vctl) = {vstart}
 
-* data front end
-xbias nb_ctle nb_clkrx vcm_ref vddrx 0 bias
-xterm drxp_core drxn_core vddrx 0 term
-xdivider drxp_core drxn_core gp gn ref vddrx 0 divider
-xctle gp gn ref cal outp outn bst2 bst1 bst0 nb_ctle vddrx 0 ctle
-cwoutp outp 0 20f
-cwoutn outn 0 20f
+* corner sense for the preset
+* The slow corners share vdd, so an nfet diode at 300 uA (0.92 V at ss_hot, 0.96 V at ss_cold) tells them apart.
+* The preset values are the loop capacitor voltages that benches/dll_lock.sp settles to at each corner.
+vsense sensesup 0 {vdd}
+isense sensesup sense 300u
+xsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * slicers, three on each clock phase, zero threshold
 xsl_a_p outp outn vcm_ref vcm_ref clk trimhi trimlo trimlo trimlo trimlo sapp sapn vddrx 0 slicer
@@ -86,179 +100,117 @@ xsl_b_n outp outn vcm_ref vcm_ref clkb trimhi trimlo trimlo trimlo trimlo sbnp s
 cwclk clk 0 50f
 cwclkb clkb 0 50f
 
-* forwarded-clock path, as in the lane
-xclkrx crxp_core crxn_core ckp ckn nb_clkrx vddck 0 clkrx
-xc2c ckp ckn ckc ckcb vddck 0 c2c
-xdll ckc ckcb rst vbp vbn dll_lock vddck 0 dll
-xdeskew ckc fbc rst cky ckrep ckrepb attp attn deskew_lock deskew_rail vddck 0 deskew
-xtrim cky highsrc lowsrc lowsrc lowsrc vbp vbn cktrim vddck 0 trim
-xquarter cktrim vbp vbn ckq vddck 0 quarter
-xclkbuf ckq fall clk clkb vddck 0 clkbuf
-xdcc clk clkb fall vddck 0 dcc
-cwckp ckp 0 5f
-cwckn ckn 0 5f
-cwckc ckc 0 10f
-cwckcb ckcb 0 10f
-crxdivck ckc 0 10f
-crxdivckb ckcb 0 10f
-cwcky cky 0 5f
-cwcktrim cktrim 0 5f
-cwckq ckq 0 5f
-
-* deskew replicas, as in the lane
-xclkbuf_rep cky fall ckrep ckrepb vddck 0 clkbuf
-xclkrx_rep attp attn ckp_rep ckn_rep nb_clkrx vddck 0 clkrx
-xc2c_rep ckp_rep ckn_rep fbc fbcb vddck 0 c2c
-cwckp_rep ckp_rep 0 5f
-cwckn_rep ckn_rep 0 5f
-cwfbc fbc 0 10f
-cwfbcb fbcb 0 10f
-
-* trims at the other codes
-* The lane's trim sits at code 8. Trims at codes 0, 4, 12 and 15 beside it, each with its quarter-period stage
-* loaded as the buffers load the lane's, take the same edge from the line, so each code's phase is the code-8
-* phase plus the difference of their quarter-period stages' edges. One window then gives every code.
-xtrim0 cky lowsrc lowsrc lowsrc lowsrc vbp vbn cktrim0 vddck 0 trim
-xtrim4 cky lowsrc highsrc lowsrc lowsrc vbp vbn cktrim4 vddck 0 trim
-xtrim12 cky highsrc highsrc lowsrc lowsrc vbp vbn cktrim12 vddck 0 trim
-xtrim15 cky highsrc highsrc highsrc highsrc vbp vbn cktrim15 vddck 0 trim
-xquarter0 cktrim0 vbp vbn ckq0 vddck 0 quarter
-xquarter4 cktrim4 vbp vbn ckq4 vddck 0 quarter
-xquarter12 cktrim12 vbp vbn ckq12 vddck 0 quarter
-xquarter15 cktrim15 vbp vbn ckq15 vddck 0 quarter
-xcload0 ckq0 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the buffers' input
-xcload4 ckq4 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xcload0
-xcload12 ckq12 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xcload0
-xcload15 ckq15 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xcload0
-
-* loops held out of reset, loop capacitors preset near lock
-* The slow corners share vdd, so an nfet diode at 300 uA (0.92 V at ss_hot, 0.96 V at ss_cold) tells them apart.
-* The presets are the settled voltages of benches/clock_lock.sp at each corner, and the DCC's filters start at
-* their settled means.
-vrst rstsrc 0 0
-rrst rstsrc rst 1k
-vsense sensesup 0 {vdd}
-isense sensesup sense 300u
-xsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.param vdll = 1.009
-.param vdeskew = 0.85
-.param vfall = 1.2
-.ic v(xdll.vctl) = {vdll} v(xdeskew.vctl) = {vdeskew} v(fall) = {vfall} v(xdcc.mp) = {vdd/2} v(xdcc.mn) = {vdd/2}
-
-* Device bypass stays off, because the slicers and the loops' arbiters regenerate.
-.options bypass=0
+* trim code walk
+* Window w starts 2.59 + w ns and holds one code for the clock edge that crosses the pad 50 ps later. A code
+* change kicks the edge then inside the trim and moves the next edge by up to about 25 ps, so each code is held
+* for two windows (code 8 for three) and read in its second. The walk is 0, 4, 8, 12 and 15.
+vcode3 code3src 0 pwl(0 0 6.59n 0 6.62n {vdd})
+vcode2 code2src 0 pwl(0 0 4.59n 0 4.62n {vdd} 6.59n {vdd} 6.62n 0 9.59n 0 9.62n {vdd})
+vcode1 code1src 0 pwl(0 0 11.59n 0 11.62n {vdd})
+vcode0 code0src 0 pwl(0 0 11.59n 0 11.62n {vdd})
+rcode3 code3src code3 1k
+rcode2 code2src code2 1k
+rcode1 code1src code1 1k
+rcode0 code0src code0 1k
 
 .control
 op
 if v(vddck) > 1.85
-  alterparam vdll = 0.942
-  alterparam vdeskew = 0.8
-  alterparam vfall = 1.35
+  alterparam vstart = 0.942
 end
 if v(vddck) < 1.75
   if v(sense) < 0.94
-    alterparam vdll = 1.055
-    alterparam vdeskew = 1.0
-    alterparam vfall = 1.3
+    alterparam vstart = 1.055
   else
-    alterparam vdll = 1.121
-    alterparam vdeskew = 0.985
-    alterparam vfall = 1.3
+    alterparam vstart = 1.121
   end
 end
 reset
-tran 10p 8n
+tran 20p 14.6n
 let half = v(vddck)[0] / 2
 let vpadc = v(crxp) - v(crxn)
+let vpadd = v(drxp) - v(drxn)
 let vdata = v(outp) - v(outn)
 
-* code-8 edges over three periods
+* clock path delay at codes 0, 4, 8, 12 and 15
 * Each edge is found as the first one after the stage before it, so a delay longer than a period is read whole.
-* The first clock edge at the pad, near 3 ns, still meets the stages' start-up and is left out.
-let edge_ps = vector(3)
-let w = 0
-while w < 3
-  let tw = 3.4e-9 + 1e-9 * w
-  meas tran tpadw when vpadc = 0 rise=1 from=$&tw
-  meas tran tckcw when v(ckc) = half rise=1 from=$&tpadw
-  meas tran tckyw when v(cky) = half rise=1 from=$&tckcw
-  meas tran ttrimw when v(cktrim) = half rise=1 from=$&tckyw
-  meas tran tqw when v(ckq) = half rise=1 from=$&ttrimw
-  meas tran tclkw when v(clk) = half rise=1 from=$&tqw
-  let edge_ps[w] = (tclkw - tpadw) * 1e12
-  let w = w + 1
+let delay_ps = vector(5)
+let window = vector(5)
+let window[0] = 1
+let window[1] = 3
+let window[2] = 5
+let window[3] = 8
+let window[4] = 10
+let k = 0
+while k < 5
+  let tw = 2.4e-9 + 1e-9 * window[k]
+  meas tran tpad when vpadc = 0 rise=1 from=$&tw
+  meas tran tck when v(ckc) = half rise=1 from=$&tpad
+  meas tran ttrim when v(cktrim) = half rise=1 from=$&tck
+  meas tran tclk when v(clk) = half rise=1 from=$&ttrim
+  let delay_ps[k] = (tclk - tpad) * 1e12
+  let k = k + 1
 end
-let bias_wander_ps = maximum(edge_ps) - minimum(edge_ps)
+let trim_span_ps = delay_ps[4] - delay_ps[0]
+let mid_delay_ps = delay_ps[2]
+let code0_delay_ps = delay_ps[0]
+let code15_delay_ps = delay_ps[4]
 
-* code 8 in detail
-meas tran tpad when vpadc = 0 rise=1 from=3.4n
-meas tran tckc when v(ckc) = half rise=1 from=$&tpad
-meas tran tcky when v(cky) = half rise=1 from=$&tckc
-meas tran ttrim when v(cktrim) = half rise=1 from=$&tcky
-meas tran tq when v(ckq) = half rise=1 from=$&ttrim
-meas tran tclk when v(clk) = half rise=1 from=$&tq
-meas tran tclkf when v(clk) = half fall=1 from=$&tclk
-meas tran tclk2 when v(clk) = half rise=1 from=$&tclkf
-meas tran tclkb when v(clkb) = half rise=1 from=$&tclk
-meas tran tclkbf when v(clkb) = half fall=1 from=$&tclkb
-meas tran tclkb2 when v(clkb) = half rise=1 from=$&tclkbf
-meas tran trep when v(ckrep) = half rise=1 from=$&tcky
-meas tran tattp when v(attp) = v(attn) rise=1 from=$&trep
-meas tran tfb when v(fbc) = half rise=1 from=$&trep
-let tfbearly = tfb - 500e-12
-meas tran tnext when v(ckc) = half rise=1 from=$&tfbearly
+* untracked delay and phases at mid code
+meas tran tpadm when vpadc = 0 rise=1 from=7.4n
+meas tran tckm when v(ckc) = half rise=1 from=$&tpadm
+meas tran ttrimm when v(cktrim) = half rise=1 from=$&tckm
+meas tran tclkm when v(clk) = half rise=1 from=$&ttrimm
+meas tran tclkfm when v(clk) = half fall=1 from=$&tclkm
+meas tran tclkbm when v(clkb) = half rise=1 from=$&tclkm
+meas tran tclk2m when v(clk) = half rise=1 from=$&tclkfm
+meas tran tclkbfm when v(clkb) = half fall=1 from=$&tclkbm
+meas tran tclkb2m when v(clkb) = half rise=1 from=$&tclkbfm
+let untracked_ps = (tckm - tpadm) * 1e12
+* clkb_phase_error_ps is how far phase B's sampling edge sits from half a period after phase A's.
+let clk_duty_pct = 100 * (tclkfm - tclkm) / (tclk2m - tclkm)
+let duty_clk_pct = clk_duty_pct
+let duty_clkb_pct = 100 * (tclkbfm - tclkbm) / (tclkb2m - tclkbm)
+let clkb_skew_ps = (tclkbm - tclkfm) * 1e12
+let clkb_phase_error_ps = (tclkbm - tclkm) * 1e12 - 500
 
-* other codes
-meas tran tq0 when v(ckq0) = half rise=1 from=$&tcky
-meas tran tq4 when v(ckq4) = half rise=1 from=$&tcky
-meas tran tq12 when v(ckq12) = half rise=1 from=$&tcky
-meas tran tq15 when v(ckq15) = half rise=1 from=$&tcky
+* data path delay and sampling phase
+* The eye centre lies half a UI after the data crossing at the CTLE output. The phase offset is taken modulo one
+* UI, since both clock phases sample, and is positive when the clock is late. The error is its magnitude.
+meas tran tpadd when vpadd = 0 rise=1 from=7.4n
+meas tran tdata when vdata = 0 rise=1 from=$&tpadd
+* The CTLE output can cross a few ps before the pad (phase lead at 1 GHz), so the delay is folded into one
+* period about zero.
+let data_next_ps = (tdata - tpadd) * 1e12
+let data_delay_ps = data_next_ps - 1000 * floor((data_next_ps + 500) / 1000)
+let offset_ui = (mid_delay_ps - data_delay_ps - 250) / 500
+let mid_phase_offset_ui = offset_ui - floor(offset_ui + 0.5)
 
-* sampling phases against the eye centre
-* The eye centre lies half a UI after the last data crossing at the CTLE output before the sampling edge.
-let tlook = tclk - 500e-12
-meas tran tcross when vdata = 0 cross=last from=$&tlook to=$&tclk
-let tlookb = tclkb - 500e-12
-meas tran tcrossb when vdata = 0 cross=last from=$&tlookb to=$&tclkb
-let phase_code8_ui = (tclk - tcross - 250e-12) / 500e-12
-let phase_b_code8_ui = (tclkb - tcrossb - 250e-12) / 500e-12
-let phase_code0_ui = phase_code8_ui + (tq0 - tq) / 500e-12
-let phase_code4_ui = phase_code8_ui + (tq4 - tq) / 500e-12
-let phase_code12_ui = phase_code8_ui + (tq12 - tq) / 500e-12
-let phase_code15_ui = phase_code8_ui + (tq15 - tq) / 500e-12
-let trim_span_ps = (tq15 - tq0) * 1e12
+* phase of each code and of clkb against the eye centre
+* Phases of the other codes are taken from code 8's by their delay difference, so they are not folded apart.
+let phase_code0_ui = mid_phase_offset_ui + (delay_ps[0] - delay_ps[2]) / 500
+let phase_code4_ui = mid_phase_offset_ui + (delay_ps[1] - delay_ps[2]) / 500
+let phase_code8_ui = mid_phase_offset_ui
+let phase_code12_ui = mid_phase_offset_ui + (delay_ps[3] - delay_ps[2]) / 500
+let phase_code15_ui = mid_phase_offset_ui + (delay_ps[4] - delay_ps[2]) / 500
+let phase_b_code8_ui = mid_phase_offset_ui + clkb_phase_error_ps / 500
 let mid_phase_error_ui = abs(phase_code8_ui)
 if abs(phase_b_code8_ui) > mid_phase_error_ui
   let mid_phase_error_ui = abs(phase_b_code8_ui)
 end
 
-* duty, skew and path delays
-let duty_clk_pct = 100 * (tclkf - tclk) / (tclk2 - tclk)
-let duty_clkb_pct = 100 * (tclkbf - tclkb) / (tclkb2 - tclkb)
-let clkb_skew_ps = (tclkb - tclkf) * 1e12
-let untracked_ps = (tckc - tpad) * 1e12
-let line_ps = (tcky - tckc) * 1e12
-let trim_code8_ps = (ttrim - tcky) * 1e12
-let quarter_ps = (tq - ttrim) * 1e12
-let buffer_ps = (tclk - tq) * 1e12
-let real_edge_ps = (tclk - tpad) * 1e12
-let replica_edge_ps = (trep - tpad) * 1e12
-let replica_buffer_ps = (trep - tcky) * 1e12
-let attenuator_ps = (tattp - trep) * 1e12
-let replica_receiver_ps = (tfb - tattp) * 1e12
-let deskew_error_ps = (tfb - tnext) * 1e12
-
 * loop state and clock-path power
-meas tran dll_vctl_v avg v(xdll.vctl) from=4n to=8n
-meas tran deskew_vctl_v avg v(xdeskew.vctl) from=4n to=8n
-meas tran dcc_fall_v avg v(fall) from=4n to=8n
-meas tran deskew_rail_v avg v(deskew_rail) from=7.5n to=8n
-let deskew_rail = 0
-if deskew_rail_v > half
-  let deskew_rail = 1
-end
+meas tran vctl_v avg v(xdll.vctl) from=2n to=10n
+meas tran ick avg i(vddck) from=5n to=10n
+let clock_power_mw = -ick * v(vddck)[0] * 1e3
 
 print trim_span_ps
+print code0_delay_ps
+print mid_delay_ps
+print code15_delay_ps
+print untracked_ps
+print data_delay_ps
+print mid_phase_offset_ui
 print mid_phase_error_ui
 print phase_code0_ui
 print phase_code4_ui
@@ -269,22 +221,9 @@ print phase_b_code8_ui
 print duty_clk_pct
 print duty_clkb_pct
 print clkb_skew_ps
-print untracked_ps
-print line_ps
-print trim_code8_ps
-print quarter_ps
-print buffer_ps
-print real_edge_ps
-print replica_edge_ps
-print replica_buffer_ps
-print attenuator_ps
-print replica_receiver_ps
-print deskew_error_ps
-print deskew_vctl_v
-print deskew_rail
-print dll_vctl_v
-print dcc_fall_v
-print bias_wander_ps
+print clkb_phase_error_ps
+print vctl_v
+print clock_power_mw
 .endc
 
 .end

@@ -60,9 +60,6 @@ BLOCK_FILES = {
     "dll": "circuits/clock/dll.sp",
     "trim": "circuits/clock/trim.sp",
     "clkbuf": "circuits/clock/clkbuf.sp",
-    "deskew": "circuits/clock/deskew.sp",
-    "quarter": "circuits/clock/quarter.sp",
-    "dcc": "circuits/clock/dcc.sp",
 }
 TRIM_NAMES = ("ap", "az", "an", "bp", "bz", "bn")
 TX_GROUPS = ("msb_even", "msb_odd", "lsb_even", "lsb_odd")
@@ -125,6 +122,7 @@ def code_levels(codes):
         for bit in range(5):
             levels[f"trim_{name}{bit}"] = (codes["trims"][name] >> bit) & 1
     levels["cal"] = 0
+    levels["sel"] = 0
     return levels
 
 
@@ -327,21 +325,17 @@ def report_effort(text):
 
 
 LOOP_CAPACITORS = {
-    "dll_vctl_v": "xdll.vctl",
-    "deskew_vctl_v": "xdeskew.vctl",
-    "dcc_fall_v": "fall",
-    "dcc_clk_mean_v": "xdcc.mp",
-    "dcc_clkb_mean_v": "xdcc.mn",
+    "vctl_final_v": "xdll.vctl",
 }
 
 
 def loop_voltages(setup, directory):
-    """Run the clock path's lock deck at the corner and return each loop capacitor's settled voltage."""
-    bench = ROOT / "benches" / "clock_lock.sp"
+    """Run the DLL's lock bench at the corner and return each loop capacitor's settled voltage."""
+    bench = ROOT / "benches" / "dll_lock.sp"
     body = bench.read_text().splitlines()
     if not body:
         raise ValueError(f"{bench} is empty")
-    deck = directory / "clock_lock.sp"
+    deck = directory / "dll_lock.sp"
     lines = [body[0]]
     if setup.header:
         lines.append(f".include {setup.header}")
@@ -356,7 +350,7 @@ def loop_voltages(setup, directory):
             line = f".include {(bench.parent / fields[1]).resolve()}"
         lines.append(line)
     deck.write_text("\n".join(lines) + "\n")
-    text = run_ngspice(deck, directory, "clock_lock")
+    text = run_ngspice(deck, directory, "dll_lock")
     return {node: parse_figure(text, figure) for figure, node in LOOP_CAPACITORS.items()}
 
 
@@ -401,19 +395,19 @@ def lane_deck(setup, codes, stream, stop, presets, title):
     ports += ["ck", "ckb", "rst_tx", "rst_rx", "bst2", "bst1", "bst0"]
     ports += [f"vt{i}" for i in range(5, -1, -1)] + [f"delay{i}" for i in range(3, -1, -1)]
     ports += [f"trim_{name}{i}" for name in TRIM_NAMES for i in range(4, -1, -1)]
-    ports += ["cal"] + [f"{group}{i}" for group in RX_GROUPS for i in (3, 2, 1, 0)]
-    ports += ["clk250", "clk250_tx", "dll_lock", "deskew_lock", "deskew_rail", "clk125_rx"]
+    ports += ["cal", "sel"] + [f"{group}{i}" for group in RX_GROUPS for i in (3, 2, 1, 0)]
+    ports += ["clk250", "clk250_tx", "dll_lock", "clk125_rx"]
     ports += ["vdd_tx", "vdd_rx", "vdd_ck", "0"]
     lines.append("")
     lines.append("xlane " + " ".join(ports) + " lane")
-    for name in ("clk250", "clk250_tx", "dll_lock", "deskew_lock", "deskew_rail", "clk125_rx"):
+    for name in ("clk250", "clk250_tx", "dll_lock", "clk125_rx"):
         lines.append(f"cload_{name} {name} 0 10f")
     for group in RX_GROUPS:
         for i in range(4):
             lines.append(f"cload_{group}{i} {group}{i} 0 5f")
     # a bare number presets the DLL's loop capacitor alone
     if isinstance(presets, (int, float)):
-        presets = {LOOP_CAPACITORS["dll_vctl_v"]: presets}
+        presets = {LOOP_CAPACITORS["vctl_final_v"]: presets}
     for node, voltage in (presets or {}).items():
         lines.append(f".ic v(xlane.{node})={voltage:.6g}")
 
@@ -879,9 +873,9 @@ def main():
     if args.measure_only:
         progress(f"measuring the waveforms in {directory} without simulating")
     else:
-        # lock the clock path's loops at the corner
+        # lock the DLL at the corner
         presets = None
-        if not {"dll", "deskew", "dcc"} & behavioural:
+        if "dll" not in behavioural:
             presets = loop_voltages(setup, directory)
             for node, voltage in presets.items():
                 progress(f"loop capacitor {node} starts at {voltage:.4f} V")

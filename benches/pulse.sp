@@ -10,6 +10,7 @@
 .include ../circuits/rx/ctle.sp
 .include ../circuits/rx/dac.sp
 .include ../circuits/rx/slicer.sp
+.include ../circuits/route.sp
 
 .options bypass=0
 
@@ -42,12 +43,7 @@ xbias nb_ctle nb_clkrx vcm_ref vddrx 0 bias
 xterm rxp rxn vddrx 0 term
 xdivider rxp rxn gp gn ref vddrx 0 divider
 xctle gp gn ref cal outp outn bst2 bst1 bst0 nb_ctle vddrx 0 ctle
-cw_outp outp 0 20f $ lane's route along six slicers
-cw_outn outn 0 20f $ lane's route along six slicers
-cw_vtp vtp 0 10f $ lane's route to four slicers
-cw_vtn vtn 0 10f $ lane's route to four slicers
-cw_vzp vzp 0 10f $ lane's route to two slicers
-cw_vzn vzn 0 10f $ lane's route to two slicers
+xroute outp outn vtp vtn vzp vzn 0 route
 
 * control inputs, CMOS levels through 1 kohm
 vcal calsrc 0 0

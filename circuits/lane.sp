@@ -7,10 +7,10 @@
 + trim_ap4 trim_ap3 trim_ap2 trim_ap1 trim_ap0 trim_az4 trim_az3 trim_az2 trim_az1 trim_az0
 + trim_an4 trim_an3 trim_an2 trim_an1 trim_an0 trim_bp4 trim_bp3 trim_bp2 trim_bp1 trim_bp0
 + trim_bz4 trim_bz3 trim_bz2 trim_bz1 trim_bz0 trim_bn4 trim_bn3 trim_bn2 trim_bn1 trim_bn0
-+ cal
++ cal sel
 + rx_a_msb3 rx_a_msb2 rx_a_msb1 rx_a_msb0 rx_a_lsb3 rx_a_lsb2 rx_a_lsb1 rx_a_lsb0
 + rx_b_msb3 rx_b_msb2 rx_b_msb1 rx_b_msb0 rx_b_lsb3 rx_b_lsb2 rx_b_lsb1 rx_b_lsb0
-+ clk250 clk250_tx dll_lock deskew_lock deskew_rail clk125_rx vdd_tx vdd_rx vdd_ck vss
++ clk250 clk250_tx dll_lock clk125_rx vdd_tx vdd_rx vdd_ck vss
 
 * transmit word clocks
 xtxdiv ck ckb rst_tx load clk250_tx clk125_tx vdd_tx vss txdiv
@@ -83,8 +83,10 @@ cw_t1b_b t1b_b vss 2f $ unused latch output, local wire
 cw_t0b_b t0b_b vss 2f $ unused latch output, local wire
 
 * decode
-xdec_a t2_a t1_a t0_a cal b1_a b0_a vdd_rx vss decode
-xdec_b t2_b t1_b t0_b cal b1_b b0_b vdd_rx vss decode
+* sel switches the decode apart from the CTLE's cal, so that the zero slicers can be trimmed at zero input
+* with b1 = t1.
+xdec_a t2_a t1_a t0_a sel b1_a b0_a vdd_rx vss decode
+xdec_b t2_b t1_b t0_b sel b1_b b0_b vdd_rx vss decode
 cw_b1_a b1_a vss 4f $ estimated route to the demux
 cw_b0_a b0_a vss 4f $ estimated route to the demux
 cw_b1_b b1_b vss 4f $ estimated route to the demux
@@ -105,38 +107,19 @@ cw_ck4a ck4a vss 8f $ estimated route to the phase A demuxes
 xclkrx crxp crxn ckp ckn nb_clkrx vdd_ck vss clkrx
 xc2c ckp ckn ckc ckcb vdd_ck vss c2c
 xdll ckc ckcb rst_rx vbp vbn dll_lock vdd_ck vss dll
-xdeskew ckc fbc rst_rx cky ckrep ckrepb attp attn deskew_lock deskew_rail vdd_ck vss deskew
-xtrim cky delay3 delay2 delay1 delay0 vbp vbn cktrim vdd_ck vss trim
-xquarter cktrim vbp vbn ckq vdd_ck vss quarter
-xclkbuf ckq fall clk clkb vdd_ck vss clkbuf
-xdcc clk clkb fall vdd_ck vss dcc
+xtrim ckc delay3 delay2 delay1 delay0 vbp vbn cktrim vdd_ck vss trim
+xclkbuf cktrim vbp vbn clk clkb vdd_ck vss clkbuf
 cw_ckp ckp vss 5f $ estimated local wire
 cw_ckn ckn vss 5f $ estimated local wire
-cw_ckc ckc vss 10f $ estimated route to the deskew line, the DLL and the receive divider
+cw_ckc ckc vss 10f $ estimated route to the trim, the DLL and the receive divider
 cw_ckcb ckcb vss 10f $ estimated route to the DLL
-cw_cky cky vss 5f $ estimated route to the trim and the replica buffers
 cw_cktrim cktrim vss 5f $ estimated local wire
-cw_ckq ckq vss 5f $ estimated local wire
 cw_dll_lock dll_lock vss 2f $ lock flag, local wire
-cw_deskew_lock deskew_lock vss 2f $ lock flag, local wire
-cw_deskew_rail deskew_rail vss 2f $ rail flag, local wire
 cw_clk clk vss 30f $ estimated route along three slicers and the RX divider
 cw_clkb clkb vss 30f $ estimated route along three slicers and the RX divider
 
-* deskew replicas
-* The replica path runs from the line's output through the buffers with the DCC's control, the attenuator, the
-* clock receiver and the converter, and the deskew loop holds it to one period. The trim and the quarter-period
-* stage stay out of the loop, because the DLL holds their delay to a fixed part of the period.
-xclkbuf_rep cky fall ckrep ckrepb vdd_ck vss clkbuf
-xclkrx_rep attp attn ckp_rep ckn_rep nb_clkrx vdd_ck vss clkrx
-xc2c_rep ckp_rep ckn_rep fbc fbcb vdd_ck vss c2c
-cw_ckp_rep ckp_rep vss 5f $ estimated local wire
-cw_ckn_rep ckn_rep vss 5f $ estimated local wire
-cw_fbc fbc vss 10f $ estimated route to the detector, as cw_ckc
-cw_fbcb fbcb vss 10f $ as cw_ckcb
-
 * common receive clock
-* The forwarded clock divided by eight ahead of the deskew line and the trims, so every lane's word crosses into
+* The forwarded clock divided by eight ahead of the trims, so every lane's word crosses into
 * one 125 MHz domain whatever its own trim.
 xrxdiv125 ckc ckcb rst_rx rx_load rx_clk250 clk125_rx vdd_ck vss txdiv
 cw_rx_load rx_load vss 2f $ unused load strobe, local wire
