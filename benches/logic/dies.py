@@ -38,6 +38,14 @@ class Dies:
         self.codes = [None] * lanes
         self.changes = []
         self._codes_cache = {}
+
+        # take the decode select where the logic has one; the model must then emulate it
+        try:
+            self.select = dut.near.sel
+        except AttributeError:
+            self.select = None
+        if self.select is not None and "select" not in Codes.__dataclass_fields__:
+            raise RuntimeError("the logic drives a decode select that the model's Codes cannot take")
         self._lock = {"near": cocotb.triggers.Lock(), "far": cocotb.triggers.Lock()}
 
     # read the near die's codes of every lane
@@ -48,13 +56,17 @@ class Dies:
         delay = _int(dut.delay.value)
         trim = _int(dut.trim.value)
         cal = _int(dut.cal.value)
+        select = None if self.select is None else _int(self.select.value)
         codes = []
         for l in range(self.lanes):
             trims = _field(trim, l, TRIMS * TRIM_BITS)
             key = (_field(bst, l, 3), _field(vt, l, 6), _field(delay, l, 4),
-                   tuple(_field(trims, k, TRIM_BITS) for k in range(TRIMS)), bool(_field(cal, l, 1)))
+                   tuple(_field(trims, k, TRIM_BITS) for k in range(TRIMS)), bool(_field(cal, l, 1)),
+                   None if select is None else bool(_field(select, l, 1)))
             if key not in self._codes_cache:
-                self._codes_cache[key] = Codes(boost=key[0], vt=key[1], delay=key[2], trims=key[3], cal=key[4])
+                extra = {} if key[5] is None else {"select": key[5]}
+                self._codes_cache[key] = Codes(boost=key[0], vt=key[1], delay=key[2], trims=key[3], cal=key[4],
+                                               **extra)
             codes.append(self._codes_cache[key])
         return codes
 

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -59,11 +60,18 @@ def build(build_dir, extra_sources=(), lanes=8):
     build_dir = Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
     files = list(extra_sources) or sources()
+
+    # connect the decode select where the logic drives it apart from cal
+    defines = {}
+    top = next((path for path in files if Path(path).name == "iwashi_logic.sv"), None)
+    if top and re.search(r"output\s+logic\s*\[LANES-1:0\]\s*sel\s*,", Path(top).read_text()):
+        defines["IWASHI_SEL"] = 1
     runner = get_runner("icarus")
     runner.build(
         sources=files,
         hdl_toplevel=TOP,
         build_dir=build_dir,
+        defines=defines,
         parameters={"LANES": lanes, "BLOCK": BLOCK},
         build_args=["-g2012"],
         timescale=("1ns", "1fs"),

@@ -39,6 +39,7 @@ module tb_logic #(
   logic [LANES*4-1:0] delay;
   logic [LANES*30-1:0] trim;
   logic [LANES-1:0] cal;
+  logic [LANES-1:0] sel;
   logic [LANES*32-1:0] rx_data;
   logic [LANES-1:0] rx_valid;
   logic train_done;
@@ -51,6 +52,9 @@ module tb_logic #(
       .dll_lock(dll_lock), .deskew_lock(deskew_lock), .deskew_rail(deskew_rail),
       .tx_word(near_tx_word), .rx_word(rx_word),
       .bst(bst), .vt(vt), .delay(delay), .trim(trim), .cal(cal),
+`ifdef IWASHI_SEL
+      .sel(sel),
+`endif
       .tx_data('0), .rx_data(rx_data), .rx_valid(rx_valid),
       .reg_addr(near_reg_addr), .reg_wdata(near_reg_wdata), .reg_write(near_reg_write),
       .reg_rdata(near_reg_rdata),
@@ -63,7 +67,7 @@ module tb_logic #(
   logic [LANES*6-1:0] far_vt;
   logic [LANES*4-1:0] far_delay;
   logic [LANES*30-1:0] far_trim;
-  logic [LANES-1:0] far_cal, far_rx_valid, far_lane_ok, far_lane_flag;
+  logic [LANES-1:0] far_cal, far_sel, far_rx_valid, far_lane_ok, far_lane_flag;
   logic [LANES*32-1:0] far_rx_data;
   logic far_train_done;
 
@@ -73,6 +77,9 @@ module tb_logic #(
       .dll_lock(1'b0), .deskew_lock(1'b0), .deskew_rail(1'b0),
       .tx_word(far_tx_word), .rx_word('0),
       .bst(far_bst), .vt(far_vt), .delay(far_delay), .trim(far_trim), .cal(far_cal),
+`ifdef IWASHI_SEL
+      .sel(far_sel),
+`endif
       .tx_data(far_tx_data), .rx_data(far_rx_data), .rx_valid(far_rx_valid),
       .reg_addr(far_reg_addr), .reg_wdata(far_reg_wdata), .reg_write(far_reg_write),
       .reg_rdata(far_reg_rdata),
