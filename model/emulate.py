@@ -19,6 +19,7 @@ class Codes:
     delay: int
     trims: tuple
     cal: bool = False
+    select: bool | None = None
 
     def __post_init__(self):
         object.__setattr__(self, "trims", tuple(self.trims))
@@ -31,6 +32,13 @@ class Codes:
             raise ValueError(f"trims must be six integers 0 to 31 (ap az an bp bz bn), got {self.trims!r}")
         if not isinstance(self.cal, bool):
             raise ValueError(f"cal must be True or False, got {self.cal!r}")
+        if self.select is not None and not isinstance(self.select, bool):
+            raise ValueError(f"select must be True, False or None, got {self.select!r}")
+
+    @property
+    def decode_select(self):
+        """The decode's calibration select, which follows cal unless set apart."""
+        return self.cal if self.select is None else self.select
 
 
 def unpack_word(word):
@@ -143,7 +151,7 @@ class LaneEmulator:
         # slice against +VT, 0 and -VT and decode
         thresholds = self._word_thresholds(codes)
         t2, t1, t0 = ((v[:, None] + noise) > thresholds).T
-        b1, b0 = decode(t2, t1, t0, codes.cal)
+        b1, b0 = decode(t2, t1, t0, codes.decode_select)
         self.received += SYMBOLS_PER_WORD
         return pack_word(list(2 * np.asarray(b1, dtype=int) + np.asarray(b0, dtype=int)))
 

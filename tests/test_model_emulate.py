@@ -139,6 +139,43 @@ def test_calibration_mode_passes_outer_slicers():
     assert received[0::2] == [0] * 4
 
 
+def test_zero_input_with_normal_decode_shows_the_zero_slicers():
+    params = make_params()
+    lane = LaneEmulator(params, offsets_mv=(-5, 4, 5, 5, -4, -5))
+    zero = Codes(boost=3, vt=0, delay=8, trims=(16,) * 6, cal=True, select=False)
+    received = levels_of(lane.words(words_of([3] * 16), zero))
+
+    # phase A: t2 = 1, t1 = 0, t0 = 0 decode to level 1; phase B: t2 = 0, t1 = 1, t0 = 1 to level 2
+    assert received[0::2] == [1] * 8
+    assert received[1::2] == [2] * 8
+
+    # two trim codes down move phase A's zero slicer to -1 mV, so b1 = t1 reads 1
+    trims = (16, 14, 16, 16, 16, 16)
+    received = levels_of(lane.words(words_of([3] * 8), Codes(boost=3, vt=0, delay=8, trims=trims, cal=True,
+                                                             select=False)))
+    assert received[0::2] == [3] * 4
+
+
+def test_select_alone_passes_outer_slicers_on_the_line():
+    params = make_params()
+    level2 = words_of([2] * 16)
+
+    # level 2 gives t2 = 0, t1 = 1, t0 = 1: normal decode 2, (t2, t0) 1
+    received = levels_of(LaneEmulator(params).words(level2, Codes(boost=3, vt=21, delay=8, trims=(16,) * 6,
+                                                                    select=True)))
+    assert received[8:] == [1] * 8
+    received = levels_of(LaneEmulator(params).words(level2, CLEAN))
+    assert received[8:] == [2] * 8
+
+
+def test_select_follows_cal_unless_given():
+    base = dict(boost=3, vt=0, delay=8, trims=(16,) * 6)
+    assert Codes(**base).decode_select is False
+    assert Codes(**base, cal=True).decode_select is True
+    assert Codes(**base, cal=True, select=False).decode_select is False
+    assert Codes(**base, cal=False, select=True).decode_select is True
+
+
 def test_noise_is_seeded():
     params = make_params(noise_mv_rms=40.0, jitter_ps_rms=5.0)
     sent = words_of(random_levels(8 * 30))
@@ -162,7 +199,7 @@ def test_draw_offsets_are_seeded_with_the_slicer_sigma():
 
 def test_codes_out_of_range_fail():
     for bad in (dict(boost=8), dict(vt=64), dict(delay=-1), dict(trims=(16,) * 5), dict(trims=(32,) + (16,) * 5),
-                dict(cal=1)):
+                dict(cal=1), dict(select=1), dict(select="no")):
         figures = dict(boost=0, vt=0, delay=8, trims=(16,) * 6, cal=False)
         figures.update(bad)
         with pytest.raises(ValueError):
