@@ -60,12 +60,12 @@ def lane_setup(text):
         elif keyword == ".options":
             options = line
         else:
-            match = re.fullmatch(r"v(trim_\w+|cal) (\S+)_source 0 (\{vdd\}|0)", line.strip())
+            match = re.fullmatch(r"v(trim_\w+|cal|sel) (\S+)_source 0 (\{vdd\}|0)", line.strip())
             if match and match.group(1) == match.group(2):
                 levels[match.group(1)] = 1 if match.group(3) == "{vdd}" else 0
     if not includes:
         raise ValueError("the lane deck includes no models or cells")
-    expected = {f"trim_{name}{bit}" for name in lane.TRIM_NAMES for bit in range(5)} | {"cal"}
+    expected = {f"trim_{name}{bit}" for name in lane.TRIM_NAMES for bit in range(5)} | {"cal", "sel"}
     missing = sorted(expected - set(levels))
     if missing:
         raise ValueError(f"the lane deck sets no level for {', '.join(missing)}")

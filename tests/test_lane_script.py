@@ -27,7 +27,7 @@ def test_codes_known_answer():
     assert [levels[f"delay{bit}"] for bit in (3, 2, 1, 0)] == [1, 0, 0, 0]
     assert [levels[f"trim_az{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 0, 1]
     assert [levels[f"trim_bz{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 1, 1, 1, 1]
-    assert levels["cal"] == 0
+    assert levels["cal"] == 0 and levels["sel"] == 0
 
 
 def test_codes_out_of_range_fail():

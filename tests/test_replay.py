@@ -27,7 +27,7 @@ def test_lane_setup_known_answer():
     assert params == []
     assert {name: _code(levels, name) for name in lane.TRIM_NAMES} == {
         "ap": 18, "az": 17, "an": 0, "bp": 31, "bz": 16, "bn": 8}
-    assert levels["cal"] == 0
+    assert levels["cal"] == 0 and levels["sel"] == 0
     assert "reltol=1e-2" in options
 
 
@@ -46,6 +46,8 @@ def test_lane_setup_fails_on_a_missing_trim_or_include():
     text = (CASES / "replay_lane.sp").read_text()
     with pytest.raises(ValueError, match="trim_bn3"):
         replay.lane_setup(text.replace("vtrim_bn3 trim_bn3_source 0 {vdd}\n", ""))
+    with pytest.raises(ValueError, match="sel"):
+        replay.lane_setup(text.replace("vsel sel_source 0 0\n", ""))
     with pytest.raises(ValueError, match="includes no"):
         replay.lane_setup("\n".join(line for line in text.splitlines() if not line.startswith(".include")))
 

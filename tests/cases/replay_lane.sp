@@ -35,6 +35,7 @@ vtrim_bn2 trim_bn2_source 0 0
 vtrim_bn3 trim_bn3_source 0 {vdd}
 vtrim_bn4 trim_bn4_source 0 0
 vcal cal_source 0 0
+vsel sel_source 0 0
 .options klu method=gear reltol=1e-2 trtol=10 abstol=1e-9 vntol=1e-4 chgtol=1e-14 bypass=0 xtrtol=10
 .tran 1p 82.500n 0 20p
 .end
