@@ -3,7 +3,7 @@
 
 module reset_tb;
   localparam int LANES = 8;
-  localparam int OUTPUT_BITS = LANES*16 + LANES*3 + LANES*6 + LANES*4 + LANES*30 + LANES + LANES*32 + LANES
+  localparam int OUTPUT_BITS = LANES*16 + LANES*3 + LANES*6 + LANES*4 + LANES*30 + LANES + LANES + LANES*32 + LANES
                                + 32 + 1 + LANES + LANES;
 
   logic clk = 0, tx_clk250 = 0, rx_clk125 = 0;
@@ -26,7 +26,7 @@ module reset_tb;
   logic [LANES*6-1:0]  vt;
   logic [LANES*4-1:0]  delay;
   logic [LANES*30-1:0] trim;
-  logic [LANES-1:0]    cal, rx_valid, lane_ok, lane_flag;
+  logic [LANES-1:0]    cal, sel, rx_valid, lane_ok, lane_flag;
   logic [LANES*32-1:0] rx_data;
   logic [31:0]         reg_rdata;
   logic                train_done;
@@ -36,13 +36,13 @@ module reset_tb;
     .clk(clk), .rst(rst), .tx_clk250(tx_clk250), .rx_clk125(rx_clk125), .rx_clk250(rx_clk250),
     .dll_lock(1'b0), .deskew_lock(1'b0), .deskew_rail(1'b0),
     .tx_word(tx_word), .rx_word({LANES{16'h1B4E}}),
-    .bst(bst), .vt(vt), .delay(delay), .trim(trim), .cal(cal),
+    .bst(bst), .vt(vt), .delay(delay), .trim(trim), .cal(cal), .sel(sel),
     .tx_data({LANES{32'h0F3C_A596}}), .rx_data(rx_data), .rx_valid(rx_valid),
     .reg_addr(reg_addr), .reg_wdata(32'd0), .reg_write(1'b0), .reg_rdata(reg_rdata),
     .train_done(train_done), .lane_ok(lane_ok), .lane_flag(lane_flag)
   );
 
-  wire [OUTPUT_BITS-1:0] outputs = {tx_word, bst, vt, delay, trim, cal, rx_data, rx_valid,
+  wire [OUTPUT_BITS-1:0] outputs = {tx_word, bst, vt, delay, trim, cal, sel, rx_data, rx_valid,
                                     reg_rdata, train_done, lane_ok, lane_flag};
 
   // Mark every output bit that is ever x or z, from 100 ns into reset to the end

@@ -20,6 +20,7 @@ module iwashi_logic #(
   output logic [LANES*4-1:0]  delay,
   output logic [LANES*30-1:0] trim,
   output logic [LANES-1:0]    cal,
+  output logic [LANES-1:0]    sel,
 
   input  logic [LANES*32-1:0] tx_data,
   output logic [LANES*32-1:0] rx_data,
@@ -244,7 +245,7 @@ module iwashi_logic #(
       .meter_errors_b0(errors_b0), .meter_ones_a1(ones_a1), .meter_ones_a0(ones_a0), .meter_ones_b1(ones_b1), .meter_ones_b0(ones_b0),
       .meter_aligned(meter_aligned), .meter_rotation(meter_rotation),
       .bst(bst[3*l +: 3]), .vt(vt[6*l +: 6]), .delay(delay_target), .trim(trim[30*l +: 30]),
-      .cal(cal[l]), .shift(shift), .fifo_reset(fifo_reset),
+      .cal(cal[l]), .sel(sel[l]), .shift(shift), .fifo_reset(fifo_reset),
       .codes_word(codes_word[l]), .trims_word(trims_word[l]), .status_word(status_word[l]),
       .window_word(window_word[l]),
       .trained(lane_trained[l]), .flagged(lane_flagged[l]), .done(lane_done[l])

@@ -42,6 +42,7 @@ module iwashi_train_lane (
   output logic [3:0]  delay,
   output logic [29:0] trim,
   output logic        cal,
+  output logic        sel,
   output logic [3:0]  shift,
   output logic        fifo_reset,
 
@@ -66,7 +67,6 @@ module iwashi_train_lane (
   localparam logic [2:0] LOOP_NONE  = 3'd0;
   localparam logic [2:0] LOOP_CAL   = 3'd1;
   localparam logic [2:0] LOOP_EYE   = 3'd2;
-  localparam logic [2:0] LOOP_ZERO  = 3'd3;
   localparam logic [2:0] LOOP_DELAY = 3'd4;
   localparam logic [2:0] LOOP_VT    = 3'd5;
   localparam logic [2:0] LOOP_ALIGN = 3'd6;
@@ -74,14 +74,10 @@ module iwashi_train_lane (
   // Knobs of the window search
   localparam logic [1:0] KNOB_VT    = 2'd0;
   localparam logic [1:0] KNOB_DELAY = 2'd1;
-  localparam logic [1:0] KNOB_AZ    = 2'd2;
-  localparam logic [1:0] KNOB_BZ    = 2'd3;
 
   // Errors that a window search counts
   localparam logic [1:0] COUNT_ALL    = 2'd0;   // every bit, after the barrel shift
   localparam logic [1:0] COUNT_OUTER  = 2'd1;   // g0 of both phases, which only the outer slicers move
-  localparam logic [1:0] COUNT_ZERO_A = 2'd2;   // g1 of phase A, which only its zero slicer moves
-  localparam logic [1:0] COUNT_ZERO_B = 2'd3;
 
   // States
   localparam logic [4:0] S_IDLE          = 5'd0;
@@ -91,8 +87,7 @@ module iwashi_train_lane (
   localparam logic [4:0] S_EYE_START     = 5'd4;
   localparam logic [4:0] S_EYE_BOOST     = 5'd5;
   localparam logic [4:0] S_EYE_SCORE     = 5'd6;
-  localparam logic [4:0] S_ZERO_A        = 5'd7;
-  localparam logic [4:0] S_ZERO_B        = 5'd8;
+  localparam logic [4:0] S_DELAY_START   = 5'd7;
   localparam logic [4:0] S_DELAY         = 5'd9;
   localparam logic [4:0] S_FIFO_RESET    = 5'd10;
   localparam logic [4:0] S_VT_AGAIN      = 5'd11;
@@ -111,8 +106,6 @@ module iwashi_train_lane (
   localparam logic [4:0] S_WIN_HIGH      = 5'd24;
   localparam logic [4:0] S_WIN_HIGH_STEP = 5'd25;
   localparam logic [4:0] S_WIN_PICK      = 5'd26;
-  localparam logic [4:0] S_EDGE_B        = 5'd27;
-  localparam logic [4:0] S_EDGE_END      = 5'd28;
 
   localparam logic [9:0] HALF_SAMPLES = 10'd256;   // 64 words of 8 symbols a phase, halved
   localparam logic [7:0] CODE_WAIT    = 8'd8;      // clk cycles from a code change to the request
@@ -129,12 +122,13 @@ module iwashi_train_lane (
   logic [5:0]  vt_good;
   logic [3:0]  delay_good;
   logic [4:0]  trim_good [6];
-  logic        cal_manual;
+  logic        cal_manual, sel_manual;
 
   // Trials
   logic        calibrating;
+  logic        cal_zero;           // zero slicers with the decode in normal mode, then the outer ones
   logic [4:0]  cal_bit;
-  logic [4:0]  cal_code [4];       // ap, an, bp, bn
+  logic [4:0]  cal_code [6];       // ap, az, an, bp, bz, bn
   logic        eye_running;
   logic [2:0]  boost_trial;
   logic        probing;
@@ -143,7 +137,7 @@ module iwashi_train_lane (
 
   // Window search
   logic        window_found;
-  logic [1:0]  window_coarse;      // coarse step as a power of two: 8 for VT, 4 for a trim, 2 for delay
+  logic [1:0]  window_coarse;      // coarse step as a power of two: 8 for VT, 2 for delay
   logic signed [7:0] window_start, window_max, window_centre, window_good, window_bad, window_low, window_high;
   logic [2:0]  window_steps, window_limit;
   logic [2:0]  coarse_index, run_start, run_length, best_start, best_length;
@@ -154,7 +148,7 @@ module iwashi_train_lane (
   logic [2:0]  best_boost;
   logic [5:0]  best_low, best_high;
   logic        eye_seen;
-  logic [3:0]  delay_low, delay_high, delay_mean;
+  logic [3:0]  delay_low, delay_high;
 
   // Meter results
   logic        request, done_seen, done_previous;
@@ -184,11 +178,23 @@ module iwashi_train_lane (
 
   always_comb
     case (window_count)
-      COUNT_OUTER:  clean = quarter_errors[1] == 10'd0 && quarter_errors[3] == 10'd0;
-      COUNT_ZERO_A: clean = quarter_errors[0] == 10'd0;
-      COUNT_ZERO_B: clean = quarter_errors[2] == 10'd0;
-      default:      clean = errors == 12'd0;
+      COUNT_OUTER: clean = quarter_errors[1] == 10'd0 && quarter_errors[3] == 10'd0;
+      default:     clean = errors == 12'd0;
     endcase
+
+  // Pick each slicer's ones in calibration
+  // With sel low, b1 of each phase is its zero slicer's t1. With sel high, b1 is t2 and b0 is t0.
+  logic [9:0] slicer_ones [6];
+  wire  [5:0] cal_mask = cal_zero ? 6'b010010 : 6'b101101;
+
+  always_comb begin
+    slicer_ones[0] = ones[0];
+    slicer_ones[1] = ones[0];
+    slicer_ones[2] = ones[1];
+    slicer_ones[3] = ones[2];
+    slicer_ones[4] = ones[2];
+    slicer_ones[5] = ones[3];
+  end
   wire signed [7:0] window_mid_low  = (window_good + window_bad) >>> 1;
   wire [6:0] window_width = 7'(window_high - window_low) + 7'd1;
 
@@ -204,10 +210,12 @@ module iwashi_train_lane (
       delay_good <= 4'd8;
       for (int i = 0; i < 6; i++) trim_good[i] <= 5'd16;
       cal_manual <= 1'b0;
+      sel_manual <= 1'b0;
       shift <= '0;
       calibrating <= 1'b0;
+      cal_zero <= 1'b0;
       cal_bit <= '0;
-      for (int i = 0; i < 4; i++) cal_code[i] <= 5'd16;
+      for (int i = 0; i < 6; i++) cal_code[i] <= 5'd16;
       eye_running <= 1'b0;
       boost_trial <= '0;
       probing <= 1'b0;
@@ -237,7 +245,6 @@ module iwashi_train_lane (
       eye_seen <= 1'b0;
       delay_low <= '0;
       delay_high <= '0;
-      delay_mean <= 4'd8;
       request <= 1'b0;
       done_previous <= 1'b0;
       errors <= '0;
@@ -262,6 +269,7 @@ module iwashi_train_lane (
         vt_good    <= write_data[13:8];
         delay_good <= write_data[19:16];
         cal_manual <= write_data[24];
+        sel_manual <= write_data[25];
         shift      <= write_data[31:28];
       end
       if (write_trims)
@@ -275,8 +283,10 @@ module iwashi_train_lane (
         delay_good <= 4'd8;
         for (int i = 0; i < 6; i++) trim_good[i] <= 5'd16;
         cal_manual <= 1'b0;
+        sel_manual <= 1'b0;
         shift <= '0;
         calibrating <= 1'b0;
+        cal_zero <= 1'b0;
         eye_running <= 1'b0;
         probing <= 1'b0;
         reason <= REASON_NONE;
@@ -312,14 +322,15 @@ module iwashi_train_lane (
               fifo_reset <= 1'b1;
             end
 
-          // Trim the outer slicers at VT 0 in calibration mode, all four at once
+          // Trim at VT 0 with the input tied to ref, the zero slicers first with the decode in normal mode
           S_CAL_START: begin
             fifo_reset <= 1'b0;
             loop <= LOOP_CAL;
             loop_time <= '0;
             calibrating <= 1'b1;
+            cal_zero <= 1'b1;
             cal_bit <= 5'b10000;
-            for (int i = 0; i < 4; i++) cal_code[i] <= 5'b10000;
+            for (int i = 0; i < 6; i++) cal_code[i] <= 5'b10000;
             resume <= S_CAL_STEP;
             wait_count <= FIFO_WAIT;
             state <= S_MEASURE;
@@ -327,15 +338,14 @@ module iwashi_train_lane (
 
           S_CAL_STEP: begin
             // A slicer that still reads mostly ones decides 1 too often, so it keeps the trial bit
-            for (int i = 0; i < 4; i++)
-              if (ones[i] <= HALF_SAMPLES) cal_code[i] <= cal_code[i] & ~cal_bit;
+            for (int i = 0; i < 6; i++)
+              if (cal_mask[i])
+                cal_code[i] <= ((slicer_ones[i] <= HALF_SAMPLES) ? (cal_code[i] & ~cal_bit) : cal_code[i])
+                               | (cal_bit >> 1);
             cal_bit <= cal_bit >> 1;
             if (cal_bit == 5'b00001) begin
               state <= S_CAL_ENDS;
             end else begin
-              for (int i = 0; i < 4; i++)
-                cal_code[i] <= ((ones[i] <= HALF_SAMPLES) ? (cal_code[i] & ~cal_bit) : cal_code[i])
-                               | (cal_bit >> 1);
               resume <= S_CAL_STEP;
               wait_count <= CODE_WAIT;
               state <= S_MEASURE;
@@ -350,20 +360,31 @@ module iwashi_train_lane (
               wait_count <= CODE_WAIT;
               state <= S_MEASURE;
             end else begin
-              if ((cal_code[0] == 5'd31 && ones[0] > HALF_SAMPLES) || (cal_code[0] == 5'd0 && ones[0] <= HALF_SAMPLES))
-                range_flags[0] <= 1'b1;
-              if ((cal_code[1] == 5'd31 && ones[1] > HALF_SAMPLES) || (cal_code[1] == 5'd0 && ones[1] <= HALF_SAMPLES))
-                range_flags[2] <= 1'b1;
-              if ((cal_code[2] == 5'd31 && ones[2] > HALF_SAMPLES) || (cal_code[2] == 5'd0 && ones[2] <= HALF_SAMPLES))
-                range_flags[3] <= 1'b1;
-              if ((cal_code[3] == 5'd31 && ones[3] > HALF_SAMPLES) || (cal_code[3] == 5'd0 && ones[3] <= HALF_SAMPLES))
-                range_flags[5] <= 1'b1;
-              trim_good[0] <= cal_code[0];
-              trim_good[2] <= cal_code[1];
-              trim_good[3] <= cal_code[2];
-              trim_good[5] <= cal_code[3];
-              calibrating <= 1'b0;
-              state <= S_EYE_START;
+              for (int i = 0; i < 6; i++)
+                if (cal_mask[i]) begin
+                  if ((cal_code[i] == 5'd31 && slicer_ones[i] > HALF_SAMPLES)
+                      || (cal_code[i] == 5'd0 && slicer_ones[i] <= HALF_SAMPLES))
+                    range_flags[i] <= 1'b1;
+                  trim_good[i] <= cal_code[i];
+                end
+              if (cal_zero) begin
+                // Go on to the outer slicers, with the decode passing (t2, t0)
+                cal_zero <= 1'b0;
+                cal_bit <= 5'b10000;
+                resume <= S_CAL_STEP;
+                wait_count <= CODE_WAIT;
+                state <= S_MEASURE;
+              end else if (range_flags[1] || range_flags[4]) begin
+                // Stop a lane whose zero slicer is beyond range, since it decides the msb of every symbol
+                calibrating <= 1'b0;
+                flagged <= 1'b1;
+                reason <= REASON_RANGE;
+                done <= 1'b1;
+                state <= S_STOPPED;
+              end else begin
+                calibrating <= 1'b0;
+                state <= S_EYE_START;
+              end
             end
           end
 
@@ -408,99 +429,33 @@ module iwashi_train_lane (
               boost_trial <= 3'd0;
               state <= S_EYE_BOOST;
             end else begin
-              state <= S_ZERO_A;
+              state <= S_DELAY_START;
             end
           end
 
-          // Centre each zero slicer in its eye
-          S_ZERO_A: begin
+          // Find both delay edges at the chosen boost and VT
+          S_DELAY_START: begin
             eye_running <= 1'b0;
             bst_good <= best_boost;
             vt_good <= 6'(({1'b0, best_low} + {1'b0, best_high}) >> 1);
-            loop <= LOOP_ZERO;
+            loop <= LOOP_DELAY;
             loop_time <= '0;
-            knob <= KNOB_AZ;
-            window_count <= COUNT_ZERO_A;
-            window_start <= 8'sd16;
-            window_max <= 8'sd31;
-            window_limit <= 3'd5;
-            window_coarse <= 2'd2;
-            window_return <= S_ZERO_B;
-            state <= S_WIN_START;
-          end
-
-          S_ZERO_B: begin
-            if (window_found) trim_good[1] <= 5'((window_low + window_high) >>> 1);
-            else              range_flags[1] <= 1'b1;
-            knob <= KNOB_BZ;
-            window_count <= COUNT_ZERO_B;
-            window_start <= 8'sd16;
+            knob <= KNOB_DELAY;
+            window_count <= COUNT_ALL;
+            window_start <= 8'sd8;
+            window_coarse <= 2'd1;
+            window_max <= 8'sd15;
+            window_limit <= 3'd4;
             window_return <= S_DELAY;
             state <= S_WIN_START;
           end
 
-          // Find both delay edges at the chosen boost and VT
           S_DELAY: begin
-            if (knob == KNOB_BZ && (!window_found || range_flags[1])) begin
-              // Stop a lane whose zero slicer has errors at every trim code, since no code can carry data
-              if (!window_found) range_flags[4] <= 1'b1;
-              if (!flagged) reason <= REASON_RANGE;
-              flagged <= 1'b1;
-              done <= 1'b1;
-              state <= S_STOPPED;
-            end else if (knob == KNOB_BZ) begin
-              trim_good[4] <= 5'((window_low + window_high) >>> 1);
-              loop <= LOOP_DELAY;
-              loop_time <= '0;
-              knob <= KNOB_DELAY;
-              window_count <= COUNT_ALL;
-              window_start <= 8'sd8;
-              window_coarse <= 2'd1;
-              window_max <= 8'sd15;
-              window_limit <= 3'd4;
-              window_return <= S_DELAY;
-              state <= S_WIN_START;
-            end else begin
-              if (window_found) begin
-                delay_low <= window_low[3:0];
-                delay_high <= window_high[3:0];
-                delay_mean <= 4'((window_low + window_high) >>> 1);
-              end
-              if (window_found && (window_low != 8'sd0 || window_high != 8'sd15)) begin
-                // Trim the zero slicers again at a delay edge, where their eye is small enough for the
-                // trims to reach both its edges; the eye stays centred on zero at any sampling phase
-                delay_good <= (window_low != 8'sd0) ? window_low[3:0] : window_high[3:0];
-                loop <= LOOP_ZERO;
-                loop_time <= '0;
-                knob <= KNOB_AZ;
-                window_count <= COUNT_ZERO_A;
-                window_start <= 8'(trim_good[1]);
-                window_coarse <= 2'd2;
-                window_max <= 8'sd31;
-                window_limit <= 3'd5;
-                window_return <= S_EDGE_B;
-                wait_count <= FIFO_DELAY;
-                state <= S_WIN_START;
-              end else begin
-                if (window_found) delay_good <= 4'((window_low + window_high) >>> 1);
-                wait_count <= FIFO_DELAY + 8'd4;
-                state <= S_FIFO_RESET;
-              end
+            if (window_found) begin
+              delay_low <= window_low[3:0];
+              delay_high <= window_high[3:0];
+              delay_good <= 4'((window_low + window_high) >>> 1);
             end
-          end
-
-          S_EDGE_B: begin
-            if (window_found) trim_good[1] <= 5'((window_low + window_high) >>> 1);
-            knob <= KNOB_BZ;
-            window_count <= COUNT_ZERO_B;
-            window_start <= 8'(trim_good[4]);
-            window_return <= S_EDGE_END;
-            state <= S_WIN_START;
-          end
-
-          S_EDGE_END: begin
-            if (window_found) trim_good[4] <= 5'((window_low + window_high) >>> 1);
-            delay_good <= delay_mean;
             wait_count <= FIFO_DELAY + 8'd4;
             state <= S_FIFO_RESET;
           end
@@ -704,21 +659,18 @@ module iwashi_train_lane (
       delay <= 4'd8;
       trim <= {6{5'd16}};
       cal <= 1'b0;
+      sel <= 1'b0;
     end else begin
       bst <= eye_running ? boost_trial : bst_good;
       vt <= calibrating ? 6'd0 : (probing && knob == KNOB_VT) ? probe[5:0] : vt_good;
       delay <= (probing && knob == KNOB_DELAY) ? probe[3:0] : delay_good;
-      trim[4:0]   <= calibrating ? cal_code[0] : trim_good[0];
-      trim[9:5]   <= (probing && knob == KNOB_AZ) ? probe[4:0] : trim_good[1];
-      trim[14:10] <= calibrating ? cal_code[1] : trim_good[2];
-      trim[19:15] <= calibrating ? cal_code[2] : trim_good[3];
-      trim[24:20] <= (probing && knob == KNOB_BZ) ? probe[4:0] : trim_good[4];
-      trim[29:25] <= calibrating ? cal_code[3] : trim_good[5];
+      for (int i = 0; i < 6; i++) trim[5*i +: 5] <= calibrating ? cal_code[i] : trim_good[i];
       cal <= calibrating || cal_manual;
+      sel <= (calibrating && !cal_zero) || sel_manual;
     end
 
   // Register views
-  assign codes_word  = {shift, 3'd0, cal_manual, 4'd0, delay_good, 2'd0, vt_good, 5'd0, bst_good};
+  assign codes_word  = {shift, 2'd0, sel_manual, cal_manual, 4'd0, delay_good, 2'd0, vt_good, 5'd0, bst_good};
   assign trims_word  = {2'd0, trim_good[5], trim_good[4], trim_good[3], trim_good[2], trim_good[1], trim_good[0]};
   assign status_word = {8'd0, 2'd0, range_flags, 1'b0, reason, 1'b0, loop, done, flagged, trained, state};
   assign window_word = {5'd0, best_boost, delay_high, delay_low, 2'd0, best_high, 2'd0, best_low};

@@ -32,7 +32,7 @@ def test_clean_logic_passes(tmp_path):
     result = run_bench(copy_project(tmp_path))
     assert result.returncode == 0, result.stdout + result.stderr
     assert figure(result.stdout, "unknown_outputs") == 0
-    assert figure(result.stdout, "outputs_checked") == 793
+    assert figure(result.stdout, "outputs_checked") == 801
 
 
 def test_unreset_transmit_word_is_counted(tmp_path):

@@ -19,7 +19,7 @@ module group_tb;
   iwashi_logic dut (
     .clk(clk), .rst(rst), .tx_clk250(1'b0), .rx_clk125(rx_clk125), .rx_clk250(rx_clk250),
     .dll_lock(1'b1), .deskew_lock(deskew_lock), .deskew_rail(rail),
-    .tx_word(), .rx_word('0), .bst(), .vt(), .delay(), .trim(), .cal(),
+    .tx_word(), .rx_word('0), .bst(), .vt(), .delay(), .trim(), .cal(), .sel(),
     .tx_data('0), .rx_data(), .rx_valid(),
     .reg_addr(addr), .reg_wdata(wdata), .reg_write(write), .reg_rdata(rdata),
     .train_done(done), .lane_ok(ok), .lane_flag(flag)

@@ -23,7 +23,7 @@ module train_tb;
   logic [LANES*3-1:0]  near_bst;
   logic [LANES*6-1:0]  near_vt;
   logic [LANES*30-1:0] near_trim;
-  logic [LANES-1:0]    near_cal, near_rx_valid, near_ok, near_flag;
+  logic [LANES-1:0]    near_cal, near_sel, near_rx_valid, near_ok, near_flag;
   logic [LANES*32-1:0] far_tx_data, near_rx_data;
   logic                near_done;
 
@@ -34,7 +34,7 @@ module train_tb;
   iwashi_logic far (
     .clk(far_clk), .rst(rst), .tx_clk250(far_tx250), .rx_clk125(far_clk), .rx_clk250({LANES{far_tx250}}),
     .dll_lock(1'b0), .deskew_lock(1'b0), .deskew_rail(1'b0),
-    .tx_word(far_tx_word), .rx_word('0), .bst(), .vt(), .delay(), .trim(), .cal(),
+    .tx_word(far_tx_word), .rx_word('0), .bst(), .vt(), .delay(), .trim(), .cal(), .sel(),
     .tx_data(far_tx_data), .rx_data(), .rx_valid(),
     .reg_addr(far_addr), .reg_wdata(far_wdata), .reg_write(far_write), .reg_rdata(far_rdata),
     .train_done(), .lane_ok(), .lane_flag()
@@ -44,11 +44,25 @@ module train_tb;
     .clk(near_clk), .rst(rst), .tx_clk250(1'b0), .rx_clk125(rx_clk125), .rx_clk250(rx_clk250),
     .dll_lock(1'b1), .deskew_lock(1'b1), .deskew_rail(1'b0),
     .tx_word(), .rx_word(near_rx_word), .bst(near_bst), .vt(near_vt), .delay(near_delay),
-    .trim(near_trim), .cal(near_cal),
+    .trim(near_trim), .cal(near_cal), .sel(near_sel),
     .tx_data('0), .rx_data(near_rx_data), .rx_valid(near_rx_valid),
     .reg_addr(near_addr), .reg_wdata(near_wdata), .reg_write(near_write), .reg_rdata(near_rdata),
     .train_done(near_done), .lane_ok(near_ok), .lane_flag(near_flag)
   );
+
+  // Slicer offsets of each lane
+  function automatic real offset_mv(input int l, input int i);
+    // Give lane 3 a zero slicer far off centre, within the trim range
+    if (l == 3 && i == 1) return 35.0;
+
+    // Put lane 5's phase B zero slicer past its trim range and its eye
+    if (l == 5 && i == 4) return 120.0;
+    return ((l * 7 + i * 13) % 31 - 15) * 1.3;
+  endfunction
+
+  function automatic real trim_mv(input int code);
+    return (code - 16) * 2.6;
+  endfunction
 
   // Behavioural lanes
   for (genvar l = 0; l < LANES; l++) begin : lane
@@ -59,12 +73,7 @@ module train_tb;
     logic [15:0] word_out;
 
     initial begin
-      for (int i = 0; i < 6; i++) offset[i] = ((l * 7 + i * 13) % 31 - 15) * 1.3;
-      // Give lane 3 a zero slicer far off centre, within the trim range
-      if (l == 3) offset[1] = 35.0;
-
-      // Put lane 5's phase B zero slicer past its trim range and its eye
-      if (l == 5) offset[4] = 120.0;
+      for (int i = 0; i < 6; i++) offset[i] = offset_mv(l, i);
       rotation = (l * 5 + 3) % 16;
       history = 0;
       noise_state = 32'hACE1 + l;
@@ -75,10 +84,6 @@ module train_tb;
 
     function automatic real level_mv(input logic [1:0] b);
       return (2.0 * b - 3.0) * 250.0 / 3.0;
-    endfunction
-
-    function automatic real trim_mv(input int code);
-      return (code - 16) * 2.6;
     endfunction
 
     always @(posedge rx_clk250[l]) begin
@@ -106,8 +111,8 @@ module train_tb;
         t2 = v > vt_mv + offset[base] + trim_mv(near_trim[30*l + 5*base +: 5]);
         t1 = v > offset[base + 1] + trim_mv(near_trim[30*l + 5*(base+1) +: 5]);
         t0 = v > -vt_mv + offset[base + 2] + trim_mv(near_trim[30*l + 5*(base+2) +: 5]);
-        out[2*k+1] = near_cal[l] ? t2 : t1;
-        out[2*k]   = near_cal[l] ? t0 : (t2 | (t0 & ~t1));
+        out[2*k+1] = near_sel[l] ? t2 : t1;
+        out[2*k]   = near_sel[l] ? t0 : (t2 | (t0 & ~t1));
       end
       word_out <= out;
     end
@@ -198,6 +203,18 @@ module train_tb;
         end
     end
     for (int l = 0; l < LANES - 1; l++) if (l != 5 && !near_ok[l]) failures++;
+
+    // Check that every slicer within range was trimmed to within 1.5 steps of its offset
+    for (int l = 0; l < LANES; l++)
+      for (int i = 0; i < 6; i++) begin
+        real residual;
+        residual = offset_mv(l, i) + trim_mv(near_trim[30*l + 5*i +: 5]);
+        if (!(l == 5 && i == 4) && (residual > 3.9 || residual < -3.9)) begin
+          $display("lane %0d slicer %0d: %0.1f mV left after trim code %0d", l, i, residual,
+                   near_trim[30*l + 5*i +: 5]);
+          failures++;
+        end
+      end
     near_read(8'h22 + 8'(4 * 5), status);
     $display("lane 5 with a zero slicer beyond range: ok %b flag %b reason %0d loop %0d range flags %b",
              near_ok[5], near_flag[5], status[14:12], status[10:8], status[21:16]);

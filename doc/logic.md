@@ -34,7 +34,8 @@ Lane l of a flat vector sits at bits [l*W +: W], with W the width per lane.
 | vt | out | LANES×6 | clk | threshold DAC code |
 | delay | out | LANES×4 | rx_clk250[l] | delay trim code |
 | trim | out | LANES×30 | clk | slicer trims ap [4:0], az [9:5], an [14:10], bp [19:15], bz [24:20], bn [29:25] |
-| cal | out | LANES | clk | calibration mode |
+| cal | out | LANES | clk | CTLE calibration, gates tied to ref |
+| sel | out | LANES | clk | decode calibration select, (t2, t0) on (b1, b0) |
 | tx_data | in | LANES×32 | clk | user word, low half first on the line |
 | rx_data | out | LANES×32 | rx_clk125 | received user word |
 | rx_valid | out | LANES | rx_clk125 | lane trained and aligned |
@@ -59,7 +60,8 @@ These rules are requirements on the logic, its bench and the model.
 - Training starts once the DLL reports lock. Offset calibration sets VT to 0, closes the CTLE's calibration
   switches and binary-searches each trim over 64 words a step. The zero slicers are trimmed first in normal
   mode, then the outer slicers in calibration mode, where the decode passes (t2, t0) on (b1, b0). A slicer whose
-  output keeps its sign at both end codes is flagged.
+  output keeps its sign at both end codes is flagged. The CTLE's switches and the decode's mode therefore have
+  pins of their own, `cal` and `sel`.
 - The eye search tests its start point before each bisection and falls back to a coarse VT scan (codes 8 to 56
   in steps of 8) when the start point has errors. A lane with an empty window at every boost code is flagged.
 - The PRBS checker seeds itself from the received bits. It must count an error whenever seven successive
@@ -70,8 +72,6 @@ These rules are requirements on the logic, its bench and the model.
   shift passes the checker. Alignment must therefore send, after the PRBS, a word that differs from each of its
   symbol rotations, and set each lane's barrel shift from it. The logic bench must check arbitrary user words
   from every starting state of the receive divider.
-
-The zero slicers do not yet meet the calibration rule as written, for the reason given under Open points.
 
 ## Clocks and resets
 
@@ -113,23 +113,24 @@ Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserv
 | 0x06 | TIMEOUT_LOCK | read, write | [15:0] wait for DLL and deskew lock, µs | 50 |
 | 0x07 | TIMEOUT_CAL | read, write | [15:0] offset calibration loop, µs | 40 |
 | 0x08 | TIMEOUT_EYE | read, write | [15:0] eye search over the boost codes, µs | 200 |
-| 0x09 | TIMEOUT_FINE | read, write | [15:0] each of the zero-slicer, delay and second VT loops, µs | 40 |
+| 0x09 | TIMEOUT_FINE | read, write | [15:0] each of the delay and second VT loops, µs | 40 |
 | 0x0A | TIMEOUT_ALIGN | read, write | [15:0] alignment loop, µs | 100 |
 | 0x0B | TRAIN_TIME | read | [15:0] µs from the start of the lock wait to train_done | 0 |
-| 0x20 + 4l | CODES | read, write | [2:0] bst, [13:8] vt, [19:16] delay, [24] cal, [31:28] barrel shift | 0, 24, 8, 0, 0 |
+| 0x20 + 4l | CODES | read, write | [2:0] bst, [13:8] vt, [19:16] delay, [24] cal, [25] sel, [31:28] barrel shift | 0, 24, 8, 0, 0, 0 |
 | 0x21 + 4l | TRIMS | read, write | ap [4:0], az [9:5], an [14:10], bp [19:15], bz [24:20], bn [29:25] | 16 each |
 | 0x22 + 4l | LANE_STATUS | read | [4:0] state, [5] trained, [6] flagged, [7] done, [10:8] loop, [14:12] reason, [21:16] beyond-range flags (ap az an bp bz bn), [24] FIFO slip | |
 | 0x23 + 4l | WINDOW | read | [5:0] VT low edge, [13:8] VT high edge, [19:16] delay low edge, [23:20] delay high edge, [26:24] boost code | |
 
 CODES and TRIMS read the lane's trained codes. A write sets them at once, and training overwrites them when it
 next sets that code. The VT read here is the trained centre. During a search the pins carry the trial codes.
+The cal and sel bits written here hold their pins high outside offset calibration, each on its own.
 
 | Reason | Meaning |
 |---|---|
 | 0 | none |
 | 1 | the deskew loop railed |
 | 2 | DLL or deskew lock timed out |
-| 3 | an outer slicer kept its sign at both end codes, or a zero slicer had errors at every trim code |
+| 3 | a slicer kept its sign at both end codes |
 | 4 | empty window at every boost code until the eye search timed out |
 | 5 | a loop timed out |
 
@@ -139,7 +140,6 @@ The loop field keeps the loop in which the lane stopped.
 |---|---|
 | 1 | offset calibration |
 | 2 | eye search |
-| 3 | zero slicers |
 | 4 | delay |
 | 5 | second VT search |
 | 6 | alignment |
@@ -183,31 +183,34 @@ The group waits for the DLL and the deskew loop to report lock, then for SETTLE,
 deskew rail at any time before training ends flags every lane, and so does a lock that does not come within
 TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counter.
 
-1. Offset calibration. With VT at 0 and cal set, the four outer slicers are binary-searched together over 5
-   steps, each step deciding by the majority of that slicer's 512 decisions in 64 words: b1 is t2 and b0 is t0.
-   A slicer still deciding 1 at code 31, or still deciding 0 at code 0 on a last point at the final codes, is
-   flagged as beyond range. Training goes on, and the lane is reported flagged.
+1. Offset calibration. VT is set to 0 and cal ties the CTLE's gates to ref. With sel low the decode is in
+   normal mode, where b1 is t1, and the zero slicers of both phases are binary-searched together over 5 steps,
+   each step deciding by the majority of b1 of that phase's 512 symbols in 64 words. sel then goes high, b1
+   becomes t2 and b0 becomes t0, and the four outer slicers are searched together in the same way. A slicer
+   still deciding 1 at code 31, or still deciding 0 at code 0 on a last point at the final codes, is flagged
+   as beyond range. A lane with a zero slicer beyond range stops there, since that slicer decides the msb of
+   every symbol and the lane would otherwise run on into the alignment time-out. After an outer slicer beyond
+   range, training goes on and the lane is reported flagged.
 2. Eye search at delay 8, counting the g0 errors of both phases. For each boost code, VT starts at VT_START.
    If that point has errors, VT codes 8 to 56 in steps of 8 are scanned, and the search starts from the middle
-   clean point of the longest clean run, or the boost code scores 0. The lower and upper VT edges are bisected over at most 6 steps each, and the boost
-   code with the widest window is kept. An edge not reached by the end code is taken at the end code. If no
-   boost code has a window, the lane starts the search again, so that a transmitter that starts late can still
-   train it, until TIMEOUT_EYE.
-3. Zero slicers. At the chosen boost and the VT window's centre, the zero slicer of phase A and then that of
-   phase B is set to the middle of its error-free trim window, bisected over 5 steps each side from code 16,
-   each counting the g1 errors of its own phase. If code 16 has errors, trim codes 4 to 28 in steps of 4 are
-   scanned as VT is in step 2. A zero slicer with errors at every trim code is flagged as beyond range, and the
-   lane stops there, since no code of that slicer can carry data.
-4. Delay. Both delay edges are bisected from code 8 over 4 steps each, counting every error. If code 8 has
-   errors, delay codes 2 to 14 in steps of 2 are scanned first. A lane with no clean delay keeps code 8.
-5. Zero slicers again. At the lower delay edge, or at the upper one if the lower edge was not reached, the eye
-   is nearly closed, so the trims can reach both edges of the middle eye, which stays centred on zero at any
-   sampling phase. Each zero slicer is centred in its trim window there as in step 3, and the delay is then set
-   to the mean of its edges.
-6. The FIFO is reset once the delay has walked to its final code, since the delay no longer changes.
-7. VT again. VT is searched as in step 2 at the chosen boost, and set to the window's centre.
-8. Alignment. The meter looks for the alignment word. When every counted word is the same rotation of it, the
+   clean point of the longest clean run, or the boost code scores 0. The lower and upper VT edges are bisected
+   over at most 6 steps each, and the boost code with the widest window is kept. An edge not reached by the end
+   code is taken at the end code. If no boost code has a window, the lane starts the search again, so that a
+   transmitter that starts late can still train it, until TIMEOUT_EYE.
+3. Delay. At the chosen boost and the VT window's centre, both delay edges are bisected from code 8 over 4
+   steps each, counting every error, and the delay is set to their mean. If code 8 has errors, delay codes 2 to
+   14 in steps of 2 are scanned first. A lane with no clean delay keeps code 8.
+4. The FIFO is reset once the delay has walked to its final code, since the delay no longer changes.
+5. VT again. VT is searched as in step 2 at the chosen boost, and set to the window's centre.
+6. Alignment. The meter looks for the alignment word. When every counted word is the same rotation of it, the
    barrel shift moves by that rotation, and a further point must find rotation 0. The lane is then trained.
+
+The zero slicers are no longer centred in their eye on the PRBS after the eye search. That centring stood in
+for the calibration at zero input while one pin switched both the CTLE and the decode. Where the middle eye is
+wider than the trim range, which the logic bench found at every delay code on the model, its edges fall at the
+end codes and their mean pulls the code back toward 16, away from the offset that calibration has found. The
+majority at zero input measures the threshold itself, including the CTLE's own offset, so the centring was
+dropped rather than kept after it.
 
 Every point waits 8 clk cycles for the codes to settle, then 16 words, and counts 64 words, about 0.78 µs. A lane
 that runs out of time in any loop is flagged with its loop and reason and left at its last good codes, which
@@ -223,7 +226,7 @@ eye search starts, and the alignment word once a lane's state reads 13 or 14 (al
 | `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
 | `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
 | `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order and lead at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out |
-| `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself: 6 lanes trained and user words checked, one with an idle far transmitter flagged for an empty window, one with a zero slicer 120 mV off flagged as beyond range |
+| `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself: 6 lanes trained and user words checked, one with an idle far transmitter flagged for an empty window, one with a zero slicer 120 mV off flagged as beyond range, and every other slicer's trim within 1.5 steps of its offset |
 
 The RTL also compiles under `iverilog -g2012`.
 
@@ -234,11 +237,11 @@ transistor lane, and no timing has been run on the netlist.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 44216 | `make rtl` |
-| Cell area | 0.422 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
-| Flip-flops | 8326, of which 1024 hold the FIFO words | `make rtl` |
-| Output bits unknown after reset, of 793 checked | 0 | `signoff sim signoff/iwashi.toml reset` |
-| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at a 100 µs eye time-out, 1 with a zero slicer beyond range) | 123.6 µs | `bash tests/rtl/run.sh --train` |
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 40635 | `make rtl` |
+| Cell area | 0.388 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
+| Flip-flops | 7686, of which 1024 hold the FIFO words | `make rtl` |
+| Output bits unknown after reset, of 801 checked | 0 | `make reset` |
+| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at a 100 µs eye time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` |
 
 The behavioural lane in `tests/rtl/train_tb.sv` is a few lines of the bench, with fixed slicer offsets, a
 linear ISI term per boost code, a gain that falls off either side of delay 7 and uniform noise of ±6 mV. It
@@ -247,19 +250,5 @@ transistors or on the model. The logic bench closes the loops around the model.
 
 ## Open points
 
-The lane has one `cal` pin per lane, and it both ties the CTLE's gates to ref and switches the decode to
-(t2, t0). The zero slicers' decision t1 therefore never reaches the logic while the input is at zero, and their
-majority in normal mode follows the data on the line instead of their offset. The logic so trims the zero
-slicers by centring them in their eye on the PRBS (steps 3 and 5 above), after the eye search. Since the eye
-search counts only g0 errors, a zero slicer far off centre does not close the VT window on the way. Where the
-middle eye is still wider than the trim range at the delay edge, an edge is taken at its end code, and the mean
-of the edges then leaves part of the offset in place. Calibrating the zero slicers at zero input, as the rules
-ask, needs a decode select apart from the CTLE's calibration switches.
-
-The logic bench showed the cost on the model at tt. Its cases normal_start, zero_slicer_trims and
-offset_beyond_trim ran on the RTL of commit b1fe07d, which differs from this page's only in the FIFO's start
-threshold, with `python3 benches/logic.py --only normal_start zero_slicer_trims offset_beyond_trim`. All 8
-lanes trained in 108.1 µs. The middle eye stayed clean over every delay code, so step 5 had no edge to work at,
-and 13 of the 16 zero slicers were left more than 1.5 trim steps off, the worst by 15.4 mV. A zero slicer
-83.2 mV off, twice its trim range, still gave an error-free lane and was not flagged, which that case counts
-as a miss.
+The logic bench passes the `sel` pins to the model as `Codes.select`. The calibration of this page has not yet
+been run on the model there, so no figure of the model stands for it here.
