@@ -102,7 +102,8 @@ alignment search finds. It then measures, over the PRBS symbols:
 | `vt[5:0]` | in | Threshold DAC code, 6.3 mV a step |
 | `delay[3:0]` | in | Forwarded-clock delay trim |
 | `trim_{a,b}{p,z,n}[4:0]` | in | Slicer offset trims, code 16 centred |
-| `cal` | in | Offset calibration mode |
+| `cal` | in | Offset calibration, ties the CTLE's gates to ref |
+| `sel` | in | Decode calibration select, (t2, t0) on (b1, b0) |
 | `rx_{a,b}_{msb,lsb}[3:0]` | out | Receive word, per clock phase and bit |
 | `clk250`, `clk250_tx` | out | Receive and transmit word clocks |
 | `vdd_tx`, `vdd_rx`, `vdd_ck`, `vss` | supply | Transmit, receive and clock-path supplies |
