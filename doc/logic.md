@@ -207,10 +207,10 @@ TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counte
 
 The zero slicers are no longer centred in their eye on the PRBS after the eye search. That centring stood in
 for the calibration at zero input while one pin switched both the CTLE and the decode. Where the middle eye is
-wider than the trim range, which the logic bench found at every delay code on the model, its edges fall at the
-end codes and their mean pulls the code back toward 16, away from the offset that calibration has found. The
-majority at zero input measures the threshold itself, including the CTLE's own offset, so the centring was
-dropped rather than kept after it.
+wider than the trim range, which the logic bench found at every delay code on the model with the RTL of commit
+b1fe07d, its edges fall at the end codes and their mean pulls the code back toward 16, away from the offset
+that calibration has found. The majority at zero input measures the threshold itself, including the CTLE's own
+offset, so the centring was dropped rather than kept after it.
 
 Every point waits 8 clk cycles for the codes to settle, then 16 words, and counts 64 words, about 0.78 µs. A lane
 that runs out of time in any loop is flagged with its loop and reason and left at its last good codes, which
@@ -248,7 +248,18 @@ linear ISI term per boost code, a gain that falls off either side of delay 7 and
 shows that the loops close and that user words arrive after alignment, not that the lane trains on the
 transistors or on the model. The logic bench closes the loops around the model.
 
-## Open points
+The logic bench ran the RTL of commit 45be31c, whose logic is this page's, on the model case
+`tests/cases/model_tt.json` at tt with
+`python3 benches/logic.py --jobs 1 --only normal_start zero_slicer_trims offset_beyond_trim outer_opposite_sign`.
+The bench passes the `sel` pins to the model as `Codes.select`. All four cases passed.
 
-The logic bench passes the `sel` pins to the model as `Codes.select`. The calibration of this page has not yet
-been run on the model there, so no figure of the model stands for it here.
+| Case | Result on the model |
+|---|---|
+| normal_start | 8 lanes trained in 104.9 µs |
+| zero_slicer_trims | all 16 zero slicers within 1.5 trim steps of their drawn offsets, the worst left at -2.4 mV with a step of 2.6 mV |
+| offset_beyond_trim | the zero slicer 83.2 mV off flagged as beyond range and its lane stopped in offset calibration, the outer slicer 83.2 mV off flagged and its lane trained, 6 lanes trained in 108.4 µs |
+| outer_opposite_sign | 8 lanes trained in 98.8 µs with every outer slicer within 1.5 steps |
+
+Every slicer of the normal start was left with a residual between -2.6 and 0 mV. The binary search keeps the highest
+code at which a slicer still reads mostly ones, so it leaves up to one step below the offset rather than half a
+step either side.
