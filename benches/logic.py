@@ -304,6 +304,7 @@ def main():
                         help=f"cases at once (default {JOBS}, or IWASHI_LOGIC_JOBS)")
     parser.add_argument("--only", nargs="*", help="run these cases alone")
     parser.add_argument("--dir", help="run folder")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when any case fails")
     args = parser.parse_args()
 
     run_root = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic" / "bench")
@@ -390,7 +391,7 @@ def main():
     print(f"cpu_s = {cpu:.0f}")
     print(f"cases = {len(listed)}")
     print(f"failures = {failures}")
-    return 0
+    return 1 if args.strict and failures else 0
 
 
 if __name__ == "__main__":
