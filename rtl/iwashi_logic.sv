@@ -48,6 +48,7 @@ module iwashi_logic #(
   localparam logic [7:0] ADDR_TIMEOUT_FINE  = 8'h09;
   localparam logic [7:0] ADDR_TIMEOUT_ALIGN = 8'h0A;
   localparam logic [7:0] ADDR_TRAIN_TIME    = 8'h0B;
+  localparam logic [7:0] ADDR_TIMEOUT_STREAM = 8'h0C;
   localparam logic [7:0] ADDR_LANE_BASE     = 8'h20;    // four words a lane
 
   localparam logic [31:0] ID_VALUE = 32'h4957_0100;
@@ -80,7 +81,7 @@ module iwashi_logic #(
   logic        auto_start, restart;
   logic [LANES*2-1:0] tx_pattern;
   logic [5:0]  vt_start;
-  logic [15:0] settle_us, timeout_lock, timeout_cal, timeout_eye, timeout_fine, timeout_align;
+  logic [15:0] settle_us, timeout_lock, timeout_cal, timeout_stream, timeout_eye, timeout_fine, timeout_align;
   logic [15:0] train_time;
 
   wire lane_window = reg_addr >= ADDR_LANE_BASE && reg_addr < ADDR_LANE_BASE + 8'(4 * LANES);
@@ -97,6 +98,7 @@ module iwashi_logic #(
       settle_us     <= 16'd2;
       timeout_lock  <= 16'd50;
       timeout_cal   <= 16'd40;
+      timeout_stream <= 16'd100;
       timeout_eye   <= 16'd200;
       timeout_fine  <= 16'd40;
       timeout_align <= 16'd100;
@@ -116,6 +118,7 @@ module iwashi_logic #(
           ADDR_TIMEOUT_EYE:   timeout_eye   <= reg_wdata[15:0];
           ADDR_TIMEOUT_FINE:  timeout_fine  <= reg_wdata[15:0];
           ADDR_TIMEOUT_ALIGN: timeout_align <= reg_wdata[15:0];
+          ADDR_TIMEOUT_STREAM: timeout_stream <= reg_wdata[15:0];
           default: ;
         endcase
     end
@@ -237,7 +240,7 @@ module iwashi_logic #(
       .clk(clk), .rst(rst_clk),
       .clear(lanes_clear), .start(lanes_start), .abort(lanes_abort), .abort_reason(abort_reason),
       .tick_us(tick_us), .vt_start(vt_start),
-      .timeout_cal(timeout_cal), .timeout_eye(timeout_eye), .timeout_fine(timeout_fine),
+      .timeout_cal(timeout_cal), .timeout_stream(timeout_stream), .timeout_eye(timeout_eye), .timeout_fine(timeout_fine),
       .timeout_align(timeout_align),
       .write_codes(write_codes), .write_trims(write_trims), .write_data(reg_wdata),
       .meter_request(meter_request), .meter_done(meter_done), .meter_errors(meter_errors),
@@ -297,6 +300,7 @@ module iwashi_logic #(
         ADDR_TIMEOUT_FINE:  reg_rdata = {16'd0, timeout_fine};
         ADDR_TIMEOUT_ALIGN: reg_rdata = {16'd0, timeout_align};
         ADDR_TRAIN_TIME:    reg_rdata = {16'd0, train_time};
+        ADDR_TIMEOUT_STREAM: reg_rdata = {16'd0, timeout_stream};
         default:            reg_rdata = '0;
       endcase
   end

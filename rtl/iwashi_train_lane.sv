@@ -12,6 +12,7 @@ module iwashi_train_lane (
   input  logic        tick_us,
   input  logic [5:0]  vt_start,
   input  logic [15:0] timeout_cal,
+  input  logic [15:0] timeout_stream,
   input  logic [15:0] timeout_eye,
   input  logic [15:0] timeout_fine,
   input  logic [15:0] timeout_align,
@@ -88,6 +89,7 @@ module iwashi_train_lane (
   localparam logic [4:0] S_EYE_BOOST     = 5'd5;
   localparam logic [4:0] S_EYE_SCORE     = 5'd6;
   localparam logic [4:0] S_DELAY_START   = 5'd7;
+  localparam logic [4:0] S_EYE_WAIT      = 5'd8;
   localparam logic [4:0] S_DELAY         = 5'd9;
   localparam logic [4:0] S_FIFO_RESET    = 5'd10;
   localparam logic [4:0] S_VT_AGAIN      = 5'd11;
@@ -130,6 +132,7 @@ module iwashi_train_lane (
   logic [4:0]  cal_bit;
   logic [4:0]  cal_code [6];       // ap, az, an, bp, bz, bn
   logic        eye_running;
+  logic        stream_wait;        // waiting for the far transmitter's PRBS before the eye search
   logic [2:0]  boost_trial;
   logic        probing;
   logic [1:0]  knob;
@@ -156,6 +159,7 @@ module iwashi_train_lane (
   logic [9:0]  quarter_errors [4];  // a1, a0, b1, b0
   logic [1:0]  window_count;
   logic        clean;
+  logic        stream_valid;
   logic [9:0]  ones [4];           // a1, a0, b1, b0
   logic        aligned;
   logic [3:0]  rotation;
@@ -171,7 +175,7 @@ module iwashi_train_lane (
   always_comb
     case (loop)
       LOOP_CAL:   loop_limit = timeout_cal;
-      LOOP_EYE:   loop_limit = timeout_eye;
+      LOOP_EYE:   loop_limit = stream_wait ? timeout_stream : timeout_eye;
       LOOP_ALIGN: loop_limit = timeout_align;
       default:    loop_limit = timeout_fine;
     endcase
@@ -181,6 +185,9 @@ module iwashi_train_lane (
       COUNT_OUTER: clean = quarter_errors[1] == 10'd0 && quarter_errors[3] == 10'd0;
       default:     clean = errors == 12'd0;
     endcase
+
+  // Take the stream as valid when both zero slicers' quarter streams are free of errors and of zero runs
+  assign stream_valid = quarter_errors[0] == 10'd0 && quarter_errors[2] == 10'd0;
 
   // Pick each slicer's ones in calibration
   // With sel low, b1 of each phase is its zero slicer's t1. With sel high, b1 is t2 and b0 is t0.
@@ -217,6 +224,7 @@ module iwashi_train_lane (
       cal_bit <= '0;
       for (int i = 0; i < 6; i++) cal_code[i] <= 5'd16;
       eye_running <= 1'b0;
+      stream_wait <= 1'b0;
       boost_trial <= '0;
       probing <= 1'b0;
       knob <= KNOB_VT;
@@ -288,6 +296,7 @@ module iwashi_train_lane (
         calibrating <= 1'b0;
         cal_zero <= 1'b0;
         eye_running <= 1'b0;
+        stream_wait <= 1'b0;
         probing <= 1'b0;
         reason <= REASON_NONE;
         range_flags <= '0;
@@ -299,6 +308,7 @@ module iwashi_train_lane (
         state <= S_STOPPED;
         calibrating <= 1'b0;
         eye_running <= 1'b0;
+        stream_wait <= 1'b0;
         probing <= 1'b0;
         flagged <= 1'b1;
         reason <= abort_reason;
@@ -309,6 +319,7 @@ module iwashi_train_lane (
         state <= S_STOPPED;
         calibrating <= 1'b0;
         eye_running <= 1'b0;
+        stream_wait <= 1'b0;
         probing <= 1'b0;
         flagged <= 1'b1;
         reason <= (loop == LOOP_EYE && !eye_seen) ? REASON_EMPTY : REASON_TIMEOUT;
@@ -388,19 +399,38 @@ module iwashi_train_lane (
             end
           end
 
-          // Search VT at every boost code at mid delay
+          // Wait for the far transmitter's PRBS at mid delay, trying each boost code in turn
           S_EYE_START: begin
             if (range_flags != 6'd0 && !flagged) begin
               flagged <= 1'b1;
               reason <= REASON_RANGE;
             end
             loop <= LOOP_EYE;
-            if (loop != LOOP_EYE) loop_time <= '0;
+            loop_time <= '0;
+            stream_wait <= 1'b1;
             eye_running <= 1'b1;
+            eye_seen <= 1'b0;
             boost_trial <= 3'd0;
-            best_width <= '0;
-            state <= S_EYE_BOOST;
+            resume <= S_EYE_WAIT;
+            wait_count <= CODE_WAIT;
+            state <= S_MEASURE;
           end
+
+          // Start the eye search once a whole point has seen the stream valid
+          // A boost code scored while the far transmitter still sent zeros would never be searched again.
+          S_EYE_WAIT:
+            if (stream_valid) begin
+              stream_wait <= 1'b0;
+              loop_time <= '0;
+              boost_trial <= 3'd0;
+              best_width <= '0;
+              state <= S_EYE_BOOST;
+            end else begin
+              boost_trial <= boost_trial + 3'd1;
+              resume <= S_EYE_WAIT;
+              wait_count <= CODE_WAIT;
+              state <= S_MEASURE;
+            end
 
           S_EYE_BOOST: begin
             knob <= KNOB_VT;

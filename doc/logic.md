@@ -116,6 +116,7 @@ Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserv
 | 0x09 | TIMEOUT_FINE | read, write | [15:0] each of the delay and second VT loops, µs | 40 |
 | 0x0A | TIMEOUT_ALIGN | read, write | [15:0] alignment loop, µs | 100 |
 | 0x0B | TRAIN_TIME | read | [15:0] µs from the start of the lock wait to train_done | 0 |
+| 0x0C | TIMEOUT_STREAM | read, write | [15:0] wait for the far transmitter's PRBS before the eye search, µs | 100 |
 | 0x20 + 4l | CODES | read, write | [2:0] bst, [13:8] vt, [19:16] delay, [24] cal, [25] sel, [31:28] barrel shift | 0, 24, 8, 0, 0, 0 |
 | 0x21 + 4l | TRIMS | read, write | ap [4:0], az [9:5], an [14:10], bp [19:15], bz [24:20], bn [29:25] | 16 each |
 | 0x22 + 4l | LANE_STATUS | read | [4:0] state, [5] trained, [6] flagged, [7] done, [10:8] loop, [14:12] reason, [21:16] beyond-range flags (ap az an bp bz bn), [24] FIFO slip | |
@@ -131,7 +132,7 @@ The cal and sel bits written here hold their pins high outside offset calibratio
 | 1 | the deskew loop railed |
 | 2 | DLL or deskew lock timed out |
 | 3 | a slicer kept its sign at both end codes |
-| 4 | empty window at every boost code until the eye search timed out |
+| 4 | no valid PRBS within TIMEOUT_STREAM, or an empty window at every boost code until the eye search timed out |
 | 5 | a loop timed out |
 
 The loop field keeps the loop in which the lane stopped.
@@ -191,12 +192,17 @@ TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counte
    as beyond range. A lane with a zero slicer beyond range stops there, since that slicer decides the msb of
    every symbol and the lane would otherwise run on into the alignment time-out. After an outer slicer beyond
    range, training goes on and the lane is reported flagged.
-2. Eye search at delay 8, counting the g0 errors of both phases. For each boost code, VT starts at VT_START.
-   If that point has errors, VT codes 8 to 56 in steps of 8 are scanned, and the search starts from the middle
-   clean point of the longest clean run, or the boost code scores 0. The lower and upper VT edges are bisected
-   over at most 6 steps each, and the boost code with the widest window is kept. An edge not reached by the end
-   code is taken at the end code. If no boost code has a window, the lane starts the search again, so that a
-   transmitter that starts late can still train it, until TIMEOUT_EYE.
+2. Eye search at delay 8. The lane first waits for the far transmitter's PRBS. It measures points at
+   VT_START with the boost code stepping from 0 to 7, one code a point, until a point finds the quarter streams
+   of both zero slicers free of errors over all of its 64 words. A transmitter that sends zeros fails every
+   point, since each bit that ends a run of seven zeros counts as an error, and so does a point during which
+   the transmitter starts. A lane that sees no valid point within TIMEOUT_STREAM is flagged with reason 4.
+   The search then counts the g0 errors of both phases, and TIMEOUT_EYE runs from the valid point. For each
+   boost code, VT starts at VT_START. If that point has errors, VT codes 8 to 56 in steps of 8 are scanned,
+   and the search starts from the middle clean point of the longest clean run, or the boost code scores 0.
+   The lower and upper VT edges are bisected over at most 6 steps each, and the boost code with the widest
+   window is kept. An edge not reached by the end code is taken at the end code. If no boost code has a
+   window, the lane searches every boost code again until TIMEOUT_EYE.
 3. Delay. At the chosen boost and the VT window's centre, both delay edges are bisected from code 8 over 4
    steps each, counting every error, and the delay is set to their mean. If code 8 has errors, delay codes 2 to
    14 in steps of 2 are scanned first. A lane with no clean delay keeps code 8.
@@ -212,12 +218,18 @@ b1fe07d, its edges fall at the end codes and their mean pulls the code back towa
 that calibration has found. The majority at zero input measures the threshold itself, including the CTLE's own
 offset, so the centring was dropped rather than kept after it.
 
+The wait in step 2 judges the stream by the zero slicers because their decisions do not depend on VT and the
+middle eye is the widest of the three, so any point tells a running transmitter from an idle one. Without the
+wait, a transmitter that started after the eye search had begun left the boost codes searched before it at an
+empty window, and they were never searched again. The lane then trained at the best of the later boost codes,
+with a narrower VT window than it would have found with the transmitter on from the start.
+
 Every point waits 8 clk cycles for the codes to settle, then 16 words, and counts 64 words, about 0.78 µs. A lane
 that runs out of time in any loop is flagged with its loop and reason and left at its last good codes, which
 are those that training had set before the loop began.
 
-The far die's transmitter is set by whoever coordinates the two dies. It must send PRBS7 before this die's
-eye search starts, and the alignment word once a lane's state reads 13 or 14 (alignment).
+The far die's transmitter is set by whoever coordinates the two dies. It must send PRBS7 within TIMEOUT_STREAM
+of the start of this die's eye search, and the alignment word once a lane's state reads 13 or 14 (alignment).
 
 ## Building and tests
 
@@ -237,18 +249,30 @@ transistor lane, and no timing has been run on the netlist.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 40635 | `make rtl` |
-| Cell area | 0.388 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
-| Flip-flops | 7686, of which 1024 hold the FIFO words | `make rtl` |
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 44153 | `make rtl` |
+| Cell area | 0.420 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
+| Flip-flops | 8334, of which 1024 hold the FIFO words | `make rtl` |
 | Output bits unknown after reset, of 801 checked | 0 | `make reset` |
-| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at a 100 µs eye time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` |
+| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at the 100 µs stream time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` |
 
 The behavioural lane in `tests/rtl/train_tb.sv` is a few lines of the bench, with fixed slicer offsets, a
 linear ISI term per boost code, a gain that falls off either side of delay 7 and uniform noise of ±6 mV. It
 shows that the loops close and that user words arrive after alignment, not that the lane trains on the
 transistors or on the model. The logic bench closes the loops around the model.
 
-The logic bench ran the RTL of commit 45be31c, whose logic is this page's, on the model case
+The wait for a valid stream added 3518 cells and 648 flip-flops to the 40635 cells and 7686 flip-flops of the
+RTL before it. Most of them are the zero slicers' quarter-stream checkers and their counters. Nothing read those
+counts before, so synthesis had removed them.
+
+The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt with
+`python3 benches/logic.py --jobs 2 --only normal_start transmitter_late`. Both cases passed.
+
+| Case | Result on the model |
+|---|---|
+| normal_start | 8 lanes trained in 99.5 µs, each at boost 1 with a VT window of 13 codes |
+| transmitter_late | the far transmitter started at 40 µs, 8 lanes trained in 128.4 µs, each at boost 1 with a VT window of 13 codes but one of 12 |
+
+Earlier, the logic bench ran the RTL of commit 45be31c, before the wait for a valid stream, on the model case
 `tests/cases/model_tt.json` at tt with
 `python3 benches/logic.py --jobs 1 --only normal_start zero_slicer_trims offset_beyond_trim outer_opposite_sign`.
 The bench passes the `sel` pins to the model as `Codes.select`. All four cases passed.
