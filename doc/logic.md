@@ -264,25 +264,21 @@ The wait for a valid stream added 3518 cells and 648 flip-flops to the 40635 cel
 RTL before it. Most of them are the zero slicers' quarter-stream checkers and their counters. Nothing read those
 counts before, so synthesis had removed them.
 
-The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt with
-`python3 benches/logic.py --jobs 2 --only normal_start transmitter_late`. Both cases passed.
+The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt in two runs,
+`python3 benches/logic.py --jobs 3 --only transmitter_late transmitter_never normal_start` and
+`python3 benches/logic.py --jobs 2 --only normal_start zero_slicer_trims offset_beyond_trim outer_opposite_sign start_outside_eye`.
+The bench passes the `sel` pins to the model as `Codes.select`. Every case passed, and normal_start gave the
+same figures in both runs. The other cases of the bench were not run on this RTL.
 
 | Case | Result on the model |
 |---|---|
 | normal_start | 8 lanes trained in 99.5 µs, each at boost 1 with a VT window of 13 codes |
-| transmitter_late | the far transmitter started at 40 µs, 8 lanes trained in 128.4 µs, each at boost 1 with a VT window of 13 codes but one of 12 |
-
-Earlier, the logic bench ran the RTL of commit 45be31c, before the wait for a valid stream, on the model case
-`tests/cases/model_tt.json` at tt with
-`python3 benches/logic.py --jobs 1 --only normal_start zero_slicer_trims offset_beyond_trim outer_opposite_sign`.
-The bench passes the `sel` pins to the model as `Codes.select`. All four cases passed.
-
-| Case | Result on the model |
-|---|---|
-| normal_start | 8 lanes trained in 104.9 µs |
 | zero_slicer_trims | all 16 zero slicers within 1.5 trim steps of their drawn offsets, the worst left at -2.4 mV with a step of 2.6 mV |
-| offset_beyond_trim | the zero slicer 83.2 mV off flagged as beyond range and its lane stopped in offset calibration, the outer slicer 83.2 mV off flagged and its lane trained, 6 lanes trained in 108.4 µs |
-| outer_opposite_sign | 8 lanes trained in 98.8 µs with every outer slicer within 1.5 steps |
+| transmitter_late | the far transmitter started at 40 µs, 8 lanes trained in 128.4 µs, each at boost 1 with a VT window of 13 codes but one of 12 |
+| transmitter_never | lane 5, whose transmitter held its data at zero, flagged for an empty eye in the eye search, 7 lanes trained, train_done at 112.0 µs |
+| start_outside_eye | VT_START at 62, 8 lanes trained in 133.1 µs |
+| offset_beyond_trim | the zero slicer 83.2 mV off flagged as beyond range and its lane stopped in offset calibration, the outer slicer 83.2 mV off flagged and its lane trained, 6 lanes trained in 110.7 µs |
+| outer_opposite_sign | 8 lanes trained in 99.5 µs with every outer slicer within 1.5 steps |
 
 Every slicer of the normal start was left with a residual between -2.6 and 0 mV. The binary search keeps the highest
 code at which a slicer still reads mostly ones, so it leaves up to one step below the offset rather than half a
