@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who got only the
 requirements and the plan. They worked concrete cases by hand and reported only faults that they could
 show. A second reading of the plan and the specification added the cases C1 to C4; nothing was simulated
-in either reading. The table keeps each failing case, its severity, the fix (or the reason for none), the
+in either reading. The first transistor lane was reviewed by reading its netlists, benches and waveforms
+and by short block runs (L1 to L9), and the change to the clock path that followed once more (A1 to A5). The table keeps each failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and its state in this release.
 
 .. list-table::
@@ -34,7 +35,7 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - The decode's calibration select routes (t2, t0) to (b1, b0).
      - decode circuit; logic bench case with outer offsets of opposite sign
-     - Fixed in the decode circuit. The logic bench case waits for the logic. Pending.
+     - Fixed. The decode's select is the lane pin ``sel``, apart from the CTLE's ``cal``, so the zero slicers are trimmed at zero input with b1 = t1 and the outer slicers through (t2, t0). The logic bench's case outer_opposite_sign leaves the outer slicers within 1.6 mV (logic bench on the model, 97e8597).
    * - R4
      - CTLE poles budgeted at tt fall below the limits at ss_hot.
      - Blocks rows
@@ -46,7 +47,7 @@ test or run that covers it, and its state in this release.
      - Blocks data transfer
      - RX divider reset synchronised to the trimmed clock, trim walks one LSB per word, 8-entry Gray FIFO, alignment step.
      - lane bench compares by position; logic bench case with random divider start
-     - Partly built. The RX divider releases its reset through a two-stage synchroniser, and the lane bench compares by position. The trim walk, FIFO and alignment wait for the logic. Pending.
+     - Fixed. The RX divider releases its reset through a two-stage synchroniser, the trim walks one LSB per word in the lane's word clock, each lane crosses through an 8-entry Gray FIFO reset after the walk, and alignment sets the barrel shift. The logic bench's cases divider_start_0_to_7 and divider_start_8_to_15 pass with 999 user words a lane and no error (logic bench on the model, 97e8597).
    * - R6
      - A skin-dominated channel leaves a post-cursor tail that one CTLE cannot remove.
      - Blocks rows
@@ -58,19 +59,19 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Each bisection tests its start point, with a coarse VT scan as fallback, and empty windows are flagged.
      - logic bench case; row training_lanes
-     - Open. Waits for the logic. Pending.
+     - Fixed. Each bisection tests its start point and falls back to a coarse scan, and a lane with an empty window at every code is flagged. The case start_outside_eye trains all 8 lanes in 132.3 µs, and training_lanes is 8 at the four corners (logic bench and model bench, 97e8597).
    * - R8
      - CI CPU time did not close.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Partly met. In the CI run of the lane bench (schematic), with device bypass off, the lane takes 464 to 478 CPU seconds at tt and the slow corners and 816 at ff_cold, against 480. The block benches stay under a CPU-minute a run. CI prints each lane run's CPU time. Pending.
+     - Open. The lane bench takes 1137 to 1195 CPU seconds at tt and the slow corners with the model and training (signoff sim, 97e8597), and the logic bench about 65 CPU-minutes. CI prints each bench's CPU time. Pending.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin
      - CML-to-CMOS corrects duty cycle to 50 ±1 %, eye width designed to 0.45 UI.
      - model timing margin; row timing_margin
-     - Open. The converter gives 47.2 % duty at ss_cold, and the timing margin waits for the model. Pending.
+     - Open. The converter and buffers are not duty-corrected, and the mid code misses by up to 0.291 UI with clkb counted. The model's timing margin at 1e-12, which states 1.3 mV rms noise and 2 ps rms jitter, is 0.197 UI at ss_cold and 0.27 to 0.36 UI elsewhere (model, 97e8597). Pending for the clock path.
    * - R10
      - DRC and LVS were judged nowhere.
      - Leaves a check unjudged
@@ -82,22 +83,106 @@ test or run that covers it, and its state in this release.
      - Blocks data transfer
      - Alignment uses a word that differs from all of its symbol rotations, sent after the PRBS, and the barrel shift is set from it. User words are checked from every divider start state.
      - logic bench case (planned); the lane bench aligns on a preamble that is not PRBS
-     - Not built yet. The rule stands in the lane logic's description and on the pending list.
+     - Fixed. The alignment word differs from each of its symbol rotations, and the logic bench checks user words word by word from all 16 divider starts (cases divider_start_0_to_7 and divider_start_8_to_15, on the model, 97e8597).
    * - C2
      - A lane that receives constant zeros passes the self-seeded PRBS checker, so training ends with VT at half the outer level.
      - Degrades margin
      - The checker counts an error whenever seven successive received bits are zero, which PRBS7 never holds. Training waits or flags the lane.
      - logic bench case with a transmitter that starts late or never (planned)
-     - Not built yet. The rule stands in the lane logic's description and on the pending list.
+     - Fixed. The checker counts an error on seven successive zero bits. The case transmitter_never flags the idle lane and trains the other 7, and the logic fault that drops the rule is caught by it.
    * - C3
      - The receive logic's 125 MHz clock had no defined source. A local clock 100 ppm off overflows the 8-entry FIFO in about 160 µs.
      - Blocks data transfer
      - The common receive 125 MHz clock is divided from the forwarded clock ahead of the lane trims.
      - logic bench with the local transmit clock offset in frequency (planned)
-     - Not built yet. The rule stands in the lane logic's description and on the pending list.
+     - Fixed. The lane pin ``clk125_rx`` divides the forwarded clock ahead of the trims, and the case local_clock_100ppm passes with the local transmit clock 100 ppm off the forwarded clock, its user words checked word by word (logic bench on the model, 97e8597).
    * - C4
      - Eye width taken wherever any vertical opening exists overstates it. A fixed-threshold slicer sees 0.33 UI where the moving threshold reports 0.50 UI.
      - Passes a failing row
      - Each eye's width is measured along its own threshold (+VT, 0 or -VT), and the three heights at one common sampling phase.
      - ``tests/test_eye.py`` holds the worked case; the lane bench uses this measurement
      - Fixed. The worked case gives 0.333 UI for the upper eye in the test, and the lane reports widths along fixed thresholds.
+   * - L1
+     - At ss_cold the untracked receiver and converter delay puts the mid code 0.217 UI off the eye centre (0.235 UI through the real clock driver), and phase B sits 47 ps early.
+     - Blocks rows
+     - A deskew loop holds receiver, converter, trim and buffers to one period through replicas, and a T/4 stage moves the edge to the eye centre.
+     - clock bench, ``mid_phase_error_ui`` for clk and clkb; row clock_mid_phase
+     - Open. The deskew loop, duty corrector and T/4 stage were built and not kept, because they lost the trim span and gave 0.461 UI at ss_hot (doc/failures.md). With clkb counted the mid code misses by 0.153, 0.291 and 0.109 UI at ss_hot, ss_cold and ff_cold (clock bench, schematic, 745a0fd). Training finds its own delay code, so the lane does not rely on the mid code. Pending.
+   * - L2
+     - clk is high for 410 to 419 ps at ss_hot, and a 298 ps StrongARM plus a 125 ps latch lose phase A decisions within about 30 mV of a threshold.
+     - Blocks rows
+     - Duty corrector to 50 ±1 %, SR latch at most 60 ps.
+     - slicer bench ``latch_delay_ps`` and ``decision_margin_ps``; the lane at trained codes
+     - Partly fixed. The SR latch takes 55.8 to 59.3 ps and the slicer 191 to 196 ps at ss_hot at the lane's conditions, so a 25 mV decision lands 239 to 252 ps before clk falls with a 500 ps high phase (slicer bench, schematic). The duty corrector is not built. At ss_cold the lane made 3 errors of 254 bits at the trained codes, each a phase A decision lost with more than 45 mV at the clock (lane, schematic, 97e8597). Pending.
+   * - L3
+     - The CTLE's output common mode spreads from 1.07 to 1.49 V, and the slicer is benched at 1.4 V with an ideal source.
+     - Misleading figures
+     - A res_high_po replica of the load sets the tail current, and the slicer bench takes the lane's common mode, impedances and clock edge.
+     - ctle bench ``out_cm_v``; slicer bench; rows slicer_trim_range and slicer_offset
+     - Fixed. The output common mode is 1.28 to 1.42 V at the four corners and the crossings (ctle bench), and the slicer bench drives the slicer from the front end's own common mode and impedances. Trim range at least 48.8 mV and trimmed offset at most 6.15 mV over 20 samples a corner (slicer bench, schematic).
+   * - L4
+     - Top-code boost is 4.46 dB where slow transistors meet low-resistance poly.
+     - Blocks rows at a crossing
+     - Raise gm·R_S until that crossing reaches 6 dB with the degeneration pole at 1.5 GHz or above.
+     - crossed-corner bench (``make crossings``)
+     - Fixed. 6.22 dB with the degeneration pole at 2.29 GHz at ss, 125 °C, 1.71 V with res and cap low (ctle bench at that crossing, schematic). The margin is 0.22 dB.
+   * - L5
+     - The CTLE bench loads the CTLE more lightly than the lane, so the output pole reads 2.415 GHz where the lane's load gives 1.935 GHz.
+     - Misleading figure
+     - One route estimate in one file, and the bench loads the CTLE as the lane does.
+     - ctle bench; row ctle_pole_out
+     - Fixed. circuits/route.sp is used by the lane, the ctle bench and the pulse bench, and the ctle bench holds three slicers evaluating. Output pole at least 2.29 GHz (ctle bench, schematic).
+   * - L6
+     - DAC full scale is 343 mV at ss_cold, and the ±VT pair's common mode moves up to 49 mV off vcm_ref.
+     - Misses the specification
+     - Both half spans from one current through matched resistors centred on vcm_ref.
+     - DAC bench (``benches/dac.sp``)
+     - Fixed. Full scale 413 to 462 mV, monotonic, common-mode error at most 2.3 mV at the four corners, and 412 to 442 mV at the crossings (dac bench, schematic).
+   * - L7
+     - After a 20 ns reset the DLL's capacitor sits where the replica has no edges at ss_cold, lock is not a lane pin, and the bias ripples 4 to 7 mV.
+     - Blocks start-up
+     - A stated minimum reset width, lock on a lane pin, equal detector edges, a quarter of the pump current.
+     - lock bench from 0 V at every corner
+     - Partly fixed. The DLL's lock is the lane pin ``dll_lock``. No bench starts the DLL from a discharged capacitor at every corner, and the detector and pump are unchanged. Pending.
+   * - L8
+     - Demux A samples the divider state on the edge that launches it, with 7 to 12 ps of margin.
+     - Blocks data transfer
+     - A latch open while clk is low retimes ck2 and ck4 ahead of demux A.
+     - receive digital bench at four corners with 20 ps of extra clock delay
+     - Fixed. The latch sits in the receive divider, and the demux hold margin is at least 427 ps with 20 ps of extra clock route at the four corners (benches/rx_digital.sp, schematic).
+   * - L9
+     - bits_compared cannot fail, the eye height overstates the margin at the clock, the lane's sampling functions are untested, make lane hides a failing lane, the channel is checked against its own ladder, and the lane's tolerance is unchecked.
+     - Misleading figures
+     - Count judged symbols, print the opening at the clock, known-answer tests, Makefile fixes, a check against the distributed line, and a tight-tolerance replay.
+     - pytest; the lane log; ``make replay``
+     - Fixed. bits_compared counts judged symbols, ``opening_at_clock_mv`` is printed, the lane script's functions have tests in both orders, make lane passes the lane's status and takes CORNER=ss, the ladder is within 0.0053 dB of the distributed line to 2 GHz and its pulse within 1.0 % of the line's FFT (pytest), and the replay of the slicers at reltol 1e-4 matched all 381 decisions of the tt lane (make replay on a lane run at hand-set codes).
+   * - A1
+     - With the first lane's padded buffers the deskew loop's fixed part exceeds one period, so it has no lock point.
+     - Blocks rows
+     - Plain buffers inside the loop, a line of 100 to 400 ps, and a rail flag.
+     - clock bench, deskew control and rail flag
+     - Not built. The deskew loop was built and not kept (L1). Pending.
+   * - A2
+     - Even locked, the mid code lands 77 ps early at ss_hot.
+     - Blocks clock_mid_phase
+     - The real-path stage sized to T/4 plus the attenuator's and the CTLE's delay.
+     - clock bench for clk and clkb
+     - Not built, with the deskew loop (L1). Pending.
+   * - A3
+     - A duty corrector that moves the converter's threshold shifts the rising edge too.
+     - Degrades margin
+     - Move only falling edges, in a stage that the replica copies.
+     - clock bench, edges and duty
+     - Not built. The clock reached the buffers 55 to 66 % high, so a falling-edge corrector alone could not reach 50 % (doc/failures.md). Pending.
+   * - A4
+     - Training waited for a deskew lock that no port carried.
+     - Blocks training
+     - Deskew lock and rail on lane pins, and a logic bench case where the loop never locks.
+     - logic bench case deskew_never_locks
+     - Fixed in the logic. Every lane is flagged for lock at 50 µs when the deskew loop never locks (logic bench on the model). The lane itself has no deskew loop, so it carries no such pins.
+   * - A5
+     - The lane's 110 ns cannot settle loops that lock in microseconds, and only the DLL is preset.
+     - Misleading figures
+     - Preset every loop capacitor from a lock run of the clock path at the corner.
+     - lane log
+     - Fixed for the loops the lane has. The DLL is its only loop, and the lane presets it from the lock bench at the corner and prints the preset.

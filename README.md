@@ -18,57 +18,92 @@ sampling delay and one latch decision.
 The forwarded clock's delay trim and buffers are current-starved stages biased by a delay-locked replica of the
 1 ns clock period, so the sampling phase moves as a fixed fraction of the UI rather than with the CMOS gate
 delay of the corner. The CTLE's gates sit on a compensated divider from each pad to vdd, which halves the swing
-and lifts the lvt pair's common mode clear of its threshold at the slow cold corner.
+and lifts the lvt pair's common mode clear of its threshold at the slow cold corner. A res_high_po replica of the
+CTLE's load sets its tail current, so its output common mode holds at 1.28 to 1.42 V over the corners, and the
+threshold DAC centres both half spans on a copy of that common mode.
 
 Every block is one hand-written SPICE subcircuit in `circuits/`, sized from the gm/ID and gate-delay tables in
 `sizing/tables/`, with the reason for each size beside the device. The lane netlist `circuits/lane.sp` connects
-them. The 12 mm package trace is the project's own RLGC ladder in `channel/`. The training logic and the
-statistical model are not built yet, so the lane runs at hand-set codes (`benches/lane_codes.toml`).
+them, and `circuits/route.sp` holds the one route estimate of the receive front end. The 12 mm package trace is
+the project's own RLGC ladder in `channel/`. The training logic for 8 lanes is SystemVerilog in `rtl/`
+(`doc/logic.md`), and the statistical model is Python in `model/`. The lane bench trains 8 lanes on the model at
+the corner and then runs the transistor lane at the codes that the logic found.
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice (no layout has been drawn and no model
-exists yet), from the CI run `signoff run signoff/iwashi.toml` of commit 6a004eb on a clean clone. The lane
-figures count the 127 PRBS7 symbols (254 bits) of one transistor run at the hand-set codes, which proves no
-low error rate. Figures in bold miss their limit and stand in `signoff/pending`. The energy counts the
-transmit, receive and clock supplies of the IP. The charge that the bench's 1 GHz transmit clock source puts
-into the clock inputs of the divider, serialisers and muxes is not counted.
+Every lane, CTLE, DAC, slicer and clock figure below comes from a schematic simulation in ngspice (no layout has
+been drawn). Training, timing margin and model agreement come from the model with the logic. The lane figures
+are from `signoff sim signoff/iwashi.toml lane --corner C` on commit 97e8597, one run a corner, with the lane at
+lane 0's trained codes. They count the 127 PRBS7 symbols (254 bits) of one transistor run, which proves no low
+error rate. The clock figures are from `signoff sim ... clock` on commit 745a0fd, the CTLE and DAC figures from
+`signoff sim ... ctle` and `... dac` on commit cfdfc55, and the slicer figures from `signoff sim ... slicer` (20
+mismatch samples a corner) on commit a66225d. Figures in bold miss their limit and stand in `signoff/pending`.
+The energy counts the transmit, receive and clock supplies of the IP, and leaves out the charge that the bench's
+1 GHz transmit clock source puts into the clock inputs of the divider, serialisers and muxes.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors over 254 bits | 0 | 0 | 0 | 0 | 0 | lane |
-| Eye height, worst of three (mV) | 119.6 | 149.3 | 119.7 | 95.9 | at least 70 (slow corners) | lane |
-| Eye width, worst of three (UI) | 0.786 | 0.776 | 0.770 | 0.784 | at least 0.35 (slow corners) | lane |
-| Latency, worst symbol (ps) | 451.2 | 564.4 | 576.6 | 345.2 | at most 750 (slow corners) | lane |
-| Energy (pJ/bit) | 13.59 | 11.75 | 10.93 | 16.02 | at most 30 at tt, stretch 15 | lane |
-| Lane CPU time (s) | 478 | 464 | 475 | **816** | 480 budgeted | lane |
-| CTLE boost at the top code (dB) | 8.47 | 8.47 | 10.10 | 6.70 | at least 6 (slow corners) | ctle |
-| CTLE boost at code 0 (dB) | 0.80 | 0.92 | 1.23 | 0.48 | at most 2 (slow corners) | ctle |
-| CTLE zero at the top code (MHz) | 344 | 308 | 271 | 459 | near 330, reported | ctle |
-| CTLE degeneration pole (GHz) | 2.32 | 1.71 | 1.92 | 3.08 | at least 1.5 | ctle |
-| CTLE output pole (GHz) | 3.01 | 2.42 | 2.60 | 3.71 | at least 2.0 | ctle |
-| Front-end RLM | 0.992 | 0.995 | 0.991 | 0.990 | at least 0.95 | ctle |
-| Slicer offset after trim, worst of 20 samples (mV) | 3.81 | 3.81 | 3.61 | 4.59 | at most 12 | slicer |
-| Slicer offset before trim, sigma of 20 samples (mV) | 14.5 | 14.5 | 14.9 | 14.4 | reported | slicer |
-| Slicer trim range, smallest sample (mV) | 61.1 | 53.9 | 47.3 | 66.8 | at least 40 | slicer |
-| Clock trim span (ps) | 314.6 | 274.4 | 276.8 | 343.1 | at least 250 | clock |
-| Mid-code sampling phase error (UI) | 0.042 | 0.065 | **0.217** | **0.125** | at most 0.1 | clock |
+| PRBS7 bit errors over 254 bits | 0 | 0 | **3** | FFB | 0 | lane |
+| Eye height, worst of three (mV) | 103.8 | 100.9 | 109.9 | FFH | at least 70 (slow corners) | lane |
+| Opening about the trained thresholds at the clock (mV) | 93.8 | 95.4 | 94.2 | FFO | reported | lane |
+| Eye width, worst of three (UI) | 0.812 | 0.744 | 0.788 | FFW | at least 0.35 (slow corners) | lane |
+| Latency, worst symbol (ps) | 406.1 | 550.9 | 575.8 | FFL | at most 750 (slow corners) | lane |
+| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | FFE | at most 30 at tt, stretch 15 | lane |
+| Inner-eye opening, peak distortion against transistors (%) | 2.35 | 6.24 | 4.98 | FFP | at most 20 | lane |
+| Lane bench CPU time, model and training included (s) | **1195** | **1137** | **1149** | **FFC** | 600 budgeted | lane |
+| Training of 8 lanes (µs) | 113.9 | 94.1 | 94.2 | 117.7 | at most 200 | model |
+| Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model |
+| Timing margin at an estimated BER of 1e-12 (UI) | 0.365 | 0.308 | 0.197 | 0.273 | stretch 0.2 | model |
+| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 0, 18, 7 | 1, 19, 6 | 1, 15, 8 | | model |
+| CTLE boost at the top code (dB) | 8.68 | 9.82 | 10.27 | 6.89 | at least 6 (slow corners) | ctle |
+| CTLE boost at code 0 (dB) | 0.68 | 1.11 | 1.06 | 0.37 | at most 2 (slow corners) | ctle |
+| CTLE zero at the top code (MHz) | 328 | 248 | 267 | 448 | near 330, reported | ctle |
+| CTLE degeneration pole (GHz) | 2.48 | 1.55 | 2.40 | 3.89 | at least 1.5 | ctle |
+| CTLE output pole (GHz) | 2.69 | 2.33 | 2.29 | 3.13 | at least 2.0 | ctle |
+| Front-end RLM | 0.992 | 0.994 | 0.993 | 0.991 | at least 0.95 | ctle |
+| CTLE output common mode (V) | 1.350 | 1.280 | 1.285 | 1.419 | 1.25 to 1.50 (budget) | ctle |
+| DAC full scale (mV) | 440 | 420 | 413 | 462 | at least 400 (budget) | dac |
+| Slicer offset after trim, worst of 20 samples (mV) | 6.15 | 6.15 | 4.79 | 6.15 | at most 12 | slicer |
+| Slicer offset before trim, sigma of 20 samples (mV) | 18.8 | 18.5 | 18.2 | 19.2 | reported | slicer |
+| Slicer trim range, smallest sample (mV) | 75.4 | 62.1 | 48.8 | 87.9 | at least 40 | slicer |
+| Slicer clock to output at 35 mV (ps) | 139 | 196 | 148 | 103 | at most 250 (budget) | slicer |
+| Clock trim span (ps) | 307.0 | 280.5 | 273.0 | 321.8 | at least 250 | clock |
+| Mid-code sampling phase error, worse of clk and clkb (UI) | 0.028 | **0.153** | **0.291** | **0.109** | at most 0.1 | clock |
+
+The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes (written
+typical-corner case, `tests/cases/model_tt.json`). On commit 97e8597 ten passed and `transmitter_late` failed
+(LOGICNOTE). The reset bench checks 801 output bits with none unknown. `make rtl` maps the logic to 40,635
+sky130_fd_sc_hd cells.
+
+Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
+corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every
+block bench's figures there. The clock path misses its phase and trim span at several crossings, and the SST
+impedance at one.
 
 ## Using the IP
 
-You need ngspice 45, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and
-the `signoff` command, the project's sign-off tool. On a fresh machine, these two commands run the main job and
-the tests:
+You need ngspice 45, Icarus Verilog, Yosys, Python 3 with the packages of `requirements.txt` (numpy, scipy,
+matplotlib, pytest and cocotb), the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, the project's
+sign-off tool. On a fresh machine, these two commands run the main job and the tests:
 
 ```
-make lane            # the transistor lane at tt (CORNER=ss_hot, ss_cold or ff_cold for the others)
-make test            # the unit tests of the measurement code
+make lane            # train on the model, then the transistor lane at tt (CORNER=ss_hot, ss_cold, ff_cold, or ss for both slow corners)
+make test            # the unit tests of the measurement code, the model and the logic benches' judges
 ```
 
-`make lane` runs the lane bench through `signoff sim` and writes the eye at the slicer input to
-`doc/eye_<corner>.png`. `make lane VIEW=behavioural` runs the same lane on the behavioural views in
-`benches/behavioural/`, which need no PDK. `make ctle`, `make clock` and `make channel` run the block benches,
-and `make sizing` regenerates the sizing tables.
+`make lane` runs the lane bench through `signoff sim`, fails when a lane row fails, and writes the eye at the
+slicer input to `doc/eye_<corner>.png`. `make lane VIEW=behavioural` runs the lane on the behavioural views in
+`benches/behavioural/` at the hand-set codes of `benches/lane_codes.toml`, with no PDK and no training.
+
+| Target | What it runs |
+|---|---|
+| `make ctle`, `make dac`, `make clock` | The block benches at `CORNER` through `signoff sim` |
+| `make budget` | The peak-distortion budget of the three eyes at `CORNER`, from the pulse bench |
+| `make train` | 8 lanes trained on the model under cocotb, and `doc/training_trace.png` |
+| `make rtl`, `make reset`, `make rtl-test` | Synthesis of the logic with its cell count, the reset bench, the logic's own unit benches |
+| `make replay` | The slicers, latches and decode at reltol 1e-4 on the inputs recorded by a lane run |
+| `make crossings` | Every block bench at the crossed corners, into `doc/crossings.md` |
+| `make channel`, `make sizing` | The channel check and its plot, and the sizing tables |
 
 The project is signed off by `signoff run signoff/iwashi.toml`, which CI (`.ci/run`) runs after the tests.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -76,20 +111,29 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Lane bench
 
-The lane bench (`benches/lane.py`) measures the DLL's loop voltage with `benches/dll_lock.sp` at the corner, then
-starts the whole transistor lane from its operating point with the loop capacitor at that voltage. It sends a
-short preamble, 127 Gray-coded PRBS7 symbols and a tail, samples the 16 receive outputs 2.5 ns after each rising
-edge of the receive word clock, and compares received with sent symbols by position at the delay that an
-alignment search finds. It then measures, over the PRBS symbols:
+The lane bench (`benches/lane.py`) serves two benches of the sign-off. As bench `model` it runs the block benches
+at the corner (the pulse bench `benches/pulse.sp`, the clock, slicer and DAC benches, and seeded mismatch runs of
+`benches/slicer_offset.sp`), builds the model's parameters from them, and trains 8 lanes on the model with the
+logic under cocotb and Icarus (seed 1). Lane 0 carries the transistor slicers' own offset, and the other lanes
+draw theirs from the measured sigma. It prints the training time, the lanes trained and the model's timing margin
+at lane 0's codes, with the noise and jitter that margin assumes.
+
+As bench `lane` it does the same, then measures the DLL's loop voltage with `benches/dll_lock.sp` and starts the
+whole transistor lane from its operating point at lane 0's codes. It sends a short preamble, 127 Gray-coded PRBS7
+symbols, the model's worst-case pattern of each eye (12 symbols each) and a tail, samples the 16 receive outputs
+2.5 ns after each rising edge of the receive word clock, and compares received with sent symbols by position at
+the delay that an alignment search finds. It then measures:
 
 | Figure | Definition |
 |---|---|
-| `bit_errors`, `bits_compared` | Gray bits in error over the 127 PRBS symbols |
+| `bit_errors`, `bits_compared` | Gray bits in error over the 127 PRBS symbols, and the bits of the symbols received and judged |
 | `eye_height_mv` | Smallest of the three eye heights at the slicer input, all taken at one common sampling phase |
+| `opening_at_clock_mv` | Smallest opening about the trained thresholds at the phases where clk and clkb sample |
 | `eye_width_ui` | Smallest of the three eye widths, each taken along its own slicer threshold (+VT, 0 or -VT) |
 | `latency_ps` | Largest delay from the receive-pad crossing to the 50 % point of the StrongARM output, over symbols at least 35 mV from their threshold |
 | `energy_pj_per_bit` | Charge from the transmit, receive and clock supplies over the PRBS symbols, times vdd, over 254 bits |
-| `cpu_s` | The bench's own CPU time, ngspice included |
+| `pda_error_pct` | Largest difference, over the three eyes, between the inner-eye opening that the model gives on its worst-case pattern and the transistors' on the same symbols, relative to the transistors' |
+| `cpu_s` | The bench's own CPU time, ngspice, training and model included |
 
 ## Pins of the lane
 
@@ -106,12 +150,17 @@ alignment search finds. It then measures, over the PRBS symbols:
 | `sel` | in | Decode calibration select, (t2, t0) on (b1, b0) |
 | `rx_{a,b}_{msb,lsb}[3:0]` | out | Receive word, per clock phase and bit |
 | `clk250`, `clk250_tx` | out | Receive and transmit word clocks |
+| `clk125_rx` | out | Common receive 125 MHz clock, divided from the forwarded clock ahead of the trims |
+| `dll_lock` | out | Lock of the delay-locked bias |
 | `vdd_tx`, `vdd_rx`, `vdd_ck`, `vss` | supply | Transmit, receive and clock-path supplies |
 
 ## Documents
 
-- `doc/design_review.rst`: the plan's review, each failing case with its fix, test and state.
+- `doc/design_review.rst`: the plan's reviews, each failing case with its fix, test and state.
 - `doc/failures.md`: the design failures met so far, with cause and fix.
-- `doc/logic.md`: the rules that the lane logic, not written yet, must follow.
+- `doc/logic.md`: the lane logic, its ports, registers, training sequence and benches.
+- `doc/crossings.md`: the block benches at the crossed corners (generated by `make crossings`).
 - `doc/channel_loss.png`: Sdd21 of the trace model (`make channel`).
 - `doc/eye_tt.png`: the eye at the slicer input from `make lane` at tt.
+- `doc/training_trace.png`: the codes of 8 lanes during training on the model (`make train`).
+- `doc/bathtub_tt.png`: the model's bathtub at tt at the codes that training found.

@@ -1,8 +1,8 @@
 # Design failures
 
-Each entry is a failure met while the first lane was built, with its cause and its fix. Entries marked open are
-not fixed in this release and stand on the pending list where they touch a row. Every run named here was a
-schematic simulation in ngspice (no layout, no model).
+Each entry is a failure met while the lane was built, with its cause and its fix. Entries marked open are not
+fixed in this release and stand on the pending list where they touch a row. Every run named here was a schematic
+simulation in ngspice (no layout), except the entries under Logic and Model, which name their own runs.
 
 ## Transmitter
 
@@ -72,12 +72,39 @@ give 0.28 to 0.49 dB to 3 GHz, at about 400 fF of extra load a side on the recei
 **vcm_ref pulled off its replica by the DAC string (fixed).** The replica drives vcm_ref through a unity-gain
 amplifier now, and vcm_ref follows the CTLE output common mode within 20 mV at every corner.
 
-**CTLE output common mode low and spread (open).** The bias holds gm times the load, which keeps boost and poles in
-place, but the output common mode moves from 1.07 V (ss_hot) to 1.49 V (ff_cold) around 1.29 V at tt. The
-slicers accept that range.
+**CTLE output common mode low and spread (fixed).** The old bias held gm times the load, so the output common mode
+moved from 1.07 V (ss_hot) to 1.49 V (ff_cold). The tail current now comes from a loop that holds an eighth-scale
+copy of the load, pair and tail at three quarters of vdd, and the output sits at 1.28 to 1.42 V at the four
+corners and 1.28 to 1.42 V at the crossings (ctle bench).
 
-**DAC step follows vdd - vcm_ref (open).** The step is 6.26 mV at tt, 6.57 mV at ss_hot and 5.44 mV at ss_cold.
-A span that follows a bias current needs a bias input on the DAC.
+**Top-code boost at slow transistors with low-resistance poly (fixed).** At ss, 125 °C and 1.71 V with res and cap
+low the top code gave 4.46 dB. The resized pair (60/0.18 µm in four fingers) and R_S of 1.19 kΩ give 6.22 dB there,
+with the degeneration pole at 2.29 GHz (ctle bench at that crossing). The margin is thin, and the degeneration pole
+at ss_hot (1.549 GHz) keeps only 3 % over its limit.
+
+**CTLE DC gain under its budget (open, not a row).** The DC gain is 0.656 to 0.712 against the planned 0.7 to 1.0,
+so the outer level at the slicer input is 180 to 190 mV, not 200 to 300 mV. DC gain times peak boost is set by
+gm/ID and the load drop, which the 1.25 to 1.50 V window fixes. Four attempts each lifted the gain only by breaking
+another row's margin: a 120 µm pair with a smaller load (output pole 1.82 GHz at ss_hot), a 160 µm pair (1.74 GHz
+at tt), a longer R_S with the full bank (degeneration pole 1.500 GHz at ss_hot), and a 72 µm pair with a longer R_S
+(gain 0.69 to 0.74, output pole 2.10 GHz at ss_cold).
+
+**CTLE bench lighter than the lane (fixed).** The bench carried 20 fF less route on each output and no evaluating
+slicers. The route estimate now lives in one file, circuits/route.sp, which the lane, the ctle bench and the pulse
+bench all instantiate, and the ctle bench holds three slicers evaluating. Clocked slicers settle at their balance
+point in an operating point, so a 1 kΩ resistor from each output to the rail it decides pins their state.
+
+**DAC span short and its pair off the data's common mode (fixed).** Full scale was 343 mV at ss_cold, and the ±VT
+pair's common mode moved by up to 49 mV, because the two half spans were set by vdd - vcm_ref and by vcm_ref. One
+current now runs down matched 1.02 kΩ resistors, with a sink loop that holds their midpoint on vcm_ref. Full scale
+is 413 to 462 mV at the four corners, and the common-mode error at most 2.3 mV (dac bench).
+
+**DAC common mode at ss_cold after the top bit (fixed).** The pair's common mode moved 6 mV once the top bit
+switched, because the ladder switches and the loop amplifier ran short of drive at ss_cold. Wider ladder switches
+and a longer, wider amplifier keep it within 2.3 mV.
+
+**vcm_ref low at sf (fixed).** The vcm_ref buffer's input pair was starved at sf, and vcm_ref ran 4 to 7 mV under
+the CTLE's output common mode. It now follows within 0.5 mV at every corner and crossing.
 
 ## Decision path
 
@@ -100,6 +127,20 @@ clkb directly, and each demux4 samples ck2 and ck4 on its own clock before combi
 **Grouped varactors drew the mismatch of one unit (fixed).** The kit scales an instance's mismatch by its `mult`
 parameter, not by `m`. Every grouped instance now carries `mult` equal to `m`, and the worst trimmed offset over
 20 samples fell to 4.6 mV.
+
+**Slicer slow at the lane's common mode (fixed).** Run at the CTLE's real output common mode and impedances, the
+old slicer took 289 ps from clock to output at 35 mV at ss_hot, against 250 ps. A tail of 4 µm gave 229 ps, and a
+5 µm tail with 3 µm latch devices gives 191 to 196 ps (slicer bench, 20 samples). The offset sigma rose to about
+18.5 mV, and at ss_cold the worst sample (48.5 mV) lies just inside the 50.4 mV trim range.
+
+**SR latch too slow for a late decision (fixed).** The minimum-size NAND latch took about 125 ps from input to q at
+ss_hot. The latch now drives q and qb directly from both slicer outputs through high-trip inverters with weak
+keepers, 55.8 to 59.3 ps at ss_hot against 60 ps (slicer bench).
+
+**Demux A sampled the divider state on its launching edge (fixed).** With demux A clocked from raw ck2 and ck4 the
+setup margin was 14.8 ps at ff_cold. A latch in the receive divider, open while clk is low, retimes ck2 and ck4 for
+phase A. Without two inverters ahead of it the latch held by only 90 to 92 ps at ff_cold, and with them the
+demux hold margin is at least 427 ps with 20 ps of extra clock route (benches/rx_digital.sp at four corners).
 
 **Trim step coarser than planned (open).** The step is 3.2 to 4.6 mV against about 2.6 mV, because the range must
 hold 40 mV at ss_cold. Untrimmed sigma is 15.5 mV rather than about 10 mV, set by the four 0.6 µm² input devices.
@@ -126,6 +167,17 @@ because the forwarded clock arrives as a 0.49 V sine and the stages slew through
 moves the mid-code phase to +0.22 UI at ss_cold and -0.13 UI at ff_cold against 0.1 UI (benches/clock.sp).
 Raising the CML loads from 1.1 to 1.5 kΩ took ss_cold from 240 to 227 ps. More gain ahead of the converter, or a
 tail bias that does not fall when cold, is the fix still to try.
+
+**Deskew loop and duty-cycle corrector not kept (open).** A deskew loop (starved line, attenuator, replica
+receiver and converter, arbiter and pump), a falling-edge duty corrector and a quarter-period stage were built to
+hold the mid code on the eye centre. The loop's fixed part, with the trim at code 8 in the replica, was over one
+period at ss_cold (trim 452 ps, buffers 218 ps, attenuator 47 ps, replica receiver 250 to 370 ps), so it had no
+lock point. With the trim out of the replica it locked at tt, but the trim's falling edge spanned only 141 ps, the
+plain buffers took 165 to 210 ps against 120 ps, the clock reached the buffers 55 to 66 % high, so a falling-edge
+corrector could not reach 50 %, and at tt the code-15 edge did not complete within half a period. At its best
+(a doubled quarter-period stage) the path gave 0.035 UI at ss_cold but 0.461 UI at ss_hot, a trim span of 100 to
+209 ps and no figures at ff_cold (clock bench). It lost the trim span that the previous path met, so the lane keeps
+the DLL-biased trim and buffers, and these blocks are not in this release.
 
 **Duty cycle and clk/clkb skew (open).** The converter gives 47.2 % at ss_cold, and clkb misses clk's falling edge by
 up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
@@ -163,3 +215,43 @@ with its input at 0 V gave 0.86 V). The lane now runs with bypass off, at about 
 nearest the eye's best-height phase. In a flat eye that phase can sit at one end of the open span, and at ff_cold,
 where clkb is 34 ps off half a period, a symbol then had no edge within half a UI and the latency was not
 measured. Each symbol's edge is now taken nearest the middle of the eyes' open spans.
+
+## Logic
+
+Figures in this section come from the logic's own Icarus benches (`make rtl-test`) and from the logic bench
+(benches/logic.py) on the written typical-corner model case, in their development runs.
+
+**Zero slicers could not be calibrated (fixed).** One `cal` pin both tied the CTLE's gates to ref and switched the
+decode to (t2, t0), so the zero slicers' t1 never showed while the input was zero. Centring them on the PRBS eye
+instead left 13 of 16 zero slicers more than 1.5 trim steps off (worst 15.4 mV), and a zero slicer 83 mV off went
+unflagged. The decode now has its own select pin, `sel`, and the zero slicers are trimmed with cal set and sel
+clear by the majority of b1. Every zero slicer now ends within one step, and the one 83 mV off is flagged.
+
+**Receive FIFO lead (fixed).** With reads starting after two words were seen, the lead was 6 to 7 words of 8, which
+left one word before an overwrite at one clock phase (FIFO unit bench). Reads now start on the first word seen,
+which gives 5 to 6.
+
+**FIFO reset before the last trim change (fixed).** The FIFO could be reset before the delay code had walked to
+its final value. It now waits 24 clock cycles after the walk ends.
+
+**Late transmitter left a narrower eye (fixed).** Boost codes scored while the far transmitter still sent zeros
+were never searched again, so every lane kept boost 5 with a 9-code VT window, against boost 1 and 13 codes when
+the transmitter starts on time (case transmitter_late). The eye search now starts only once a whole point sees
+both zero slicers' PRBS streams error-free, stepping the boost code while it waits, under its own time-out
+(TIMEOUT_STREAM). The case now trains every lane at boost 1 with a window of 12 to 13 codes.
+
+**Register writes right after reset are lost.** A write while the internal reset synchroniser still holds is
+dropped. The logic bench waits 200 ns after reset before its first write.
+
+## Model
+
+Figures in this section come from the pulse bench (benches/pulse.sp) and the model's own runs.
+
+**Outer level read high near the symbol edges (fixed).** The driver's level-3 symbol reaches the slicer about 12 ps
+wider than a UI at tt, and a pulse taken as it came put the outer level up to 16 % high near the edges. The model
+rebuilds a one-UI pulse that spreads the excess over both edges.
+
+**Pulse of the other boost codes from one transient (open, accuracy).** Only boost code 4 runs in transient, and
+the other codes come from the front end's AC transfer ratio. Against direct transients the sum of cursor errors is
+1.9 to 6.0 mV (median) at code 0 and 11.9 to 18.1 mV at code 7, up to 47 mV at the worst phase at ss_hot, from the
+CTLE's large-signal behaviour. A second transient at code 7 would remove most of it for about 30 CPU seconds.
