@@ -35,7 +35,9 @@ Every lane, CTLE, DAC, slicer and clock figure below comes from a schematic simu
 been drawn). Training, timing margin and model agreement come from the model with the logic. The lane figures
 are from `signoff sim signoff/iwashi.toml lane --corner C` on commit 97e8597, one run a corner, with the lane at
 lane 0's trained codes. They count the 127 PRBS7 symbols (254 bits) of one transistor run, which proves no low
-error rate. The clock figures are from `signoff sim ... clock` on commit 745a0fd, the CTLE and DAC figures from
+error rate. The ff_cold lane run did not finish within its time limit on the loaded machine, so its lane figures
+are not given here, and its training figures come from the same run. At ss_cold the lane made 3 errors at the
+trained delay code 6 and none at code 5 (`doc/failures.md`). The clock figures are from `signoff sim ... clock` on commit 745a0fd, the CTLE and DAC figures from
 `signoff sim ... ctle` and `... dac` on commit cfdfc55, and the slicer figures from `signoff sim ... slicer` (20
 mismatch samples a corner) on commit a66225d. Figures in bold miss their limit and stand in `signoff/pending`.
 The energy counts the transmit, receive and clock supplies of the IP, and leaves out the charge that the bench's
@@ -43,14 +45,14 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors over 254 bits | 0 | 0 | **3** | FFB | 0 | lane |
-| Eye height, worst of three (mV) | 103.8 | 100.9 | 109.9 | FFH | at least 70 (slow corners) | lane |
-| Opening about the trained thresholds at the clock (mV) | 93.8 | 95.4 | 94.2 | FFO | reported | lane |
-| Eye width, worst of three (UI) | 0.812 | 0.744 | 0.788 | FFW | at least 0.35 (slow corners) | lane |
-| Latency, worst symbol (ps) | 406.1 | 550.9 | 575.8 | FFL | at most 750 (slow corners) | lane |
-| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | FFE | at most 30 at tt, stretch 15 | lane |
-| Inner-eye opening, peak distortion against transistors (%) | 2.35 | 6.24 | 4.98 | FFP | at most 20 | lane |
-| Lane bench CPU time, model and training included (s) | **1195** | **1137** | **1149** | **FFC** | 600 budgeted | lane |
+| PRBS7 bit errors over 254 bits | 0 | 0 | **3** | not run | 0 | lane |
+| Eye height, worst of three (mV) | 103.8 | 100.9 | 109.9 | not run | at least 70 (slow corners) | lane |
+| Opening about the trained thresholds at the clock (mV) | 93.8 | 95.4 | 94.2 | not run | reported | lane |
+| Eye width, worst of three (UI) | 0.812 | 0.744 | 0.788 | not run | at least 0.35 (slow corners) | lane |
+| Latency, worst symbol (ps) | 406.1 | 550.9 | 575.8 | not run | at most 750 (slow corners) | lane |
+| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | not run | at most 30 at tt, stretch 15 | lane |
+| Inner-eye opening, peak distortion against transistors (%) | 2.35 | 6.24 | 4.98 | not run | at most 20 | lane |
+| Lane bench CPU time, model and training included (s) | **1195** | **1137** | **1149** | not run | 600 budgeted | lane |
 | Training of 8 lanes (µs) | 113.9 | 94.1 | 94.2 | 117.7 | at most 200 | model |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model |
 | Timing margin at an estimated BER of 1e-12 (UI) | 0.365 | 0.308 | 0.197 | 0.273 | stretch 0.2 | model |
@@ -72,7 +74,11 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 
 The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes (written
 typical-corner case, `tests/cases/model_tt.json`). On commit 97e8597 ten passed and `transmitter_late` failed
-(LOGICNOTE). The reset bench checks 801 output bits with none unknown. `make rtl` maps the logic to 40,635
+because boost codes searched while the far transmitter was still silent were never searched again. The
+logic of commit 75b2244 starts the eye search only once the PRBS stream is valid, and on it the cases
+transmitter_late, transmitter_never, normal_start, zero_slicer_trims, offset_beyond_trim, outer_opposite_sign,
+start_outside_eye and deskew_never_locks pass; the two divider_start cases and local_clock_100ppm were not rerun
+on it before CI. The reset bench checks 801 output bits with none unknown. `make rtl` maps the logic to 40,635
 sky130_fd_sc_hd cells.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor

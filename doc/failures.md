@@ -216,6 +216,15 @@ nearest the eye's best-height phase. In a flat eye that phase can sit at one end
 where clkb is 34 ps off half a period, a symbol then had no edge within half a UI and the latency was not
 measured. Each symbol's edge is now taken nearest the middle of the eyes' open spans.
 
+**Phase A errors at ss_cold at the trained delay code (open).** At the codes that training found on the model
+(boost 1, VT 19, delay 6) the lane made 3 bit errors of 254 at ss_cold. In each, phase A's zero or upper slicer
+decided 0 on a symbol that stood more than 45 mV above its threshold at the clk edge, after a lower symbol. The
+same deck at delay 5 is error-free and at delay 7 makes 13 errors, although the opening at the clock grows
+from 92 to 97 mV (lane runs on 97e8597). The StrongARM integrates its input for a while after the clock edge, so
+its effective sampling point lies later than the edge, and most at ss_cold, where it is slowest. The model takes
+the sampling phase at the clock edge, so training centres the delay about one code late there. The fix is to
+measure the slicer's aperture delay in the slicer bench and add it to the model's sampling phase.
+
 ## Logic
 
 Figures in this section come from the logic's own Icarus benches (`make rtl-test`) and from the logic bench
