@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .pda import EYES, trained_eyes, worst_pattern
+from .pda import worst_pattern_details
 from .pulse import SYMBOL_VALUES, compress, cursors, sample_time_ps
 
 
@@ -21,15 +21,8 @@ class Pattern:
 
 def eye_patterns(params, codes):
     """Worst-case pattern of each eye at the trained codes, on the phase with the smaller opening."""
-    eyes = trained_eyes(params, codes)
-    patterns = []
-    for e in range(len(EYES)):
-        phase_b = bool(eyes[1].heights[e] < eyes[0].heights[e])
-        t = sample_time_ps(params, codes.boost, codes.delay, phase_b)
-        first, values, _ = cursors(params, codes.boost, t)
-        levels, _, upper_at, lower_at = worst_pattern(values, first, e)
-        patterns.append(Pattern(e, list(levels), upper_at, lower_at, phase_b))
-    return patterns
+    return [Pattern(e, list(d["levels"]), d["upper_at"], d["lower_at"], d["phase_b"])
+            for e, d in enumerate(worst_pattern_details(params, codes))]
 
 
 def sampled_levels(params, codes, stream, indices, phases_b):
