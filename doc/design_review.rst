@@ -65,7 +65,7 @@ test or run that covers it, and its state in this release.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Open. The lane bench takes 1137 to 1195 CPU seconds at tt and the slow corners with the model and training (signoff sim, 97e8597), and the logic bench about 65 CPU-minutes. CI prints each bench's CPU time. Pending.
+     - Open. The lane bench takes 1019 to 1172 CPU seconds at tt and the slow corners and 1976 at ff_cold with the model and training, and the logic bench 2776 CPU seconds (CI run of 0e317b1). CI prints each bench's CPU time. Pending.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin

@@ -31,32 +31,31 @@ the corner and then runs the transistor lane at the codes that the logic found.
 
 ## Results
 
-Every lane, CTLE, DAC, slicer and clock figure below comes from a schematic simulation in ngspice (no layout has
-been drawn). Training, timing margin and model agreement come from the model with the logic. The lane figures
-are from `signoff sim signoff/iwashi.toml lane --corner C` on commit 97e8597, one run a corner, with the lane at
-lane 0's trained codes. They count the 127 PRBS7 symbols (254 bits) of one transistor run, which proves no low
-error rate. The ff_cold lane run did not finish within its time limit on the loaded machine, so its lane figures
-are not given here, and its training figures come from the same run. At ss_cold the lane made 3 errors at the
-trained delay code 6 and none at code 5 (`doc/failures.md`). The clock figures are from `signoff sim ... clock` on commit 745a0fd, the CTLE and DAC figures from
-`signoff sim ... ctle` and `... dac` on commit cfdfc55, and the slicer figures from `signoff sim ... slicer` (20
-mismatch samples a corner) on commit a66225d. Figures in bold miss their limit and stand in `signoff/pending`.
-The energy counts the transmit, receive and clock supplies of the IP, and leaves out the charge that the bench's
-1 GHz transmit clock source puts into the clock inputs of the divider, serialisers and muxes.
+Every lane, CTLE, slicer and clock figure below comes from a schematic simulation in ngspice (no layout has
+been drawn). Training, timing margin and model agreement come from the model with the logic. All figures come
+from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 0e317b1, except the DAC's (from
+`signoff sim ... dac` on commit cfdfc55, since no row reads that bench) and the slicer's clock to output (from
+its bench's log in the same run). The lane runs at lane 0's trained codes and counts the 127 PRBS7 symbols (254
+bits) of one transistor run, which proves no low error rate. At ss_cold the lane made 3 errors at the trained
+delay code 6 and none in a rerun at code 5 (`doc/failures.md`). Figures in bold miss their limit and stand in
+`signoff/pending`. The energy counts the transmit, receive and clock supplies of the IP, and leaves out the
+charge that the bench's 1 GHz transmit clock source puts into the clock inputs of the divider, serialisers and
+muxes.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors over 254 bits | 0 | 0 | **3** | not run | 0 | lane |
-| Eye height, worst of three (mV) | 103.8 | 100.9 | 109.9 | not run | at least 70 (slow corners) | lane |
-| Opening about the trained thresholds at the clock (mV) | 93.8 | 95.4 | 94.2 | not run | reported | lane |
-| Eye width, worst of three (UI) | 0.812 | 0.744 | 0.788 | not run | at least 0.35 (slow corners) | lane |
-| Latency, worst symbol (ps) | 406.1 | 550.9 | 575.8 | not run | at most 750 (slow corners) | lane |
-| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | not run | at most 30 at tt, stretch 15 | lane |
-| Inner-eye opening, peak distortion against transistors (%) | 2.35 | 6.24 | 4.98 | not run | at most 20 | lane |
-| Lane bench CPU time, model and training included (s) | **1195** | **1137** | **1149** | not run | 600 budgeted | lane |
-| Training of 8 lanes (µs) | 113.9 | 94.1 | 94.2 | 117.7 | at most 200 | model |
+| PRBS7 bit errors over 254 bits | 0 | 0 | **3** | 0 | 0 | lane |
+| Eye height, worst of three (mV) | 103.8 | 100.9 | 109.9 | 94.0 | at least 70 (slow corners) | lane |
+| Opening about the trained thresholds at the clock (mV) | 93.8 | 95.4 | 94.2 | 77.8 | reported | lane |
+| Eye width, worst of three (UI) | 0.812 | 0.744 | 0.788 | 0.832 | at least 0.35 (slow corners) | lane |
+| Latency, worst symbol (ps) | 406.1 | 550.9 | 575.8 | 320.6 | at most 750 (slow corners) | lane |
+| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | 16.38 | at most 30 at tt, stretch 15 | lane |
+| Inner-eye opening, peak distortion against transistors (%) | 2.35 | 6.24 | 4.98 | 5.51 | at most 20 | lane |
+| Lane bench CPU time, model and training included (s) | **1172** | **1019** | **1083** | **1976** | 600 budgeted | lane |
+| Training of 8 lanes (µs) | 115.5 | 94.1 | 94.9 | 119.2 | at most 200 | model |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model |
-| Timing margin at an estimated BER of 1e-12 (UI) | 0.365 | 0.308 | 0.197 | 0.273 | stretch 0.2 | model |
-| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 0, 18, 7 | 1, 19, 6 | 1, 15, 8 | | model |
+| Timing margin at an estimated BER of 1e-12 (UI) | 0.365 | 0.308 | 0.197 | 0.303 | stretch 0.2 | model |
+| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 0, 18, 7 | 1, 19, 6 | 2, 16, 8 | | model |
 | CTLE boost at the top code (dB) | 8.68 | 9.82 | 10.27 | 6.89 | at least 6 (slow corners) | ctle |
 | CTLE boost at code 0 (dB) | 0.68 | 1.11 | 1.06 | 0.37 | at most 2 (slow corners) | ctle |
 | CTLE zero at the top code (MHz) | 328 | 248 | 267 | 448 | near 330, reported | ctle |
@@ -66,20 +65,15 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | CTLE output common mode (V) | 1.350 | 1.280 | 1.285 | 1.419 | 1.25 to 1.50 (budget) | ctle |
 | DAC full scale (mV) | 440 | 420 | 413 | 462 | at least 400 (budget) | dac |
 | Slicer offset after trim, worst of 20 samples (mV) | 6.15 | 6.15 | 4.79 | 6.15 | at most 12 | slicer |
-| Slicer offset before trim, sigma of 20 samples (mV) | 18.8 | 18.5 | 18.2 | 19.2 | reported | slicer |
-| Slicer trim range, smallest sample (mV) | 75.4 | 62.1 | 48.8 | 87.9 | at least 40 | slicer |
-| Slicer clock to output at 35 mV (ps) | 139 | 196 | 148 | 103 | at most 250 (budget) | slicer |
+| Slicer offset before trim, sigma of 20 samples (mV) | 18.8 | | | | reported | slicer |
+| Slicer trim range, smallest sample (mV) | 76.2 | 63.7 | 50.4 | 87.9 | at least 40 | slicer |
+| Slicer clock to output at 35 mV, ss_hot samples (ps) | | 192 to 194 | | | at most 250 (budget) | slicer |
 | Clock trim span (ps) | 307.0 | 280.5 | 273.0 | 321.8 | at least 250 | clock |
 | Mid-code sampling phase error, worse of clk and clkb (UI) | 0.028 | **0.153** | **0.291** | **0.109** | at most 0.1 | clock |
 
-The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes (written
-typical-corner case, `tests/cases/model_tt.json`). On commit 97e8597 ten passed and `transmitter_late` failed
-because boost codes searched while the far transmitter was still silent were never searched again. The
-logic of commit 75b2244 starts the eye search only once the PRBS stream is valid, and on it the cases
-transmitter_late, transmitter_never, normal_start, zero_slicer_trims, offset_beyond_trim, outer_opposite_sign,
-start_outside_eye and deskew_never_locks pass; the two divider_start cases and local_clock_100ppm were not rerun
-on it before CI. The reset bench checks 801 output bits with none unknown. `make rtl` maps the logic to 40,635
-sky130_fd_sc_hd cells.
+The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes on the
+written typical-corner case (`tests/cases/model_tt.json`), and all 11 pass in the same CI run. The reset bench
+checks 801 output bits with none unknown. `make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every

@@ -190,7 +190,10 @@ Figures in this section come from the lane bench (benches/lane.py), in developme
 (`ngbehavior=hsa`) spent 150 s expanding the kit's MOSFET subcircuits before the first time point. With the
 start-up file that the sign-off tool writes, expansion takes about 10 s. With device bypass off the lane takes
 464 to 478 CPU seconds at tt and the slow corners, inside the 480 budgeted, and 816 at ff_cold, whose faster
-edges need more time points.
+edges need more time points. The lane bench now also runs the block benches, the model and training, and sends
+the three worst-case patterns after the PRBS, so it takes 1019 to 1172 CPU seconds at tt and the slow corners
+and 1976 at ff_cold (CI run of 0e317b1), against 10 CPU-minutes. Training takes about 270 CPU seconds of that,
+in Icarus and the per-word model.
 
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
