@@ -320,8 +320,8 @@ def mismatch_header(header, seed, directory):
 
 # pattern of benches/slicer_offset.sp
 RAMP_START_NS = 1.0
-RAMP_MV = (-60.0, 60.0)
-RAMP_CYCLES = 120
+RAMP_MV = (-120.0, 120.0)
+RAMP_CYCLES = 240
 FIRST_EDGE_NS = 0.5
 DECIDED_NS = 0.45
 

@@ -156,24 +156,24 @@ def test_bench_deck_includes(tmp_path):
 
 def ramp_decisions(threshold_mv, flicker_at=None):
     """q of a slicer on the offset ramp: high from the first decision whose input exceeds the threshold."""
-    t = np.arange(0, 122.0, 0.01)
+    t = np.arange(0, 242.0, 0.01)
     q = np.zeros_like(t)
-    for k in range(1, 121):
+    for k in range(1, 241):
         edge = 0.5 + k
-        vin = -60.0 + (edge - 1.0)
+        vin = -120.0 + (edge - 1.0)
         if vin > threshold_mv or k == flicker_at:
             q[(t >= edge + 0.2) & (t < edge + 1.0)] = 1.8
     return t, q
 
 
 def test_ramp_threshold_known_answers():
-    for threshold in (7.2, -23.0):
+    for threshold in (7.2, -23.0, -85.4):
         t, q = ramp_decisions(threshold)
         assert ramp_threshold(t, q, 1.8) == pytest.approx(threshold, abs=0.5)
     t, q = ramp_decisions(7.2, flicker_at=20)
     with pytest.raises(ValueError):
         ramp_threshold(t, q, 1.8)
-    t, q = ramp_decisions(-80.0)
+    t, q = ramp_decisions(-130.0)
     with pytest.raises(ValueError):
         ramp_threshold(t, q, 1.8)
 
