@@ -14,6 +14,9 @@
 .include ../circuits/clock/trim.sp
 .include ../circuits/clock/clkbuf.sp
 
+* Device bypass stays off, because the deck holds regenerating latches.
+.options bypass=0
+
 * supplies
 vddck vddck 0 {vdd}
 vddrx vddrx 0 {vdd}

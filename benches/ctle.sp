@@ -9,6 +9,9 @@
 .include ../circuits/rx/slicer.sp
 .include ../circuits/route.sp
 
+* Device bypass stays off, because the deck holds regenerating latches.
+.options bypass=0
+
 * supplies
 * The front end (termination, divider, CTLE) has its own supply so that its power is read alone.
 vddfe vddfe 0 {vdd}

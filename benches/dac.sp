@@ -9,6 +9,9 @@
 .include ../circuits/rx/slicer.sp
 .include ../circuits/route.sp
 
+* Device bypass stays off, because the deck holds regenerating latches.
+.options bypass=0
+
 * supply
 vdda vdda 0 {vdd}
 

@@ -5,6 +5,9 @@
 .include ../circuits/clock/trim.sp
 .include ../circuits/clock/clkbuf.sp
 
+* Device bypass stays off, because the deck holds regenerating latches.
+.options bypass=0
+
 * supply
 vddck vddck 0 {vdd}
 

@@ -6,6 +6,9 @@
 .include circuits/rx/demux4.sp
 .include circuits/rx/rxdiv.sp
 
+* Device bypass stays off, because the deck holds regenerating latches.
+.options bypass=0
+
 * supplies
 vdd vdd 0 {vdd}
 

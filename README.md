@@ -35,7 +35,9 @@ Every lane, CTLE, slicer and clock figure below comes from a schematic simulatio
 been drawn). Training, timing margin and model agreement come from the model with the logic. All figures come
 from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 0e317b1, except the DAC's (from
 `signoff sim ... dac` on commit cfdfc55, since no row reads that bench) and the slicer's clock to output (from
-its bench's log in the same run). The lane runs at lane 0's trained codes and counts the 127 PRBS7 symbols (254
+its bench's log in the same run). The clock, ctle and DAC benches of that run, and the DLL lock run that
+presets the lane, ran with device bypass on. Rerun with it off by `signoff sim` on the commit after 6455142,
+they gave the same figures to the digits shown, and the DLL's preset the same 1.0092 V at tt. The lane runs at lane 0's trained codes and counts the 127 PRBS7 symbols (254
 bits) of one transistor run, which proves no low error rate. At ss_cold the lane made 3 errors at the trained
 delay code 6 and none in a rerun at code 5 (`doc/failures.md`). Figures in bold miss their limit and stand in
 `signoff/pending`. The energy counts the transmit, receive and clock supplies of the IP, and leaves out the

@@ -182,6 +182,11 @@ the DLL-biased trim and buffers, and these blocks are not in this release.
 **Duty cycle and clk/clkb skew (open).** The converter gives 47.2 % at ss_cold, and clkb misses clk's falling edge by
 up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
 
+**Clock, CTLE, DAC and DLL decks ran with device bypass on (fixed).** The clock bench, the DLL's lock bench, the
+ctle bench, the DAC bench and the decision-path bench hold regenerating latches but did not turn ngspice's device
+bypass off, as every deck with a latch must. They now set `bypass=0`, and the clock, ctle and DAC figures of the
+README were taken again with it.
+
 ## Lane
 
 Figures in this section come from the lane bench (benches/lane.py), in development runs and in the CI run named in the README.
@@ -262,6 +267,11 @@ Figures in this section come from the pulse bench (benches/pulse.sp) and the mod
 **Outer level read high near the symbol edges (fixed).** The driver's level-3 symbol reaches the slicer about 12 ps
 wider than a UI at tt, and a pulse taken as it came put the outer level up to 16 % high near the edges. The model
 rebuilds a one-UI pulse that spreads the excess over both edges.
+
+**Slicer offset ramp too short for a slicer beyond trim (fixed).** The offset ramp spanned ±60 mV, so a slicer
+whose offset lay past it stopped the model bench instead of being measured, and the fault that breaks a trim bit
+went uncaught at ff_cold in the CI run of 0e317b1 (thresholds down to -61 mV there). The ramp now spans ±120 mV at
+1 mV a decision, and the faulted copy then trains no lane at ff_cold (signoff sim of the model bench).
 
 **Pulse of the other boost codes from one transient (open, accuracy).** Only boost code 4 runs in transient, and
 the other codes come from the front end's AC transfer ratio. Against direct transients the sum of cursor errors is
