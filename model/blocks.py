@@ -367,6 +367,61 @@ def offset_sigma(directory, header, netlist, cells, samples, cm_v, vdd):
     return sigma
 
 
+# pattern of benches/slicer_aperture.sp
+APERTURE_FIRST_NS = 1.2
+APERTURE_CYCLES = 61
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, rising or falling, by linear interpolation."""
+    above = v >= level
+    turns = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    return t[turns] + (level - v[turns]) / (v[turns + 1] - v[turns]) * (t[turns + 1] - t[turns])
+
+
+def aperture_from_steps(t_ns, q, vin, vclk, vdd):
+    """Sampling instant after the clock's half-supply crossing, in ps, from the aperture bench's steps.
+
+    In cycle k the input crosses zero at the slicer pins a little later than in cycle k - 1. The slicer decides 1
+    while the crossing comes before the instant at which it samples, and 0 once it comes after. The instant is
+    taken half way between the last crossing decided 1 and the first decided 0, each against its own clock edge.
+    """
+    delays, decisions = [], []
+    for k in range(APERTURE_CYCLES):
+        source_edge = APERTURE_FIRST_NS + k
+        window = (t_ns >= source_edge - 0.5) & (t_ns < source_edge + 0.5)
+        edges = crossings(t_ns[window], vclk[window], vdd / 2)
+        steps = crossings(t_ns[window], vin[window], 0.0)
+        if edges.size != 1 or steps.size != 1:
+            raise ValueError(f"aperture bench cycle {k}: {edges.size} clock edges and {steps.size} input steps, "
+                             "one of each expected")
+        delays.append((steps[0] - edges[0]) * 1e3)
+        decisions.append(np.interp(edges[0] + DECIDED_NS, t_ns, q) > vdd / 2)
+    decisions = np.array(decisions)
+    flips = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if flips.size != 1 or not decisions[0] or decisions[-1]:
+        raise ValueError(f"the slicer's decisions over the aperture steps do not turn once from 1 to 0 "
+                         f"({flips.size} turns)")
+    return float(0.5 * (delays[flips[0]] + delays[flips[0] + 1]))
+
+
+def slicer_aperture(folder, header, netlist, cells, cm_v, vdd, benches=BENCHES):
+    """Run the aperture bench once and return the slicer's sampling instant after its clock edge, in ps."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = bench_deck(Path(benches) / "slicer_aperture.sp", folder, header, netlist, cells)
+    text = deck.read_text()
+    default = ".param cm = 1.35"
+    if text.count(default) != 1:
+        raise ValueError(f"{deck} holds no single line '{default}' to set the common mode")
+    deck.write_text(text.replace(default, f".param cm = {cm_v:.4f}"))
+    run_ngspice(deck, folder)
+    data = read_columns(folder / "slicer_aperture.dat", 4, 10000)
+    aperture = aperture_from_steps(data[:, 0] * 1e9, data[:, 1], data[:, 2], data[:, 3], vdd)
+    progress(f"slicer aperture bench at {cm_v:.3f} V: samples {aperture:.1f} ps after the clock edge at its pin")
+    return aperture
+
+
 def supply_of(header):
     """vdd of a corner header."""
     found = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", Path(header).read_text(), re.MULTILINE)
@@ -385,6 +440,7 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=6):
     slicer = run_block("slicer", "slicer.sp", SLICER_FIGURES, run_dir, header, netlist, cells)
     dac = run_block("dac", "dac.sp", DAC_FIGURES, run_dir, header, netlist, cells)
     sigma = offset_sigma(run_dir, header, netlist, cells, mismatch_samples, cm_v, supply_of(header))
+    aperture = slicer_aperture(run_dir / "aperture", header, netlist, cells, cm_v, supply_of(header))
     noise = total_noise(ctle_noise)
     progress(f"assumed random jitter {JITTER_PS_RMS} ps rms")
     run = f"block benches at {corner}, {run_dir}"
@@ -404,6 +460,7 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=6):
         noise_mv_rms=round(noise, 3),
         jitter_ps_rms=JITTER_PS_RMS,
         clk_to_q_ps=slicer["clk_to_q_ps"],
+        aperture_ps=round(aperture, 2),
         duty_clk_pct=clock["duty_clk_pct"],
         duty_clkb_pct=clock["duty_clkb_pct"],
         ui_ps=UI_PS,
@@ -414,6 +471,7 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=6):
             "phase_code_ui": f"benches/clock.sp, {run}",
             "trim_step_mv": f"benches/slicer.sp, nominal, {run}",
             "offset_mv": f"benches/slicer.sp offset_untrimmed_mv, nominal, {run}",
+            "aperture_ps": f"benches/slicer_aperture.sp at the CTLE's output common mode, nominal, {run}",
             "offset_sigma_mv": f"benches/slicer_offset.sp at the CTLE's output common mode, {mismatch_samples} "
                                f"mismatch samples, seeds 1 to {mismatch_samples}, {run}",
             "vt_full_scale_mv": f"benches/dac.sp, {run}",

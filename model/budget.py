@@ -21,6 +21,7 @@ PLACEHOLDERS = dict(
     offset_sigma_mv=0.0,
     jitter_ps_rms=0.0,
     clk_to_q_ps=1.0,
+    aperture_ps=0.0,
 )
 
 

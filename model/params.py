@@ -18,7 +18,8 @@ class CornerParams:
     among level 0 symbols, less the all-zero level. Sample i lies i*pulse_step_ps after the launch edge of that
     symbol at the driver's input, scaled by 1/(1 - compression[b]) to its linear part. compression[b] is the
     fraction by which a DC outer level falls short of that linear sum. The clock bench's phases are taken
-    against the eye centre at boost code phase_boost_code.
+    against the eye centre at boost code phase_boost_code, at the clock's half-supply crossing at the slicer pin;
+    the slicer samples its input aperture_ps after that crossing.
     """
 
     corner: str
@@ -35,6 +36,7 @@ class CornerParams:
     noise_mv_rms: float
     jitter_ps_rms: float
     clk_to_q_ps: float
+    aperture_ps: float
     phase_boost_code: int = 4
     duty_clk_pct: float = 50.0
     duty_clkb_pct: float = 50.0
@@ -87,7 +89,7 @@ def check_params(params):
         raise ValueError(f"the pulse step {params.pulse_step_ps} ps does not divide the UI")
     if not (isinstance(params.phase_boost_code, int) and 0 <= params.phase_boost_code < BOOST_CODES):
         raise ValueError(f"phase_boost_code must be a boost code, got {params.phase_boost_code!r}")
-    for name in ("offset_mv", "phase_b_code8_ui", "duty_clk_pct", "duty_clkb_pct"):
+    for name in ("offset_mv", "phase_b_code8_ui", "duty_clk_pct", "duty_clkb_pct", "aperture_ps"):
         _finite(name, getattr(params, name))
     for name in ("offset_sigma_mv", "noise_mv_rms", "jitter_ps_rms"):
         _finite(name, getattr(params, name))

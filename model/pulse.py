@@ -65,11 +65,12 @@ def eye_centre_ps(params, boost):
 def sample_time_ps(params, boost, delay, phase_b=False, skew_ps=0.0):
     """Sampling instant after the launch of the sampled symbol.
 
-    The clock bench gives the phase against the eye centre at its own boost code, and the clock path does not
-    move with the boost code, so the centre of that code is the reference.
+    The clock bench gives the phase of the clock's edge at the slicer pin against the eye centre at its own
+    boost code, and the clock path does not move with the boost code, so the centre of that code is the
+    reference. The slicer samples its input the aperture delay after that edge.
     """
     centre = eye_centre_ps(params, params.phase_boost_code)
-    return centre + params.phase_ui(delay, phase_b) * params.ui_ps + skew_ps
+    return centre + params.phase_ui(delay, phase_b) * params.ui_ps + params.aperture_ps + skew_ps
 
 
 def cursors(params, boost, t_ps):

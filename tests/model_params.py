@@ -34,6 +34,7 @@ def make_params(pulse=None, **changes):
         noise_mv_rms=0.0,
         jitter_ps_rms=0.0,
         clk_to_q_ps=200.0,
+        aperture_ps=0.0,
         sources={"all": "hand-made test figures"},
     )
     figures.update(changes)

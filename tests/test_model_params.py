@@ -192,6 +192,7 @@ def test_measure_maps_each_bench_figure(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_pulse", lambda *args: ([pulse] * 8, [0.01] * 8, 0.8, 1.35))
     monkeypatch.setattr(blocks, "run_block", lambda name, deck, names, *args: {n: printed[name][n] for n in names})
     monkeypatch.setattr(blocks, "offset_sigma", lambda *args: 9.5)
+    monkeypatch.setattr(blocks, "slicer_aperture", lambda *args: 48.4)
     params = blocks.measure(tmp_path, header, None, "tt")
     assert params.phase_code_ui == {0: -0.31, 4: -0.12, 8: 0.03, 12: 0.19, 15: 0.33}
     assert params.phase_b_code8_ui == 0.05
@@ -199,6 +200,7 @@ def test_measure_maps_each_bench_figure(tmp_path, monkeypatch):
     assert (params.offset_mv, params.trim_step_mv, params.clk_to_q_ps) == (1.5, 2.7, 210.0)
     assert (params.vt_full_scale_mv, params.vt_step_mv) == (430.0, 6.8)
     assert params.offset_sigma_mv == 9.5
+    assert params.aperture_ps == 48.4
     assert params.noise_mv_rms == pytest.approx(np.hypot(0.8, 1.0), abs=1e-3)
     assert params.compression == [0.01] * 8
 
@@ -211,3 +213,46 @@ def test_block_bench_without_a_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_ngspice", lambda deck, folder: text)
     with pytest.raises(ValueError, match="phase_code12_ui"):
         blocks.run_block("clock", "clock.sp", blocks.CLOCK_FIGURES, tmp_path, None, None, [])
+
+
+def aperture_steps(instant_ps, vdd=1.8, step_ps=1.0):
+    """Aperture bench waves of an ideal slicer that samples instant_ps after its clock edge."""
+    import model.blocks as blocks
+
+    t = np.arange(0.0, (blocks.APERTURE_FIRST_NS + blocks.APERTURE_CYCLES) * 1e3, step_ps) / 1e3
+    vclk = np.zeros_like(t)
+    vin = np.full_like(t, -0.05)
+    q = np.zeros_like(t)
+    for k in range(blocks.APERTURE_CYCLES):
+        source = blocks.APERTURE_FIRST_NS + k
+        edge = source + 0.1  # clock buffer delay
+        vclk[(t >= edge) & (t < source + 0.55)] = vdd
+        step = edge - 0.1 + (-60 + 4 * k) / 1e3
+        vin[(t >= step) & (t < source + 0.5)] = 0.05
+        decided = step < edge + instant_ps / 1e3
+        q[(t >= edge + 0.2) & (t < source + 0.9)] = vdd if decided else 0.0
+    return t, q, vin, vclk
+
+
+@pytest.mark.parametrize("instant_ps", [-18.0, 51.0, 70.0])
+def test_aperture_of_an_ideal_slicer(instant_ps):
+    import model.blocks as blocks
+
+    t, q, vin, vclk = aperture_steps(instant_ps)
+    assert blocks.aperture_from_steps(t, q, vin, vclk, 1.8) == pytest.approx(instant_ps, abs=2.5)
+
+
+def test_aperture_beyond_the_steps_fails():
+    import model.blocks as blocks
+
+    t, q, vin, vclk = aperture_steps(300.0)
+    with pytest.raises(ValueError):
+        blocks.aperture_from_steps(t, q, vin, vclk, 1.8)
+
+
+def test_sampling_instant_moves_with_the_aperture():
+    from model.pulse import sample_time_ps
+
+    early = make_params(aperture_ps=0.0)
+    late = make_params(aperture_ps=37.0)
+    assert sample_time_ps(late, 0, 8) - sample_time_ps(early, 0, 8) == pytest.approx(37.0)
