@@ -72,7 +72,7 @@ cwqb qb 0 2f $ local wire
 set wr_singlescale
 set wr_vecnames
 echo slicer aperture bench: steps
-tran 2p 63n 0 2p
+tran 5p 63n 0 5p
 linearize v(q) v(inp) v(inn) v(clk)
 let decision = v(q)
 let vin = v(inp) - v(inn)

@@ -13,11 +13,11 @@
 vdd vdd 0 {vdd}
 
 * data input through the CTLE's output resistance
-* The differential input ramps from -120 mV to +120 mV over 240 clock cycles, 1 mV a decision, starting 1 ns
+* The differential input ramps from -120 mV to +120 mV over 120 clock cycles, 2 mV a decision, starting 1 ns
 * in. The span reaches past the trim range, so that an offset which no trim code cancels is still measured.
 vcm cmsrc 0 {cm}
-vdp sp cmsrc pwl(0 -60m 1n -60m 241n 60m)
-vdn sn cmsrc pwl(0 60m 1n 60m 241n -60m)
+vdp sp cmsrc pwl(0 -60m 1n -60m 121n 60m)
+vdn sn cmsrc pwl(0 60m 1n 60m 121n -60m)
 rsp sp inp 500 $ CTLE output resistance
 rsn sn inn 500 $ CTLE output resistance
 cwinp inp 0 120f $ the other five slicers' inputs and the route
@@ -52,7 +52,7 @@ cwqb qb 0 2f $ local wire
 set wr_singlescale
 set wr_vecnames
 echo slicer offset bench: ramp
-tran 10p 242n
+tran 10p 122n
 linearize v(q)
 let decision = v(q)
 wrdata slicer_ramp.dat decision

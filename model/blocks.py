@@ -321,7 +321,7 @@ def mismatch_header(header, seed, directory):
 # pattern of benches/slicer_offset.sp
 RAMP_START_NS = 1.0
 RAMP_MV = (-120.0, 120.0)
-RAMP_CYCLES = 240
+RAMP_CYCLES = 120
 FIRST_EDGE_NS = 0.5
 DECIDED_NS = 0.45
 

@@ -156,11 +156,14 @@ def test_bench_deck_includes(tmp_path):
 
 def ramp_decisions(threshold_mv, flicker_at=None):
     """q of a slicer on the offset ramp: high from the first decision whose input exceeds the threshold."""
-    t = np.arange(0, 242.0, 0.01)
+    from model.blocks import RAMP_CYCLES, RAMP_MV
+
+    slope = (RAMP_MV[1] - RAMP_MV[0]) / RAMP_CYCLES
+    t = np.arange(0, RAMP_CYCLES + 2.0, 0.01)
     q = np.zeros_like(t)
-    for k in range(1, 241):
+    for k in range(1, RAMP_CYCLES + 1):
         edge = 0.5 + k
-        vin = -120.0 + (edge - 1.0)
+        vin = RAMP_MV[0] + slope * (edge - 1.0)
         if vin > threshold_mv or k == flicker_at:
             q[(t >= edge + 0.2) & (t < edge + 1.0)] = 1.8
     return t, q
@@ -169,7 +172,7 @@ def ramp_decisions(threshold_mv, flicker_at=None):
 def test_ramp_threshold_known_answers():
     for threshold in (7.2, -23.0, -85.4):
         t, q = ramp_decisions(threshold)
-        assert ramp_threshold(t, q, 1.8) == pytest.approx(threshold, abs=0.5)
+        assert ramp_threshold(t, q, 1.8) == pytest.approx(threshold, abs=1.0)
     t, q = ramp_decisions(7.2, flicker_at=20)
     with pytest.raises(ValueError):
         ramp_threshold(t, q, 1.8)

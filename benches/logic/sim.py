@@ -13,6 +13,13 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 TOP = "tb_logic"
 BLOCK = 4
+# Verilator runs the two dies about four times faster than Icarus, which stays selectable
+# (IWASHI_LOGIC_SIM=icarus); the reset bench keeps Icarus for its unknown values. Verilator's lint warnings
+# on the RTL are widths of counters and indices; the bench's clock plan uses delays known only at run time.
+SIMULATOR = os.environ.get("IWASHI_LOGIC_SIM", "verilator")
+BUILD_ARGS = {"icarus": ["-g2012"], "verilator": ["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-ZERODLY"]}
+if SIMULATOR not in BUILD_ARGS:
+    raise SystemExit(f"IWASHI_LOGIC_SIM must be one of {sorted(BUILD_ARGS)}, got {SIMULATOR!r}")
 
 
 def trim_step_ns(params):
@@ -54,7 +61,7 @@ def sources():
 
 
 def build(build_dir, extra_sources=(), lanes=8):
-    """Compile the RTL and the two-die wrapper with Icarus; raise on any error."""
+    """Compile the RTL and the two-die wrapper; raise on any error."""
     from cocotb_tools.runner import get_runner
 
     build_dir = Path(build_dir)
@@ -66,14 +73,14 @@ def build(build_dir, extra_sources=(), lanes=8):
     top = next((path for path in files if Path(path).name == "iwashi_logic.sv"), None)
     if top and re.search(r"output\s+logic\s*\[LANES-1:0\]\s*sel\s*,", Path(top).read_text()):
         defines["IWASHI_SEL"] = 1
-    runner = get_runner("icarus")
+    runner = get_runner(SIMULATOR)
     runner.build(
         sources=files,
         hdl_toplevel=TOP,
         build_dir=build_dir,
         defines=defines,
         parameters={"LANES": lanes, "BLOCK": BLOCK},
-        build_args=["-g2012"],
+        build_args=BUILD_ARGS[SIMULATOR],
         timescale=("1ns", "1fs"),
         always=True,
         log_file=build_dir / "build.log",
@@ -98,7 +105,7 @@ def run(config, run_dir, build_dir):
                 f"+trim_step={config['trim_step_ns']}"]
     plusargs += [f"+phase{l}={phase}" for l, phase in enumerate(config["lane_phases_ns"])]
 
-    runner = get_runner("icarus")
+    runner = get_runner(SIMULATOR)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runner.test(
         test_module="benches.logic.run_case",

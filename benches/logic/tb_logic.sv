@@ -172,13 +172,15 @@ module tb_logic #(
     // word clock, moved by the delay trim one code at a time
     initial begin
       real shift;
+      int now;
       wait (plan_ready);
       #(far_period / 8.0 + lane_phase[l]);
       forever begin
         rx_clk250[l] = 1'b1;
         #(far_period / 4.0) rx_clk250[l] = 1'b0;
-        shift = trim_step * (int'(delay[l*4+:4]) - code);
-        code = int'(delay[l*4+:4]);
+        now = delay[l*4+:4];
+        shift = trim_step * (now - code);
+        code = now;
         #(far_period / 4.0 + shift);
       end
     end

@@ -84,7 +84,7 @@ impedance at one.
 
 ## Using the IP
 
-You need ngspice 45, Icarus Verilog, Yosys, Python 3 with the packages of `requirements.txt` (numpy, scipy,
+You need ngspice 45, Icarus Verilog, Verilator 5.036 or newer (5.046 here), Yosys, Python 3 with the packages of `requirements.txt` (numpy, scipy,
 matplotlib, pytest and cocotb), the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, the project's
 sign-off tool. On a fresh machine, these two commands run the main job and the tests:
 
@@ -114,9 +114,9 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 ## Lane bench
 
 The lane bench (`benches/lane.py`) serves two benches of the sign-off. As bench `model` it runs the block benches
-at the corner (the pulse bench `benches/pulse.sp`, the clock, slicer and DAC benches, and seeded mismatch runs of
-`benches/slicer_offset.sp`), builds the model's parameters from them, and trains 8 lanes on the model with the
-logic under cocotb and Icarus (seed 1). Lane 0 carries the transistor slicers' own offset, and the other lanes
+at the corner (the pulse bench `benches/pulse.sp`, the clock, slicer and DAC benches, the slicer's aperture bench
+`benches/slicer_aperture.sp`, and seeded mismatch runs of `benches/slicer_offset.sp`), builds the model's parameters from them, and trains 8 lanes on the model with the
+logic under cocotb and Verilator (seed 1). Lane 0 carries the transistor slicers' own offset, and the other lanes
 draw theirs from the measured sigma. It prints the training time, the lanes trained and the model's timing margin
 at lane 0's codes, with the noise and jitter that margin assumes.
 

@@ -264,21 +264,32 @@ The wait for a valid stream added 3518 cells and 648 flip-flops to the 40635 cel
 RTL before it. Most of them are the zero slicers' quarter-stream checkers and their counters. Nothing read those
 counts before, so synthesis had removed them.
 
-The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt in two runs,
-`python3 benches/logic.py --jobs 3 --only transmitter_late transmitter_never normal_start` and
-`python3 benches/logic.py --jobs 2 --only normal_start zero_slicer_trims offset_beyond_trim outer_opposite_sign start_outside_eye`.
-The bench passes the `sel` pins to the model as `Codes.select`. Every case passed, and normal_start gave the
-same figures in both runs. The other cases of the bench were not run on this RTL.
+The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt (with the slicer's
+aperture delay of 49.6 ps in the sampling instant) under Verilator, all 11 cases in one run,
+`python3 benches/logic.py --dir /tmp/iw/logic_vl2` (521 CPU seconds, 171 s on 4 cases at once). The bench
+passes the `sel` pins to the model as `Codes.select`. Ten cases passed and start_outside_eye failed its judge.
+The same two cases under Icarus (`IWASHI_LOGIC_SIM=icarus`, `--only start_outside_eye normal_start`) gave the
+same windows, codes and verdict, so the miss comes from the model case and not from the simulator.
 
 | Case | Result on the model |
 |---|---|
-| normal_start | 8 lanes trained in 99.5 µs, each at boost 1 with a VT window of 13 codes |
-| zero_slicer_trims | all 16 zero slicers within 1.5 trim steps of their drawn offsets, the worst left at -2.4 mV with a step of 2.6 mV |
-| transmitter_late | the far transmitter started at 40 µs, 8 lanes trained in 128.4 µs, each at boost 1 with a VT window of 13 codes but one of 12 |
-| transmitter_never | lane 5, whose transmitter held its data at zero, flagged for an empty eye in the eye search, 7 lanes trained, train_done at 112.0 µs |
-| start_outside_eye | VT_START at 62, 8 lanes trained in 133.1 µs |
-| offset_beyond_trim | the zero slicer 83.2 mV off flagged as beyond range and its lane stopped in offset calibration, the outer slicer 83.2 mV off flagged and its lane trained, 6 lanes trained in 110.7 µs |
-| outer_opposite_sign | 8 lanes trained in 99.5 µs with every outer slicer within 1.5 steps |
+| normal_start | 8 lanes trained in 107.2 µs, VT windows of 13 or 14 codes at boost 1 or 2 |
+| zero_slicer_trims | passed (every zero slicer within the judge's 1.5 trim steps of its drawn offset) |
+| transmitter_late | the far transmitter started at 40 µs, 8 lanes trained in 134.6 µs, windows of 12 to 14 codes |
+| transmitter_never | lane 5, whose transmitter held its data at zero, flagged, 7 lanes trained, train_done at 112.0 µs |
+| start_outside_eye | **miss**: VT_START at 62, 8 lanes trained in 140.0 µs at the same codes as the normal start, but lane 0 kept a window of 12 codes (11 to 23) against 14 (10 to 24) in the normal start, and the judge allows one code less |
+| offset_beyond_trim | lanes 2 and 6 flagged as planned, 6 lanes trained in 124.6 µs |
+| outer_opposite_sign | 8 lanes trained in 107.2 µs with every outer slicer within 1.5 steps |
+| deskew_never_locks | no lane trained, every lane flagged, train_done at 50.0 µs |
+| local_clock_100ppm | 8 lanes trained in 107.2 µs, user words checked through the FIFO |
+| divider_start_0_to_7, divider_start_8_to_15 | 8 lanes trained in 107.2 µs and aligned at every divider start |
+
+The start_outside_eye miss is a judge that assumes two runs find the same VT edges within a code. The model's
+peak-distortion eye of lane 0 at boost 1 and delay 8 spans 70.9 to 165.9 mV, codes 10.1 to 23.7 of 6.99 mV, so
+codes 10 and 24 lie 1.0 and 1.8 mV beyond its worst-case edges, within the 1.28 mV rms of noise. Whether 64
+counted words see an error there depends on the noise drawn, and over the cases above the windows of the
+lanes spread from 12 to 14 codes. The window of 11 to 23 is the peak-distortion one. The case and its judge stay
+as they are; the miss is listed under logic_failures in `signoff/pending`.
 
 Every slicer of the normal start was left with a residual between -2.6 and 0 mV. The binary search keeps the highest
 code at which a slicer still reads mostly ones, so it leaves up to one step below the offset rather than half a
