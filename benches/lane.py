@@ -546,7 +546,7 @@ def model_agreement(t, ctle, table, trained, stream, first_index, pattern_starts
         indices = np.array([start + pattern.upper_at, start + pattern.lower_at])
         centres = t_first + (indices - first_index) * UI + centre
         edges, phases = sampling_edges(t, table, centres, vdd)
-        measured = waves.sample(t, ctle, edges) * 1e3
+        measured = waves.sample(t, ctle, edges + trained.params.aperture_ps * 1e-12) * 1e3
         predicted = model_agreement.sampled_levels(trained.params, trained.model_codes, stream, indices,
                                                    [phase == "b" for phase in phases])
         model_mv.append(predicted[0] - predicted[1])
@@ -600,6 +600,14 @@ def analyse(table, stream, window, setup, plot, trained=None):
     ])
     progress("thresholds " + ", ".join(f"{value * 1e3:.1f}" for value in thresholds) + " mV")
 
+    # the slicers sample their input the aperture delay after the clock's edge
+    if trained is None:
+        aperture = 0.0
+        progress("no aperture delay without the model's parameters: the slicers are taken to sample at the edge")
+    else:
+        aperture = trained.params.aperture_ps * 1e-12
+        progress(f"the slicers sample {trained.params.aperture_ps:.1f} ps after the clock's edge (aperture bench)")
+
     # eye at the slicer input
     ctle = table["ctle_p"] - table["ctle_n"]
     t0 = FIRST_LAUNCH + window[0] * UI
@@ -614,10 +622,10 @@ def analyse(table, stream, window, setup, plot, trained=None):
         print(f"eye_width_ui = {found.worst_width:.3f}")
         starts = choice.t_first + np.arange(len(prbs_levels)) * UI
         edges, _ = sampling_edges(t, table, starts + open_centre(found), vdd)
-        offset = np.mean(edges - starts - found.phase) / UI
+        offset = np.mean(edges + aperture - starts - found.phase) / UI
         spans = ", ".join("closed" if span is None else f"{(span[0] - found.phase) / UI:+.2f} to {(span[1] - found.phase) / UI:+.2f}"
                           for span in found.width_spans)
-        progress(f"clock samples {offset:+.3f} UI from the eye's best phase; open spans about it {spans} UI")
+        progress(f"the slicers sample {offset:+.3f} UI from the eye's best phase; open spans about it {spans} UI")
     except ValueError as problem:
         progress(f"no eye figures: {problem}")
 
@@ -626,7 +634,7 @@ def analyse(table, stream, window, setup, plot, trained=None):
         try:
             starts = choice.t_first + np.arange(len(prbs_levels)) * UI
             edges, phases = sampling_edges(t, table, starts + open_centre(choice.eye), vdd)
-            sampled = waves.sample(t, ctle, edges)
+            sampled = waves.sample(t, ctle, edges + aperture)
             openings, above, below = threshold_openings(sampled, prbs_levels, thresholds)
             for e in range(3):
                 progress(f"eye {e} at the clock: opening {openings[e] * 1e3:.1f} mV, "

@@ -130,11 +130,11 @@ the delay that an alignment search finds. It then measures:
 |---|---|
 | `bit_errors`, `bits_compared` | Gray bits in error over the 127 PRBS symbols, and the bits of the symbols received and judged |
 | `eye_height_mv` | Smallest of the three eye heights at the slicer input, all taken at one common sampling phase |
-| `opening_at_clock_mv` | Smallest opening about the trained thresholds at the phases where clk and clkb sample |
+| `opening_at_clock_mv` | Smallest opening about the trained thresholds where the slicers sample: each clk or clkb edge plus the aperture delay that the aperture bench measured at the corner |
 | `eye_width_ui` | Smallest of the three eye widths, each taken along its own slicer threshold (+VT, 0 or -VT) |
 | `latency_ps` | Largest delay from the receive-pad crossing to the 50 % point of the StrongARM output, over symbols at least 35 mV from their threshold |
 | `energy_pj_per_bit` | Charge from the transmit, receive and clock supplies over the PRBS symbols, times vdd, over 254 bits |
-| `pda_error_pct` | Largest difference, over the three eyes, between the inner-eye opening that the model gives on its worst-case pattern and the transistors' on the same symbols, relative to the transistors' |
+| `pda_error_pct` | Largest difference, over the three eyes, between the inner-eye opening that the model gives on its worst-case pattern and the transistors' on the same symbols, both where the slicers sample, relative to the transistors' |
 | `cpu_s` | The bench's own CPU time, ngspice, training and model included |
 
 ## Pins of the lane

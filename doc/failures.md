@@ -224,14 +224,17 @@ nearest the eye's best-height phase. In a flat eye that phase can sit at one end
 where clkb is 34 ps off half a period, a symbol then had no edge within half a UI and the latency was not
 measured. Each symbol's edge is now taken nearest the middle of the eyes' open spans.
 
-**Phase A errors at ss_cold at the trained delay code (open).** At the codes that training found on the model
+**Phase A errors at ss_cold at the trained delay code (fixed).** At the codes that training found on the model
 (boost 1, VT 19, delay 6) the lane made 3 bit errors of 254 at ss_cold. In each, phase A's zero or upper slicer
 decided 0 on a symbol that stood more than 45 mV above its threshold at the clk edge, after a lower symbol. The
 same deck at delay 5 is error-free and at delay 7 makes 13 errors, although the opening at the clock grows
 from 92 to 97 mV (lane runs on 97e8597). The StrongARM integrates its input for a while after the clock edge, so
-its effective sampling point lies later than the edge, and most at ss_cold, where it is slowest. The model takes
-the sampling phase at the clock edge, so training centres the delay about one code late there. The fix is to
-measure the slicer's aperture delay in the slicer bench and add it to the model's sampling phase.
+its effective sampling point lies later than the edge. The model took the sampling phase at the clock edge, so
+training centred the delay late. A new bench, `benches/slicer_aperture.sp`, steps the slicer's input across zero
+4 ps later each cycle and reads where its decision turns: the slicer samples 49.6 ps after the clock's
+half-supply crossing at its pin at tt, 60.2 ps at ss_cold at the CTLE's common mode there (model bench runs of
+this session). The model adds that delay to the sampling instant. Training at ss_cold then chose delay 4, and
+the lane there made no error in 254 bits (signoff sim of the lane bench at ss_cold, commit 7c1f2cb).
 
 ## Logic
 
@@ -270,8 +273,25 @@ rebuilds a one-UI pulse that spreads the excess over both edges.
 
 **Slicer offset ramp too short for a slicer beyond trim (fixed).** The offset ramp spanned ±60 mV, so a slicer
 whose offset lay past it stopped the model bench instead of being measured, and the fault that breaks a trim bit
-went uncaught at ff_cold in the CI run of 0e317b1 (thresholds down to -61 mV there). The ramp now spans ±120 mV at
-1 mV a decision, and the faulted copy then trains no lane at ff_cold (signoff sim of the model bench).
+went uncaught at ff_cold in the CI run of 0e317b1 (thresholds down to -61 mV there). The ramp now spans ±120 mV,
+and the faulted copy then trains no lane at ff_cold (signoff sim of the model bench). It has since been run at 2 mV
+a decision rather than 1 mV, which halves its 24 CPU seconds a mismatch sample; the resolution adds 0.6 mV rms to
+a sigma of 8 to 10 mV.
+
+**Logic bench CPU time (fixed).** Under Icarus the logic bench took 2776 CPU seconds for its 11 cases (CI run of
+0e317b1), and training 8 lanes inside each model and lane bench about 176 CPU seconds, most of it in Icarus:
+one lane trained in 28 CPU seconds, eight in 176, while the lane model itself takes 88 µs a word. Verilator runs
+the same RTL and bench (one cast in the bench's clock plan rewritten, which Verilator 5.046 could not compile)
+with identical codes, windows and training times, in 54 CPU seconds of build and about 45 a case: 521 CPU
+seconds for the 11 cases. The reset bench stays on Icarus for its unknown values.
+
+**Start point outside the eye judged against a noisy reference (open, a listed miss).** With the slicer's
+aperture in the model case, the start_outside_eye case of the logic bench trains every lane at the same codes as
+the normal start, but lane 0 keeps a VT window of 11 to 23 against 10 to 24 in the normal start, and the judge
+allows one code less. The model's peak-distortion eye there spans codes 10.1 to 23.7, so codes 10 and 24 sit
+within 1.8 mV of its worst-case edges, and whether 64 counted words show an error there depends on the noise
+drawn; over the bench's cases the lanes' windows spread from 12 to 14 codes. Icarus gives the same verdict. The
+case and its judge stay; `logic_failures` is pending with this reason.
 
 **Pulse of the other boost codes from one transient (open, accuracy).** Only boost code 4 runs in transient, and
 the other codes come from the front end's AC transfer ratio. Against direct transients the sum of cursor errors is
