@@ -79,8 +79,8 @@ checks 801 output bits with none unknown. `make rtl` maps the logic to 44,153 sk
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every
-block bench's figures there. The clock path misses its phase and trim span at several crossings, and the SST
-impedance at one.
+block bench's figures there. The clock path misses its phase, trim span and duty at several crossings, the SST
+impedance at one and the CTLE's planned DC gain at seven, and the slicer and decision path pass at all eight.
 
 ## Using the IP
 
