@@ -59,7 +59,7 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Each bisection tests its start point, with a coarse VT scan as fallback, and empty windows are flagged.
      - logic bench case; row training_lanes
-     - Fixed. Each bisection tests its start point and falls back to a coarse scan, and a lane with an empty window at every code is flagged. The case start_outside_eye trains all 8 lanes in 132.3 µs, and training_lanes is 8 at the four corners (logic bench and model bench, 97e8597).
+     - Fixed. Each bisection tests its start point and falls back to a coarse scan, and a lane with an empty window at every code is flagged. The case start_outside_eye trains all 8 lanes at the normal start's codes in 140.0 µs, and training_lanes is 8 at the four corners (logic bench under Verilator, and model bench, a15e800). With the slicer's aperture in the model case that case's judge fails, because lane 0 keeps a window one code narrower at each edge than the normal start, within the noise at the model's worst-case eye edges; it stays as a listed miss (doc/failures.md).
    * - R8
      - CI CPU time did not close.
      - Can block CI
@@ -113,7 +113,7 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Duty corrector to 50 ±1 %, SR latch at most 60 ps.
      - slicer bench ``latch_delay_ps`` and ``decision_margin_ps``; the lane at trained codes
-     - Partly fixed. The SR latch takes 55.8 to 59.3 ps and the slicer 191 to 196 ps at ss_hot at the lane's conditions, so a 25 mV decision lands 239 to 252 ps before clk falls with a 500 ps high phase (slicer bench, schematic). The duty corrector is not built. At ss_cold the lane made 3 errors of 254 bits at the trained codes, each a phase A decision lost with more than 45 mV at the clock (lane, schematic, 97e8597). Pending.
+     - Partly fixed. The SR latch takes 55.8 to 59.3 ps and the slicer 191 to 196 ps at ss_hot at the lane's conditions, so a 25 mV decision lands 239 to 252 ps before clk falls with a 500 ps high phase (slicer bench, schematic). The duty corrector is not built. The lane's 3 errors at ss_cold came from training the delay on the clock's edge rather than on where the StrongARM samples; the model now adds the slicer's aperture delay (49.6 to 64.4 ps, aperture bench), and the lane is error-free at the trained codes at the four corners, with the slicers sampling within 0.13 UI of the eye's best phase (lane bench, schematic, signoff sim on 7c1f2cb and a15e800). Pending for the duty corrector.
    * - L3
      - The CTLE's output common mode spreads from 1.07 to 1.49 V, and the slicer is benched at 1.4 V with an ideal source.
      - Misleading figures

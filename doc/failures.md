@@ -191,14 +191,20 @@ README were taken again with it.
 
 Figures in this section come from the lane bench (benches/lane.py), in development runs and in the CI run named in the README.
 
-**Lane CPU time (open at ff_cold).** An early lane run without the kit's ngspice start-up settings
-(`ngbehavior=hsa`) spent 150 s expanding the kit's MOSFET subcircuits before the first time point. With the
-start-up file that the sign-off tool writes, expansion takes about 10 s. With device bypass off the lane takes
-464 to 478 CPU seconds at tt and the slow corners, inside the 480 budgeted, and 816 at ff_cold, whose faster
-edges need more time points. The lane bench now also runs the block benches, the model and training, and sends
-the three worst-case patterns after the PRBS, so it takes 1019 to 1172 CPU seconds at tt and the slow corners
-and 1976 at ff_cold (CI run of 0e317b1), against 10 CPU-minutes. Training takes about 270 CPU seconds of that,
-in Icarus and the per-word model.
+**Lane CPU time (open).** An early lane run without the kit's ngspice start-up settings (`ngbehavior=hsa`) spent
+150 s expanding the kit's MOSFET subcircuits before the first time point; with the start-up file that the
+sign-off tool writes, expansion takes about 10 s. The lane bench also runs the block benches, the model and
+training, and sends the three worst-case patterns after the PRBS. With the logic under Verilator and the shorter
+offset ramp it took 940, 899 and 1793 CPU seconds at tt, ss_hot and ff_cold (signoff sim of the lane bench on
+a15e800, three corners at once), against 10 CPU-minutes. The transistor lane's transient alone took 512 to 635
+CPU seconds at tt and the slow corners and 1451 at ff_cold. At ss_cold it needs 6293 time points and 4.2 Newton
+iterations a point, at ff_cold 7700 points and 10.2 iterations a point, and 80 % of the time is device
+evaluation. Three changes to the transient were tried on copies of those decks and none was kept:
+abstol raised from 1e-9 to 1e-6 A left the iterations unchanged at ss_cold (26664 against 26741); a 40 ps
+maximum step in place of 20 ps cut the time points to 4243 and the iterations by 19 %, but moved the opening at
+the clock from 90 to 47 mV and the model agreement from 7.2 to 18.9 % at ss_cold, so the 20 ps cap holds the
+accuracy; gmin raised to 1e-10 S and vntol raised to 1 mV left ff_cold at 9.5 and 9.1 iterations a point over its
+first 20 ns (9.2 as it stands). What makes ff_cold converge slowly was not found.
 
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
