@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 RUNS := build/runs
 
-.PHONY: all lane test sizing channel ctle dac clock signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay
+.PHONY: all lane test sizing channel ctle dac clock dll-startup signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay
 
 all: test lane
 
@@ -79,6 +79,10 @@ dac:
 
 clock:
 	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)
+
+# DLL start-up from a discharged loop capacitor at the four corners, and the minimum reset width
+dll-startup:
+	$(PYTHON) benches/dll_startup.py
 
 # Block benches at the crossed corners, outside CI
 # BENCH and CROSSING narrow the run to one bench or one crossing, and the table then stays in the run folder.
