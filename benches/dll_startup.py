@@ -220,7 +220,8 @@ def page(search, final, shortest, stated, tree, started, folder):
         "stage delays from ck. A replica delay outside "
         f"{HALF_PERIOD_BAND_PS[0]:.0f} to {HALF_PERIOD_BAND_PS[1]:.0f} ps is a false lock and fails. The "
         f"ripple is held to {RIPPLE_LIMIT_MV:g} mV in the tables, but a ripple miss alone does not fail "
-        "`make dll-startup`. A lock later than the limit, a false lock or a missing figure does.",
+        "`make dll-startup`. A lock later than the limit, a false lock or a missing figure does. CPU is the "
+        "user and system time of the run's ngspice.",
         "",
         "## Reset width",
         "",
@@ -233,14 +234,29 @@ def page(search, final, shortest, stated, tree, started, folder):
         lines += [f"The shortest searched width at which {SEARCH_CORNER} locks in both latch states, and at every "
                   f"longer width, is {shortest} ns. Because the searched widths double, the true minimum lies "
                   f"above half of it, so the stated minimum of {stated} ns ({MARGIN} times {shortest} ns) is at "
-                  f"least {MARGIN} times the minimum at {SEARCH_CORNER}, which leaves room for mismatch and the "
-                  "crossed corners, which were not run here."]
+                  f"least {MARGIN} times the minimum at {SEARCH_CORNER}. This leaves room for mismatch and for "
+                  "the crossed corners, neither of which was run here. Hold rst_rx, which resets the DLL in the "
+                  f"lane, high for at least {stated} ns once vdd_ck is up."]
+    stuck = [run for run in search if not run.locked and "vctl_final_v" in run.values]
+    locked = [run for run in search if run.locked and "vctl_final_v" in run.values]
+    if stuck and locked:
+        low = min(run.values["vctl_final_v"] for run in stuck)
+        high = max(run.values["vctl_final_v"] for run in stuck)
+        lock = min(run.values["vctl_final_v"] for run in locked)
+        lines += ["", f"The runs that fail end with vctl between {low:.2f} and {high:.2f} V, while the loop locks "
+                      f"at {lock:.2f} V. The replica makes no rising edge at the end of these runs, which is why "
+                      "their replica figures are missing, so the detector takes no decision that could move the "
+                      "capacitor from where the reset and the latch's power-up state left it."]
     lines += ["", f"Search at {SEARCH_CORNER}:", ""] + table(search)
-    lines += ["", "## Corners", "", f"Every locked corner at the stated reset width of {stated} ns:", ""]
+    lines += ["", "## Corners", "", f"Every sign-off corner at the stated reset width of {stated} ns:", ""]
     lines += table(final)
     misses = [run for run in final if not run.locked]
     ripple = [run for run in final if run.locked and not run.ripple_met]
     lines += [""]
+    reused = [run for run in final if any(run is searched for searched in search)]
+    if reused:
+        lines += [f"The {', '.join(sorted({run.corner for run in reused}))} rows are the search's runs at that width, "
+                  "which used the same deck."]
     if misses:
         lines += [f"{len(misses)} of {len(final)} runs did not lock as required: "
                   + ", ".join(f"{run.name} ({run.failure})" for run in misses) + "."]
