@@ -136,7 +136,7 @@ xndngateb dn rstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * loop capacitor
 xcloop vctl vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF, near 1 mV a cycle at a few uA
 * Reset pulls vctl to vdd, the fastest delay, so the loop starts below half a period and never reaches the false lock at 1.5 periods.
-xreset vctl rstn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the loop capacitor from 0 V within 20 ns of reset
+xreset vctl rstn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts a discharged loop capacitor to where the replica switches within the 160 ns minimum reset (80 ns at ss_cold)
 
 * bias generator
 xbiasn1 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as a starved nfet, so every starved pfet carries the current vctl sets

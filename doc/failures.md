@@ -179,6 +179,13 @@ corrector could not reach 50 %, and at tt the code-15 edge did not complete with
 209 ps and no figures at ff_cold (clock bench). It lost the trim span that the previous path met, so the lane keeps
 the DLL-biased trim and buffers, and these blocks are not in this release.
 
+**DLL start-up after a short reset and bias ripple (open).** A reset of 40 ns or less leaves the discharged loop
+capacitor at 0.39 to 0.60 V at ss_cold, where the replica makes no edges and the decision latch, which has no
+reset, keeps its power-up state, so the loop does not lock within 5 µs. A reset of 80 ns locks there, and at the
+stated minimum of 160 ns every corner locks within 631 ns in both power-up states of the latch (`make
+dll-startup` on 349a369, schematic). Once locked, the bias ripples 4.2 to 5.9 mV peak to peak at every corner
+against 2 mV, so the pump current still needs cutting.
+
 **Duty cycle and clk/clkb skew (open).** The converter gives 47.2 % at ss_cold, and clkb misses clk's falling edge by
 up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
 
