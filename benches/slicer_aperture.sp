@@ -9,7 +9,8 @@
 * input common mode, the CTLE's output common mode at the corner
 .param cm = 1.35
 
-* Each 1 ns cycle the differential input steps from -50 mV to +50 mV, once, at a time that moves 4 ps later each
+* Each 1 ns cycle the differential input steps from 50 mV below the slicer's threshold to 50 mV above it, once,
+* at a time that moves 4 ps later each
 * cycle, from 60 ps before the clock source's edge to 180 ps after it (61 cycles). It falls back to -50 mV half a
 * period after the edge, once the decision is held. A step that arrives before the slicer samples gives a 1, a
 * later one a 0; the runner reads the input's zero crossing at the slicer pins and the clock's half-supply
@@ -19,6 +20,7 @@
 .param offset_step_ps = 4
 .param cycles = 61
 .param swing = 25m
+.param threshold_mv = 0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -28,7 +30,7 @@ vcm cmsrc 0 {cm}
 * ncycle holds the cycle's number as a voltage, nlocal the time from its clock source edge in ps
 bcycle ncycle 0 v = floor((time - first_ns * 1n + 0.5n) / 1n)
 blocal nlocal 0 v = (time - first_ns * 1n - v(ncycle) * 1n) * 1e12
-bdata sd cmsrc v = (v(ncycle) >= 0 && v(ncycle) < cycles && v(nlocal) >= offset0_ps + offset_step_ps * v(ncycle)) ? swing : -swing
+bdata sd cmsrc v = threshold_mv * 0.5m + ((v(ncycle) >= 0 && v(ncycle) < cycles && v(nlocal) >= offset0_ps + offset_step_ps * v(ncycle)) ? swing : -swing)
 esp sp cmsrc sd cmsrc 1
 esn sn cmsrc sd cmsrc -1
 rsp sp inp 500 $ CTLE output resistance

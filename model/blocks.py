@@ -379,10 +379,10 @@ def crossings(t, v, level, rising=True):
     return t[turns] + (level - v[turns]) / (v[turns + 1] - v[turns]) * (t[turns + 1] - t[turns])
 
 
-def aperture_from_steps(t_ns, q, vin, vclk, vdd):
+def aperture_from_steps(t_ns, q, vin, vclk, vdd, threshold_mv=0.0):
     """Sampling instant after the clock's half-supply crossing, in ps, from the aperture bench's steps.
 
-    In cycle k the input crosses zero at the slicer pins a little later than in cycle k - 1. The slicer decides 1
+    In cycle k the input crosses the slicer's threshold at its pins a little later than in cycle k - 1. The slicer decides 1
     while the crossing comes before the instant at which it samples, and 0 once it comes after. The instant is
     taken half way between the last crossing decided 1 and the first decided 0, each against its own clock edge.
     """
@@ -391,7 +391,7 @@ def aperture_from_steps(t_ns, q, vin, vclk, vdd):
         source_edge = APERTURE_FIRST_NS + k
         window = (t_ns >= source_edge - 0.5) & (t_ns < source_edge + 0.5)
         edges = crossings(t_ns[window], vclk[window], vdd / 2)
-        steps = crossings(t_ns[window], vin[window], 0.0)
+        steps = crossings(t_ns[window], vin[window], threshold_mv * 1e-3)
         if edges.size != 1 or steps.size != 1:
             raise ValueError(f"aperture bench cycle {k}: {edges.size} clock edges and {steps.size} input steps, "
                              "one of each expected")
@@ -405,8 +405,12 @@ def aperture_from_steps(t_ns, q, vin, vclk, vdd):
     return float(0.5 * (delays[flips[0]] + delays[flips[0] + 1]))
 
 
-def slicer_aperture(folder, header, netlist, cells, cm_v, vdd, benches=BENCHES):
-    """Run the aperture bench once and return the slicer's sampling instant after its clock edge, in ps."""
+def slicer_aperture(folder, header, netlist, cells, cm_v, vdd, threshold_mv=0.0, benches=BENCHES):
+    """Run the aperture bench once and return the slicer's sampling instant after its clock edge, in ps.
+
+    The input steps about the slicer's own threshold (its untrimmed offset), so that a slicer far off zero is
+    still measured.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = bench_deck(Path(benches) / "slicer_aperture.sp", folder, header, netlist, cells)
@@ -414,11 +418,16 @@ def slicer_aperture(folder, header, netlist, cells, cm_v, vdd, benches=BENCHES):
     default = ".param cm = 1.35"
     if text.count(default) != 1:
         raise ValueError(f"{deck} holds no single line '{default}' to set the common mode")
-    deck.write_text(text.replace(default, f".param cm = {cm_v:.4f}"))
+    text = text.replace(default, f".param cm = {cm_v:.4f}")
+    level = ".param threshold_mv = 0"
+    if text.count(level) != 1:
+        raise ValueError(f"{deck} holds no single line '{level}' to set the threshold")
+    deck.write_text(text.replace(level, f".param threshold_mv = {threshold_mv:.3f}"))
     run_ngspice(deck, folder)
     data = read_columns(folder / "slicer_aperture.dat", 4, 10000)
-    aperture = aperture_from_steps(data[:, 0] * 1e9, data[:, 1], data[:, 2], data[:, 3], vdd)
-    progress(f"slicer aperture bench at {cm_v:.3f} V: samples {aperture:.1f} ps after the clock edge at its pin")
+    aperture = aperture_from_steps(data[:, 0] * 1e9, data[:, 1], data[:, 2], data[:, 3], vdd, threshold_mv)
+    progress(f"slicer aperture bench at {cm_v:.3f} V about a threshold of {threshold_mv:.2f} mV: samples "
+             f"{aperture:.1f} ps after the clock edge at its pin")
     return aperture
 
 
@@ -440,7 +449,8 @@ def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=6):
     slicer = run_block("slicer", "slicer.sp", SLICER_FIGURES, run_dir, header, netlist, cells)
     dac = run_block("dac", "dac.sp", DAC_FIGURES, run_dir, header, netlist, cells)
     sigma = offset_sigma(run_dir, header, netlist, cells, mismatch_samples, cm_v, supply_of(header))
-    aperture = slicer_aperture(run_dir / "aperture", header, netlist, cells, cm_v, supply_of(header))
+    aperture = slicer_aperture(run_dir / "aperture", header, netlist, cells, cm_v, supply_of(header),
+                               slicer["offset_untrimmed_mv"])
     noise = total_noise(ctle_noise)
     progress(f"assumed random jitter {JITTER_PS_RMS} ps rms")
     run = f"block benches at {corner}, {run_dir}"

@@ -245,6 +245,16 @@ def test_aperture_of_an_ideal_slicer(instant_ps):
     assert blocks.aperture_from_steps(t, q, vin, vclk, 1.8) == pytest.approx(instant_ps, abs=2.5)
 
 
+def test_aperture_about_a_threshold_off_zero():
+    import model.blocks as blocks
+
+    t, q, vin, vclk = aperture_steps(33.0)
+    shifted = vin - 0.06
+    assert blocks.aperture_from_steps(t, q, shifted, vclk, 1.8, threshold_mv=-60.0) == pytest.approx(33.0, abs=2.5)
+    with pytest.raises(ValueError):
+        blocks.aperture_from_steps(t, q, shifted, vclk, 1.8)
+
+
 def test_aperture_beyond_the_steps_fails():
     import model.blocks as blocks
 
