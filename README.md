@@ -33,31 +33,34 @@ the corner and then runs the transistor lane at the codes that the logic found.
 
 Every lane, CTLE, slicer and clock figure below comes from a schematic simulation in ngspice (no layout has
 been drawn). Training, timing margin and model agreement come from the model with the logic. All figures come
-from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 0e317b1, except the DAC's (from
-`signoff sim ... dac` on commit cfdfc55, since no row reads that bench) and the slicer's clock to output (from
-its bench's log in the same run). The clock, ctle and DAC benches of that run, and the DLL lock run that
-presets the lane, ran with device bypass on. Rerun with it off by `signoff sim` on the commit after 6455142,
-they gave the same figures to the digits shown, and the DLL's preset the same 1.0092 V at tt. The lane runs at lane 0's trained codes and counts the 127 PRBS7 symbols (254
-bits) of one transistor run, which proves no low error rate. At ss_cold the lane made 3 errors at the trained
-delay code 6 and none in a rerun at code 5 (`doc/failures.md`). Figures in bold miss their limit and stand in
-`signoff/pending`. The energy counts the transmit, receive and clock supplies of the IP, and leaves out the
-charge that the bench's 1 GHz transmit clock source puts into the clock inputs of the divider, serialisers and
-muxes.
+from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit dbb7c3a (HOME empty), except the
+DAC's (from `signoff sim ... dac` on commit cfdfc55, since no row reads that bench) and the slicer's clock to
+output (from its bench's log in the CI run of 0e317b1); no circuit that those two benches simulate has changed
+since. The lane runs at lane 0's trained codes and counts the 127 PRBS7 symbols (254 bits) of one transistor
+run, which proves no low error rate. The slicers sample their input 43 to 64 ps after the clock's edge (the
+aperture bench at each corner), and training on the model takes that into account, so at every corner the lane
+samples within 0.13 UI of the eye's best phase. Figures in bold miss their limit. Those of required rows stand in
+`signoff/pending`, and the timing margin is a stretch row. At ss_cold the model's eye is still open at delay
+code 0, so training centres between code 0 and the late edge and chooses code 4, where the model estimates
+0.159 UI of margin; at code 0 it estimates 0.331 UI (`doc/failures.md`).
+The energy counts the transmit, receive and clock supplies of the IP, and leaves out the charge that the bench's
+1 GHz transmit clock source puts into the clock inputs of the divider, serialisers and muxes.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors over 254 bits | 0 | 0 | **3** | 0 | 0 | lane |
-| Eye height, worst of three (mV) | 103.8 | 100.9 | 109.9 | 94.0 | at least 70 (slow corners) | lane |
-| Opening about the trained thresholds at the clock (mV) | 93.8 | 95.4 | 94.2 | 77.8 | reported | lane |
-| Eye width, worst of three (UI) | 0.812 | 0.744 | 0.788 | 0.832 | at least 0.35 (slow corners) | lane |
-| Latency, worst symbol (ps) | 406.1 | 550.9 | 575.8 | 320.6 | at most 750 (slow corners) | lane |
-| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | 16.38 | at most 30 at tt, stretch 15 | lane |
-| Inner-eye opening, peak distortion against transistors (%) | 2.35 | 6.24 | 4.98 | 5.51 | at most 20 | lane |
-| Lane bench CPU time, model and training included (s) | **1172** | **1019** | **1083** | **1976** | 600 budgeted | lane |
-| Training of 8 lanes (µs) | 115.5 | 94.1 | 94.9 | 119.2 | at most 200 | model |
+| PRBS7 bit errors over 254 bits | 0 | 0 | 0 | 0 | 0 | lane |
+| Eye height, worst of three (mV) | 103.8 | 113.3 | 110.1 | 96.6 | at least 70 (slow corners) | lane |
+| Opening about the trained thresholds where the slicers sample (mV) | 94.3 | 104.7 | 89.3 | 81.6 | reported | lane |
+| Eye width, worst of three (UI) | 0.812 | 0.812 | 0.800 | 0.824 | at least 0.35 (slow corners) | lane |
+| Latency, worst symbol (ps) | 406.1 | 528.7 | 533.2 | 306.5 | at most 750 (slow corners) | lane |
+| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | 16.39 | at most 30 at tt, stretch 15 | lane |
+| Energy by supply, transmit / receive / clock (pJ/bit) | 6.01 / 2.28 / 5.38 | 4.87 / 1.91 / 4.83 | 4.88 / 1.85 / 4.47 | 7.53 / 2.73 / 6.13 | | lane |
+| Inner-eye opening, peak distortion against transistors (%) | 3.37 | 4.52 | 7.32 | 4.01 | at most 20 | lane |
+| Lane bench CPU time, model and training included (s) | **624** | **610** | **618** | **1302** | 600 budgeted | lane |
+| Training of 8 lanes (µs) | 108.0 | 96.5 | 118.7 | 126.1 | at most 200 | model |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model |
-| Timing margin at an estimated BER of 1e-12 (UI) | 0.365 | 0.308 | 0.197 | 0.303 | stretch 0.2 | model |
-| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 0, 18, 7 | 1, 19, 6 | 2, 16, 8 | | model |
+| Timing margin at an estimated BER of 1e-12 (UI) | 0.343 | 0.210 | **0.159** | 0.350 | stretch 0.2 | model |
+| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 1, 19, 6 | 1, 18, 4 | 2, 16, 7 | | model |
 | CTLE boost at the top code (dB) | 8.68 | 9.82 | 10.27 | 6.89 | at least 6 (slow corners) | ctle |
 | CTLE boost at code 0 (dB) | 0.68 | 1.11 | 1.06 | 0.37 | at most 2 (slow corners) | ctle |
 | CTLE zero at the top code (MHz) | 328 | 248 | 267 | 448 | near 330, reported | ctle |
@@ -74,8 +77,10 @@ muxes.
 | Mid-code sampling phase error, worse of clk and clkb (UI) | 0.028 | **0.153** | **0.291** | **0.109** | at most 0.1 | clock |
 
 The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes on the
-written typical-corner case (`tests/cases/model_tt.json`), and all 11 pass in the same CI run. The reset bench
-checks 801 output bits with none unknown. `make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells.
+written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 377 CPU seconds in the same CI
+run. Ten pass, and start_outside_eye misses its judge by one code of VT window (`doc/logic.md`), so
+`logic_failures` is 1 and stands in `signoff/pending`. The reset bench checks 801 output bits with none unknown.
+`make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells. That CI run took 1660 s on 8 cores.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every

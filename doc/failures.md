@@ -203,7 +203,8 @@ Figures in this section come from the lane bench (benches/lane.py), in developme
 sign-off tool writes, expansion takes about 10 s. The lane bench also runs the block benches, the model and
 training, and sends the three worst-case patterns after the PRBS. With the logic under Verilator and the shorter
 offset ramp it took 940, 899 and 1793 CPU seconds at tt, ss_hot and ff_cold (signoff sim of the lane bench on
-a15e800, three corners at once), against 10 CPU-minutes. The transistor lane's transient alone took 512 to 635
+a15e800, three corners at once, beside other runs) and 624, 610, 618 and 1302 at tt, ss_hot, ss_cold and ff_cold in
+the CI run of dbb7c3a, against 10 CPU-minutes. The transistor lane's transient alone took 512 to 635
 CPU seconds at tt and the slow corners and 1451 at ff_cold. At ss_cold it needs 6293 time points and 4.2 Newton
 iterations a point, at ff_cold 7700 points and 10.2 iterations a point, and 80 % of the time is device
 evaluation. Three changes to the transient were tried on copies of those decks and none was kept:
@@ -272,6 +273,13 @@ were never searched again, so every lane kept boost 5 with a 9-code VT window, a
 the transmitter starts on time (case transmitter_late). The eye search now starts only once a whole point sees
 both zero slicers' PRBS streams error-free, stepping the boost code while it waits, under its own time-out
 (TIMEOUT_STREAM). The case now trains every lane at boost 1 with a window of 12 to 13 codes.
+
+**Delay centred late where the eye reaches past code 0 (open, a stretch row).** At ss_cold the clock's code 0
+samples 0.06 UI after the model's eye centre, so the eye is still open at the first delay code. The delay
+bisection then takes code 0 as the early edge and centres between it and the late edge, and lane 0 runs at code
+4, 0.25 UI after the centre, where the model's timing margin at 1e-12 is 0.159 UI against 0.331 UI at code 0
+(model on the CI run's ss_cold parameters, dbb7c3a). The transistor lane is error-free at code 4. Centring on the
+late edge less a stated half-width, where the early edge is out of reach, would recover the margin.
 
 **Register writes right after reset are lost.** A write while the internal reset synchroniser still holds is
 dropped. The logic bench waits 200 ns after reset before its first write.
