@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import bench_deck, corner_header, figures, run_ngspice  # noqa: E402
+from model.blocks import bench_deck, corner_header, figures, run_ngspice, set_params  # noqa: E402
 
 BENCH = ROOT / "benches" / "dll_startup.sp"
 RUNS = ROOT / "build" / "runs" / "dll_startup"
@@ -86,12 +86,10 @@ def prepare(run, runs):
     folder.mkdir(parents=True)
     header = corner_header(run.corner, folder)
     deck = bench_deck(BENCH, folder, header, None)
-    text = deck.read_text()
-    for name, value in (("reset_ns", run.reset_ns), ("late_start", run.late_start)):
-        text, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise SystemExit(f"dll_startup: {BENCH.name} must set .param {name} exactly once, found {count}")
-    deck.write_text(text)
+    try:
+        set_params(deck, {"reset_ns": run.reset_ns, "late_start": run.late_start})
+    except ValueError as error:
+        raise SystemExit(f"dll_startup: {error}") from None
     return deck
 
 

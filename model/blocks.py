@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import waves
+
 from .params import BOOST_CODES, PHASE_CODES, CornerParams, save_case
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,6 +67,19 @@ def bench_deck(bench, directory, header, netlist, cells=()):
         lines.append(line)
     deck = Path(directory) / Path(bench).name
     deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def set_params(deck, values):
+    """Set each `.param NAME = value` line of a run copy of a deck, which must hold exactly one for each name."""
+    deck = Path(deck)
+    text = deck.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param {re.escape(name)} = \S+$", f".param {name} = {value}", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"{deck} must set .param {name} exactly once, found {count}")
+    deck.write_text(text)
     return deck
 
 
@@ -342,11 +357,7 @@ def slicer_threshold(folder, header, netlist, cells, cm_v, vdd, benches=BENCHES)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = bench_deck(Path(benches) / "slicer_offset.sp", folder, header, netlist, cells)
-    text = deck.read_text()
-    default = ".param cm = 1.35"
-    if text.count(default) != 1:
-        raise ValueError(f"{deck} holds no single line '{default}' to set the common mode")
-    deck.write_text(text.replace(default, f".param cm = {cm_v:.4f}"))
+    set_params(deck, {"cm": f"{cm_v:.4f}"})
     run_ngspice(deck, folder)
     data = read_columns(folder / "slicer_ramp.dat", 2, 1000)
     return ramp_threshold(data[:, 0] * 1e9, data[:, 1], vdd)
@@ -372,13 +383,6 @@ APERTURE_FIRST_NS = 1.2
 APERTURE_CYCLES = 61
 
 
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level, rising or falling, by linear interpolation."""
-    above = v >= level
-    turns = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
-    return t[turns] + (level - v[turns]) / (v[turns + 1] - v[turns]) * (t[turns + 1] - t[turns])
-
-
 def aperture_from_steps(t_ns, q, vin, vclk, vdd, threshold_mv=0.0):
     """Sampling instant after the clock's half-supply crossing, in ps, from the aperture bench's steps.
 
@@ -390,8 +394,8 @@ def aperture_from_steps(t_ns, q, vin, vclk, vdd, threshold_mv=0.0):
     for k in range(APERTURE_CYCLES):
         source_edge = APERTURE_FIRST_NS + k
         window = (t_ns >= source_edge - 0.5) & (t_ns < source_edge + 0.5)
-        edges = crossings(t_ns[window], vclk[window], vdd / 2)
-        steps = crossings(t_ns[window], vin[window], threshold_mv * 1e-3)
+        edges = waves.crossings(t_ns[window], vclk[window], vdd / 2, "rise")
+        steps = waves.crossings(t_ns[window], vin[window], threshold_mv * 1e-3, "rise")
         if edges.size != 1 or steps.size != 1:
             raise ValueError(f"aperture bench cycle {k}: {edges.size} clock edges and {steps.size} input steps, "
                              "one of each expected")
@@ -414,15 +418,7 @@ def slicer_aperture(folder, header, netlist, cells, cm_v, vdd, threshold_mv=0.0,
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = bench_deck(Path(benches) / "slicer_aperture.sp", folder, header, netlist, cells)
-    text = deck.read_text()
-    default = ".param cm = 1.35"
-    if text.count(default) != 1:
-        raise ValueError(f"{deck} holds no single line '{default}' to set the common mode")
-    text = text.replace(default, f".param cm = {cm_v:.4f}")
-    level = ".param threshold_mv = 0"
-    if text.count(level) != 1:
-        raise ValueError(f"{deck} holds no single line '{level}' to set the threshold")
-    deck.write_text(text.replace(level, f".param threshold_mv = {threshold_mv:.3f}"))
+    set_params(deck, {"cm": f"{cm_v:.4f}", "threshold_mv": f"{threshold_mv:.3f}"})
     run_ngspice(deck, folder)
     data = read_columns(folder / "slicer_aperture.dat", 4, 10000)
     aperture = aperture_from_steps(data[:, 0] * 1e9, data[:, 1], data[:, 2], data[:, 3], vdd, threshold_mv)

@@ -269,3 +269,15 @@ def test_sampling_instant_moves_with_the_aperture():
     early = make_params(aperture_ps=0.0)
     late = make_params(aperture_ps=37.0)
     assert sample_time_ps(late, 0, 8) - sample_time_ps(early, 0, 8) == pytest.approx(37.0)
+
+
+def test_set_params_replaces_each_named_line_once(tmp_path):
+    from model.blocks import set_params
+
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.param cm = 1.35\n.param release_ns = {reset_ns + 0.05}\n.param reset_ns = 160\n")
+    set_params(deck, {"cm": "1.2800", "reset_ns": 80})
+    assert deck.read_text().splitlines()[1:] == [".param cm = 1.2800", ".param release_ns = {reset_ns + 0.05}",
+                                                  ".param reset_ns = 80"]
+    with pytest.raises(ValueError):
+        set_params(deck, {"threshold_mv": 0})
