@@ -149,7 +149,7 @@ the delay that an alignment search finds. It then measures:
 |---|---|---|
 | `msb_even[3:0]`, `msb_odd[3:0]`, `lsb_even[3:0]`, `lsb_odd[3:0]` | in | Transmit word, loaded every 4 ns |
 | `ck`, `ckb` | in | 1 GHz transmit clock |
-| `rst_tx`, `rst_rx` | in | Resets, active high. Hold `rst_rx` high for at least 160 ns once `vdd_ck` is up, because it also charges the DLL's loop capacitor from 0 V to where the replica switches (80 ns locks at ss_cold and 40 ns does not, `make dll-startup`) |
+| `rst_tx`, `rst_rx` | in | Resets, active high. Hold `rst_rx` high for at least 160 ns once `vdd_ck` is up, because it also charges the DLL's loop capacitor from 0 V to where the replica switches (80 ns locks at ss_cold and 40 ns does not, schematic, `make dll-startup` on 349a369) |
 | `bst[2:0]` | in | CTLE boost code |
 | `vt[5:0]` | in | Threshold DAC code, 6.3 mV a step |
 | `delay[3:0]` | in | Forwarded-clock delay trim |

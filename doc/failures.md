@@ -207,7 +207,8 @@ a15e800, three corners at once, beside other runs) and 649, 587, 650 and 1257 at
 the CI run of 370d9fe, against 10 CPU-minutes. The transistor lane's transient alone took 512 to 635
 CPU seconds at tt and the slow corners and 1451 at ff_cold. At ss_cold it needs 6293 time points and 4.2 Newton
 iterations a point, at ff_cold 7700 points and 10.2 iterations a point, and 80 % of the time is device
-evaluation. Three changes to the transient were tried on copies of those decks and none was kept:
+evaluation. Three changes to the transient were tried on copies of the lane decks of those runs (ss_cold from 7c1f2cb,
+ff_cold from a15e800, schematic) and none was kept:
 abstol raised from 1e-9 to 1e-6 A left the iterations unchanged at ss_cold (26664 against 26741); a 40 ps
 maximum step in place of 20 ps cut the time points to 4243 and the iterations by 19 %, but moved the opening at
 the clock from 90 to 47 mV and the model agreement from 7.2 to 18.9 % at ss_cold, so the 20 ps cap holds the
@@ -246,8 +247,8 @@ from 92 to 97 mV (lane runs on 97e8597). The StrongARM integrates its input for 
 its effective sampling point lies later than the edge. The model took the sampling phase at the clock edge, so
 training centred the delay late. A new bench, `benches/slicer_aperture.sp`, steps the slicer's input across zero
 4 ps later each cycle and reads where its decision turns: the slicer samples 49.6 ps after the clock's
-half-supply crossing at its pin at tt, 60.2 ps at ss_cold at the CTLE's common mode there (model bench runs of
-this session). The model adds that delay to the sampling instant. Training at ss_cold then chose delay 4, and
+half-supply crossing at its pin at tt, 60.2 ps at ss_cold at the CTLE's common mode there (the aperture bench
+inside signoff sim of the lane bench, schematic, on a15e800 at tt and 7c1f2cb at ss_cold). The model adds that delay to the sampling instant. Training at ss_cold then chose delay 4, and
 the lane there made no error in 254 bits (signoff sim of the lane bench at ss_cold, commit 7c1f2cb).
 
 ## Logic
@@ -301,10 +302,11 @@ a sigma of 8 to 10 mV.
 
 **Logic bench CPU time (fixed).** Under Icarus the logic bench took 2776 CPU seconds for its 11 cases (CI run of
 0e317b1), and training 8 lanes inside each model and lane bench about 176 CPU seconds, most of it in Icarus:
-one lane trained in 28 CPU seconds, eight in 176, while the lane model itself takes 88 µs a word. Verilator runs
+one lane trained in 28 CPU seconds, eight in 176 (benches/logic/train.py on tests/cases/model_tt.json, model,
+commit 7c1f2cb), while the lane model itself takes 88 µs a word. Verilator runs
 the same RTL and bench (one cast in the bench's clock plan rewritten, which Verilator 5.046 could not compile)
 with identical codes, windows and training times, in 54 CPU seconds of build and about 45 a case: 521 CPU
-seconds for the 11 cases. The reset bench stays on Icarus for its unknown values.
+seconds for the 11 cases (logic bench on the model, tree of a15e800). The reset bench stays on Icarus for its unknown values.
 
 **Start point outside the eye judged against a noisy reference (open, a listed miss).** With the slicer's
 aperture in the model case, the start_outside_eye case of the logic bench trains every lane at the same codes as

@@ -265,7 +265,7 @@ RTL before it. Most of them are the zero slicers' quarter-stream checkers and th
 counts before, so synthesis had removed them.
 
 The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt (with the slicer's
-aperture delay of 49.6 ps in the sampling instant) under Verilator, all 11 cases in one run,
+aperture delay of 49.6 ps in the sampling instant) under Verilator on the tree of a15e800, all 11 cases in one run,
 `python3 benches/logic.py --dir /tmp/iw/logic_vl2` (521 CPU seconds, 171 s on 4 cases at once). The bench
 passes the `sel` pins to the model as `Codes.select`. Ten cases passed and start_outside_eye failed its judge.
 The same two cases under Icarus (`IWASHI_LOGIC_SIM=icarus`, `--only start_outside_eye normal_start`) gave the
