@@ -65,7 +65,7 @@ test or run that covers it, and its state in this release.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Partly fixed. The logic now runs under Verilator, and the logic bench takes 422 CPU seconds (2776 under Icarus). The lane bench takes 587 to 650 CPU seconds at tt and the slow corners and 1257 at ff_cold with the block benches, model and training, and CI took 1662 s on 8 cores (CI run of 370d9fe). Three changes to the lane's transient were tried and not kept (doc/failures.md). CI prints each bench's CPU time. The lane's budget is pending.
+     - Partly fixed. The logic now runs under Verilator, and the logic bench takes 326 CPU seconds (2776 under Icarus). The lane bench takes 532 to 575 CPU seconds at tt and the slow corners and 1342 at ff_cold with the block benches, model and training, and CI took 1904 s on 8 cores (CI run of e14dc21; 1660 and 1662 s in the two runs before). Three changes to the lane's transient were tried and not kept (doc/failures.md). CI prints each bench's CPU time. The lane's budget is pending.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin

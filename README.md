@@ -33,7 +33,7 @@ the corner and then runs the transistor lane at the codes that the logic found.
 
 Every lane, CTLE, slicer and clock figure below comes from a schematic simulation in ngspice (no layout has
 been drawn). Training, timing margin and model agreement come from the model with the logic. All figures come
-from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 370d9fe (HOME empty), except the
+from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit e14dc21 (HOME empty), except the
 DAC's (from `signoff sim ... dac` on commit cfdfc55, since no row reads that bench) and the slicer's clock to
 output (from its bench's log in the CI run of 0e317b1); no circuit that those two benches simulate has changed
 since. The lane runs at lane 0's trained codes and counts the 127 PRBS7 symbols (254 bits) of one transistor
@@ -56,7 +56,7 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | 16.39 | at most 30 at tt, stretch 15 | lane |
 | Energy by supply, transmit / receive / clock (pJ/bit) | 6.01 / 2.28 / 5.38 | 4.87 / 1.91 / 4.83 | 4.88 / 1.85 / 4.47 | 7.53 / 2.73 / 6.13 | | lane |
 | Inner-eye opening, peak distortion against transistors (%) | 3.37 | 4.52 | 7.32 | 4.01 | at most 20 | lane |
-| Lane bench CPU time, model and training included (s) | **649** | 587 | **650** | **1257** | 600 budgeted | lane |
+| Lane bench CPU time, model and training included (s) | 575 | 532 | 565 | **1342** | 600 budgeted | lane |
 | Training of 8 lanes (µs) | 108.0 | 96.5 | 118.7 | 126.1 | at most 200 | model |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model |
 | Timing margin at an estimated BER of 1e-12 (UI) | 0.343 | 0.210 | **0.159** | 0.350 | stretch 0.2 | model |
@@ -77,10 +77,11 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | Mid-code sampling phase error, worse of clk and clkb (UI) | 0.028 | **0.153** | **0.291** | **0.109** | at most 0.1 | clock |
 
 The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes on the
-written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 422 CPU seconds in the same CI
+written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 326 CPU seconds in the same CI
 run. Ten pass, and start_outside_eye misses its judge by one code of VT window (`doc/logic.md`), so
 `logic_failures` is 1 and stands in `signoff/pending`. The reset bench checks 801 output bits with none unknown.
-`make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells. That CI run took 1662 s on 8 cores, and its three faults were caught.
+`make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells. That CI run took 1904 s on 8 cores, over the 30 minutes aimed for (1660 and 1662 s in the two runs before it), and
+its three faults were caught.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every

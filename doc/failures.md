@@ -203,8 +203,8 @@ Figures in this section come from the lane bench (benches/lane.py), in developme
 sign-off tool writes, expansion takes about 10 s. The lane bench also runs the block benches, the model and
 training, and sends the three worst-case patterns after the PRBS. With the logic under Verilator and the shorter
 offset ramp it took 940, 899 and 1793 CPU seconds at tt, ss_hot and ff_cold (signoff sim of the lane bench on
-a15e800, three corners at once, beside other runs) and 649, 587, 650 and 1257 at tt, ss_hot, ss_cold and ff_cold in
-the CI run of 370d9fe, against 10 CPU-minutes. The transistor lane's transient alone took 512 to 635
+a15e800, three corners at once, beside other runs) and 575, 532, 565 and 1342 at tt, ss_hot, ss_cold and ff_cold in
+the CI run of e14dc21 (649, 587, 650 and 1257 in that of 370d9fe), against 10 CPU-minutes. The transistor lane's transient alone took 512 to 635
 CPU seconds at tt and the slow corners and 1451 at ff_cold. At ss_cold it needs 6293 time points and 4.2 Newton
 iterations a point, at ff_cold 7700 points and 10.2 iterations a point, and 80 % of the time is device
 evaluation. Three changes to the transient were tried on copies of the lane decks of those runs (ss_cold from 7c1f2cb,
