@@ -3,10 +3,11 @@
 CORNER ?= tt
 VIEW ?= transistor
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 RUNS := build/runs
 
-.PHONY: all lane test sizing channel ctle dac clock dll-startup signoff ci budget slicer-mc train ctle-gds datasheet sweep clean rtl reset rtl-test replay
+.PHONY: all lane test sizing channel ctle dac clock dll-startup signoff ci budget slicer-mc train ctle-gds ctle-plot datasheet sweep clean rtl reset rtl-test replay
 
 all: test lane
 
@@ -109,8 +110,17 @@ train:
 	mkdir -p $(RUNS)/train-$(CORNER)
 	$(PYTHON) benches/logic/train.py --case $(TRAIN_CASE) --dir $(RUNS)/train-$(CORNER) --plot doc/training_trace.png
 
+# Draw the CTLE, then check and extract it; the lane benches simulate this extraction
+ctle-gds:
+	$(PYTHON) layout/ctle.py --out build/gds/ctle.gds
+	$(SIGNOFF) run signoff/ctle.toml --only drc,lvs,pex
+
+# Plot the drawn CTLE with the figures of its last signoff run
+ctle-plot:
+	$(PYTHON_EXE) layout/plot.py --gds build/gds/ctle.gds --report build/signoff/ctle/report.json --out doc/ctle_layout.png
+
 # Parts not built yet
-slicer-mc ctle-gds datasheet sweep:
+slicer-mc datasheet sweep:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -43,8 +43,8 @@ xsw0 bank0p bst0 bank0n vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.1 as=1.1 p
 xcb1p srcp bank1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, bit 1 adds 100 fF
 xcb1n srcn bank1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcb1p
 xsw1 bank1p bst1 bank1n vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.2 as=2.2 pd=15.78 ps=15.78 $ twice xsw0
-xcb2p srcp bank2p sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ 403 fF, bit 2 adds 202 fF
-xcb2n srcn bank2n sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ matches xcb2p
+xcb2p srcp bank2p sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 $ 350 fF, bit 2 adds 175 fF, short of binary to make room for the drawn bank's plate coupling under the degeneration pole
+xcb2n srcn bank2n sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 $ matches xcb2p
 xsw2 bank2p bst2 bank2n vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.15 ad=4.41 as=4.41 pd=30.98 ps=30.98 $ twice xsw1
 
 * bank plate bleeders
@@ -55,12 +55,6 @@ xbleed1p bank1p vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xbleed0p
 xbleed1n bank1n vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xbleed0p
 xbleed2p bank2p vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xbleed0p
 xbleed2n bank2n vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xbleed0p
-
-* wiring
-cwgatep gatep vss 5f $ switch to pair gate
-cwgaten gaten vss 5f $ matches cwgatep
-cwsrcp srcp vss 10f $ pair, tail and bank on the source node
-cwsrcn srcn vss 10f $ matches cwsrcp
 
 * divider balance
 * The input divider's upper capacitor was sized with a larger pair's gate behind the switches. These make up the
