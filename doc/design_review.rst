@@ -77,7 +77,7 @@ test or run that covers it, and its state in this release.
      - Leaves a check unjudged
      - The drawn CTLE gets its own configuration of kind analog.
      - layout fault on that configuration
-     - Open. The CTLE is not drawn yet. Pending.
+     - Fixed. The CTLE is drawn by layout/ctle.py and signed off by signoff/ctle.toml (kind analog): no DRC error in Magic or KLayout, LVS matches 35 devices and 12 ports, the locked boost row is met on the extraction at both slow corners, and the layout fault (bank switch drains left open) fails LVS. Every lane, ctle and model bench of signoff/iwashi.toml simulates the extraction.
    * - C1
      - A PRBS cannot fix the word boundary. PRBS7 word N+24 equals word N seen three symbols late, so every barrel shift passes and user words arrive split across two transmitted words.
      - Blocks data transfer

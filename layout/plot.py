@@ -27,17 +27,32 @@ def main():
     if drawn is None:
         raise SystemExit(f"{args.report} does not name {args.gds}")
 
+    # Caption the drawing with the run's figures
+    layout = db.Layout()
+    layout.read(args.gds)
+    top = layout.top_cell()
+    box = top.dbbox()
+    caption = layout.layer(255, 0)
+    text = f"ctle  {box.width():.1f} x {box.height():.1f} um  area {area:.0f} um2  extracted wiring {wiring:.1f} fF"
+    top.shapes(caption).insert(db.DText(text, db.DTrans(box.left, box.top + 1.5), 2.0, 0))
+
     # Render every drawn layer with the kit's colours
     view = lay.LayoutView()
-    view.load_layout(args.gds, True)
+    view.show_layout(layout, False)
     properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     view.load_layer_props(str(properties))
+    view.add_missing_layers()
     view.max_hier()
-    view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.save_image_with_options(args.out, 900, 1300, 0, 0, 0, db.DBox(), False)
+    view.set_config("apply-text-trans", "true")
+    view.set_config("default-text-size", "0.6")
+    for layer in view.each_layer():
+        if layer.source_layer == 255:
+            layer.fill_color = layer.frame_color = 0x000000
+    view.zoom_box(db.DBox(box.left - 1, box.bottom - 1, box.right + 1, box.top + 5))
+    view.save_image_with_options(args.out, 800, 1250, 0, 0, 0, db.DBox(), False)
 
     print(f"wrote {args.out}: area {area:.0f} um2, extracted wiring {wiring:.1f} fF, layout sha256 {drawn[:12]}")
 

@@ -106,6 +106,44 @@ and a longer, wider amplifier keep it within 2.3 mV.
 **vcm_ref low at sf (fixed).** The vcm_ref buffer's input pair was starved at sf, and vcm_ref ran 4 to 7 mV under
 the CTLE's output common mode. It now follows within 0.5 mV at every corner and crossing.
 
+## CTLE layout
+
+Figures in this section come from Magic's full DRC run on the GDS of `layout/ctle.py` while it was drawn, from
+`signoff run signoff/ctle.toml` (KLayout DRC, LVS and extraction) and from `signoff sim signoff/ctle.toml ctle`
+on the extracted netlist, all on the way to commit cc36a81.
+
+**Contacts off the 5 nm grid (fixed).** Contact rows centred on a device snapped each corner on its own, so some
+contacts came out 0.165 or 0.175 um wide (licon.1, licon.2, mcon.2). The script now snaps a row's origin and
+steps by the pitch.
+
+**Gate contacts too close to p diffusion (fixed).** The gate bar's contacts sat 0.23 um above the pfets'
+diffusion against 0.235 um (licon.9 with psdm.5a). The bar moved up by 10 nm on every device.
+
+**MIM plates too close to the next capacitor (fixed).** With 1.5 um between the bank's capm edges, each bottom
+plate's 0.2 um margin came 1.3 um from the next capm against 1.34 um (capm.11), and the divider balance
+capacitors' top-plate vias sat 0.65 um from their own capm. The bank rows are 1.8 um apart, and those vias moved
+1.45 um above the capm.
+
+**Two via2 merged into one (fixed).** The degeneration resistor's riser and the pair's source riser on the same
+net overlapped, which KLayout reads as one via2 longer than 0.2 um (via2.1a_b; Magic passed it). The riser moved
+to the pair's drain column, where no source riser runs.
+
+**Extraction pulled the degeneration pole under 1.5 GHz (fixed).** On the first extraction the source nodes
+carried 77 fF each against the 10 fF estimated in the schematic: 33 fF of met4-to-bank-plate coupling, 16 fF to
+ground, and 16 fF to the opposite drain where the pair's source and drain met2 ran side by side over the whole
+finger. The degeneration pole fell from 1.56 to 1.447 GHz at ss_hot (limit 1.5), and the output pole from 2.33 to
+2.05 GHz. The source and drain met2 now leave the pair at opposite ends (the source-drain coupling fell to
+10 fF), and bank bit 2 was cut from 202 to 175 fF (13.2 um plates) to make room for the plate coupling. On the
+extraction the pole is then 1.554 GHz at ss_hot and the output pole 2.115 GHz, and the top-code boost is
+9.67 dB.
+
+**A schematic fault no longer reached the simulation (fixed).** The circuit fault that gave the degeneration
+resistor the wide body patched `circuits/rx/ctle.sp`, but with the drawn CTLE every bench simulates the
+extraction, so the boost stayed at 9.7 dB under the fault (a faults-only signoff run on the working tree just before cc36a81). The
+same slip is now planted in the drawing (`ctle_degen_body`, 5.16 dB at ss_hot), and the second circuit fault
+moved to the clock trim, which is still simulated from its schematic (`clock_trim_msb_units`, span 211 ps at
+ss_cold).
+
 ## Decision path
 
 Figures in this section come from benches/slicer.sp (20 mismatch samples a corner where a worst sample is named) and benches/rx_digital.sp, in their development runs.
