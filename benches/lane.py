@@ -280,9 +280,18 @@ class Setup:
         self.corner = corner
 
     @property
+    def extracted(self):
+        """Cells that signoff took from their layout's extraction."""
+        if not self.netlist or not Path(self.netlist).is_file():
+            return []
+        found = re.findall(r"^\* (\w+), extracted by ", Path(self.netlist).read_text(), flags=re.MULTILINE)
+        return sorted(set(found))
+
+    @property
     def view(self):
         if not self.behavioural:
-            return "schematic"
+            extracted = self.extracted
+            return f"schematic, {' and '.join(extracted)} extracted" if extracted else "schematic"
         if len(self.behavioural) == len(BLOCK_FILES):
             return "behavioural"
         return f"schematic with {len(self.behavioural)} behavioural blocks"
