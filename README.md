@@ -31,62 +31,75 @@ the corner and then runs the transistor lane at the codes that the logic found.
 
 ## Results
 
-Every lane, CTLE, slicer and clock figure below comes from a schematic simulation in ngspice (no layout has
-been drawn). Training, timing margin and model agreement come from the model with the logic. All figures come
-from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit e14dc21 (HOME empty), except the
-DAC's (from `signoff sim ... dac` on commit cfdfc55, since no row reads that bench) and the slicer's clock to
-output (from its bench's log in the CI run of 0e317b1); no circuit that those two benches simulate has changed
-since. The lane runs at lane 0's trained codes and counts the 127 PRBS7 symbols (254 bits) of one transistor
-run, which proves no low error rate. The slicers sample their input 43 to 64 ps after the clock's edge (the
-aperture bench at each corner), and training on the model takes that into account, so at every corner the lane
-samples within 0.13 UI of the eye's best phase. Figures in bold miss their limit. Those of required rows stand in
+The CTLE is simulated from its extracted layout (Magic, capacitance only, see Drawn CTLE below) in every lane,
+CTLE, model, slicer and clock bench, and every other block from its transistor schematic in ngspice. Rows marked
+"extracted CTLE" depend on the CTLE's drawing directly. signoff's own table (`spec/table.md`) calls these
+figures schematic, because the configuration is of kind models and the other blocks are schematics; the netlist
+that it simulates for the CTLE is the extraction (`build/signoff/iwashi/netlists/ctle.spice`, "extracted by
+Magic"). Training, timing margin and model agreement come from the model with the logic. All figures come from
+`signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit b9e165e (HOME empty), except the DAC's
+(from `signoff sim ... dac` on commit cfdfc55, with the schematic CTLE before the drawing, since no row reads that
+bench) and the slicer's clock to output (from its bench's log in the CI run of 0e317b1). The lane runs at lane
+0's trained codes and counts the 127 PRBS7 symbols (254 bits) of one transistor run, which proves no low error
+rate. The slicers sample their input 43 to 64 ps after the clock's edge (the aperture bench at each corner), and
+training on the model takes that into account. Figures in bold miss their limit. Those of required rows stand in
 `signoff/pending`, and the timing margin is a stretch row. At ss_cold the model's eye is still open at delay
 code 0, so training centres between code 0 and the late edge and chooses code 4, where the model estimates
-0.159 UI of margin; at code 0 it estimates 0.331 UI (`doc/failures.md`).
+0.166 UI of margin (`doc/failures.md`).
 The energy counts the transmit, receive and clock supplies of the IP, and leaves out the charge that the bench's
 1 GHz transmit clock source puts into the clock inputs of the divider, serialisers and muxes.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors over 254 bits | 0 | 0 | 0 | 0 | 0 | lane |
-| Eye height, worst of three (mV) | 103.8 | 113.3 | 110.1 | 96.6 | at least 70 (slow corners) | lane |
-| Opening about the trained thresholds where the slicers sample (mV) | 94.3 | 104.7 | 89.3 | 81.6 | reported | lane |
-| Eye width, worst of three (UI) | 0.812 | 0.812 | 0.800 | 0.824 | at least 0.35 (slow corners) | lane |
-| Latency, worst symbol (ps) | 406.1 | 528.7 | 533.2 | 306.5 | at most 750 (slow corners) | lane |
-| Energy (pJ/bit) | 13.66 | 11.62 | 11.21 | 16.39 | at most 30 at tt, stretch 15 | lane |
+| PRBS7 bit errors over 254 bits | 0 | 0 | 0 | 0 | 0 | lane, extracted CTLE |
+| Eye height, worst of three (mV) | 106.7 | 111.9 | 107.0 | 94.0 | at least 70 (slow corners) | lane, extracted CTLE |
+| Opening about the trained thresholds where the slicers sample (mV) | 97.6 | 101.2 | 86.2 | 87.9 | reported | lane, extracted CTLE |
+| Eye width, worst of three (UI) | 0.820 | 0.780 | 0.756 | 0.826 | at least 0.35 (slow corners) | lane, extracted CTLE |
+| Latency, worst symbol (ps) | 403.4 | 529.9 | 533.0 | 306.3 | at most 750 (slow corners) | lane |
+| Energy (pJ/bit) | 13.66 | 11.61 | 11.21 | 16.38 | at most 30 at tt, stretch 15 | lane |
 | Energy by supply, transmit / receive / clock (pJ/bit) | 6.01 / 2.28 / 5.38 | 4.87 / 1.91 / 4.83 | 4.88 / 1.85 / 4.47 | 7.53 / 2.73 / 6.13 | | lane |
-| Inner-eye opening, peak distortion against transistors (%) | 3.37 | 4.52 | 7.32 | 4.01 | at most 20 | lane |
-| Lane bench CPU time, model and training included (s) | 575 | 532 | 565 | **1342** | 600 budgeted | lane |
-| Training of 8 lanes (µs) | 108.0 | 96.5 | 118.7 | 126.1 | at most 200 | model |
+| Inner-eye opening, peak distortion against transistors (%) | 1.49 | 8.43 | 10.55 | 2.00 | at most 20 | lane, extracted CTLE |
+| Lane bench CPU time, model and training included (s) | **792** | **739** | **781** | **1438** | 600 budgeted | lane |
+| Training of 8 lanes (µs) | 111.8 | 94.2 | 120.0 | 124.6 | at most 200 | model |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model |
-| Timing margin at an estimated BER of 1e-12 (UI) | 0.343 | 0.210 | **0.159** | 0.350 | stretch 0.2 | model |
-| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 1, 19, 6 | 1, 18, 4 | 2, 16, 7 | | model |
-| CTLE boost at the top code (dB) | 8.68 | 9.82 | 10.27 | 6.89 | at least 6 (slow corners) | ctle |
-| CTLE boost at code 0 (dB) | 0.68 | 1.11 | 1.06 | 0.37 | at most 2 (slow corners) | ctle |
-| CTLE zero at the top code (MHz) | 328 | 248 | 267 | 448 | near 330, reported | ctle |
-| CTLE degeneration pole (GHz) | 2.48 | 1.55 | 2.40 | 3.89 | at least 1.5 | ctle |
-| CTLE output pole (GHz) | 2.69 | 2.33 | 2.29 | 3.13 | at least 2.0 | ctle |
-| Front-end RLM | 0.992 | 0.994 | 0.993 | 0.991 | at least 0.95 | ctle |
-| CTLE output common mode (V) | 1.350 | 1.280 | 1.285 | 1.419 | 1.25 to 1.50 (budget) | ctle |
+| Timing margin at an estimated BER of 1e-12 (UI) | 0.344 | 0.216 | **0.166** | 0.329 | stretch 0.2 | model |
+| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 0, 18, 6 | 0, 18, 4 | 1, 15, 7 | | model |
+| CTLE boost at the top code (dB) | 8.57 | 9.67 | 10.11 | 6.83 | at least 6 (slow corners) | ctle, extracted CTLE |
+| CTLE boost at code 0 (dB) | 1.07 | 1.62 | 1.55 | 0.62 | at most 2 (slow corners) | ctle, extracted CTLE |
+| CTLE zero at the top code (MHz) | 332 | 253 | 271 | 448 | near 330, reported | ctle, extracted CTLE |
+| CTLE degeneration pole (GHz) | 2.48 | 1.55 | 2.40 | 3.76 | at least 1.5 | ctle, extracted CTLE |
+| CTLE output pole (GHz) | 2.46 | 2.12 | 2.11 | 2.88 | at least 2.0 | ctle, extracted CTLE |
+| Front-end RLM | 0.992 | 0.994 | 0.993 | 0.991 | at least 0.95 | ctle, extracted CTLE |
+| CTLE output common mode (V) | 1.350 | 1.280 | 1.285 | 1.419 | 1.25 to 1.50 (budget) | ctle, extracted CTLE |
 | DAC full scale (mV) | 440 | 420 | 413 | 462 | at least 400 (budget) | dac |
 | Slicer offset after trim, worst of 20 samples (mV) | 6.15 | 6.15 | 4.79 | 6.15 | at most 12 | slicer |
-| Slicer offset before trim, sigma of 20 samples (mV) | 18.8 | | | | reported | slicer |
+| Slicer offset before trim, sigma of 20 samples (mV) | 17.9 | | | | reported | slicer |
 | Slicer trim range, smallest sample (mV) | 76.2 | 63.7 | 50.4 | 87.9 | at least 40 | slicer |
 | Slicer clock to output at 35 mV, ss_hot samples (ps) | | 192 to 194 | | | at most 250 (budget) | slicer |
-| Clock trim span (ps) | 307.0 | 280.5 | 273.0 | 321.8 | at least 250 | clock |
-| Mid-code sampling phase error, worse of clk and clkb (UI) | 0.028 | **0.153** | **0.291** | **0.109** | at most 0.1 | clock |
+| Clock trim span (ps) | 307.9 | 281.1 | 275.0 | 321.0 | at least 250 | clock |
+| Mid-code sampling phase error, worse of clk and clkb (UI) | 0.024 | **0.148** | **0.291** | **0.116** | at most 0.1 | clock |
+
+The lane bench's CPU time moves with the load on the machine. Alone, the tt bench takes 611 CPU seconds with the
+extracted CTLE and 602 s with the CTLE's schematic (`signoff sim` on b9e165e, same codes and 6293 time points in
+both), against 792 s in CI, where eight benches share the cores.
+
+`signoff run signoff/ctle.toml` in the same CI run passes (SIGNOFF PASS): no DRC error in Magic or KLayout, an
+LVS match of 35 devices and 12 ports, the top-code boost on the extracted CTLE alone (9.67 dB at ss_hot and
+10.11 dB at ss_cold against at least 6) and its layout fault.
 
 The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes on the
-written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 326 CPU seconds in the same CI
+written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 412 CPU seconds in the same CI
 run. Ten pass, and start_outside_eye misses its judge by one code of VT window (`doc/logic.md`), so
 `logic_failures` is 1 and stands in `signoff/pending`. The reset bench checks 801 output bits with none unknown.
-`make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells. That CI run took 1904 s on 8 cores, over the 30 minutes aimed for (1660 and 1662 s in the two runs before it), and
-its three faults were caught.
+`make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells. That CI run took 1898 s on 8 cores, over the 30
+minutes aimed for, and all five faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every
 block bench's figures there. The clock path misses its phase, trim span and duty at several crossings, the SST
 impedance at one and the CTLE's planned DC gain at seven, and the slicer and decision path pass at all eight.
+Those runs (tree c824013) simulated the CTLE's schematic with its estimated wire loads, before it was drawn,
+and have not been repeated on the extraction.
 
 ## Using the IP
 
@@ -201,6 +214,6 @@ from 202 to 175 fF to keep the degeneration pole above 1.5 GHz at ss_hot with it
 - `doc/dll_startup.md`: the DLL's start-up from a discharged capacitor (generated by `make dll-startup`).
 - `doc/ctle_layout.png`: the drawn CTLE with its area and extracted wiring (`make ctle-plot`).
 - `doc/channel_loss.png`: Sdd21 of the trace model (`make channel`).
-- `doc/eye_tt.png`: the eye at the slicer input from `make lane` at tt.
+- `doc/eye_tt.png`: the eye at the slicer input from `make lane` at tt on the extracted CTLE (commit 720dbaa).
 - `doc/training_trace.png`: the codes of 8 lanes during training on the model (`make train`).
-- `doc/bathtub_tt.png`: the model's bathtub at tt at the codes that training found.
+- `doc/bathtub_tt.png`: the model's bathtub at tt at the codes that training found (model, on pulses from the schematic of e7a70bd, before the CTLE was drawn).
