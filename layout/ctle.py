@@ -1,7 +1,6 @@
 """Receive CTLE layout"""
 
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
@@ -21,7 +20,7 @@ CONTACT = 0.17
 GATE_SPACE = 0.065
 TRACK = 0.4
 
-# Horizontal met3 tracks above the pair
+# Track heights
 Y_GATEP = 76.4
 Y_GATEN = 77.4
 Y_OUTN = 79.0
@@ -32,7 +31,6 @@ Y_CALB = 84.0
 Y_SRCP = 56.95
 Y_SRCN = 57.85
 Y_VDD = 88.5
-Y_NBIAS = 53.3
 
 
 def snap(value):
@@ -245,14 +243,12 @@ def bleeders(draw):
 
     # Ground ends
     draw.rect("met1", 3.2, 0.6, 3.8, 4.4 + 0.125)
-    right = x0 + total
     draw.vertical("met2", 56.7, 0.6, 7.4)
     for row in (3, 4, 5):
         draw.via1(56.7, 2.4 + row)
     draw.via1(56.7, 0.8)
 
     # Bank ends rise to the plates: p at left (x 3.5, 3.95, 4.4), n at right (x 55.35, 55.8, 56.25)
-    del right
     return {"bank0n": (55.35, 2.4), "bank1n": (55.8, 3.4), "bank2n": (56.25, 4.4),
             "bank0p": (3.5, 5.4), "bank1p": (3.95, 6.4), "bank2p": (4.4, 7.4)}
 
