@@ -65,7 +65,7 @@ test or run that covers it, and its state in this release.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Partly fixed. The logic now runs under Verilator, and the logic bench takes 326 to 412 CPU seconds (2776 under Icarus). In the CI run of b9e165e the lane bench took 739 to 792 CPU seconds at tt and the slow corners and 1438 at ff_cold with the block benches, model and training, and CI took 1898 s on 8 cores. Alone on the machine the tt lane bench takes 611 s with the extracted CTLE and 602 s with its schematic. Three changes to the lane's transient were tried and not kept (doc/failures.md). CI prints each bench's CPU time. The lane's budget is pending.
+     - Partly fixed. The logic now runs under Verilator, and the logic bench takes 326 to 412 CPU seconds in CI (2776 under Icarus). In the CI run of eb3e6e3 the lane bench took 598 to 635 CPU seconds at tt and the slow corners and 1263 at ff_cold with the block benches, model and training, and CI took 1729 s on 8 cores (739 to 792, 1438 and 1898 s in the run of b9e165e, the figures otherwise the same). Alone on the machine the tt lane bench takes 611 s with the extracted CTLE and 602 s with its schematic. Three changes to the lane's transient were tried and not kept (doc/failures.md). CI prints each bench's CPU time. The lane's budget is pending.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin
@@ -77,7 +77,7 @@ test or run that covers it, and its state in this release.
      - Leaves a check unjudged
      - The drawn CTLE gets its own configuration of kind analog.
      - layout fault on that configuration
-     - Fixed. The CTLE is drawn by layout/ctle.py and signed off by signoff/ctle.toml (kind analog): no DRC error in Magic or KLayout, LVS matches 35 devices and 12 ports, the locked boost row is met on the extraction at both slow corners, and the layout fault (bank switch drains left open) fails LVS (CI run of b9e165e). Every lane, ctle, model, slicer and clock bench of signoff/iwashi.toml simulates the extraction, and every row met before still holds there.
+     - Fixed. The CTLE is drawn by layout/ctle.py and signed off by signoff/ctle.toml (kind analog): no DRC error in Magic or KLayout, LVS matches 35 devices and 12 ports, the locked boost row is met on the extraction at both slow corners, and the layout fault (bank switch drains left open) fails LVS (CI runs of b9e165e and eb3e6e3). Every lane, ctle, model, slicer and clock bench of signoff/iwashi.toml simulates the extraction, and every row met before still holds there.
    * - C1
      - A PRBS cannot fix the word boundary. PRBS7 word N+24 equals word N seen three symbols late, so every barrel shift passes and user words arrive split across two transmitted words.
      - Blocks data transfer
