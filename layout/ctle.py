@@ -37,6 +37,11 @@ def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
+def mos_length(length, fingers):
+    """Diffusion length of a device drawn by Drawing.mos."""
+    return 2 * 0.06 + CONTACT + fingers * (CONTACT + 2 * GATE_SPACE + length)
+
+
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
@@ -123,7 +128,7 @@ class Drawing:
         bar_to when given, for a via beside the device.
         """
         pitch = CONTACT + 2 * GATE_SPACE + length
-        total = 2 * 0.06 + CONTACT + fingers * pitch
+        total = mos_length(length, fingers)
         columns = [x0 + 0.06 + CONTACT / 2 + index * pitch for index in range(fingers + 1)]
         top = y0 + width
         self.rect("diff", x0, y0, x0 + total, top)
@@ -191,11 +196,17 @@ class Drawing:
                     u = mcon_left + column * 0.36
                     place("mcon", u, v, u + CONTACT, v + sign * CONTACT)
         if group:
-            side = 0.46 if width < 1 else 0.2
-            place("rpm", -side, -0.2, width + side, total + 0.2)
-            place("psdm", -0.11, -0.11, width + 0.11, total + 0.11)
-            place("npc", -0.095, -0.095, width + 0.095, total + 0.095)
+            x1, y1 = (x0 + width, y0 + total) if vertical else (x0 + total, y0 + width)
+            self.resistor_marks(x0, y0, x1, y1, width, vertical)
         return total
+
+    def resistor_marks(self, x0, y0, x1, y1, width, vertical):
+        """Precision-resistor marks over res_high_po poly in (x0, y0)-(x1, y1); rpm is 1.27 um wide at least."""
+        across = 0.46 if width < 1 else 0.2
+        margin_x, margin_y = (across, 0.2) if vertical else (0.2, across)
+        self.rect("rpm", x0 - margin_x, y0 - margin_y, x1 + margin_x, y1 + margin_y)
+        self.rect("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+        self.rect("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
 
     def mim(self, x0, y0, size):
         """A square cap_mim_m3_1: capm with the via3 array to its met4 top plate; met3 bottom plate 0.2 beyond."""
@@ -218,15 +229,13 @@ def mirror(x):
 
 def rails(draw):
     # Ground rails with substrate ties, joined at both edges
-    draw.rect("met1", 0, 0, WIDTH, 1.2)
     draw.tap("p", 1.0, 0.35, WIDTH - 1.0, 0.85)
     draw.rect("met1", 0, 46.0, WIDTH, 47.2)
     draw.tap("p", 1.0, 46.35, WIDTH - 1.0, 46.85)
     draw.rect("met1", 0, 0, 0.8, 70.0)
     draw.rect("met1", WIDTH - 0.8, 0, WIDTH, 70.0)
 
-    # Supply rail
-    draw.rect("met1", 0, Y_VDD, WIDTH, Y_VDD + 1.2)
+    # Bottom ground rail and supply rail, as pins
     draw.port("vss", "met1", 0, 0, WIDTH, 1.2)
     draw.port("vdd", "met1", 0, Y_VDD, WIDTH, Y_VDD + 1.2)
 
@@ -235,11 +244,8 @@ def bleeders(draw):
     """Six 50 um bleeders under the bank: n side in rows 0-2 (ground at left), p side in rows 3-5 (ground at right)."""
     x0 = 3.0
     for row in range(6):
-        draw.resistor(x0, 2.4 + row - 0.175, 0.35, 50.0, vertical=False, group=False)
-    total = 50.0 + 2 * 2.08
-    draw.rect("rpm", x0 - 0.2, 2.4 - 0.175 - 0.46, x0 + total + 0.2, 7.4 + 0.175 + 0.46)
-    draw.rect("psdm", x0 - 0.11, 2.4 - 0.175 - 0.11, x0 + total + 0.11, 7.4 + 0.175 + 0.11)
-    draw.rect("npc", x0 - 0.095, 2.4 - 0.175 - 0.095, x0 + total + 0.095, 7.4 + 0.175 + 0.095)
+        total = draw.resistor(x0, 2.4 + row - 0.175, 0.35, 50.0, vertical=False, group=False)
+    draw.resistor_marks(x0, 2.4 - 0.175, x0 + total, 7.4 + 0.175, 0.35, vertical=False)
 
     # Ground ends
     draw.rect("met1", 3.2, 0.6, 3.8, 4.4 + 0.125)
@@ -385,9 +391,7 @@ def switches(draw, side):
         return mirror(x) if flip else x
 
     def device(kind, x0, y0, width, length, fingers, bar_to):
-        pitch = CONTACT + 2 * GATE_SPACE + length
-        total = 2 * 0.06 + CONTACT + fingers * pitch
-        start = mirror(x0 + total) if flip else x0
+        start = mirror(x0 + mos_length(length, fingers)) if flip else x0
         columns, bar_y = draw.mos(kind, start, y0, width, length, fingers, bar_to=x_of(bar_to))
         if flip:
             columns = columns[::-1]
