@@ -93,7 +93,7 @@ written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 35
 run. Ten pass, and start_outside_eye misses its judge by one code of VT window (`doc/logic.md`), so
 `logic_failures` is 1 and stands in `signoff/pending`. The reset bench checks 801 output bits with none unknown.
 `make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells. That CI run took 1729 s on 8 cores, within the 30
-minutes aimed for (1898 s in the run of b9e165e), and all five faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
+minutes aimed for (1898 s in the run of b9e165e and 1899 s in that of 9763b1a, whose figures were the same), and all five faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every
