@@ -119,8 +119,14 @@ ctle-gds:
 ctle-plot:
 	$(PYTHON_EXE) layout/plot.py --gds build/gds/ctle.gds --report build/signoff/ctle/report.json --out doc/ctle_layout.png
 
+# Datasheet from the last signoff run of signoff/iwashi.toml
+DATASHEET_RUN ?= build/signoff/iwashi
+
+datasheet:
+	$(PYTHON) benches/datasheet.py --run $(DATASHEET_RUN)
+
 # Parts not built yet
-slicer-mc datasheet sweep:
+slicer-mc sweep:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

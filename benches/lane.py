@@ -509,6 +509,8 @@ def train_on_model(setup, directory):
     first = result["codes"][0]
     codes = {"boost": first["boost"], "vt": first["vt"], "delay": first["delay"],
              "trims": {name: first[name] for name in TRIM_NAMES}}
+    for name in ("boost", "vt", "delay"):
+        print(f"lane0_{name} = {first[name]}")
     trained = Trained(params, codes, [])
 
     # timing margin at lane 0's codes
@@ -677,7 +679,8 @@ def analyse(table, stream, window, setup, plot, trained=None):
             stop = start + PRBS_SYMBOLS * UI
             currents = {supply: table[f"i_{supply}"] for supply in SUPPLIES}
             split = energy.energy_by_supply(t, currents, vdd, start, stop, 2 * PRBS_SYMBOLS)
-            progress("energy by supply " + ", ".join(f"{k} {v:.2f}" for k, v in split.items()) + " pJ/bit")
+            for supply, value in split.items():
+                print(f"energy_{supply}_pj_per_bit = {value:.2f}")
             print(f"energy_pj_per_bit = {sum(split.values()):.2f}")
 
         if plot:

@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who got only the
 requirements and the plan. They worked concrete cases by hand and reported only faults that they could
-show. A second reading of the plan and the specification added the cases C1 to C4; nothing was simulated
+show. A second reading of the plan and the specification added the cases P1 to P4; nothing was simulated
 in either reading. The first transistor lane was reviewed by reading its netlists, benches and waveforms
-and by short block runs (L1 to L9), and the change to the clock path that followed once more (A1 to A5). The table keeps each failing case, its severity, the fix (or the reason for none), the
+and by short block runs (L1 to L9), and the change to the clock path that followed once more (A1 to A5). The trained lane, with every row met at
+the four corners except the mid-code phase and one logic case, was reviewed by reading its netlists, RTL,
+model, benches and the waveforms of a clean-clone CI run, by short single-corner block runs and by a lane run at
+a crossed corner (T1 to T12). That review replaced the deskew loop and duty corrector, never built, with clock
+alignment by the slicers, and the changed plan was read once more by hand calculation (C1 to C5). The table keeps each failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and its state in this release.
 
 .. list-table::
@@ -78,25 +82,25 @@ test or run that covers it, and its state in this release.
      - The drawn CTLE gets its own configuration of kind analog.
      - layout fault on that configuration
      - Fixed. The CTLE is drawn by layout/ctle.py and signed off by signoff/ctle.toml (kind analog): no DRC error in Magic or KLayout, LVS matches 35 devices and 12 ports, the locked boost row is met on the extraction at both slow corners, and the layout fault (bank switch drains left open) fails LVS (CI runs of b9e165e and eb3e6e3). Every lane, ctle, model, slicer and clock bench of signoff/iwashi.toml simulates the extraction, and every row met before still holds there.
-   * - C1
+   * - P1
      - A PRBS cannot fix the word boundary. PRBS7 word N+24 equals word N seen three symbols late, so every barrel shift passes and user words arrive split across two transmitted words.
      - Blocks data transfer
      - Alignment uses a word that differs from all of its symbol rotations, sent after the PRBS, and the barrel shift is set from it. User words are checked from every divider start state.
      - logic bench case (planned); the lane bench aligns on a preamble that is not PRBS
      - Fixed. The alignment word differs from each of its symbol rotations, and the logic bench checks user words word by word from all 16 divider starts (cases divider_start_0_to_7 and divider_start_8_to_15, on the model, 97e8597).
-   * - C2
+   * - P2
      - A lane that receives constant zeros passes the self-seeded PRBS checker, so training ends with VT at half the outer level.
      - Degrades margin
      - The checker counts an error whenever seven successive received bits are zero, which PRBS7 never holds. Training waits or flags the lane.
      - logic bench case with a transmitter that starts late or never (planned)
      - Fixed. The checker counts an error on seven successive zero bits. The case transmitter_never flags the idle lane and trains the other 7, and the logic fault that drops the rule is caught by it.
-   * - C3
+   * - P3
      - The receive logic's 125 MHz clock had no defined source. A local clock 100 ppm off overflows the 8-entry FIFO in about 160 µs.
      - Blocks data transfer
      - The common receive 125 MHz clock is divided from the forwarded clock ahead of the lane trims.
      - logic bench with the local transmit clock offset in frequency (planned)
      - Fixed. The lane pin ``clk125_rx`` divides the forwarded clock ahead of the trims, and the case local_clock_100ppm passes with the local transmit clock 100 ppm off the forwarded clock, its user words checked word by word (logic bench on the model, 97e8597).
-   * - C4
+   * - P4
      - Eye width taken wherever any vertical opening exists overstates it. A fixed-threshold slicer sees 0.33 UI where the moving threshold reports 0.50 UI.
      - Passes a failing row
      - Each eye's width is measured along its own threshold (+VT, 0 or -VT), and the three heights at one common sampling phase.
@@ -186,3 +190,105 @@ test or run that covers it, and its state in this release.
      - Preset every loop capacitor from a lock run of the clock path at the corner.
      - lane log
      - Fixed for the loops the lane has. The DLL is its only loop, and the lane presets it from the lock bench at the corner and prints the preset.
+   * - T1
+     - The clock bench times the data from its own pad, leaves out the slicer's aperture and the pad skew, and drives the clock lane from an ideal source, so the mid code sits about +0.10 UI off where the slicers sample at tt, +0.23 at ss_hot and +0.39 at ss_cold, against the 0.024, 0.148 and 0.291 UI it reports.
+     - Misleading figure
+     - Drive the clock lane through clkdrv with the lane's loads, time both lanes from the clock-pad crossing, and take the sampling instant as the edge at the slicer pin plus the measured aperture.
+     - clock bench, ``mid_phase_error_ui`` after clock alignment; row clock_mid_phase
+     - Open. The clock bench is unchanged and comes with clock alignment. Pending.
+   * - T2
+     - Only the trim is tracked, and CMOS delay doubles from ff_cold to ss_cold, so no open-loop path or replica loop holds the mid code within 0.1 UI. The aperture alone is 43 to 64 ps.
+     - Blocks clock_mid_phase
+     - Clock alignment by the slicers: a tapped DLL in the real path, per phase a tap select, fine trim and delay trim, and a training step in which each phase's zero slicer finds the crossing.
+     - clock bench at the corners and crossings; lane at crossed corners
+     - Open. Architecture changed, not built. Pending.
+   * - T3
+     - clkb samples from a falling edge (clk 40.3 % high at ss_cold in the lane), and the model trains on the clock bench's phases, so phase A keeps 44 ps to the middle eye's late edge where the model claims 83 to 88 ps.
+     - Degrades margin
+     - clkb from its own tap four taps after clk's. The lane prints each phase's time to the edges of the open span, compared with the model's.
+     - lane, ``phase_a_margin_ps`` and ``phase_b_margin_ps``
+     - Open, with clock alignment. Pending.
+   * - T4
+     - The benches measure the DLL's vctl while vbp and vbn ripple 8 to 14 mV, and the replica locks 20 to 33 ps early through unequal detector edges.
+     - Degrades margin
+     - Equal stages ahead of both detector inputs, a pump that drops to a quarter once locked, decoupling on vbp and vbn, ripple of vbp and vbn printed.
+     - DLL lock and start-up benches
+     - Open, with the tapped DLL. Pending (dll_ripple).
+   * - T5
+     - Benches preset the DLL from a table keyed on the supply or a sense diode, so the lane and clock benches fail or misread at a crossed corner.
+     - Bench fails off the corners
+     - Each bench script takes the DLL's voltage from one lock run from a discharged capacitor at the same corner.
+     - lane and clock benches at a crossed corner
+     - Open, with clock alignment. Pending.
+   * - T6
+     - Offset calibration keeps the floor code, so every slicer ends up to one trim step low, and the lane's opening at the clock is taken about the DAC's thresholds (97.6 mV reported where the real thresholds give 87.7 mV at tt).
+     - Degrades margin
+     - Keep the code whose majority lies nearest half, in the logic and the slicer bench, and take the opening about each slicer's real threshold.
+     - logic bench calibration cases; lane figure
+     - Open. Pending.
+   * - T7
+     - After a sequencer reset the write side of the receive FIFO is released up to 12 ns before the read side, so it can start 8 words ahead, and a delay walk then corrupts words with slip at 0.
+     - Blocks data transfer
+     - Release both sides from the read side's synchronised reset, flag slip both ways, sweep the release instant in the unit bench.
+     - FIFO unit bench
+     - Open. Pending.
+   * - T8
+     - Each VT edge rests on one noisy point, start_outside_eye is judged against a run with other noise seeds, and the delay loop averages an end code as an edge (code 4 at ss_cold, 0.159 UI of model margin against 0.331 at code 0).
+     - Misleading figure, degrades margin
+     - Judge on codes against a reference with the same seeds, take an edge once its neighbour is clean twice, bisect the delay again at a VT one code inside the window where an edge lies beyond the span.
+     - logic bench cases, with an ss_cold model case
+     - Open. The listed miss start_outside_eye stays. Pending (logic_failures).
+   * - T9
+     - The logic bench trains on a stale model case (2.6 mV trim step where 5.07 mV is measured, old clock phases, pulses from before the CTLE was drawn).
+     - Misleading figure
+     - The logic bench measures its model from the block benches at the corners it runs.
+     - logic bench log
+     - Open. Pending.
+   * - T10
+     - One lane with no eye holds train_done to about 214 µs, because the eye search restarts until its 200 µs time-out after the far transmitter's PRBS was seen.
+     - Blocks the training row in that case
+     - Flag such a lane after one pass over the boost codes, with the time-out near 130 µs.
+     - logic bench case with one lane's eye closed
+     - Open. Pending.
+   * - T11
+     - Checks that cannot fail and regressions that go unlisted: a constant outputs_checked, rx_valid from trained, a pending logic row that would also cover new failures, the mid-code row pending at tt where it is met, an untested argmin in the budget, rtl-test outside CI, and crossings and reset judged by the project's own scripts.
+     - Misleading figures
+     - Count checked outputs, rx_valid from lane_ok, project rows for the logic bench's unlisted failures and for the mid code at tt, the tested worst-eye function, rtl-test in CI, crossings through signoff and a reset script that fails only on a failed simulation.
+     - pytest, CI log
+     - STATE_T11
+   * - T12
+     - ``make lane`` on a fresh clone stops for want of the CTLE's GDS, the documents quote figures from different runs, the slicer bench loads the slicer 20 to 30 fF lighter than the lane, and synthesis keeps one reset inverter per flip-flop.
+     - Misleading, blocks use
+     - A rule for the GDS, every figure from one named run, the slicer bench's loads from the route, and ``opt`` after the flip-flop mapping.
+     - fresh clone running make lane; README against the CI log
+     - STATE_T12
+   * - C1
+     - The tapped DLL can stay at its shortest delay when that is below the clock's high time (414 to 437 ps at ff_cold with stages as fast as the trim's), because the arbiter then reads late.
+     - Blocks every row at ff_cold
+     - Until the detector's first early decision the pump may only lengthen the delay. Shortest delay under T with margin at ss_cold, longest under T plus the high time.
+     - DLL start-up bench at the four corners and the fast crossings
+     - Open, with the tapped DLL. Pending.
+   * - C2
+     - A clean-run scan finds no edge for about 28 % of phases at tt and cannot tell the two symbols apart, so phase B can settle on phase A's symbol.
+     - Blocks training_lanes
+     - Align on the crossing: step the taps, bisect the crossing's edges with the fine code from one tap, set phase A two taps after the middle and phase B four taps after A, taps modulo 8.
+     - logic bench cases (crossing between taps, next to the wrap, phase B offset)
+     - Open, with clock alignment. Pending.
+   * - C3
+     - Six fine codes make one tap only at a 312 ps span, odd taps are inverted, and the DLL's static error makes the gap from tap 7 to tap 0 143 to 154 ps, so the middle can land 46 ps off.
+     - Degrades margin, misleading figure
+     - Bisect both edges from one tap, invert the odd taps in the tap select, hold the DLL's static error within 10 ps.
+     - clock bench, fine step, tap spacing, gap from tap 7 to tap 0
+     - Open, with clock alignment. Pending.
+   * - C4
+     - Tap and fine changes while the clock runs make runts, and repeated tap scans drain the FIFO.
+     - Blocks training_lanes, clock_mid_phase
+     - One tap and one fine LSB a word, retimed while both taps are low, and a FIFO reset on every step and after the last one.
+     - clock bench and lane with tap steps; logic bench stream-wait case
+     - Open, with clock alignment. Pending.
+   * - C5
+     - At 0.78 µs a point the worst case reaches 213 µs, and a clock bench that locks the DLL itself costs 149 to 182 CPU seconds twelve times in CI.
+     - Blocks training at its worst case, misleading budget
+     - Start each boost code from the window before it, measure every code in one transient, and lock the DLL once a bench script.
+     - logic bench worst-case training time; CI log
+     - Open, with clock alignment. Pending.
