@@ -119,8 +119,41 @@ ctle-gds:
 ctle-plot:
 	$(PYTHON_EXE) layout/plot.py --gds build/gds/ctle.gds --report build/signoff/ctle/report.json --out doc/ctle_layout.png
 
+# Sweep of supply, temperature and channel at tt: training and the model at every point, the transistor lane at
+# the ends of each range and on the skin-dominated trace, then doc/sweep.md and doc/margin_scan.png.
+# A point is named BENCH_PARAMETER_VALUE (or BENCH_base) and keeps its record in build/sweep/POINT.txt, so an
+# interrupted sweep runs only its missing points. Remove build/sweep to run every point again.
+SWEEP := build/sweep
+SWEEP_JOBS ?= 3
+SWEEP_LANE := lane_base lane_vdd_1.71 lane_vdd_1.89 lane_temp_-40 lane_temp_125 lane_channel_mm_8 lane_channel_mm_16 \
+	lane_channel_skin_1
+SWEEP_MODEL := model_vdd_1.75 model_vdd_1.85 model_temp_0 model_temp_85 model_channel_mm_10 model_channel_mm_14
+SWEEP_POINTS := $(SWEEP_LANE) $(SWEEP_MODEL)
+
+sweep: build/gds/ctle.gds
+	$(MAKE) -j $(SWEEP_JOBS) $(SWEEP_POINTS:%=$(SWEEP)/%.txt)
+	$(PYTHON) benches/sweep.py --runs $(SWEEP) --points $(SWEEP_POINTS) --page doc/sweep.md --plot doc/margin_scan.png
+
+# Run one point through signoff sim and record its commit, times and exit status, failed runs too
+$(SWEEP)/%.txt:
+	@mkdir -p $(SWEEP)
+	@point=$*; bench=$${point%%_*}; rest=$${point#*_}; \
+	if [ "$$rest" = base ]; then at=""; else at="--at $${rest%_*}=$${rest##*_}"; fi; \
+	commit=$$(git rev-parse HEAD); changes=$$(git status --porcelain --untracked-files=no | wc -l); \
+	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	echo "sweep: $$point: $(SIGNOFF) sim signoff/iwashi.toml $$bench --corner tt $$at"; \
+	$(SIGNOFF) sim signoff/iwashi.toml $$bench --corner tt -j 1 $$at --out $(SWEEP)/$$point > $(SWEEP)/$$point.log 2>&1; \
+	status=$$?; \
+	printf 'point = %s\nbench = %s\nat = %s\ncommit = %s\nchanged_files = %s\nstarted = %s\nfinished = %s\nexit = %s\n' \
+		"$$point" "$$bench" "$${at#--at }" "$$commit" "$$changes" "$$started" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)" \
+		"$$status" > $@; \
+	echo "sweep: $$point: exit $$status"
+
+build/gds/ctle.gds: layout/ctle.py
+	python3 layout/ctle.py --out $@
+
 # Parts not built yet
-slicer-mc datasheet sweep:
+slicer-mc datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

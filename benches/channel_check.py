@@ -111,19 +111,24 @@ def run_ngspice(run_dir, name, text):
     return (end.ru_utime + end.ru_stime) - (begin.ru_utime + begin.ru_stime)
 
 
-def line_response(frequency):
-    """Sdd21 of the distributed line whose RLGC(f) the ladder lumps into its sections."""
+def load_fit():
     spec = importlib.util.spec_from_file_location("channel_fit", FIT)
     fit = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(fit)
-    base_c, branch_c = fit.fit_dielectric()
-    skin_r = fit.fit_skin(base_c, branch_c)
-    series = fit.section_impedance(frequency, skin_r) * fit.SECTIONS
-    shunt = fit.section_admittance(frequency, base_c, branch_c) * fit.SECTIONS
+    return fit
+
+
+def line_response(frequency, variant="trace12mm"):
+    """Sdd21 of the distributed line whose RLGC(f) the ladder lumps into its sections."""
+    fit = load_fit()
+    trace = fit.variants()[variant]
+    skin_r, base_c, branch_c = fit.fit_trace(trace)
+    series = fit.section_impedance(frequency, skin_r, trace) * trace.sections
+    shunt = fit.section_admittance(frequency, base_c, branch_c, trace) * trace.sections
     return channel.line_sdd21(series, shunt, fit.REFERENCE_OHM)
 
 
-def plot_loss(path, frequency, loss_db, at_1g_db):
+def plot_loss(path, frequency, loss_db, at_1g_db, variant="trace12mm"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -135,7 +140,7 @@ def plot_loss(path, frequency, loss_db, at_1g_db):
     axes.annotate(f"{at_1g_db:.2f} dB at 1 GHz", (1.0, at_1g_db), textcoords="offset points", xytext=(8, 8))
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Sdd21 (dB)")
-    axes.set_title("trace12mm ladder netlist, ngspice AC by benches/channel_check.py, 100 ohm differential",
+    axes.set_title(f"{variant} ladder netlist, ngspice AC by benches/channel_check.py, 100 ohm differential",
                    fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
@@ -150,18 +155,25 @@ def main():
     parser.add_argument("--dir", type=pathlib.Path, help="run folder for decks and data (default: a temporary one)")
     parser.add_argument("--plot", type=pathlib.Path, nargs="?", const=ROOT / "doc" / "channel_loss.png",
                         help="write the loss plot (default doc/channel_loss.png)")
-    parser.add_argument("--trace", type=pathlib.Path, default=TRACE,
-                        help="ladder netlist to check against the line (default channel/trace12mm.sp)")
+    parser.add_argument("--variant", default="trace12mm",
+                        help="trace whose line the ladder is checked against, and whose netlist is checked unless "
+                             "--trace is given (trace12mm, or a sweep variant of channel/fit.py)")
+    parser.add_argument("--trace", type=pathlib.Path,
+                        help="ladder netlist to check against the line (default channel/VARIANT.sp)")
     args = parser.parse_args()
+    known = load_fit().variants()
+    if args.variant not in known:
+        sys.exit(f"channel_check: unknown variant {args.variant!r}, only {', '.join(sorted(known))}")
+    variant = known[args.variant]
 
     # prepare the run folder
-    trace = args.trace.resolve()
+    trace = (args.trace or variant.netlist_path).resolve()
     if not trace.is_file():
         sys.exit(f"channel_check: {trace} is missing")
     run_dir = (args.dir or pathlib.Path(tempfile.mkdtemp(prefix="channel_"))).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    print(f"channel_check: decks in {run_dir}", flush=True)
+    print(f"channel_check: {variant.name}, {trace}, decks in {run_dir}", flush=True)
 
     # run AC and transient
     run_ngspice(run_dir, "ac", ac_deck(trace))
@@ -175,7 +187,7 @@ def main():
         print(f"{name} = {value:.3f}", flush=True)
 
     # ladder against the distributed line
-    line_log = line_response(log_table["frequency"])
+    line_log = line_response(log_table["frequency"], variant.name)
     band = log_table["frequency"] <= LINE_BAND_HZ
     line_error = float(np.max(np.abs(channel.to_db(log_sdd21[band]) - channel.to_db(line_log[band]))))
     for name, at in FIGURES_HZ.items():
@@ -184,7 +196,7 @@ def main():
 
     # ladder's transient pulse against an FFT of the line's Sdd21
     lin_table = channel.read_ac_table(run_dir / "ac_lin.dat")
-    line_lin = line_response(lin_table["frequency"])
+    line_lin = line_response(lin_table["frequency"], variant.name)
     fft_time, fft_pulse = channel.pulse_response(lin_table["frequency"], line_lin,
                                                  width=PULSE_WIDTH, edge=PULSE_EDGE, start=PULSE_START)
     tran = read_table(run_dir / "tran.dat")
@@ -204,11 +216,11 @@ def main():
     print(f"tran_cpu_s = {tran_cpu:.2f}", flush=True)
 
     if args.plot:
-        plot_loss(args.plot, log_table["frequency"], channel.to_db(log_sdd21), figures["sdd21_1g_db"])
+        plot_loss(args.plot, log_table["frequency"], channel.to_db(log_sdd21), figures["sdd21_1g_db"], variant.name)
 
-    # judge
+    # judge, with the 1 GHz loss held on the 12 mm traces alone
     failures = []
-    if abs(figures["sdd21_1g_db"] - TARGET_1G_DB) > TOLERANCE_1G_DB:
+    if variant.length_mm == 12 and abs(figures["sdd21_1g_db"] - TARGET_1G_DB) > TOLERANCE_1G_DB:
         failures.append(f"Sdd21 at 1 GHz is {figures['sdd21_1g_db']:.3f} dB, outside -6.0 +-0.2 dB")
     if line_error > LINE_LIMIT_DB:
         failures.append(f"Sdd21 differs from the distributed line by {line_error:.3f} dB up to 2 GHz, over 0.2 dB")

@@ -82,6 +82,24 @@ def progress(message):
     print(f"lane: {message}", file=sys.stderr, flush=True)
 
 
+def channel_netlist(environment):
+    """Package trace netlist chosen by signoff's channel_mm and channel_skin parameters, 12 mm and 0 by default."""
+    length = environment.get("SIGNOFF_CHANNEL_MM", "12")
+    skin = environment.get("SIGNOFF_CHANNEL_SKIN", "0")
+    try:
+        length_mm = float(length)
+        skin_dominated = {0.0: False, 1.0: True}[float(skin)]
+    except (ValueError, KeyError):
+        raise ValueError(f"channel_mm must be a length in mm and channel_skin 0 or 1, got {length!r} and {skin!r}")
+    if not length_mm.is_integer():
+        raise ValueError(f"channel_mm must be a whole number of mm, got {length!r}")
+    path = ROOT / "channel" / f"trace{int(length_mm)}mm{'_skin' if skin_dominated else ''}.sp"
+    if not path.is_file():
+        raise ValueError(f"no channel netlist {path.relative_to(ROOT)} for channel_mm {length} and channel_skin {skin}")
+    progress(f"channel {path.relative_to(ROOT)}")
+    return path
+
+
 # Codes
 
 def load_codes(path, corner):
@@ -829,7 +847,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         # the channel is the package's model, not a cell of the IP
-        cells = [str(ROOT / BLOCK_FILES["trace12mm"])]
+        cells = [str(channel_netlist(os.environ))]
         behavioural = set()
         corner = os.environ["SIGNOFF_CORNER"]
         directory = Path(os.environ["SIGNOFF_DIR"])

@@ -16,6 +16,7 @@ from .params import BOOST_CODES, PHASE_CODES, CornerParams, save_case
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+CHANNELS = ROOT / "channel"
 PULSE_STEP_PS = 10.0
 UI_PS = 500.0
 
@@ -42,7 +43,8 @@ def bench_deck(bench, directory, header, netlist, cells=()):
     """Write a run copy of a bench deck behind the corner header and the netlist.
 
     With a netlist, the bench's own includes of circuits/ are dropped, because the netlist holds each cell in
-    the view being signed off. Other includes (the channel) are kept with absolute paths.
+    the view being signed off. Other includes (the channel) are kept with absolute paths, unless a channel
+    netlist is among the cells, which then replaces the bench's own.
     """
     body = Path(bench).read_text().splitlines()
     if not body:
@@ -53,6 +55,7 @@ def bench_deck(bench, directory, header, netlist, cells=()):
     if netlist:
         lines.append(f".include {Path(netlist).resolve()}")
     given = [Path(path).resolve() for path in cells]
+    channel_given = any(CHANNELS in path.parents for path in given)
     lines += [f".include {path}" for path in given]
     for line in body[1:]:
         fields = line.split()
@@ -62,6 +65,8 @@ def bench_deck(bench, directory, header, netlist, cells=()):
                 base = ROOT if (ROOT / path).exists() and not fields[1].startswith("..") else Path(bench).parent
                 path = (base / path).resolve()
             if netlist and ROOT / "circuits" in path.parents or path in given:
+                continue
+            if channel_given and CHANNELS in path.parents:
                 continue
             line = f".include {path}"
         lines.append(line)
