@@ -129,10 +129,18 @@ SWEEP_LANE := lane_base lane_vdd_1.71 lane_vdd_1.89 lane_temp_-40 lane_temp_125 
 	lane_channel_skin_1
 SWEEP_MODEL := model_vdd_1.75 model_vdd_1.85 model_temp_0 model_temp_85 model_channel_mm_10 model_channel_mm_14
 SWEEP_POINTS := $(SWEEP_LANE) $(SWEEP_MODEL)
+SWEEP_CHANNELS := trace12mm trace8mm trace10mm trace14mm trace16mm trace12mm_skin
 
 sweep: build/gds/ctle.gds
-	$(MAKE) -j $(SWEEP_JOBS) $(SWEEP_POINTS:%=$(SWEEP)/%.txt)
-	$(PYTHON) benches/sweep.py --runs $(SWEEP) --points $(SWEEP_POINTS) --page doc/sweep.md --plot doc/margin_scan.png
+	$(MAKE) -j $(SWEEP_JOBS) $(SWEEP_POINTS:%=$(SWEEP)/%.txt) $(SWEEP_CHANNELS:%=$(SWEEP)/channel/%.log)
+	$(PYTHON) benches/sweep.py --runs $(SWEEP) --points $(SWEEP_POINTS) --channels $(SWEEP_CHANNELS) \
+		--page doc/sweep.md --plot doc/margin_scan.png
+
+# Check one channel netlist against its line, keeping a failed check's log and exit status
+$(SWEEP)/channel/%.log: channel/%.sp channel/fit.py benches/channel_check.py
+	@mkdir -p $(SWEEP)/channel
+	$(PYTHON) benches/channel_check.py --variant $* --dir $(SWEEP)/channel/$* > $@.part 2>&1; \
+		echo "exit = $$?" >> $@.part; mv $@.part $@
 
 # Run one point through signoff sim and record its commit, times and exit status, failed runs too
 $(SWEEP)/%.txt:

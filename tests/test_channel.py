@@ -264,6 +264,50 @@ def test_trace_netlist_is_current():
     assert fit.netlist(skin_r, base_c, branch_c) == (ROOT / "channel" / "trace12mm.sp").read_text()
 
 
+def load_fit():
+    spec = importlib.util.spec_from_file_location("channel_fit", ROOT / "channel" / "fit.py")
+    fit = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fit)
+    return fit
+
+
+def test_sweep_variant_netlists_are_current():
+    fit = load_fit()
+    for name, trace in fit.variants().items():
+        print(f"refitting {name}", flush=True)
+        assert fit.netlist(*fit.fit_trace(trace), trace) == trace.netlist_path.read_text(), name
+
+
+def test_length_variants_keep_the_line_per_mm():
+    fit = load_fit()
+    frequency = np.array([1e3, 1e9])
+    normal = fit.section_impedance(frequency, fit.fit_trace()[0])
+    for length in (8, 16):
+        trace = fit.variants()[f"trace{length}mm"]
+        assert trace.sections == 2 * length
+        skin_r, base_c, branch_c = fit.fit_trace(trace)
+        assert fit.section_impedance(frequency, skin_r, trace) == pytest.approx(normal, rel=1e-9)
+        assert (fit.section_impedance(frequency[:1], skin_r, trace).real * trace.sections)[0] == pytest.approx(5.0 * length)
+    short = fit.ladder_sdd21([1e9], *fit.fit_trace(fit.variants()["trace8mm"]), fit.variants()["trace8mm"])
+    long = fit.ladder_sdd21([1e9], *fit.fit_trace(fit.variants()["trace16mm"]), fit.variants()["trace16mm"])
+    assert abs(long[0]) < abs(short[0])
+
+
+def test_skin_variant_known_answer():
+    fit = load_fit()
+    trace = fit.variants()["trace12mm_skin"]
+    skin_r, base_c, branch_c = fit.fit_trace(trace)
+    assert np.all(skin_r > 0)
+
+    # 1 ohm a conductor at DC, and series resistance that doubles from 250 MHz to 1 GHz
+    series = fit.section_impedance(np.array([1e3, 250e6, 1e9]), skin_r, trace).real * trace.sections
+    assert series[0] == pytest.approx(1.0, rel=1e-3)
+    assert (series[2] - 1.0) / (series[1] - 1.0) == pytest.approx(2.0, rel=0.05)
+    loss = 20 * np.log10(np.abs(fit.ladder_sdd21([1e3, 1e9], skin_r, base_c, branch_c, trace)))
+    assert loss[0] > -0.2
+    assert loss[1] == pytest.approx(-6.0, abs=0.05)
+
+
 # Ladder netlist against the distributed line, in ngspice
 
 def test_ladder_follows_the_distributed_line(tmp_path):

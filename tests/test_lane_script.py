@@ -14,6 +14,31 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 
 
+# Channel
+
+@pytest.mark.parametrize("environment, name", [
+    ({}, "trace12mm.sp"),
+    ({"SIGNOFF_CHANNEL_MM": "16.0"}, "trace16mm.sp"),
+    ({"SIGNOFF_CHANNEL_MM": "8"}, "trace8mm.sp"),
+    ({"SIGNOFF_CHANNEL_SKIN": "1.0"}, "trace12mm_skin.sp"),
+    ({"SIGNOFF_CHANNEL_MM": "12", "SIGNOFF_CHANNEL_SKIN": "0"}, "trace12mm.sp"),
+])
+def test_channel_netlist_known_answer(environment, name):
+    assert lane.channel_netlist(environment) == ROOT / "channel" / name
+
+
+@pytest.mark.parametrize("environment", [
+    {"SIGNOFF_CHANNEL_MM": "twelve"},
+    {"SIGNOFF_CHANNEL_MM": "12.5"},
+    {"SIGNOFF_CHANNEL_MM": "9"},
+    {"SIGNOFF_CHANNEL_SKIN": "2"},
+    {"SIGNOFF_CHANNEL_MM": "16", "SIGNOFF_CHANNEL_SKIN": "1"},
+])
+def test_channel_netlist_rejects_garbled_or_missing_choices(environment):
+    with pytest.raises(ValueError):
+        lane.channel_netlist(environment)
+
+
 # Codes
 
 def test_codes_known_answer():

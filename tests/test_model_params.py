@@ -154,6 +154,15 @@ def test_bench_deck_includes(tmp_path):
     assert all(Path(path).is_absolute() for path in includes)
 
 
+def test_bench_deck_takes_a_channel_variant_from_the_cells(tmp_path):
+    variant = str(ROOT / "channel" / "trace16mm.sp")
+    for bench in ("pulse.sp", "clock.sp"):
+        deck = bench_deck(ROOT / "benches" / bench, tmp_path, tmp_path / "h.spice", tmp_path / "cells.spice",
+                          [variant])
+        includes = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include")]
+        assert includes == [str(tmp_path / "h.spice"), str(tmp_path / "cells.spice"), variant]
+
+
 def ramp_decisions(threshold_mv, flicker_at=None):
     """q of a slicer on the offset ramp: high from the first decision whose input exceeds the threshold."""
     from model.blocks import RAMP_CYCLES, RAMP_MV
