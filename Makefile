@@ -120,7 +120,8 @@ ctle-plot:
 	$(PYTHON_EXE) layout/plot.py --gds build/gds/ctle.gds --report build/signoff/ctle/report.json --out doc/ctle_layout.png
 
 # Sweep of supply, temperature and channel at tt: training and the model at every point, the transistor lane at
-# the ends of each range and on the skin-dominated trace, then doc/sweep.md and doc/margin_scan.png.
+# the ends of each range and on the skin-dominated trace, the clock bench at the supply and temperature ends,
+# then doc/sweep.md and doc/margin_scan.png.
 # A point is named BENCH_PARAMETER_VALUE (or BENCH_base) and keeps its record in build/sweep/POINT.txt, so an
 # interrupted sweep runs only its missing points. Remove build/sweep to run every point again.
 SWEEP := build/sweep
@@ -128,7 +129,8 @@ SWEEP_JOBS ?= 3
 SWEEP_LANE := lane_base lane_vdd_1.71 lane_vdd_1.89 lane_temp_-40 lane_temp_125 lane_channel_mm_8 lane_channel_mm_16 \
 	lane_channel_skin_1
 SWEEP_MODEL := model_vdd_1.75 model_vdd_1.85 model_temp_0 model_temp_85 model_channel_mm_10 model_channel_mm_14
-SWEEP_POINTS := $(SWEEP_LANE) $(SWEEP_MODEL)
+SWEEP_CLOCK := clock_base clock_vdd_1.71 clock_vdd_1.89 clock_temp_-40 clock_temp_125
+SWEEP_POINTS := $(SWEEP_LANE) $(SWEEP_MODEL) $(SWEEP_CLOCK)
 SWEEP_CHANNELS := trace12mm trace8mm trace10mm trace14mm trace16mm trace12mm_skin
 
 sweep: build/gds/ctle.gds

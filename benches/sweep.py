@@ -112,6 +112,22 @@ def read_point(runs, name, problems):
         point["failed"] = "not run"
         return point
     point.update(record=record, bench=record["bench"], at=parse_at(record["at"]))
+
+    # the clock bench is a deck, so signoff's table holds all that the page takes from it
+    if record["bench"] == "clock":
+        try:
+            point["rows"] = signoff_rows(runs / name / "spec" / "table.md")
+        except ValueError as problem:
+            problems.append(str(problem))
+            point["failed"] = f"signoff sim exited {record['exit']} and left no table"
+        cells = sorted((runs / name / "spec" / "clock").glob("*/cells.spice"))
+        point["extracted"] = extracted_cells(cells[0]) if cells else []
+        if point["rows"] and not all(row["worst"] for row in point["rows"]):
+            runs_logs = sorted((runs / name / "spec" / "clock").glob("*/run.log"))
+            point["failed"] = "a measure failed, so signoff gave no figure (" + ", ".join(
+                str(shown_path(log)) for log in runs_logs) + ")"
+        return point
+
     logs = sorted((runs / name / "spec" / record["bench"]).glob("*/command.log"))
     if len(logs) != 1:
         problems.append(f"{name}: {len(logs)} command logs in {runs / name}, expected one")
@@ -150,10 +166,7 @@ def read_point(runs, name, problems):
         problems.append(str(problem))
 
     # the view: the lane's netlist says which cells came from an extraction
-    cells = folder / "cells.spice"
-    extracted = sorted(set(re.findall(r"^\* (\w+), extracted by ", cells.read_text(), re.MULTILINE))) \
-        if cells.is_file() else []
-    point["extracted"] = extracted
+    point["extracted"] = extracted_cells(folder / "cells.spice")
     if record["bench"] == "lane":
         split = re.findall(r"^lane: energy by supply vdd_tx ([0-9.]+), vdd_rx ([0-9.]+), vdd_ck ([0-9.]+) pJ/bit$",
                            text, re.MULTILINE)
@@ -167,6 +180,12 @@ def read_point(runs, name, problems):
         reason = re.findall(r"^lane: (failed: .*|no \w+.*)$", text, re.MULTILINE)
         point["failed"] = "; ".join(reason) if reason else f"signoff sim exited {record['exit']}"
     return point
+
+
+def extracted_cells(cells):
+    if not cells.is_file():
+        return []
+    return sorted(set(re.findall(r"^\* (\w+), extracted by Magic$", cells.read_text(), re.MULTILINE)))
 
 
 def read_channel(runs, variant, problems):
@@ -253,7 +272,8 @@ def view_of(point):
     if point.get("bench") != "lane":
         return "model"
     extracted = point.get("extracted") or []
-    return "schematic lane, " + (" and ".join(f"{cell} extracted" for cell in extracted) or "no cell extracted")
+    return "schematic lane, " + (" and ".join(f"{cell.upper()} extracted" for cell in extracted)
+                                 or "no cell extracted")
 
 
 def missed_rows(point):
@@ -319,6 +339,8 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for title, point in ordered(points):
+        if point.get("bench") == "clock":
+            continue
         codes = ", ".join(map(str, point["codes"])) if "codes" in point else "missing"
         assumed = ", ".join(point["noise_jitter"]) if "noise_jitter" in point else "missing"
         lines.append(f"| {title} | {point_label(point)} | {point.get('bench', 'not run')} | {codes} | "
@@ -347,6 +369,27 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
                      f"{value(point, 'latency_ps')} | {value(point, 'energy_pj_per_bit')} | {split} | "
                      f"{value(point, 'pda_error_pct')} | {view_of(point)} |")
 
+    # clock bench at the supply and temperature ends
+    clocks = [(title, point) for title, point in ordered(points) if point.get("bench") == "clock"]
+    if clocks:
+        lines += [
+            "",
+            "## Clock bench",
+            "",
+            "The model takes its sampling phase at each delay code from the clock bench (`benches/clock.sp`), so "
+            "the bench is run on its own at the nominal point and at the supply and temperature ends. Its deck "
+            "keeps the 12 mm trace. A figure that signoff could not measure is marked so.",
+            "",
+            "| Range | Point | Row | Worst | Unit | signoff's status |",
+            "|---|---|---|---|---|---|",
+        ]
+        for title, point in clocks:
+            if not point["rows"]:
+                lines.append(f"| {title} | {point_label(point)} | no table | | | {point['failed']} |")
+            for row in point["rows"]:
+                lines.append(f"| {title} | {point_label(point)} | {row['row']} | {row['worst'] or 'none'} | "
+                             f"{row['unit']} | {row['status']} |")
+
     # signoff's verdicts
     lines += [
         "",
@@ -355,13 +398,17 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
         "signoff judges each row of the bench at each point against the specification's limit, including rows "
         "that the specification states at the slow corners alone. These are the rows that it did not mark met. "
         "The training and timing-margin rows belong to the bench `model`, so signoff judges them at the "
-        "model points alone, and the lane points print those figures unjudged.",
+        "model points alone, and the lane points print those figures unjudged. signoff calls every status "
+        "schematic because the configuration is of kind models, while the CTLE that it simulates is the "
+        "extraction named in the View column.",
         "",
         "| Point | Rows not met (worst figure, status) |",
         "|---|---|",
     ]
     for _, point in ordered(points):
-        if point["failed"]:
+        if point["failed"] and point.get("bench") == "clock":
+            lines.append(f"| {point['name']} | {'; '.join(missed_rows(point))}: {point['failed']} |")
+        elif point["failed"]:
             lines.append(f"| {point['name']} | run failed: {point['failed']} |")
         else:
             lines.append(f"| {point['name']} | {'; '.join(missed_rows(point)) or 'none'} |")
@@ -415,8 +462,9 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
             continue
         record = point["record"]
         at = f" --at {record['at']}" if record["at"] else ""
-        commit = record["commit"][:7] + ("" if record["changed_files"] == "0" else
-                                         f" with {record['changed_files']} changed files")
+        count = record["changed_files"]
+        commit = record["commit"][:7] + ("" if count == "0" else
+                                         f", {count} tracked {'file' if count == '1' else 'files'} not committed")
         lines.append(f"| {point['name']} | `signoff sim signoff/iwashi.toml {record['bench']} --corner tt{at}` | "
                      f"{commit} | {record['started']} | {record['finished']} | {record['exit']} |")
     total = sum(float(p["figures"]["cpu_s"]) for p in points if "cpu_s" in p["figures"])
