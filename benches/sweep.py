@@ -124,8 +124,7 @@ def read_point(runs, name, problems):
         point["extracted"] = extracted_cells(cells[0]) if cells else []
         if point["rows"] and not all(row["worst"] for row in point["rows"]):
             runs_logs = sorted((runs / name / "spec" / "clock").glob("*/run.log"))
-            point["failed"] = "a measure failed, so signoff gave no figure (" + ", ".join(
-                str(shown_path(log)) for log in runs_logs) + ")"
+            point["failed"] = "a measure failed (" + ", ".join(str(shown_path(log)) for log in runs_logs) + ")"
         return point
 
     logs = sorted((runs / name / "spec" / record["bench"]).glob("*/command.log"))
@@ -277,12 +276,13 @@ def view_of(point):
 
 
 def missed_rows(point):
-    return [f"{row['row']} ({row['worst']} {row['unit']}, {row['status']})" for row in point["rows"]
+    return [f"{row['row']} ({row['worst'] + ' ' + row['unit'] if row['worst'] else 'no figure'}, {row['status']})"
+            for row in point["rows"]
             if not row["status"].startswith("met ")]
 
 
 def write_page(path, points, channels, scan, statistics, problems, runs):
-    commits = sorted({p["record"]["commit"][:7] for p in points if "record" in p})
+    commits = [commit[:7] for commit in commits_in_order(points)]
     dates = sorted(p["record"][key] for p in points if "record" in p for key in ("started", "finished"))
     span = f"{dates[0]} to {dates[-1]}" if dates else "no run"
     lines = [
@@ -407,7 +407,7 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
     ]
     for _, point in ordered(points):
         if point["failed"] and point.get("bench") == "clock":
-            lines.append(f"| {point['name']} | {'; '.join(missed_rows(point))}: {point['failed']} |")
+            lines.append(f"| {point['name']} | {'; '.join(missed_rows(point))}, because {point['failed']} |")
         elif point["failed"]:
             lines.append(f"| {point['name']} | run failed: {point['failed']} |")
         else:
@@ -468,8 +468,9 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
         lines.append(f"| {point['name']} | `signoff sim signoff/iwashi.toml {record['bench']} --corner tt{at}` | "
                      f"{commit} | {record['started']} | {record['finished']} | {record['exit']} |")
     total = sum(float(p["figures"]["cpu_s"]) for p in points if "cpu_s" in p["figures"])
-    lines += ["", f"The benches took {total:.0f} CPU seconds in all, as each printed its own."]
-    full = sorted({p["record"]["commit"] for p in points if "record" in p})
+    lines += ["", f"The lane and model benches took {total:.0f} CPU seconds in all, as each printed its own. The "
+              "clock bench and the channel checks print no CPU time."]
+    full = commits_in_order(points)
     if len(full) > 1:
         lines += ["", commits_note(full)]
 
@@ -478,6 +479,16 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
         lines += [f"- {problem}" for problem in problems]
     Path(path).write_text("\n".join(lines) + "\n")
     progress(f"wrote {path}")
+
+
+def commits_in_order(points):
+    """Commits of the runs in the order of their first start."""
+    first = {}
+    for point in points:
+        if "record" in point:
+            record = point["record"]
+            first[record["commit"]] = min(first.get(record["commit"], record["started"]), record["started"])
+    return sorted(first, key=first.get)
 
 
 def commits_note(commits):
