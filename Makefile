@@ -125,8 +125,51 @@ DATASHEET_RUN ?= build/signoff/iwashi
 datasheet:
 	$(PYTHON) benches/datasheet.py --run $(DATASHEET_RUN)
 
+# Sweep of supply, temperature and channel at tt: training and the model at every point, the transistor lane at
+# the ends of each range and on the skin-dominated trace, the clock bench at the supply and temperature ends,
+# then doc/sweep.md and doc/margin_scan.png.
+# A point is named BENCH_PARAMETER_VALUE (or BENCH_base) and keeps its record in build/sweep/POINT.txt, so an
+# interrupted sweep runs only its missing points. Remove build/sweep to run every point again.
+SWEEP := build/sweep
+SWEEP_JOBS ?= 3
+SWEEP_LANE := lane_base lane_vdd_1.71 lane_vdd_1.89 lane_temp_-40 lane_temp_125 lane_channel_mm_8 lane_channel_mm_16 \
+	lane_channel_skin_1
+SWEEP_MODEL := model_vdd_1.75 model_vdd_1.85 model_temp_0 model_temp_85 model_channel_mm_10 model_channel_mm_14
+SWEEP_CLOCK := clock_base clock_vdd_1.71 clock_vdd_1.89 clock_temp_-40 clock_temp_125
+SWEEP_POINTS := $(SWEEP_LANE) $(SWEEP_MODEL) $(SWEEP_CLOCK)
+SWEEP_CHANNELS := trace12mm trace8mm trace10mm trace14mm trace16mm trace12mm_skin
+
+sweep: build/gds/ctle.gds
+	$(MAKE) -j $(SWEEP_JOBS) $(SWEEP_POINTS:%=$(SWEEP)/%.txt) $(SWEEP_CHANNELS:%=$(SWEEP)/channel/%.log)
+	$(PYTHON) benches/sweep.py --runs $(SWEEP) --points $(SWEEP_POINTS) --channels $(SWEEP_CHANNELS) \
+		--page doc/sweep.md --plot doc/margin_scan.png
+
+# Check one channel netlist against its line, keeping a failed check's log and exit status
+$(SWEEP)/channel/%.log: channel/%.sp channel/fit.py benches/channel_check.py
+	@mkdir -p $(SWEEP)/channel
+	$(PYTHON) benches/channel_check.py --variant $* --dir $(SWEEP)/channel/$* > $@.part 2>&1; \
+		echo "exit = $$?" >> $@.part; mv $@.part $@
+
+# Run one point through signoff sim and record its commit, times and exit status, failed runs too
+$(SWEEP)/%.txt:
+	@mkdir -p $(SWEEP)
+	@point=$*; bench=$${point%%_*}; rest=$${point#*_}; \
+	if [ "$$rest" = base ]; then at=""; else at="--at $${rest%_*}=$${rest##*_}"; fi; \
+	commit=$$(git rev-parse HEAD); changes=$$(git status --porcelain --untracked-files=no | wc -l); \
+	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	echo "sweep: $$point: $(SIGNOFF) sim signoff/iwashi.toml $$bench --corner tt $$at"; \
+	$(SIGNOFF) sim signoff/iwashi.toml $$bench --corner tt -j 1 $$at --out $(SWEEP)/$$point > $(SWEEP)/$$point.log 2>&1; \
+	status=$$?; \
+	printf 'point = %s\nbench = %s\nat = %s\ncommit = %s\nchanged_files = %s\nstarted = %s\nfinished = %s\nexit = %s\n' \
+		"$$point" "$$bench" "$${at#--at }" "$$commit" "$$changes" "$$started" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)" \
+		"$$status" > $@; \
+	echo "sweep: $$point: exit $$status"
+
+build/gds/ctle.gds: layout/ctle.py
+	$(PYTHON) layout/ctle.py --out $@
+
 # Parts not built yet
-slicer-mc sweep:
+slicer-mc:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
