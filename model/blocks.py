@@ -308,11 +308,22 @@ def pulses_with_report(directory, levels):
     return pulses, compression
 
 
+def failed_measures(text):
+    """Names of the measures that an ngspice log reports as failed."""
+    return [line.split()[2] for line in text.splitlines() if FAILED_MEASURE.match(line)]
+
+
 def run_block(name, deck_name, names, directory, header, netlist, cells):
     folder = Path(directory) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = bench_deck(BENCHES / deck_name, folder, header, netlist, cells)
     text = run_ngspice(deck, folder)
+
+    # Refuse a run with a failed measure, because ngspice then keeps the measure's old value in later lines
+    failed = failed_measures(text)
+    if failed:
+        raise RuntimeError(f"{name} bench: measure {', '.join(failed)} failed, so its figures are void "
+                           f"(see {folder / (Path(deck).stem + '.log')})")
     values = figures(text, names, name)
     progress(f"{name} bench: " + ", ".join(f"{key} = {value:g}" for key, value in values.items()))
     return values
