@@ -119,8 +119,33 @@ ctle-gds:
 ctle-plot:
 	$(PYTHON_EXE) layout/plot.py --gds build/gds/ctle.gds --report build/signoff/ctle/report.json --out doc/ctle_layout.png
 
+# Slicer offset over mismatch at the four corners, then its page and histogram
+# Every corner runs even when one fails, and the page is written from what they printed. The target fails if
+# signoff sim failed at any corner or the page could not read every sample.
+SAMPLES ?= 200
+JOBS ?= 2
+MC_CORNERS := tt ss_hot ss_cold ff_cold
+MC_RUNS := $(RUNS)/slicer-mc
+
+build/gds/ctle.gds: layout/ctle.py
+	mkdir -p build/gds
+	$(PYTHON) layout/ctle.py --out build/gds/ctle.gds
+
+slicer-mc: build/gds/ctle.gds
+	mkdir -p $(MC_RUNS)
+	printf 'commit = %s\ntree = %s\nstarted = %s\n' "$$(git rev-parse --short HEAD)" \
+		"$$(test -z "$$(git status --porcelain)" && echo clean || echo modified)" \
+		"$$(date -u '+%Y-%m-%d %H:%M UTC')" > $(MC_RUNS)/stamp.txt
+	status=0; \
+	for corner in $(MC_CORNERS); do \
+		$(SIGNOFF) sim signoff/iwashi.toml slicer --corner $$corner --samples $(SAMPLES) -j $(JOBS) \
+			--out $(MC_RUNS)/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/slicer_mc.py --runs $(MC_RUNS) --samples $(SAMPLES) || status=1; \
+	exit $$status
+
 # Parts not built yet
-slicer-mc datasheet sweep:
+datasheet sweep:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
