@@ -19,6 +19,7 @@ ROWS = ("slicer_offset", "slicer_offset_sigma", "slicer_trim_range")
 FIGURES = ("offset_untrimmed_mv", "offset_trimmed_mv", "trim_code", "trim_range_mv", "trim_step_mv", "clk_to_q_ps")
 STAMP_KEYS = ("commit", "tree", "started")
 BIN_MV = 2.0
+RESOLUTION_MV = 0.01
 
 # The bench bisects the code 16 threshold within 100 mV of zero, so a sample near that edge is read short.
 SEARCH_EDGE_MV = 99.0
@@ -82,6 +83,11 @@ def smallest(values):
         raise ReadError("no values to search")
     index = min(range(len(values)), key=lambda position: (values[position], position))
     return index, values[index]
+
+
+def distinct(values, resolution):
+    """Number of different values once rounded to the resolution."""
+    return len({round(value / resolution) for value in values})
 
 
 def histogram(values, width):
@@ -278,6 +284,7 @@ def summary(corner, offset_max, range_min):
         "beyond": sum(1 for sample in corner.samples
                       if abs(sample["offset_untrimmed_mv"]) > sample["trim_range_mv"]),
         "flagged": [(sample, reasons) for sample, reasons in flagged if reasons],
+        "distinct": (distinct(before, RESOLUTION_MV), distinct(after, RESOLUTION_MV)),
         "step": mean([sample["trim_step_mv"] for sample in corner.samples]),
         "clk_to_q": (min(sample["clk_to_q_ps"] for sample in corner.samples),
                      max(sample["clk_to_q_ps"] for sample in corner.samples)),
@@ -331,8 +338,9 @@ def page(corners, stamp, limits, not_run):
         "from the code 16 threshold to the end codes. The sigma is taken with n - 1, as signoff's sigma statistic.",
         "",
         "| Corner | Samples | Mean before trim (mV) | Sigma before trim (mV) | Worst offset after trim (mV) "
-        "| Smallest trim range (mV) | Beyond the trim range | Trim step, mean (mV) | Clock to output (ps) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Smallest trim range (mV) | Beyond the trim range | Trim step, mean (mV) | Distinct offsets before / after trim "
+        "| Clock to output (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         result = figures[corner.name]
@@ -340,7 +348,14 @@ def page(corners, stamp, limits, not_run):
             f"| {corner.name} | {result['samples']} | {result['mean']:.2f} | {result['sigma']:.2f} "
             f"| {result['worst']:.2f} (sample {result['worst_sample']}) "
             f"| {result['range']:.1f} (sample {result['range_sample']}) | {result['beyond']} "
-            f"| {result['step']:.2f} | {result['clk_to_q'][0]:.0f} to {result['clk_to_q'][1]:.0f} |")
+            f"| {result['step']:.2f} | {result['distinct'][0]} / {result['distinct'][1]} "
+            f"| {result['clk_to_q'][0]:.0f} to {result['clk_to_q'][1]:.0f} |")
+    lines += [
+        "",
+        "The offsets are read to 0.01 mV when the distinct ones are counted. A bisection of a smoothly spread "
+        "threshold gives nearly as many distinct offsets as samples, so a small count shows that the bench's "
+        "searches end on the same few points. Sample n runs with ngspice's seed n at every corner.",
+    ]
     if not_run:
         lines += ["", f"Not run here: {', '.join(not_run)}."]
 
@@ -366,8 +381,10 @@ def page(corners, stamp, limits, not_run):
     flagged = [(corner.name, sample, reasons) for corner in corners
                for sample, reasons in figures[corner.name]["flagged"]]
     lines.append(
-        f"A sample is listed here when its offset before trim reaches its trim range or {SEARCH_EDGE_MV:g} mV, its "
-        f"trim range is under {range_min:g} mV, or its offset after trim is over {offset_max:g} mV.")
+        f"A sample is listed here when its offset before trim exceeds its trim range or reaches {SEARCH_EDGE_MV:g} mV "
+        f"(the edge of the bench's search), its trim range is under {range_min:g} mV, or its offset after trim is over "
+        f"{offset_max:g} mV. The trim range is the smaller direction, so a sample beyond it may still trim in the "
+        "other direction, as its offset after trim shows.")
     lines.append("")
     if flagged:
         lines += ["| Corner | Sample | Before trim (mV) | After trim (mV) | Trim code | Trim range (mV) | Reason |",
