@@ -338,8 +338,8 @@ def page(corners, stamp, limits, not_run):
         "from the code 16 threshold to the end codes. The sigma is taken with n - 1, as signoff's sigma statistic.",
         "",
         "| Corner | Samples | Mean before trim (mV) | Sigma before trim (mV) | Worst offset after trim (mV) "
-        "| Smallest trim range (mV) | Beyond the trim range | Trim step, mean (mV) | Distinct offsets before / after trim "
-        "| Clock to output (ps) |",
+        "| Smallest trim range (mV) | Beyond the trim range | Trim step, mean (mV) "
+        "| Distinct offsets before / after trim | Clock to output (ps) |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
