@@ -168,10 +168,26 @@ $(SWEEP)/%.txt:
 build/gds/ctle.gds: layout/ctle.py
 	$(PYTHON) layout/ctle.py --out $@
 
-# Parts not built yet
-slicer-mc:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# Slicer offset over mismatch at the four corners, then its page and histogram
+# Every corner runs even when one fails, and the page is written from what they printed. The target fails if
+# signoff sim failed at any corner or the page could not read every sample.
+SAMPLES ?= 200
+JOBS ?= 2
+MC_CORNERS := tt ss_hot ss_cold ff_cold
+MC_RUNS := $(RUNS)/slicer-mc
+
+slicer-mc: build/gds/ctle.gds
+	mkdir -p $(MC_RUNS)
+	printf 'commit = %s\ntree = %s\nstarted = %s\n' "$$(git rev-parse --short HEAD)" \
+		"$$(test -z "$$(git status --porcelain)" && echo clean || echo modified)" \
+		"$$(date -u '+%Y-%m-%d %H:%M UTC')" > $(MC_RUNS)/stamp.txt
+	status=0; \
+	for corner in $(MC_CORNERS); do \
+		$(SIGNOFF) sim signoff/iwashi.toml slicer --corner $$corner --samples $(SAMPLES) -j $(JOBS) \
+			--out $(MC_RUNS)/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/slicer_mc.py --runs $(MC_RUNS) --samples $(SAMPLES) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
