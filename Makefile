@@ -16,7 +16,7 @@ all: test lane
 # fails if signoff sim failed at any corner or left no eye plot.
 LANE_CORNERS = $(if $(filter ss,$(CORNER)),ss_hot ss_cold,$(CORNER))
 
-lane:
+lane: $(if $(filter behavioural,$(VIEW)),,build/gds/ctle.gds)
 ifeq ($(VIEW),behavioural)
 	mkdir -p $(RUNS)/lane-behavioural
 	$(PYTHON) benches/lane.py --view behavioural --dir $(RUNS)/lane-behavioural --plot $(RUNS)/lane-behavioural/eye.png
@@ -40,6 +40,10 @@ replay:
 	mkdir -p $(RUNS)/replay-$(CORNER)
 	$(PYTHON) benches/replay.py --run $(LANE_RUN) --dir $(RUNS)/replay-$(CORNER)
 
+# Drawn CTLE, which every bench of signoff/iwashi.toml and signoff/ctle.toml simulates from its extraction
+build/gds/ctle.gds: layout/ctle.py
+	$(PYTHON) layout/ctle.py --out $@
+
 # Unit tests of the measurement code
 test:
 	$(PYTHON) -m pytest -q tests
@@ -53,7 +57,7 @@ channel:
 	mkdir -p $(RUNS)/channel
 	$(PYTHON) benches/channel_check.py --dir $(RUNS)/channel --plot doc/channel_loss.png
 
-ctle:
+ctle: build/gds/ctle.gds
 	$(SIGNOFF) sim signoff/iwashi.toml ctle --corner $(CORNER)
 
 # Lane logic
@@ -75,10 +79,10 @@ reset:
 rtl-test:
 	bash tests/rtl/run.sh
 
-dac:
+dac: build/gds/ctle.gds
 	$(SIGNOFF) sim signoff/iwashi.toml dac --corner $(CORNER)
 
-clock:
+clock: build/gds/ctle.gds
 	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)
 
 # DLL start-up from a discharged loop capacitor at the four corners, and the minimum reset width
@@ -93,7 +97,7 @@ crossings:
 	$(PYTHON) benches/crossings.py $(if $(BENCH),--bench $(BENCH)) $(if $(CROSSING),--crossing $(CROSSING)) \
 		$(if $(REUSE),--reuse)
 
-signoff:
+signoff: build/gds/ctle.gds
 	$(SIGNOFF) run signoff/iwashi.toml
 
 ci:
@@ -111,12 +115,11 @@ train:
 	$(PYTHON) benches/logic/train.py --case $(TRAIN_CASE) --dir $(RUNS)/train-$(CORNER) --plot doc/training_trace.png
 
 # Draw the CTLE, then check and extract it; the lane benches simulate this extraction
-ctle-gds:
-	$(PYTHON) layout/ctle.py --out build/gds/ctle.gds
+ctle-gds: build/gds/ctle.gds
 	$(SIGNOFF) run signoff/ctle.toml --only drc,lvs,pex
 
 # Plot the drawn CTLE with the figures of its last signoff run
-ctle-plot:
+ctle-plot: build/gds/ctle.gds
 	$(PYTHON_EXE) layout/plot.py --gds build/gds/ctle.gds --report build/signoff/ctle/report.json --out doc/ctle_layout.png
 
 # Parts not built yet
