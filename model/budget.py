@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .blocks import PULSE_STEP_PS, ROOT, UI_PS, corner_header, progress, run_pulse, total_noise
-from .pda import EYES, best_phase_heights, eye_at
+from .pda import EYES, best_phase_heights, eye_at, worst_eye
 from .params import CornerParams
 from .pulse import cursors, eye_centre_ps
 
@@ -72,7 +72,7 @@ def print_budget(params, rows):
         print(f"{row['boost']:5d} {row['outer_mv']:6.1f} {row['main_mv']:6.1f} {row['pre_mv']:6.1f} "
               f"{row['post_mv']:6.1f} {row['isi_peak_mv']:8.1f} {row['phase_ui']:+6.2f}  {heights}   {own}")
     best = max(rows, key=lambda row: row["heights"].min())
-    worst = int(np.argmin(best["heights"]))
+    worst = worst_eye(best["heights"])
     print(f"best_boost = {best['boost']}")
     print(f"pda_height_mv = {best['heights'].min():.2f}")
     print(f"pda_worst_eye = {worst}")

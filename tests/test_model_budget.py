@@ -1,5 +1,6 @@
 """Peak-distortion budget tests."""
 
+import numpy as np
 import pytest
 
 from model.budget import budget_rows, print_budget
@@ -38,3 +39,27 @@ def test_budget_picks_the_code_with_the_largest_worst_eye(capsys):
     params.pulse_mv = [list(clean)] + [list(smeared)] * 7
     print_budget(params, budget_rows(params))
     assert "best_boost = 0" in capsys.readouterr().out
+
+
+def _rows(heights):
+    """Budget rows of one code with the given eye heights."""
+    return [dict(boost=0, outer_mv=250.0, main_mv=400.0, pre_mv=20.0, post_mv=60.0, isi_peak_mv=40.0,
+                 phase_ui=0.0, heights=np.array(heights), own_heights=np.array(heights))]
+
+
+def test_budget_names_the_smallest_eye_in_both_orders(capsys):
+    params = make_params(pulse=trapezoid(400.0))
+    print_budget(params, _rows([30.0, 20.0, 40.0]))
+    assert "pda_worst_eye = 1" in capsys.readouterr().out
+    print_budget(params, _rows([10.0, 20.0, 30.0]))
+    assert "pda_worst_eye = 0" in capsys.readouterr().out
+    print_budget(params, _rows([30.0, 20.0, 10.0]))
+    assert "pda_worst_eye = 2" in capsys.readouterr().out
+
+
+def test_budget_refuses_a_missing_height():
+    params = make_params(pulse=trapezoid(400.0))
+    with pytest.raises(ValueError):
+        print_budget(params, _rows([30.0, np.nan, 40.0]))
+    with pytest.raises(ValueError):
+        print_budget(params, _rows([30.0, 20.0]))
