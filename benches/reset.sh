@@ -17,18 +17,15 @@ iverilog -g2012 -o "$run/reset.vvp" \
   "$root"/rtl/iwashi_rx_fifo.sv "$root"/rtl/iwashi_rx_lane.sv "$root"/rtl/iwashi_trim_walk.sv \
   "$root"/rtl/iwashi_train_lane.sv "$root"/rtl/iwashi_logic.sv "$root"/benches/reset_tb.sv
 
-# Simulate, then insist on both figures
+# Simulate, and fail only when the simulation printed no figures
+# The figures are judged by the sign-off rows reset_unknown and reset_checked.
 echo "reset: simulating"
 vvp -n "$run/reset.vvp" | tee "$run/reset.out"
 
-unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$run/reset.out")
-checked=$(sed -n 's/^outputs_checked = \([0-9][0-9]*\)$/\1/p' "$run/reset.out")
-if [ -z "$unknown" ] || [ -z "$checked" ]; then
-  echo "reset: the bench printed no figures" >&2
-  exit 1
-fi
-if [ "$unknown" -ne 0 ] || [ "$checked" -lt 64 ]; then
-  echo "reset: failed" >&2
-  exit 1
-fi
-echo "reset: passed"
+for name in unknown_outputs outputs_checked; do
+  if ! grep -q "^$name = [0-9][0-9]*$" "$run/reset.out"; then
+    echo "reset: the bench printed no $name" >&2
+    exit 1
+  fi
+done
+echo "reset: simulation finished"

@@ -3,8 +3,6 @@
 
 module reset_tb;
   localparam int LANES = 8;
-  localparam int OUTPUT_BITS = LANES*16 + LANES*3 + LANES*6 + LANES*4 + LANES*30 + LANES + LANES + LANES*32 + LANES
-                               + 32 + 1 + LANES + LANES;
 
   logic clk = 0, tx_clk250 = 0, rx_clk125 = 0;
   logic [LANES-1:0] rx_clk250 = '0;
@@ -42,17 +40,24 @@ module reset_tb;
     .train_done(train_done), .lane_ok(lane_ok), .lane_flag(lane_flag)
   );
 
+  localparam int OUTPUT_BITS = $bits(tx_word) + $bits(bst) + $bits(vt) + $bits(delay) + $bits(trim) + $bits(cal)
+                               + $bits(sel) + $bits(rx_data) + $bits(rx_valid) + $bits(reg_rdata) + $bits(train_done)
+                               + $bits(lane_ok) + $bits(lane_flag);
   wire [OUTPUT_BITS-1:0] outputs = {tx_word, bst, vt, delay, trim, cal, sel, rx_data, rx_valid,
                                     reg_rdata, train_done, lane_ok, lane_flag};
 
-  // Mark every output bit that is ever x or z, from 100 ns into reset to the end
+  // Mark every output bit that is ever x or z, from 100 ns into reset to the end, and every bit looked at
   logic [OUTPUT_BITS-1:0] unknown = '0;
+  logic [OUTPUT_BITS-1:0] examined = '0;
   int checks = 0;
   int unknown_count = 0;
+  int checked_count = 0;
 
   task automatic check_outputs;
-    for (int i = 0; i < OUTPUT_BITS; i++)
+    for (int i = 0; i < OUTPUT_BITS; i++) begin
+      examined[i] = 1'b1;
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
+    end
     checks++;
   endtask
 
@@ -73,13 +78,16 @@ module reset_tb;
       reg_addr <= reg_addr + 8'd1;
     end
 
-    for (int i = 0; i < OUTPUT_BITS; i++) unknown_count += unknown[i];
-    $display("reset: %0d checks of %0d output bits", checks, OUTPUT_BITS);
+    for (int i = 0; i < OUTPUT_BITS; i++) begin
+      unknown_count += unknown[i];
+      checked_count += examined[i];
+    end
+    $display("reset: %0d checks of %0d output bits", checks, checked_count);
     if (unknown_count != 0)
       for (int i = 0; i < OUTPUT_BITS; i++)
         if (unknown[i]) $display("reset: output bit %0d unknown", i);
     $display("unknown_outputs = %0d", unknown_count);
-    $display("outputs_checked = %0d", OUTPUT_BITS);
+    $display("outputs_checked = %0d", checked_count);
     $finish;
   end
 endmodule

@@ -35,13 +35,28 @@ def test_clean_logic_passes(tmp_path):
     assert figure(result.stdout, "outputs_checked") == 801
 
 
+def plant(root, name):
+    subprocess.run(["patch", "-p1", "-i", str(CASES / name)], cwd=root, check=True, capture_output=True)
+
+
 def test_unreset_transmit_word_is_counted(tmp_path):
     root = copy_project(tmp_path)
-    subprocess.run(["patch", "-p1", "-i", str(CASES / "reset_tx_word_unknown.patch")], cwd=root, check=True,
-                   capture_output=True)
+    plant(root, "reset_tx_word_unknown.patch")
     result = run_bench(root)
-    assert result.returncode != 0
+
+    # The bench reports the unknown bits and leaves their judgement to the sign-off row
+    assert result.returncode == 0, result.stdout + result.stderr
     assert figure(result.stdout, "unknown_outputs") == 8 * 16
+    assert figure(result.stdout, "outputs_checked") == 801
+
+
+def test_outputs_never_looked_at_are_not_counted(tmp_path):
+    root = copy_project(tmp_path)
+    plant(root, "reset_no_checks.patch")
+    result = run_bench(root)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "outputs_checked") == 0
+    assert figure(result.stdout, "unknown_outputs") == 0
 
 
 def test_missing_source_fails(tmp_path):
@@ -50,3 +65,11 @@ def test_missing_source_fails(tmp_path):
     result = run_bench(root)
     assert result.returncode != 0
     assert "unknown_outputs" not in result.stdout
+
+
+def test_simulation_without_figures_fails(tmp_path):
+    root = copy_project(tmp_path)
+    plant(root, "reset_no_figure.patch")
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert "no outputs_checked" in result.stderr
