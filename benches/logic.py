@@ -28,6 +28,13 @@ ZERO = (1, 4)
 WORDS_PER_US = 125
 REASON_RANGE, REASON_LOCK, REASON_EMPTY = 3, 2, 4
 
+# Cases that fail today and stay in the bench as listed misses, each with its reason
+# failures counts them, failures_unlisted counts every other failure, so a new one cannot hide behind them.
+LISTED_MISSES = {
+    "start_outside_eye": "lane 0 keeps a VT window one code narrower than in the normal start, because whether 64 "
+                         "counted words show an error at the window's edge codes depends on the noise drawn",
+}
+
 # the longest runs start first, so that the cases pack into the fewest rounds
 START_FIRST = ("local_clock_100ppm", "transmitter_never", "offset_beyond_trim", "deskew_never_locks")
 LOOP_EYE = 2
@@ -286,6 +293,14 @@ def judge_no_lock(config, result):
     return misses
 
 
+def unlisted_failures(failed, names, listed=LISTED_MISSES):
+    """Failed cases that are not listed misses. Every failed and every listed case must be a case of the bench."""
+    unknown = sorted((set(failed) | set(listed)) - set(names))
+    if unknown:
+        raise ValueError(f"no such cases in the bench: {unknown}")
+    return [name for name in dict.fromkeys(failed) if name not in listed]
+
+
 def run_one(name, config, judge, run_root, build_dir):
     started = time.time()
     try:
@@ -315,6 +330,8 @@ def main():
     shutil.copyfile(CASE_FILE, case_copy)
     params = load_case(case_copy)
     listed = cases(params, case_copy)
+    names = [name for name, _, _ in listed]
+    unlisted_failures([], names)
     if args.only:
         unknown = set(args.only) - {name for name, _, _ in listed}
         if unknown:
@@ -326,20 +343,20 @@ def main():
     sim.build(run_root / "build")
 
     # run the cases, at most JOBS at once
-    failures = 0
+    failed = []
     cpu = 0.0
     print(f"running {len(listed)} cases, {args.jobs} at once, model case {CASE_FILE.relative_to(ROOT)}", flush=True)
     results = {}
     waiting = {}
 
     def report(name, result, misses, wall):
-        nonlocal failures
         trained = sum(result.get("lane_ok", []))
         took = "" if result.get("train_us") is None else f", training {result['train_us']:.1f} us"
         spent = f" ({result.get('cpu_s', 0.0):.0f} CPU s, {wall:.0f} s)" if wall else ""
         if misses:
-            failures += 1
-            print(f"case {name}: FAIL, {trained} lanes trained{took}{spent}", flush=True)
+            failed.append(name)
+            note = f" (listed miss: {LISTED_MISSES[name]})" if name in LISTED_MISSES else ""
+            print(f"case {name}: FAIL, {trained} lanes trained{took}{spent}{note}", flush=True)
             for miss in misses:
                 print(f"    {miss}", flush=True)
         else:
@@ -385,13 +402,15 @@ def main():
                 report(pending, results[source], misses, 0.0)
 
     for pending in derived:
-        failures += 1
+        failed.append(pending)
         print(f"case {pending}: FAIL, the run of {configs[pending]['derived_from']} is not in this bench")
 
     print(f"cpu_s = {cpu:.0f}")
+    unlisted = unlisted_failures(failed, names)
     print(f"cases = {len(listed)}")
-    print(f"failures = {failures}")
-    return 1 if args.strict and failures else 0
+    print(f"failures = {len(failed)}")
+    print(f"failures_unlisted = {len(unlisted)}")
+    return 1 if args.strict and failed else 0
 
 
 if __name__ == "__main__":

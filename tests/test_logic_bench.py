@@ -185,3 +185,37 @@ def test_lane_beyond_trim_range_must_be_flagged_even_when_others_train():
     flagged["lane_ok"][3], flagged["lane_flag"][3] = 0, 1
     flagged["status"][3]["reason"] = bench.REASON_RANGE
     assert bench.judge_trained(config(offsets_mv=offsets), flagged) == []
+
+
+# Failures outside the listed misses
+NAMES = ["normal_start", "start_outside_eye", "transmitter_never"]
+LISTED = {"start_outside_eye": "a known miss"}
+
+
+def test_listed_miss_alone_leaves_no_unlisted_failure():
+    assert bench.unlisted_failures(["start_outside_eye"], NAMES, LISTED) == []
+    assert bench.unlisted_failures([], NAMES, LISTED) == []
+
+
+def test_new_failure_is_counted_beside_the_listed_miss_in_both_orders():
+    assert bench.unlisted_failures(["start_outside_eye", "transmitter_never"], NAMES, LISTED) == ["transmitter_never"]
+    assert bench.unlisted_failures(["transmitter_never", "start_outside_eye"], NAMES, LISTED) == ["transmitter_never"]
+    assert bench.unlisted_failures(["normal_start", "transmitter_never"], NAMES, LISTED) == ["normal_start",
+                                                                                              "transmitter_never"]
+
+
+def test_unknown_failed_or_listed_case_is_refused():
+    with pytest.raises(ValueError):
+        bench.unlisted_failures(["no_such_case"], NAMES, LISTED)
+    with pytest.raises(ValueError):
+        bench.unlisted_failures([], NAMES, {"stale_case": "gone"})
+
+
+def test_bench_lists_its_known_miss_with_a_reason():
+    assert set(bench.LISTED_MISSES) == {"start_outside_eye"}
+    assert all(len(reason.split()) >= 3 for reason in bench.LISTED_MISSES.values())
+
+
+def test_listed_misses_are_cases_of_the_bench():
+    names = [name for name, _, _ in bench.cases(bench.load_case(bench.CASE_FILE), bench.CASE_FILE)]
+    assert bench.unlisted_failures(list(bench.LISTED_MISSES), names) == []
