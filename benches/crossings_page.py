@@ -67,7 +67,7 @@ def read_values(path, names):
 
 def shown(entries):
     """One cell: the value, or the range over the samples with their count."""
-    numbers = [value for _, value in entries if "sigma" not in _]
+    numbers = [value for where, value in entries if "sigma" not in where]
     if len(entries) == 1:
         return f"{entries[0][1]:.4g}"
     if not numbers:
