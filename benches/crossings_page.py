@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches" / "crossings.toml"
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+VERDICT_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
 class PageError(Exception):
@@ -38,6 +39,17 @@ def read_verdicts(path):
         if not (line.startswith("|") and line.endswith("|")) or line.count("|") != TABLE_HEADER.count("|"):
             raise PageError(f"{path}: unreadable line '{line[:80]}'")
     return lines
+
+
+def read_row_lines(path):
+    """signoff's printed verdict of each row at each crossing, as (row, status, text)."""
+    if not path.is_file():
+        raise PageError(f"no log at {path}")
+    lines = [VERDICT_LINE.match(line) for line in path.read_text(errors="replace").split("\n")]
+    found = [(match[1], match[2], match[3]) for match in lines if match]
+    if not found:
+        raise PageError(f"{path} holds no verdict of a row")
+    return found
 
 
 def read_values(path, names):
@@ -75,7 +87,7 @@ def shown(entries):
     return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
 
 
-def page(verdicts, values, crossings, run, folder):
+def page(verdicts, values, crossings, run, folder, row_lines):
     names = [crossing["name"] for crossing in crossings]
     lines = [
         "# Crossed corners",
@@ -105,6 +117,13 @@ def page(verdicts, values, crossings, run, folder):
               "signoff's table of the run (`spec/table.md`). Worst is the worst figure over the crossings and samples,",
               "and Where names the crossing that gave it.", ""]
     lines += verdicts
+    unmet = [line for line in row_lines if not line[1].startswith("met")]
+    lines += ["", "## Rows not met at a crossing", "",
+              f"signoff printed {len(row_lines)} verdicts of a row at a crossing or sample in the run's log, and these "
+              f"{len(unmet)} of them say other than met, in its own words.", ""]
+    if unmet:
+        lines += ["| Row | Verdict | Figure, limit and crossing |", "|---|---|---|"]
+        lines += [f"| {name} | {status} | {text.replace('|', '/')} |" for name, status, text in unmet]
     lines += ["", "## Figures by crossing", "",
               "Each figure that signoff recorded (`spec/values.csv`), by row and crossing. A row with mismatch samples",
               "shows the range of its samples. An empty cell was not measured in this run.", "",
@@ -120,6 +139,7 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, required=True, help="signoff's output folder")
     parser.add_argument("--commit", required=True, help="commit that was run")
     parser.add_argument("--date", required=True, help="date and time the run started")
+    parser.add_argument("--log", type=Path, help="what signoff printed (default: the run folder's name with .log)")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.md")
     arguments = parser.parse_args(argv)
@@ -130,12 +150,13 @@ def main(argv=None):
         names = [crossing["name"] for crossing in crossings]
         verdicts = read_verdicts(arguments.run / "spec" / "table.md")
         values = read_values(arguments.run / "spec" / "values.csv", names)
+        row_lines = read_row_lines(arguments.log or arguments.run.with_suffix(".log"))
     except (OSError, PageError) as error:
         raise SystemExit(f"crossings_page: {error}")
     folder = arguments.run.resolve()
     folder = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     run = f"commit {arguments.commit} started {arguments.date}"
-    arguments.out.write_text(page(verdicts, values, crossings, run, folder))
+    arguments.out.write_text(page(verdicts, values, crossings, run, folder, row_lines))
     print(f"crossings_page: {len(verdicts) - 2} rows and {len(values)} recorded figures into {arguments.out}")
 
 
