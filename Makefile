@@ -90,10 +90,13 @@ dll-startup:
 	$(PYTHON) benches/dll_startup.py
 
 # Block benches at the crossed corners, outside CI, judged by signoff and written to doc/crossings.md
-# CROSSINGS (commas between names) and CROSSING_BENCHES narrow the run. The page is written even when a row
-# misses, and the target then fails with signoff's status.
+# CROSSINGS (commas between names) and CROSSING_BENCHES narrow the run, and CROSSINGS_RUN and CROSSINGS_PAGE
+# keep a narrowed run apart. The page is written even when a row misses, and the target then fails with
+# signoff's status.
 CROSSINGS ?= ss_cold_rclow,ff_hot_low,sf_tt,fs_tt,sf_hot,fs_hot,ss_hot_rclow,ff_cold_rchigh
 CROSSING_BENCHES ?= ctle dac slicer clock tx tx_sst_z tx_ser4_margin rx_digital
+CROSSINGS_RUN ?= $(RUNS)/crossings
+CROSSINGS_PAGE ?= doc/crossings.md
 JOBS ?= 2
 
 .PHONY: crossings
@@ -101,10 +104,10 @@ crossings: build/gds/ctle.gds
 	mkdir -p $(RUNS)
 	commit=$$(git describe --always --dirty --abbrev=7); date=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	{ $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
-		--out $(RUNS)/crossings; echo $$? > $(RUNS)/crossings.status; } 2>&1 | tee $(RUNS)/crossings.log; \
-	$(PYTHON) benches/crossings_page.py --run $(RUNS)/crossings --commit $$commit --date "$$date" \
-		--out doc/crossings.md || exit 1; \
-	exit $$(cat $(RUNS)/crossings.status)
+		--out $(CROSSINGS_RUN); echo $$? > $(CROSSINGS_RUN).status; } 2>&1 | tee $(CROSSINGS_RUN).log; \
+	$(PYTHON) benches/crossings_page.py --run $(CROSSINGS_RUN) --commit $$commit --date "$$date" \
+		--out $(CROSSINGS_PAGE) || exit 1; \
+	exit $$(cat $(CROSSINGS_RUN).status)
 
 signoff: build/gds/ctle.gds
 	$(SIGNOFF) run signoff/iwashi.toml
