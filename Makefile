@@ -16,7 +16,7 @@ all: test lane
 # fails if signoff sim failed at any corner or left no eye plot.
 LANE_CORNERS = $(if $(filter ss,$(CORNER)),ss_hot ss_cold,$(CORNER))
 
-lane:
+lane: $(if $(filter behavioural,$(VIEW)),,build/gds/ctle.gds)
 ifeq ($(VIEW),behavioural)
 	mkdir -p $(RUNS)/lane-behavioural
 	$(PYTHON) benches/lane.py --view behavioural --dir $(RUNS)/lane-behavioural --plot $(RUNS)/lane-behavioural/eye.png
@@ -40,6 +40,10 @@ replay:
 	mkdir -p $(RUNS)/replay-$(CORNER)
 	$(PYTHON) benches/replay.py --run $(LANE_RUN) --dir $(RUNS)/replay-$(CORNER)
 
+# Drawn CTLE, which every bench of signoff/iwashi.toml and signoff/ctle.toml simulates from its extraction
+build/gds/ctle.gds: layout/ctle.py
+	$(PYTHON) layout/ctle.py --out $@
+
 # Unit tests of the measurement code
 test:
 	$(PYTHON) -m pytest -q tests
@@ -53,7 +57,7 @@ channel:
 	mkdir -p $(RUNS)/channel
 	$(PYTHON) benches/channel_check.py --dir $(RUNS)/channel --plot doc/channel_loss.png
 
-ctle:
+ctle: build/gds/ctle.gds
 	$(SIGNOFF) sim signoff/iwashi.toml ctle --corner $(CORNER)
 
 # Lane logic
@@ -75,25 +79,37 @@ reset:
 rtl-test:
 	bash tests/rtl/run.sh
 
-dac:
+dac: build/gds/ctle.gds
 	$(SIGNOFF) sim signoff/iwashi.toml dac --corner $(CORNER)
 
-clock:
+clock: build/gds/ctle.gds
 	$(SIGNOFF) sim signoff/iwashi.toml clock --corner $(CORNER)
 
 # DLL start-up from a discharged loop capacitor at the four corners, and the minimum reset width
 dll-startup:
 	$(PYTHON) benches/dll_startup.py
 
-# Block benches at the crossed corners, outside CI
-# BENCH and CROSSING narrow the run to one bench or one crossing, and the table then stays in the run folder.
-# REUSE=1 takes an earlier run's figures wherever the deck with its circuits and the post script are unchanged.
-.PHONY: crossings
-crossings:
-	$(PYTHON) benches/crossings.py $(if $(BENCH),--bench $(BENCH)) $(if $(CROSSING),--crossing $(CROSSING)) \
-		$(if $(REUSE),--reuse)
+# Block benches at the crossed corners, outside CI, judged by signoff and written to doc/crossings.md
+# CROSSINGS (commas between names) and CROSSING_BENCHES narrow the run, and CROSSINGS_RUN and CROSSINGS_PAGE
+# keep a narrowed run apart. The page is written even when a row misses, and the target then fails with
+# signoff's status.
+CROSSINGS ?= ss_cold_rclow,ff_hot_low,sf_tt,fs_tt,sf_hot,fs_hot,ss_hot_rclow,ff_cold_rchigh
+CROSSING_BENCHES ?= ctle dac slicer clock tx tx_sst_z tx_ser4_margin rx_digital
+CROSSINGS_RUN ?= $(RUNS)/crossings
+CROSSINGS_PAGE ?= doc/crossings.md
+JOBS ?= 2
 
-signoff:
+.PHONY: crossings
+crossings: build/gds/ctle.gds
+	mkdir -p $(RUNS)
+	commit=$$(git describe --always --dirty --abbrev=7); date=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	{ $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+		--out $(CROSSINGS_RUN); echo $$? > $(CROSSINGS_RUN).status; } 2>&1 | tee $(CROSSINGS_RUN).log; \
+	$(PYTHON) benches/crossings_page.py --run $(CROSSINGS_RUN) --commit $$commit --date "$$date" \
+		--out $(CROSSINGS_PAGE) || exit 1; \
+	exit $$(cat $(CROSSINGS_RUN).status)
+
+signoff: build/gds/ctle.gds
 	$(SIGNOFF) run signoff/iwashi.toml
 
 ci:
@@ -111,12 +127,11 @@ train:
 	$(PYTHON) benches/logic/train.py --case $(TRAIN_CASE) --dir $(RUNS)/train-$(CORNER) --plot doc/training_trace.png
 
 # Draw the CTLE, then check and extract it; the lane benches simulate this extraction
-ctle-gds:
-	$(PYTHON) layout/ctle.py --out build/gds/ctle.gds
+ctle-gds: build/gds/ctle.gds
 	$(SIGNOFF) run signoff/ctle.toml --only drc,lvs,pex
 
 # Plot the drawn CTLE with the figures of its last signoff run
-ctle-plot:
+ctle-plot: build/gds/ctle.gds
 	$(PYTHON_EXE) layout/plot.py --gds build/gds/ctle.gds --report build/signoff/ctle/report.json --out doc/ctle_layout.png
 
 # Datasheet from the last signoff run of signoff/iwashi.toml
