@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 RUNS := build/runs
 
-.PHONY: all lane test sizing channel ctle dac clock dll-startup signoff ci budget slicer-mc train ctle-gds ctle-plot datasheet sweep clean rtl reset rtl-test replay
+.PHONY: all lane test sizing channel ctle dac clock dll-startup signoff ci budget slicer-mc train ctle-gds ctle-plot datasheet sweep clean rtl reset rtl-test replay flow
 
 all: test lane
 
@@ -65,7 +65,7 @@ rtl:
 	test -f $(LIBERTY)
 	mkdir -p $(RUNS)/rtl
 	yosys -q -l $(RUNS)/rtl/yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $(RTL) --top iwashi_logic; \
-		synth -top iwashi_logic -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+		synth -top iwashi_logic -flatten; dfflibmap -liberty $(LIBERTY); opt; abc -liberty $(LIBERTY); \
 		opt_clean; check -assert; tee -o $(RUNS)/rtl/stat.txt stat -liberty $(LIBERTY)"
 	@awk '/cells$$/ && !done {print "cells = " $$1; done = 1}' $(RUNS)/rtl/stat.txt | grep . 
 
@@ -74,6 +74,10 @@ reset:
 
 rtl-test:
 	bash tests/rtl/run.sh
+
+# Logic through the stock OpenROAD flow, with slack at each corner
+flow:
+	bash flow/run.sh
 
 dac:
 	$(SIGNOFF) sim signoff/iwashi.toml dac --corner $(CORNER)

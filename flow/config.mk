@@ -1,0 +1,28 @@
+# Lane logic for the stock OpenROAD flow on sky130hd
+IWASHI_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = iwashi_logic
+export DESIGN_NICKNAME = iwashi_logic
+export PLATFORM = sky130hd
+
+# Read the SystemVerilog with slang, package first
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(IWASHI_ROOT)/rtl/, iwashi_pkg.sv iwashi_sync.sv iwashi_tx.sv \
+	iwashi_rx_fifo.sv iwashi_rx_lane.sv iwashi_trim_walk.sv iwashi_train_lane.sv iwashi_logic.sv)
+export SDC_FILE = $(IWASHI_ROOT)/flow/constraint.sdc
+
+# Leave adders and counters to ABC. The platform's full-adder cells take about 1 ns a bit at the slow corner,
+# which took the 32-bit error count to 13.8 ns against the 8 ns period at ss, -40 C and 1.60 V.
+export ADDER_MAP_FILE :=
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+
+# Repair at both ends of the corners, with the kit's customary slow and fast views
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
