@@ -14,8 +14,11 @@ test -n "${PDK_ROOT:-}" || { echo "run.sh: PDK_ROOT is not set" >&2; exit 1; }
 work=${SIGNOFF_DIR:-$root/build/flow}/orfs
 rm -rf "$work"
 mkdir -p "$work"
+
+# Run on three threads, or fewer on a smaller machine. signoff sets NUM_CORES=1 for every bench, so the
+# flow's own count comes from IWASHI_FLOW_THREADS.
 cores=$(nproc)
-export NUM_CORES=${NUM_CORES:-$(( cores < 3 ? cores : 3 ))}
+export NUM_CORES=${IWASHI_FLOW_THREADS:-$(( cores < 3 ? cores : 3 ))}
 export TMPDIR=/tmp
 results=$work/results/sky130hd/iwashi_logic/base
 reports=$work/reports/sky130hd/iwashi_logic/base
