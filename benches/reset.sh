@@ -3,7 +3,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-run="$root/build/runs/reset"
+# Work in signoff's run folder, so that two runs never share one
+run="${SIGNOFF_DIR:-$root/build/runs/reset}"
 mkdir -p "$run"
 
 for tool in iverilog vvp; do
