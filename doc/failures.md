@@ -23,10 +23,20 @@ ss_cold. The output now takes the slave's inner node, with larger slave and mast
 because a clock always pulls one side up into the load. It now uses the MSB slice only (75 Ω a side, 18.0 mW),
 so the forwarded clock swings to about 0.8 of the outer data level.
 
-**SST impedance over the corners (open).** The per-side impedance spans 41.0 to 59.9 Ω (benches/tx_sst_z.sp)
-against 50 Ω ±15 %. The res_high_po body alone moves by a ratio of 1.40 from ff_cold to ss_hot, more than the
-1.35 that ±15 % allows, so no fixed resistor and switch can meet it. A fix needs switched parallel legs set by an
-impedance code, which the driver's ports do not have yet.
+**SST impedance over the corners (open).** The per-side impedance spans 40.97 to 59.90 Ω at the locked corners
+against 50 Ω ±15 % (benches/tx_sst_z.sp). The locked corners pair high-resistance poly with slow transistors and
+heat, so every element of the output stage rises from ff_cold to ss_hot. One res_high_po_5p73 of 0.55 µm reads
+88.97 Ω at ff_cold and 120.44 Ω at ss_hot, a ratio of 1.354 where ±15 % allows 1.353, and the nfet's on-resistance
+moves by a factor of 2.7. Three attempts with a fixed code missed (tx_sst_z through signoff sim at the four corners
+and the eight crossings, schematic, on 9c46959, none kept). First, a pull-up of the same pfet and 0.42 µm
+n-diffusion strips held 43.66 to 56.04 Ω everywhere, because the strips narrow in the fast corner and the pfet's
+on-resistance hardly moves with temperature, but behind a doubled nfet short res_high_po pieces still spanned
+42.14 to 58.30 Ω. Second and third, res_xhigh_po pull-downs met the band in a one-unit deck only because ngspice
+drops the temperature coefficient that the model card gives its body (about -2.5e-3/K, which puts the unit at
+36.65 to 64.93 Ω), and the body's model folds back a few volts across the element, so the driver bench found
+false operating points at most corners. Note also that `m=` on res_high_po_5p73 is ignored by ngspice, so
+parallel resistors must be separate instances. A fix needs switched parallel legs set by an impedance code, which
+the driver's ports do not have yet.
 
 **SST power (open).** The output stage and pre-drivers draw 26.9 mW at tt against 20 mW. The serialisers, muxes
 and divider take 0.9 mW, so the two budget lines together (30 mW) still hold.
@@ -183,6 +193,20 @@ demux hold margin is at least 427 ps with 20 ps of extra clock route (benches/rx
 **Trim step coarser than planned (open).** The step is 3.2 to 4.6 mV against about 2.6 mV, because the range must
 hold 40 mV at ss_cold. Untrimmed sigma is 15.5 mV rather than about 10 mV, set by the four 0.6 µm² input devices.
 
+**Decision-path bench voided at the crossings (fixed).** Run through signoff at the crossed corners, the
+decision-path bench gave no figure at any of them, because its walk over the word clock's edges ends on a failed
+`tcross` measure, as written, and signoff voids a run with a failed measure that the bench does not list. The
+crossings' configuration lists it under `may_fail`, and the bench is met at all eight crossings (make crossings,
+a89034b).
+
+**Slicer bench's searches end on few values (open).** Over 200 mismatch samples at tt the slicer bench gave 46
+distinct offsets before trim and 6 after trim, 45 samples at 6.152 mV, and 185 of 200 searches changed direction
+at most twice in 10 bisection decisions (make slicer-mc, schematic, 26ec5f5). Once a decision flips it tends to
+stay, which looks like a memory of a few mV in the bench. Kickback onto the reference pair, which settles through
+20 kΩ and 1 pF over a 48 ns run, is a likely cause, not tested yet. Each offset is therefore uncertain by about
+the bisection interval where its search stopped turning. A sample also takes 28 to 37 CPU seconds, twice the
+15 s assumed in the plan's CI budget.
+
 ## Clock path
 
 Figures in this section come from benches/clock.sp, benches/dll_lock.sp and block decks of the clock buffers kept outside the repository, in their development runs.
@@ -289,6 +313,26 @@ half-supply crossing at its pin at tt, 60.2 ps at ss_cold at the CTLE's common m
 inside signoff sim of the lane bench, schematic, on a15e800 at tt and 7c1f2cb at ss_cold). The model adds that delay to the sampling instant. Training at ss_cold then chose delay 4, and
 the lane there made no error in 254 bits (signoff sim of the lane bench at ss_cold, commit 7c1f2cb).
 
+**Model trained on a failed clock measure (model fixed, clock bench open).** At tt and 1.89 V the clock bench
+finds no crossing for one delay code, and ngspice keeps a failed measure's old value in the lines that use it, so
+the bench printed a trim span of -2929 ps and phases of +1.96 and -3.90 UI. Signoff voided that run, but the
+model's own block run read the numbers, and training at 1.89 V chose its codes on them (make sweep on 44c08b5,
+signoff sim of the model and lane benches at tt, 1.89 V, schematic with the CTLE extracted). The model now refuses
+any block run in which a measure failed. The clock bench's failure itself comes from the DLL preset that it takes
+from a table, and stays open with the clock path.
+
+**Skin-dominated trace (open, a sweep result).** On a 12 mm trace with 1 Ω of DC resistance whose loss is carried
+by √f branches to -6 dB at 1 GHz, one CTLE cannot remove the long post-cursor tail. The transistor lane stays
+error-free over its 254 bits, but the opening where the slicers sample falls to 12.0 mV, the eye width to
+0.484 UI, and the model disagrees with the transistors by 34.8 % against 20 %. The model also scales the pulse by
+1.11 to reach the DC level, which suggests that its pulse window misses part of the tail (make sweep, lane at tt,
+schematic with the CTLE extracted, doc/sweep.md). The project's trace is fine-line and DC-dominated, so this is
+recorded rather than designed for.
+
+**Eye width at -40 °C (open, a sweep result).** At tt and -40 °C the outer eyes narrow to 0.516 UI where the
+nominal lane has 0.820, and the model's agreement falls to 12.3 %, because the clock path moves the sampling phase
+by about 0.13 UI there (make sweep, lane at tt, -40 °C). Clock alignment by the slicers removes this dependence.
+
 ## Logic
 
 Figures in this section come from the logic's own Icarus benches (`make rtl-test`) and from the logic bench
@@ -322,6 +366,30 @@ late edge less a stated half-width, where the early edge is out of reach, would 
 
 **Register writes right after reset are lost.** A write while the internal reset synchroniser still holds is
 dropped. The logic bench waits 200 ns after reset before its first write.
+
+**Setup at the flow's slow corner (open, three recorded attempts).** Through the stock OpenROAD flow on sky130hd
+the logic's 39,542 cells miss setup at the slow Liberty corner (ss, 100 °C, 1.60 V) by 1.61 ns after clock-tree
+synthesis and 1.84 ns after global route, while hold holds at the fast corner with 0.10 to 0.12 ns (make flow on
+f701f44, resumed from clock-tree synthesis on three threads, stopped in detailed route). The transmit 2:1 samples
+its toggle on tx_clk250's falling edge and uses it on the next rising edge, a 2 ns path whose select drives 256
+flip-flops (-1.31 ns). The delay walk's 4-bit compare and step is a ripple chain (-1.3 ns at 250 MHz, and identical
+lanes synthesise differently). At 125 MHz the 32-bit error count misses by 1.12 ns and the sequencer's next state
+by 2.71 ns. The three attempts changed only the flow's settings: the platform's full-adder mapping at the -40 °C
+view gave -6.3 ns after placement, adders left to ABC at the 100 °C view gave the -1.84 ns above, and `-noabc` or
+an ABC target of 4 ns were no better at synthesis. Sampling the toggle on the rising edge, registering the
+walk's compare a cycle earlier and pipelining the error count are the fixes, not tried yet.
+
+**Flow CPU time (open).** That run took 6,008 CPU seconds through global route and 3,881 more in detailed route
+without finishing, about 165 CPU-minutes against the 30 budgeted, so the flow bench stays out of the sign-off
+configuration. Global route took 4,017 s, of which pin access was 743 s of wall time on three threads and
+`repair_timing` 672 s, and clock-tree synthesis 685 s, of which `repair_timing` was 498 s. `repair_timing` churns
+for thousands of iterations at a constant worst slack while setup cannot be met, and the floorplan's repair chases
+the 8,000 unbuffered reset loads at -212 ns for 113 to 176 s. Note that signoff gives every command bench
+`NUM_CORES=1`, so flow/run.sh sets its own thread count (three, or fewer on a smaller machine).
+
+**Two reset runs in one folder (fixed).** The reset bench wrote to build/runs/reset whatever run started it, so
+two signoff runs of it at once shared the simulation file and one stopped on the other's half-written output. It
+now works in signoff's run folder.
 
 ## Model
 
