@@ -33,7 +33,7 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Trim and buffers are current-starved and biased by a delay-locked replica of the 1 ns period. Untracked delay under 120 ps, trim span at least 250 ps.
      - clock bench, ``mid_phase_error_ui``; row clock_mid_phase
-     - Open. In the clock bench (schematic, CI run), met at tt (0.04 UI) and ss_hot (0.06 UI). The untracked delay spreads from 119 to 227 ps, so ss_cold (0.22 UI) and ff_cold (0.13 UI) miss. Pending.
+     - Open. The starved, delay-locked trim did not hold the mid code: with clkb counted it misses by 0.148, 0.291 and 0.116 UI at ss_hot, ss_cold and ff_cold (clock bench, schematic, CI run of eb3e6e3). The architecture replaces this path by clock alignment by the slicers (T2). Pending (clock_mid_phase).
    * - R3
      - Offset calibration cannot see the outer slicers through the decode, so the joint search steers both trims wrong.
      - Blocks rows
@@ -57,7 +57,7 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Fine-line trace with 5 Ω/mm DC resistance, fitted to -6.0 dB at 1 GHz.
      - channel check (Sdd21 and pulse against the FFT of Sdd21)
-     - Fixed. Sdd21 is -6.00 dB at 1 GHz and the pulse agrees with the FFT of Sdd21 within 0.4 % of its peak (channel check). The skin-dominated variant of make sweep is not built. Pending.
+     - Fixed. Sdd21 is -6.00 dB at 1 GHz and the pulse agrees with the FFT of Sdd21 within 0.4 % of its peak (channel check). make sweep runs a skin-dominated variant (1 Ω DC, -6.0 dB at 1 GHz): the transistor lane stays error-free over 254 bits but the opening where the slicers sample falls to 12.0 mV and the model disagrees by 34.8 % (doc/sweep.md), as this finding predicted.
    * - R7
      - The eye search can start outside the eye and report its start code as an edge.
      - Blocks rows
@@ -165,19 +165,19 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Plain buffers inside the loop, a line of 100 to 400 ps, and a rail flag.
      - clock bench, deskew control and rail flag
-     - Not built. The deskew loop was built and not kept (L1). Pending.
+     - Dropped. The deskew loop was built and not kept (L1), and the architecture replaced it with clock alignment by the slicers (T2).
    * - A2
      - Even locked, the mid code lands 77 ps early at ss_hot.
      - Blocks clock_mid_phase
      - The real-path stage sized to T/4 plus the attenuator's and the CTLE's delay.
      - clock bench for clk and clkb
-     - Not built, with the deskew loop (L1). Pending.
+     - Dropped with the deskew loop (T2).
    * - A3
      - A duty corrector that moves the converter's threshold shifts the rising edge too.
      - Degrades margin
      - Move only falling edges, in a stage that the replica copies.
      - clock bench, edges and duty
-     - Not built. The clock reached the buffers 55 to 66 % high, so a falling-edge corrector alone could not reach 50 % (doc/failures.md). Pending.
+     - Dropped. The clock reached the buffers 55 to 66 % high, so a falling-edge corrector alone could not reach 50 % (doc/failures.md). With clkb from its own tap the duty no longer enters the sampling instant (T3).
    * - A4
      - Training waited for a deskew lock that no port carried.
      - Blocks training
@@ -195,19 +195,19 @@ test or run that covers it, and its state in this release.
      - Misleading figure
      - Drive the clock lane through clkdrv with the lane's loads, time both lanes from the clock-pad crossing, and take the sampling instant as the edge at the slicer pin plus the measured aperture.
      - clock bench, ``mid_phase_error_ui`` after clock alignment; row clock_mid_phase
-     - Open. The clock bench is unchanged and comes with clock alignment. Pending.
+     - Open. The clock bench is unchanged and comes with clock alignment. Pending (clock_mid_phase, clock_alignment).
    * - T2
      - Only the trim is tracked, and CMOS delay doubles from ff_cold to ss_cold, so no open-loop path or replica loop holds the mid code within 0.1 UI. The aperture alone is 43 to 64 ps.
      - Blocks clock_mid_phase
      - Clock alignment by the slicers: a tapped DLL in the real path, per phase a tap select, fine trim and delay trim, and a training step in which each phase's zero slicer finds the crossing.
      - clock bench at the corners and crossings; lane at crossed corners
-     - Open. Architecture changed, not built. Pending.
+     - Open. Architecture changed, not built. Pending (clock_alignment).
    * - T3
      - clkb samples from a falling edge (clk 40.3 % high at ss_cold in the lane), and the model trains on the clock bench's phases, so phase A keeps 44 ps to the middle eye's late edge where the model claims 83 to 88 ps.
      - Degrades margin
      - clkb from its own tap four taps after clk's. The lane prints each phase's time to the edges of the open span, compared with the model's.
      - lane, ``phase_a_margin_ps`` and ``phase_b_margin_ps``
-     - Open, with clock alignment. Pending.
+     - Open, with clock alignment. Pending (clock_alignment).
    * - T4
      - The benches measure the DLL's vctl while vbp and vbn ripple 8 to 14 mV, and the replica locks 20 to 33 ps early through unequal detector edges.
      - Degrades margin
@@ -219,19 +219,19 @@ test or run that covers it, and its state in this release.
      - Bench fails off the corners
      - Each bench script takes the DLL's voltage from one lock run from a discharged capacitor at the same corner.
      - lane and clock benches at a crossed corner
-     - Open, with clock alignment. Pending.
+     - Open, with clock alignment. The sweep found the present clock bench without a figure at tt and 1.89 V. Pending (clock_bench_any_corner).
    * - T6
      - Offset calibration keeps the floor code, so every slicer ends up to one trim step low, and the lane's opening at the clock is taken about the DAC's thresholds (97.6 mV reported where the real thresholds give 87.7 mV at tt).
      - Degrades margin
      - Keep the code whose majority lies nearest half, in the logic and the slicer bench, and take the opening about each slicer's real threshold.
      - logic bench calibration cases; lane figure
-     - Open. Pending.
+     - Open, not fixed in this release.
    * - T7
      - After a sequencer reset the write side of the receive FIFO is released up to 12 ns before the read side, so it can start 8 words ahead, and a delay walk then corrupts words with slip at 0.
      - Blocks data transfer
      - Release both sides from the read side's synchronised reset, flag slip both ways, sweep the release instant in the unit bench.
      - FIFO unit bench
-     - Open. Pending.
+     - Open, not fixed in this release.
    * - T8
      - Each VT edge rests on one noisy point, start_outside_eye is judged against a run with other noise seeds, and the delay loop averages an end code as an edge (code 4 at ss_cold, 0.159 UI of model margin against 0.331 at code 0).
      - Misleading figure, degrades margin
@@ -243,52 +243,52 @@ test or run that covers it, and its state in this release.
      - Misleading figure
      - The logic bench measures its model from the block benches at the corners it runs.
      - logic bench log
-     - Open. Pending.
+     - Open, not fixed in this release.
    * - T10
      - One lane with no eye holds train_done to about 214 µs, because the eye search restarts until its 200 µs time-out after the far transmitter's PRBS was seen.
      - Blocks the training row in that case
      - Flag such a lane after one pass over the boost codes, with the time-out near 130 µs.
      - logic bench case with one lane's eye closed
-     - Open. Pending.
+     - Open, not fixed in this release.
    * - T11
      - Checks that cannot fail and regressions that go unlisted: a constant outputs_checked, rx_valid from trained, a pending logic row that would also cover new failures, the mid-code row pending at tt where it is met, an untested argmin in the budget, rtl-test outside CI, and crossings and reset judged by the project's own scripts.
      - Misleading figures
      - Count checked outputs, rx_valid from lane_ok, project rows for the logic bench's unlisted failures and for the mid code at tt, the tested worst-eye function, rtl-test in CI, crossings through signoff and a reset script that fails only on a failed simulation.
      - pytest, CI log
-     - STATE_T11
+     - Partly fixed. The reset bench counts the output bits it checked (801) and benches/reset.sh fails only on a failed simulation; the logic bench prints its failures outside the listed miss, held at 0 by the row logic_failures_unlisted; clock_mid_phase_tt holds the mid code at tt; model/budget.py uses the tested worst-eye function; CI runs make rtl-test; the crossed corners run through signoff sim on benches/crossings.toml, and the project's own judge is gone. rx_valid still follows trained, not lane_ok.
    * - T12
      - ``make lane`` on a fresh clone stops for want of the CTLE's GDS, the documents quote figures from different runs, the slicer bench loads the slicer 20 to 30 fF lighter than the lane, and synthesis keeps one reset inverter per flip-flop.
      - Misleading, blocks use
      - A rule for the GDS, every figure from one named run, the slicer bench's loads from the route, and ``opt`` after the flip-flop mapping.
      - fresh clone running make lane; README against the CI log
-     - STATE_T12
+     - Partly fixed. Every bench target builds the CTLE's GDS by its own rule, and make test and make lane ran to the end in a fresh clone with nothing built; make rtl runs opt after the flip-flop mapping; the README, the pending list and the datasheet take their figures from one named CI run. The slicer bench still loads the slicer lighter than the lane.
    * - C1
      - The tapped DLL can stay at its shortest delay when that is below the clock's high time (414 to 437 ps at ff_cold with stages as fast as the trim's), because the arbiter then reads late.
      - Blocks every row at ff_cold
      - Until the detector's first early decision the pump may only lengthen the delay. Shortest delay under T with margin at ss_cold, longest under T plus the high time.
      - DLL start-up bench at the four corners and the fast crossings
-     - Open, with the tapped DLL. Pending.
+     - Open, with the tapped DLL. Pending (clock_alignment).
    * - C2
      - A clean-run scan finds no edge for about 28 % of phases at tt and cannot tell the two symbols apart, so phase B can settle on phase A's symbol.
      - Blocks training_lanes
      - Align on the crossing: step the taps, bisect the crossing's edges with the fine code from one tap, set phase A two taps after the middle and phase B four taps after A, taps modulo 8.
      - logic bench cases (crossing between taps, next to the wrap, phase B offset)
-     - Open, with clock alignment. Pending.
+     - Open, with clock alignment. Pending (clock_alignment).
    * - C3
      - Six fine codes make one tap only at a 312 ps span, odd taps are inverted, and the DLL's static error makes the gap from tap 7 to tap 0 143 to 154 ps, so the middle can land 46 ps off.
      - Degrades margin, misleading figure
      - Bisect both edges from one tap, invert the odd taps in the tap select, hold the DLL's static error within 10 ps.
      - clock bench, fine step, tap spacing, gap from tap 7 to tap 0
-     - Open, with clock alignment. Pending.
+     - Open, with clock alignment. Pending (clock_alignment).
    * - C4
      - Tap and fine changes while the clock runs make runts, and repeated tap scans drain the FIFO.
      - Blocks training_lanes, clock_mid_phase
      - One tap and one fine LSB a word, retimed while both taps are low, and a FIFO reset on every step and after the last one.
      - clock bench and lane with tap steps; logic bench stream-wait case
-     - Open, with clock alignment. Pending.
+     - Open, with clock alignment. Pending (clock_alignment).
    * - C5
      - At 0.78 µs a point the worst case reaches 213 µs, and a clock bench that locks the DLL itself costs 149 to 182 CPU seconds twelve times in CI.
      - Blocks training at its worst case, misleading budget
      - Start each boost code from the window before it, measure every code in one transient, and lock the DLL once a bench script.
      - logic bench worst-case training time; CI log
-     - Open, with clock alignment. Pending.
+     - Open, with clock alignment. Pending (clock_alignment).

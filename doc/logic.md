@@ -242,6 +242,66 @@ of the start of this die's eye search, and the alignment word once a lane's stat
 
 The RTL also compiles under `iverilog -g2012`.
 
+## Physical design flow
+
+`make flow` runs `flow/run.sh`, which takes the logic through the stock OpenROAD-flow-scripts under `$FLOW_HOME`
+on sky130hd to detailed route and the final layout, in `build/flow/orfs`. It then times the routed layout with
+the flow's extracted parasitics, loading one Liberty view at a time, and prints the figures below. A missing
+report or an unparsed line stops the script. The flow runs on three threads, or fewer on a smaller machine, and
+`IWASHI_FLOW_THREADS` sets the count.
+
+`flow/config.mk` reads the RTL with slang and leaves adders to ABC, because the platform's full-adder cells take
+about 1 ns a bit at the slow corner. It places at 40 % utilisation and 0.55 density and repairs with 0.1 ns of
+setup and hold margin at two corners:
+
+| Corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd ss, 100 °C, 1.60 V |
+| fast | sky130_fd_sc_hd ff, -40 °C, 1.95 V |
+
+The kit's cell library has no view at the lane's 1.71 and 1.89 V, so the slow view sits 0.11 V below the
+specification's lowest supply. Its ss view at -40 °C and 1.60 V is about 20 % slower again.
+
+| Clock | Period (ns) | Timed against |
+|---|---|---|
+| `clk` | 8 | `tx_clk250` (same source) |
+| `tx_clk250` | 4 | `clk` |
+| `rx_clk125` | 8 | bounded crossings only |
+| `rx_clk250[l]` (clock `rx_clk250_l`) | 4 | bounded crossings only |
+
+Every clock has 0.1 ns of uncertainty, and every cell and net delay is derated by 0.95 early and 1.05 late. Each
+crossing between the other domains is bounded rather than cut. Its delay is held to one period of the launching
+clock (4 ns from a word clock and from `clk` to a word clock, 8 ns between `clk` and `rx_clk125`) with clock latency
+ignored and no hold check, which keeps the FIFO's Gray pointer and its words within one write period. The
+asynchronous inputs (`rst`, `dll_lock`, `deskew_lock`, `deskew_rail`) are bounded by 8 ns. Inputs are driven by a
+buf_2 and outputs load 10 fF.
+
+| Pins | Clock | Delay, min / max (ns) |
+|---|---|---|
+| `rx_word` of lane l (in) | `rx_clk250_l` | 0.2 / 1.0 |
+| `delay` of lane l, `tx_word` (out) | `rx_clk250_l`, `tx_clk250` | 0 / 1.0 |
+| `reg_*`, `tx_data` (in) | `clk` | 0.2 / 1.6 |
+| `reg_rdata` and the code pins (out) | `clk` | 0 / 1.6 |
+| `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 1.6 |
+
+The 1 ns budgets of the word pins are chosen, not taken from a simulation of the transistor blocks.
+
+| Figure | Definition |
+|---|---|
+| `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worst slack of `6_final.odb` with `6_final.sdc` and `6_final.spef`, one corner's Liberty loaded, clocks propagated |
+| `derate_pct` | Smaller of the early and late derates in `6_final.sdc` |
+| `route_violations` | Detailed route's violations, checked against the markers of `5_route_drc.rpt` |
+| `cells` | Cells after the flow's synthesis |
+| `cpu_s`, `wall_s` | The flow and both timing runs, child processes included |
+
+The flow's synthesis maps 39,542 cells. In the one run made so far (f701f44, resumed on three threads after
+clock-tree synthesis on a shared machine, and stopped in detailed route), the slow corner missed setup by
+1.61 ns after clock-tree synthesis and 1.84 ns after global route, both from the flow's own reports, and hold
+held at the fast corner with 0.10 to 0.12 ns. The paths that miss are the transmit 2:1's half-cycle select, the
+delay walk's compare and the 125 MHz error count and sequencer (the design failures page). That run took about
+165 CPU-minutes without finishing detailed route, so the flow is not a bench of the sign-off configuration, and
+its six rows stand in `signoff/pending`.
+
 ## Results
 
 These figures come from the RTL of this page's commit. None of them comes from the model or from a
