@@ -184,9 +184,6 @@ $(SWEEP)/%.txt:
 		"$$status" > $@; \
 	echo "sweep: $$point: exit $$status"
 
-build/gds/ctle.gds: layout/ctle.py
-	$(PYTHON) layout/ctle.py --out $@
-
 # Slicer offset over mismatch at the four corners, then its page and histogram
 # Every corner runs even when one fails, and the page is written from what they printed. The target fails if
 # signoff sim failed at any corner or the page could not read every sample.
