@@ -69,13 +69,13 @@ test or run that covers it, and its state in this release.
      - Can block CI
      - Lane from its operating point, capped patterns, one-run mismatch searches, faults on short benches.
      - lane script prints its CPU time; CI prints every bench's
-     - Partly fixed. The logic now runs under Verilator, and the logic bench takes 326 to 412 CPU seconds in CI (2776 under Icarus). In the CI run of eb3e6e3 the lane bench took 598 to 635 CPU seconds at tt and the slow corners and 1263 at ff_cold with the block benches, model and training, and CI took 1729 s on 8 cores (739 to 792, 1438 and 1898 s in the run of b9e165e, the figures otherwise the same). Alone on the machine the tt lane bench takes 611 s with the extracted CTLE and 602 s with its schematic. Three changes to the lane's transient were tried and not kept (doc/failures.md). CI prints each bench's CPU time. The lane's budget is pending.
+     - Partly fixed. The logic runs under Verilator (2776 CPU seconds under Icarus before). In the CI run of eb3e6e3, on an idle machine, the lane bench took 598 to 635 CPU seconds at tt and the slow corners and 1263 at ff_cold with the block benches, model and training, and CI took 1729 s on 8 cores. In the CI run of 5498b46, with the slicer mismatch run holding 4 of the 8 cores, the lane benches took 1004 to 2049 CPU seconds and CI 3558 s and 13,056 CPU seconds, and the logic bench 694 s. Three changes to the lane's transient were tried and not kept (doc/failures.md). CI prints each bench's CPU time and its own. The lane's budget and CI's time are pending, and the logic's flow, which took about 165 CPU-minutes without finishing, is kept out of CI.
    * - R9
      - Static clock-phase errors were missing from the timing budget.
      - Degrades margin
      - CML-to-CMOS corrects duty cycle to 50 ±1 %, eye width designed to 0.45 UI.
      - model timing margin; row timing_margin
-     - Open. The converter and buffers are not duty-corrected, and the mid code misses by up to 0.291 UI with clkb counted. The model's timing margin at 1e-12, which states 1.3 mV rms noise and 2 ps rms jitter, is 0.197 UI at ss_cold and 0.27 to 0.36 UI elsewhere (model, 97e8597). Pending for the clock path.
+     - Open. clkb rises from a falling edge and the mid code misses by up to 0.291 UI with clkb counted. The model's timing margin at 1e-12, which states 1.2 to 1.3 mV rms noise and 2 ps rms jitter, is 0.166 UI at ss_cold and 0.216 to 0.344 UI elsewhere (model bench in the CI run of 5498b46). Clock alignment by the slicers replaces the duty corrector (T2, T3). Pending (clock_alignment).
    * - R10
      - DRC and LVS were judged nowhere.
      - Leaves a check unjudged

@@ -36,16 +36,12 @@ CTLE, model, slicer and clock bench, and every other block from its transistor s
 "extracted CTLE" depend on the CTLE's drawing directly. signoff's own table (`spec/table.md`) calls these
 figures schematic, because the configuration is of kind models and the other blocks are schematics; the netlist
 that it simulates for the CTLE is the extraction (`build/signoff/iwashi/netlists/ctle.spice`, "extracted by
-Magic"). Training, timing margin and model agreement come from the model with the logic. All figures come from
-`signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit eb3e6e3 (HOME empty), except the DAC's
-(from `signoff sim ... dac` on commit cfdfc55, with the schematic CTLE before the drawing, since no row reads that
-bench) and the slicer's clock to output (from its bench's log in the CI run of 0e317b1). The lane runs at lane
-0's trained codes and counts the 127 PRBS7 symbols (254 bits) of one transistor run, which proves no low error
-rate. The slicers sample their input 43 to 64 ps after the clock's edge (the aperture bench at each corner), and
-training on the model takes that into account. Figures in bold miss their limit. Those of required rows stand in
-`signoff/pending`, and the timing margin is a stretch row. At ss_cold the model's eye is still open at delay
-code 0, so training centres between code 0 and the late edge and chooses code 4, where the model estimates
-0.166 UI of margin (`doc/failures.md`).
+Magic"). Training, timing margin and model agreement come from the model with the logic. Every figure below comes
+from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 5498b46 (HOME empty), and
+`doc/datasheet.md` is generated from the same run. The lane runs at lane 0's trained codes and counts the 127
+PRBS7 symbols (254 bits) of one transistor run, which proves no low error rate. The slicers sample their input
+43 to 64 ps after the clock's edge (the aperture bench at each corner), and training on the model takes that into
+account. Figures in bold miss their limit. Those of required rows stand in `signoff/pending`.
 The energy counts the transmit, receive and clock supplies of the IP, and leaves out the charge that the bench's
 1 GHz transmit clock source puts into the clock inputs of the divider, serialisers and muxes.
 
@@ -59,7 +55,7 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | Energy (pJ/bit) | 13.66 | 11.61 | 11.21 | 16.38 | at most 30 at tt, stretch 15 | lane |
 | Energy by supply, transmit / receive / clock (pJ/bit) | 6.01 / 2.28 / 5.38 | 4.87 / 1.91 / 4.83 | 4.88 / 1.85 / 4.47 | 7.53 / 2.73 / 6.13 | | lane |
 | Inner-eye opening, peak distortion against transistors (%) | 1.49 | 8.43 | 10.55 | 2.00 | at most 20 | lane, extracted CTLE |
-| Lane bench CPU time, model and training included (s) | **630** | 598 | **635** | **1263** | 600 budgeted | lane |
+| Lane bench CPU time, model and training included (s) | **1098** | **1004** | **1085** | **2049** | 480 budgeted | lane |
 | Training of 8 lanes (µs) | 111.8 | 94.2 | 120.0 | 124.6 | at most 200 | model |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model |
 | Timing margin at an estimated BER of 1e-12 (UI) | 0.344 | 0.216 | **0.166** | 0.329 | stretch 0.2 | model |
@@ -74,33 +70,54 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | DAC full scale (mV) | 440 | 420 | 413 | 462 | at least 400 (budget) | dac |
 | Slicer offset after trim, worst of 20 samples (mV) | 6.15 | 6.15 | 4.79 | 6.15 | at most 12 | slicer |
 | Slicer offset before trim, sigma of 20 samples (mV) | 17.9 | | | | reported | slicer |
-| Slicer trim range, smallest sample (mV) | 76.2 | 63.7 | 50.4 | 87.9 | at least 40 | slicer |
-| Slicer clock to output at 35 mV, ss_hot samples (ps) | | 192 to 194 | | | at most 250 (budget) | slicer |
+| Slicer trim range, nominal sample (mV) | 76.2 | 63.7 | 50.4 | 87.9 | at least 40 | slicer |
+| Slicer clock to output at 35 mV, 20 samples (ps) | | 190.8 to 196.1 | | | at most 250 (budget) | slicer |
 | Clock trim span (ps) | 307.9 | 281.1 | 275.0 | 321.0 | at least 250 | clock |
 | Mid-code sampling phase error, worse of clk and clkb (UI) | 0.024 | **0.148** | **0.291** | **0.116** | at most 0.1 | clock |
 
-The lane bench's CPU time moves with the load on the machine. Alone, the tt bench takes 611 CPU seconds with the
-extracted CTLE and 602 s with the CTLE's schematic (`signoff sim` on b9e165e, same codes and 6293 time points in
-both), against 630 s in the CI run of eb3e6e3 and 792 s in that of b9e165e, where eight benches share the cores
-and every other figure was the same.
+Every figure above equals that of the CI run of eb3e6e3 except the CPU times. During the CI run of 5498b46 the
+slicer mismatch run (`make slicer-mc`) held 4 of the 8 cores, so the lane benches took 1004 to 2049 CPU seconds,
+against 598 to 1263 on an idle machine in the run of eb3e6e3, and CI took 3558 s and 13,056 CPU seconds. Both
+stand in `signoff/pending`.
+
+Two stretch rows are printed. The energy is 13.66 pJ/bit at tt, within the 15 pJ/bit stretch, but the sweep
+reaches 15.21 pJ/bit at 1.89 V (`doc/sweep.md`), and the clock supply alone takes 5.38 pJ/bit at tt for a clock
+path that is counted against one lane. Shared over the 8 lanes of a group, the clock driver, receiver and DLL
+would leave about 9 pJ/bit (`doc/datasheet.md`). The timing margin misses 0.2 UI at ss_cold (0.166 UI), where the
+model's eye is still open at delay code 0, so training centres between code 0 and the late edge and chooses
+code 4 (`doc/failures.md`). Clock alignment by the slicers, which puts the mid code on the eye centre, and delay
+edges bisected again at a VT one code inside the window are the changes that stand between the lane and it.
 
 `signoff run signoff/ctle.toml` in the same CI run passes (SIGNOFF PASS): no DRC error in Magic or KLayout, an
 LVS match of 35 devices and 12 ports, the top-code boost on the extracted CTLE alone (9.67 dB at ss_hot and
 10.11 dB at ss_cold against at least 6) and its layout fault.
 
 The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes on the
-written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 351 CPU seconds in the same CI
+written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 694 CPU seconds in the same CI
 run. Ten pass, and start_outside_eye misses its judge by one code of VT window (`doc/logic.md`), so
-`logic_failures` is 1 and stands in `signoff/pending`. The reset bench checks 801 output bits with none unknown.
-`make rtl` maps the logic to 44,153 sky130_fd_sc_hd cells. That CI run took 1729 s on 8 cores, within the 30
-minutes aimed for (1898 s in the run of b9e165e and 1899 s in that of 9763b1a, whose figures were the same), and all five faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
+`logic_failures` is 1 and stands in `signoff/pending`. The bench lists that case as its one known miss and
+prints the failures outside it (0), which the project row `logic_failures_unlisted` holds at 0. The reset bench
+checks 801 output bits with none unknown. `make rtl` maps the logic to 36,683 sky130_fd_sc_hd cells. All five
+faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
+
+The logic's stock OpenROAD flow (`make flow`, `doc/logic.md`) is built, but its one run took about 165
+CPU-minutes without finishing detailed route, and after global route the slow corner missed setup by 1.84 ns.
+The flow bench is therefore not in the sign-off configuration, and its six rows stand in `signoff/pending`.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
-corners crossed with the transistors') are run outside CI by `make crossings`, and `doc/crossings.md` holds every
-block bench's figures there. The clock path misses its phase, trim span and duty at several crossings, the SST
-impedance at one and the CTLE's planned DC gain at seven, and the slicer and decision path pass at all eight.
-Those runs (tree c824013) simulated the CTLE's schematic with its estimated wire loads, before it was drawn,
-and have not been repeated on the extraction.
+corners crossed with the transistors') are run outside CI by `make crossings`, which runs the block benches
+through `signoff sim benches/crossings.toml`. That configuration includes `signoff/iwashi.toml` and adds the
+crossings, the transmitter and decision-path benches and the architecture's block budgets as rows, and
+`doc/crossings.md` holds signoff's figures and verdicts there (runs on 30c2a63 and a89034b, the CTLE extracted).
+The clock path misses its phase at six crossings and its trim span at five, the SST impedance misses at one and
+the CTLE's planned DC gain at seven, and the slicer, decision path, transmitter and DAC pass at all eight.
+
+`make sweep` moves the supply, the temperature and the channel at tt (`doc/sweep.md`). The transistor lane is
+error-free over its 254 bits at every end, and the model agrees with it within 20 % except on the
+skin-dominated trace (34.8 %). The model's timing margin falls below the 0.2 UI stretch at -40 °C (0.175 UI), on
+the skin-dominated trace (0.118 UI) and at 1.89 V (0.131 UI), where the clock bench had failed a measure and the
+model read its stale figures (it now refuses such a run). `make slicer-mc` gives the slicer's offset over 200 mismatch samples at each
+corner (`doc/slicer_mc.md`).
 
 ## Using the IP
 

@@ -305,13 +305,14 @@ its six rows stand in `signoff/pending`.
 ## Results
 
 These figures come from the RTL of this page's commit. None of them comes from the model or from a
-transistor lane, and no timing has been run on the netlist.
+transistor lane. The synthesis figures are from `make rtl` in the CI run of 5498b46, which runs `opt` after the
+flip-flop mapping, so no reset inverter is left per flip-flop (44,153 cells without it).
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 44153 | `make rtl` |
-| Cell area | 0.420 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
-| Flip-flops | 8334, of which 1024 hold the FIFO words | `make rtl` |
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 36683 | `make rtl` |
+| Cell area | 0.393 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
+| Flip-flops | 8333, of which 1024 hold the FIFO words | `make rtl` |
 | Output bits unknown after reset, of 801 checked | 0 | `make reset` |
 | Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at the 100 µs stream time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` |
 
@@ -327,7 +328,7 @@ counts before, so synthesis had removed them.
 The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt (with the slicer's
 aperture delay of 49.6 ps in the sampling instant) under Verilator on the tree of a15e800, all 11 cases in one run,
 `python3 benches/logic.py --dir /tmp/iw/logic_vl2` (521 CPU seconds, 171 s on 4 cases at once). The bench
-passes the `sel` pins to the model as `Codes.select`. Ten cases passed and start_outside_eye failed its judge.
+passes the `sel` pins to the model as `Codes.select`. Ten cases passed and start_outside_eye failed its judge. The bench lists start_outside_eye as its one known miss, with the reason, and prints `failures_unlisted`, the failures outside that list, which the project row logic_failures_unlisted holds at 0 (0 in the CI run of 5498b46).
 The same two cases under Icarus (`IWASHI_LOGIC_SIM=icarus`, `--only start_outside_eye normal_start`) gave the
 same windows, codes and verdict, so the miss comes from the model case and not from the simulator.
 
