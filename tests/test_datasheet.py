@@ -44,10 +44,12 @@ def _run(tmp_path, values):
 
 def test_values_by_row_and_corner(tmp_path):
     run = _run(tmp_path, "row,where,value,unit,netlist\nprbs,tt,0,bits,schematic\nprbs,ss_hot,2,bits,schematic\n"
-                         "slicer_offset,tt,3.5,mV,schematic\nslicer_offset,tt,6.25,mV,schematic\n")
+                         "slicer_offset,tt sample 1,3.5,mV,schematic\nslicer_offset,tt sample 2,6.25,mV,schematic\n"
+                         "slicer_offset,ss_hot sample 1,9.5,mV,schematic\n")
     values = datasheet.read_values(run)
     assert values["prbs"] == {"tt": [0.0], "ss_hot": [2.0]}
     assert datasheet.corner_cell(values, "slicer_offset", "tt") == "3.5 to 6.25 (2 samples)"
+    assert datasheet.corner_cell(values, "slicer_offset", "ss_hot") == "9.5"
     assert datasheet.corner_cell(values, "prbs", "ff_cold") == ""
 
 
@@ -71,7 +73,8 @@ def test_log_figure_missing_fails(tmp_path):
 
 
 def test_clock_shared_over_the_group():
-    figures = {"energy_vdd_tx_pj_per_bit": 6.0, "energy_vdd_rx_pj_per_bit": 2.0, "energy_vdd_ck_pj_per_bit": 4.0}
+    figures = {"energy_vdd_tx_pj_per_bit": 6.0, "energy_vdd_rx_pj_per_bit": 2.0, "energy_vdd_ck_pj_per_bit": 4.0,
+               "energy_pj_per_bit": 12.0}
     row = datasheet.energy_table({"tt": figures})[2]
     assert row == "| tt | 6.00 | 2.00 | 4.00 | 12.00 | 0.50 | 8.50 |"
 
