@@ -6,7 +6,7 @@ import numpy as np
 
 from .pda import eye_at
 from .pulse import sample_time_ps
-from .stateye import TARGET_ERROR_RATIO, jittered_error_ratio
+from .stateye import TARGET_ERROR_RATIO, jittered_error_ratio, window
 
 VT_SPAN = 12
 
@@ -61,24 +61,6 @@ class Scan:
     def trained_index(self):
         return (int(np.flatnonzero(self.vt_codes == self.trained_vt)[0]),
                 int(np.flatnonzero(self.delay_codes == self.trained_delay)[0]))
-
-
-def window(passing, index):
-    """First and last index of the run of passing entries that holds index, or None where index fails."""
-    passing = np.asarray(passing)
-    if passing.ndim != 1 or passing.dtype != bool:
-        raise ValueError("window needs a row of booleans")
-    if not 0 <= index < passing.size:
-        raise ValueError(f"index {index} is outside a row of {passing.size}")
-    if not passing[index]:
-        return None
-    low = index
-    while low > 0 and passing[low - 1]:
-        low -= 1
-    high = index
-    while high < passing.size - 1 and passing[high + 1]:
-        high += 1
-    return low, high
 
 
 def statistics(scan):

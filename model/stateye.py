@@ -80,17 +80,30 @@ class Bathtub:
         return float(self.margins_ui.min())
 
 
+def window(passing, index):
+    """First and last index of the run of passing entries that holds index, or None where index fails."""
+    passing = np.asarray(passing)
+    if passing.ndim != 1 or passing.dtype != bool:
+        raise ValueError("window needs a row of booleans")
+    if not 0 <= index < passing.size:
+        raise ValueError(f"index {index} is outside a row of {passing.size}")
+    if not passing[index]:
+        return None
+    low = index
+    while low > 0 and passing[low - 1]:
+        low -= 1
+    high = index
+    while high < passing.size - 1 and passing[high + 1]:
+        high += 1
+    return low, high
+
+
 def _open_span(times, open_phases, t):
     """Distance from t to the nearest closed phase, and the width of the open run holding t."""
-    index = int(np.argmin(np.abs(times - t)))
-    if not open_phases[index]:
+    run = window(np.asarray(open_phases, dtype=bool), int(np.argmin(np.abs(times - t))))
+    if run is None:
         return 0.0, 0.0
-    left = index
-    while left > 0 and open_phases[left - 1]:
-        left -= 1
-    right = index
-    while right < times.size - 1 and open_phases[right + 1]:
-        right += 1
+    left, right = run
     return min(t - times[left], times[right] - t), times[right] - times[left]
 
 
