@@ -177,6 +177,8 @@ the delay that an alignment search finds. It then measures:
 | `eye_width_ui` | Smallest of the three eye widths, each taken along its own slicer threshold (+VT, 0 or -VT) |
 | `latency_ps` | Largest delay from the receive-pad crossing to the 50 % point of the StrongARM output, over symbols at least 35 mV from their threshold |
 | `energy_pj_per_bit` | Charge from the transmit, receive and clock supplies over the PRBS symbols, times vdd, over 254 bits |
+| `energy_vdd_tx_pj_per_bit`, `energy_vdd_rx_pj_per_bit`, `energy_vdd_ck_pj_per_bit` | The same for each supply alone |
+| `lane0_boost`, `lane0_vt`, `lane0_delay` | The codes that training found for lane 0, at which the transistor lane runs |
 | `pda_error_pct` | Largest difference, over the three eyes, between the inner-eye opening that the model gives on its worst-case pattern and the transistors' on the same symbols, both where the slicers sample, relative to the transistors' |
 | `cpu_s` | The bench's own CPU time, ngspice, training and model included |
 
