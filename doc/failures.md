@@ -384,7 +384,9 @@ without finishing, about 165 CPU-minutes against the 30 budgeted, so the flow be
 configuration. Global route took 4,017 s, of which pin access was 743 s of wall time on three threads and
 `repair_timing` 672 s, and clock-tree synthesis 685 s, of which `repair_timing` was 498 s. `repair_timing` churns
 for thousands of iterations at a constant worst slack while setup cannot be met, and the floorplan's repair chases
-the 8,000 unbuffered reset loads at -212 ns for 113 to 176 s. Note that signoff gives every command bench
+the 8,000 unbuffered reset loads at -212 ns for 113 to 176 s. Detailed route, restarted on six threads from the same global
+route, spent about 8 minutes in pin access and left 27,077 violations after its first iteration of about 10
+minutes, so the routing itself is congested at 40 % utilisation as well as slow; the run was stopped there. Note that signoff gives every command bench
 `NUM_CORES=1`, so flow/run.sh sets its own thread count (three, or fewer on a smaller machine).
 
 **Two reset runs in one folder (fixed).** The reset bench wrote to build/runs/reset whatever run started it, so

@@ -297,7 +297,7 @@ The 1 ns budgets of the word pins are chosen, not taken from a simulation of the
 The flow's synthesis maps 39,542 cells. In the one run made so far (f701f44, resumed on three threads after
 clock-tree synthesis on a shared machine, and stopped in detailed route), the slow corner missed setup by
 1.61 ns after clock-tree synthesis and 1.84 ns after global route, both from the flow's own reports, and hold
-held at the fast corner with 0.10 to 0.12 ns. The paths that miss are the transmit 2:1's half-cycle select, the
+held at the fast corner with 0.10 to 0.12 ns. Detailed route, restarted from that global route on six threads, left 27,077 violations after its first iteration and was stopped. The paths that miss are the transmit 2:1's half-cycle select, the
 delay walk's compare and the 125 MHz error count and sequencer (the design failures page). That run took about
 165 CPU-minutes without finishing detailed route, so the flow is not a bench of the sign-off configuration, and
 its six rows stand in `signoff/pending`.
