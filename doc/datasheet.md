@@ -153,7 +153,7 @@ These items stand in `signoff/pending`, each with its reason. Signoff runs and p
 |---|---|
 | `iwashi:spec:clock_mid_phase` | waits on clock alignment by the slicers (tapped DLL, tap selects, fine trims and the training step that sets them), not built yet: the present single-trim path samples 0.148 UI (ss_hot), 0.291 UI (ss_cold) and 0.116 UI (ff_cold) from the eye centre at the mid code, worse of clk and clkb, against 0.1 UI (clock bench in the CI run of 5498b46); three recorded attempts on that path are in doc/failures.md, and the project row clock_mid_phase_tt holds tt, where it is met |
 | `iwashi:spec:logic_failures` | 1 of 11 cases fails, the listed miss start_outside_eye (lane 0's VT window 11 to 23 against 10 to 24 in the normal start, compared across runs with other noise seeds); waits on the training repairs that judge each case against a reference with the same noise seeds and confirm each edge twice, not built yet; the project row logic_failures_unlisted holds every other case at 0 |
-| `iwashi:spec:flow_*` | the flow bench is not in this configuration because one run of make flow on the logic's 39,542 cells took about 165 CPU-minutes without finishing detailed route, against 30 CPU-minutes budgeted and CI's whole budget of about 200; after global route the slow corner (ss, 100 C, 1.60 V) misses setup by 1.84 ns, unmet at three recorded attempts on the synthesis settings (doc/failures.md); the transmit 2:1's half-cycle select, the delay walk's compare and the 125 MHz error count and sequencer need pipelining in rtl/, not tried yet |
+| `iwashi:spec:flow_*` | the flow bench is not in this configuration because one run of make flow on the logic's 39,542 cells took about 165 CPU-minutes without finishing detailed route, against 30 CPU-minutes budgeted and CI's whole budget of about 200; after global route the slow corner (ss, 100 C, 1.60 V) misses setup by 1.84 ns, unmet at three recorded attempts on the synthesis settings (doc/failures.md), and detailed route restarted from that global route left 27,077 violations after its first iteration; the transmit 2:1's half-cycle select, the delay walk's compare and the 125 MHz error count and sequencer need pipelining in rtl/, not tried yet |
 | `clock_alignment` | the tapped DLL, tap selects, fine trims, per-phase lane pins and clock alignment in training are not built yet, so the lane still samples with one delay trim and buffers whose delay is not measured by the slicers; the deskew loop and duty-cycle corrector of the earlier plan are dropped from the architecture |
 | `clock_bench_any_corner` | the clock bench presets the DLL from a table and finds no value for one delay code at tt, 1.89 V (make sweep), so the model then trained on a trim span of -2929 ps until the model refused failed measures; waits on the clock bench that locks the DLL from a discharged capacitor at the same corner, not built yet |
 | `dll_ripple` | the DLL's bias ripples 4.2 to 5.9 mV peak to peak once locked at every corner against 2 mV, and its replica locks 20 to 33 ps ahead of ckb (make dll-startup, 349a369); waits on the tapped DLL with equal detector stages, a quarter pump current once locked and decoupling on vbp and vbn, not built yet |
