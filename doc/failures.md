@@ -258,25 +258,17 @@ README were taken again with it.
 
 **Clock alignment by the slicers, not yet released (open).** The tapped DLL, the tap select, the plain clock
 buffers, the clock bench that walks every tap, fine and delay code, the model's per-phase sampling instants and
-clock alignment in the logic are built on the branch `clock-alignment`, and are not in this release because the
-clock bench forms no instant table yet. Its first run at tt put the taps at the slicer pin at 0, 231.6, 316.1, 527.3,
-476.6, 705.1, 790.8 and 1005.1 ps after tap 0, because that run still held an earlier tap select whose odd taps
-passed a transmission gate and whose merge used four-input gates (odd taps 45 to 47 ps late at its gates, the
-DLL's own taps within 3.5 ps). With two inverters against an equal dummy for the polarity, symmetric two-input
-merge gates, 0.25 fF on the odd taps' extra inversion, and each tap read two periods after the select moves
-(the first edges after a move pass the trims up to 10 ps late at tt, since the period before them was a tap
-longer), the taps come within 5.9 ps of T/8 at tt and 8.2 ps at ss_cold, with a gap from tap 7 to tap 0 of 127.1
-and 117.1 ps (clock bench on 244c2c4, schematic with the extracted CTLE). A first figure of 0.005 UI at tt rested on
-a reader that spanned every zero crossing of the data, including the overshoot of an inner symbol after an outer
-one of the same sign, and is withdrawn. Read as the zero slicer errs against the transmitted signs (f1a0be9),
-the data at boost code 4 errs inside the symbol at tt and ss_cold (a wrong-sign dip of up to 20.5 mV about 120 ps
-long at ss_cold), so the bench forms no table at either corner. Clock alignment runs at the start boost code,
-so the bench must read the data at that code, not at 4. The delay trim spans 240.4 ps at ss_cold in that walk (read
-from its saved waves with the bench's own functions), under its 250 ps. The tap select's output moves 4.05 to 5.05 ns after its select (4.7 to 5.9 ns before its hold register was merged into
-the decode), still longer than the 4 ns word, and the bench costs about 27 CPU-minutes a corner (lock run 202 to
-364 s, code walk about 1210 s) against the architecture's 3, after flattening the parameterised gates saved about
-85 s of parsing. The logic's clock alignment passes all 17 logic bench cases on the model, with taps 125 ps apart
-and fine steps of 20 ps assumed there rather than measured (logic bench on 9a8efb6 of that branch).
+clock alignment in the logic are built on the branch `clock-alignment`, whose own copy of this page records each
+failure met there. Read at boost code 0, where the logic aligns, the clock bench puts the mid code 0.0191, 0.0427,
+0.0159 and 0.0230 UI from the eye centre at tt, ss_hot, ss_cold and ff_cold, worse of clk and clkb (clock bench
+on f2e2699 of that branch, schematic with the extracted CTLE), and a delay trim of its own with pfet gate loads
+spans 327.8 ps at ss_cold and 360.6 ps at tt (84268ea). The transistor lane at the codes that the logic found is
+error-free at tt and ss_cold (lane bench on faecaea and f329d2e). The branch is not in this release, because its
+first CI run (clean clone of 14a4af5) ran out of memory with eight benches at once and lost the tt clock bench,
+and the rerun on as many cores as the memory holds needs about 140 minutes on this machine. Also open there: the
+whole lane at ff_hot_low gave 117 bit errors of 254 while the eye where the slicers sample was open, the taps
+spread by up to 29.3 ps over mismatch against 10 ps, the clock bench costs 1319 to 2454 CPU seconds a corner, and
+the tap select moves 4.05 to 5.05 ns after its select, longer than a word.
 
 **Tapped DLL start-up and bias (open).** From a discharged capacitor the tapped DLL locks in 258 to 354 ns at the
 four corners and 317 ns at ff, 125 °C and 1.71 V, with a static lock error of 1.0 to 9.5 ps, and its shortest
