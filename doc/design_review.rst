@@ -201,7 +201,7 @@ test or run that covers it, and its state in this release.
      - Blocks clock_mid_phase
      - Clock alignment by the slicers: a tapped DLL in the real path, per phase a tap select, fine trim and delay trim, and a training step in which each phase's zero slicer finds the crossing.
      - clock bench at the corners and crossings; lane at crossed corners
-     - Open. Built on the branch clock-alignment, not released: read at boost code 0 the mid code sits within 0.043 UI of the eye centre at the four corners (clock bench on f2e2699, schematic), the delay trim's own cell spans 327.8 ps at ss_cold (84268ea), and the lane is error-free at tt and ss_cold at the codes that the logic found, but the branch's CI run ran out of memory and the lane at ff_hot_low errs after the slicers. Pending (clock_alignment).
+     - Open. Built on the branch clock-alignment, not released: read at boost code 0 the mid code sits within 0.039 UI of the eye centre at the four corners and the delay trim's own cell spans 295.3 to 391.2 ps (clock bench, schematic, 84268ea and the CI run of 14a4af5), and the lane at ss_hot is error-free at the codes that the logic found, but that CI run ran out of memory before it finished. Pending (clock_alignment).
    * - T3
      - clkb samples from a falling edge (clk 40.3 % high at ss_cold in the lane), and the model trains on the clock bench's phases, so phase A keeps 44 ps to the middle eye's late edge where the model claims 83 to 88 ps.
      - Degrades margin

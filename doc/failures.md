@@ -259,16 +259,19 @@ README were taken again with it.
 **Clock alignment by the slicers, not yet released (open).** The tapped DLL, the tap select, the plain clock
 buffers, the clock bench that walks every tap, fine and delay code, the model's per-phase sampling instants and
 clock alignment in the logic are built on the branch `clock-alignment`, whose own copy of this page records each
-failure met there. Read at boost code 0, where the logic aligns, the clock bench puts the mid code 0.0191, 0.0427,
-0.0159 and 0.0230 UI from the eye centre at tt, ss_hot, ss_cold and ff_cold, worse of clk and clkb (clock bench
-on f2e2699 of that branch, schematic with the extracted CTLE), and a delay trim of its own with pfet gate loads
-spans 327.8 ps at ss_cold and 360.6 ps at tt (84268ea). The transistor lane at the codes that the logic found is
-error-free at tt and ss_cold (lane bench on faecaea and f329d2e). The branch is not in this release, because its
-first CI run (clean clone of 14a4af5) ran out of memory with eight benches at once and lost the tt clock bench,
-and the rerun on as many cores as the memory holds needs about 140 minutes on this machine. Also open there: the
-whole lane at ff_hot_low gave 117 bit errors of 254 while the eye where the slicers sample was open, the taps
-spread by up to 29.3 ps over mismatch against 10 ps, the clock bench costs 1319 to 2454 CPU seconds a corner, and
-the tap select moves 4.05 to 5.05 ns after its select, longer than a word.
+failure met there. Read at boost code 0, where the logic aligns, and with the delay trim in a cell of its own with
+pfet gate loads, the clock bench puts the mid code 0.0185, 0.0186, 0.0382 and 0.0241 UI from the eye centre at tt,
+ss_hot, ss_cold and ff_cold, worse of clk and clkb, with the delay trim spanning 360.6, 295.3, 327.8 and 391.2 ps
+(schematic with the extracted CTLE; tt and ss_cold by `signoff sim` on 84268ea, ss_hot and ff_cold in the CI run of
+14a4af5). In that CI run the transistor lane at ss_hot, at the codes that the logic found, is error-free over 254
+bits with an eye of 114.2 mV and 0.766 UI, 407.0 ps of latency and 13.22 pJ/bit, and samples 179 and 178 ps from
+the nearer edge of each phase's open span against the model's 164.5 and 160.2 ps. The branch is not in this release,
+because that CI run ran out of memory with eight benches at once and lost the tt clock bench, and a rerun on as
+many cores as the memory holds needs about 140 minutes on this machine. Also open there: the taps spread by up to
+29.3 ps over mismatch against 10 ps, the clock bench costs 1319 to 2819 CPU seconds a corner, and the tap select
+moves 4.05 to 5.05 ns after its select, longer than a word. A lane run at ff_hot_low read 117 bit errors of 254
+because the bench's word alignment searched no negative delay, and its saved waves read 0 errors once the record
+was padded (2bdef78).
 
 **Tapped DLL start-up and bias (open).** From a discharged capacitor the tapped DLL locks in 258 to 354 ns at the
 four corners and 317 ns at ff, 125 °C and 1.71 V, with a static lock error of 1.0 to 9.5 ps, and its shortest
