@@ -508,6 +508,10 @@ def train_on_model(setup, directory):
 
     params = blocks.measure(directory / "blocks", setup.header, setup.netlist, setup.corner, cells=setup.cells)
 
+    # clock rows from the clock deck that the model reads
+    print(f"mid_phase_error_ui = {params.mid_phase_error_ui():.4f}")
+    print(f"trim_span_ps = {params.trim_span_ps():.1f}")
+
     # The lane's own slicers carry no mismatch, so lane 0 gets the nominal offset of the slicer bench on
     # all six, and the other lanes draw theirs from the measured sigma.
     own = (params.offset_mv,) * len(TRIM_NAMES)
@@ -942,6 +946,9 @@ def report_cpu():
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime
     print(f"cpu_s = {cpu:.1f}")
+
+    # ru_maxrss is in kB on Linux, and for children it is the largest single process, ngspice here
+    print(f"peak_mb = {usage_children.ru_maxrss / 1024:.0f}")
     return 0
 
 

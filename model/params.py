@@ -57,6 +57,14 @@ class CornerParams:
             phase += self.phase_b_code8_ui - self.phase_code_ui[8]
         return phase
 
+    def mid_phase_error_ui(self):
+        """Sampling edge at delay code 8 against the eye centre, worse of clk and clkb, in UI."""
+        return max(abs(self.phase_code_ui[8]), abs(self.phase_b_code8_ui))
+
+    def trim_span_ps(self):
+        """Delay trim span from code 0 to code 15, in ps."""
+        return (self.phase_code_ui[15] - self.phase_code_ui[0]) * self.ui_ps
+
     def vt_mv(self, code):
         """Threshold DAC output at a code."""
         if not (isinstance(code, int) and 0 <= code <= 63):

@@ -290,3 +290,16 @@ def test_set_params_replaces_each_named_line_once(tmp_path):
                                                   ".param reset_ns = 80"]
     with pytest.raises(ValueError):
         set_params(deck, {"threshold_mv": 0})
+
+
+def test_clock_rows_from_the_phases():
+    params = make_params(phase_code_ui={0: -0.31, 4: -0.12, 8: 0.03, 12: 0.19, 15: 0.33}, phase_b_code8_ui=-0.07)
+    assert params.mid_phase_error_ui() == pytest.approx(0.07)
+    assert params.trim_span_ps() == pytest.approx(0.64 * 500)
+
+
+def test_mid_phase_takes_the_worse_phase_in_either_order():
+    early_b = make_params(phase_code_ui={0: -0.3, 4: -0.1, 8: 0.02, 12: 0.2, 15: 0.3}, phase_b_code8_ui=-0.09)
+    early_a = make_params(phase_code_ui={0: -0.3, 4: -0.1, 8: -0.09, 12: 0.2, 15: 0.3}, phase_b_code8_ui=0.02)
+    assert early_b.mid_phase_error_ui() == pytest.approx(0.09)
+    assert early_a.mid_phase_error_ui() == pytest.approx(0.09)
