@@ -258,14 +258,15 @@ README were taken again with it.
 
 **Clock alignment by the slicers, not yet released (open).** The tapped DLL, the tap select, the plain clock
 buffers, the clock bench that walks every tap, fine and delay code, the model's per-phase sampling instants and
-clock alignment in the logic are built on the branch `clock-alignment`, whose own copy of this page records each
-failure met there. Read at boost code 0, where the logic aligns, and with the delay trim in a cell of its own with
+clock alignment in the logic were built on the development branch `clock-alignment`, which was never merged into
+main and is not kept on this machine, so its circuits, benches and logic must be built again on main from these
+notes. The figures below are development runs of that branch, not of any commit on main. Read at boost code 0, where the logic aligns, and with the delay trim in a cell of its own with
 pfet gate loads, the clock bench puts the mid code 0.0185, 0.0186, 0.0382 and 0.0241 UI from the eye centre at tt,
 ss_hot, ss_cold and ff_cold, worse of clk and clkb, with the delay trim spanning 360.6, 295.3, 327.8 and 391.2 ps
 (schematic with the extracted CTLE; tt and ss_cold by `signoff sim` on 84268ea, ss_hot and ff_cold in the CI run of
 14a4af5). In that CI run the transistor lane at ss_hot, at the codes that the logic found, is error-free over 254
 bits with an eye of 114.2 mV and 0.766 UI, 407.0 ps of latency and 13.22 pJ/bit, and samples 179 and 178 ps from
-the nearer edge of each phase's open span against the model's 164.5 and 160.2 ps. The branch is not in this release,
+the nearer edge of each phase's open span against the model's 164.5 and 160.2 ps. The branch was kept off main
 because that CI run ran out of memory with eight benches at once and lost the tt clock bench, and a rerun on as
 many cores as the memory holds needs about 140 minutes on this machine. Also open there: the taps spread by up to
 29.3 ps over mismatch against 10 ps, the clock bench costs 1319 to 2819 CPU seconds a corner, and the tap select
