@@ -201,19 +201,19 @@ test or run that covers it, and its state in this release.
      - Blocks clock_mid_phase
      - Clock alignment by the slicers: a tapped DLL in the real path, per phase a tap select, fine trim and delay trim, and a training step in which each phase's zero slicer finds the crossing.
      - clock bench at the corners and crossings; lane at crossed corners
-     - Open. Built on the branch clock-alignment, not released: read at boost code 0 the mid code sits within 0.039 UI of the eye centre at the four corners and the delay trim's own cell spans 295.3 to 391.2 ps (clock bench, schematic, 84268ea and the CI run of 14a4af5), and the lane at ss_hot is error-free at the codes that the logic found, but that CI run ran out of memory before it finished. Pending (clock_alignment).
+     - Open. Built on a development branch that was never merged and is not kept, so not in this release (development runs): read at boost code 0 the mid code sits within 0.039 UI of the eye centre at the four corners and the delay trim's own cell spans 295.3 to 391.2 ps (clock bench, schematic, 84268ea and the CI run of 14a4af5), and the lane at ss_hot is error-free at the codes that the logic found, but that CI run ran out of memory before it finished. Pending (clock_alignment).
    * - T3
      - clkb samples from a falling edge (clk 40.3 % high at ss_cold in the lane), and the model trains on the clock bench's phases, so phase A keeps 44 ps to the middle eye's late edge where the model claims 83 to 88 ps.
      - Degrades margin
      - clkb from its own tap four taps after clk's. The lane prints each phase's time to the edges of the open span, compared with the model's.
      - lane, ``phase_a_margin_ps`` and ``phase_b_margin_ps``
-     - Open. On the branch clock-alignment clkb comes from its own tap and the lane prints each phase's margin beside the model's, not run yet because the clock bench gives no figure. Pending (clock_alignment).
+     - Open. On a development branch, never merged and not kept, clkb came from its own tap and the lane prints each phase's margin beside the model's, not run yet because the clock bench gives no figure. Pending (clock_alignment).
    * - T4
      - The benches measure the DLL's vctl while vbp and vbn ripple 8 to 14 mV, and the replica locks 20 to 33 ps early through unequal detector edges.
      - Degrades margin
      - Equal stages ahead of both detector inputs, a pump that drops to a quarter once locked, decoupling on vbp and vbn, ripple of vbp and vbn printed.
      - DLL lock and start-up benches
-     - Open. The tapped DLL of the branch clock-alignment has equal detector inputs, a quarter pump once locked and decoupling on vbp and vbn, and ripples within 2 mV except at ss_cold (3.44 and 2.69 mV, make dll-startup on eded7a5). Pending (dll_ripple).
+     - Open. The tapped DLL of a development branch, never merged and not kept, had equal detector inputs, a quarter pump once locked and decoupling on vbp and vbn, and ripples within 2 mV except at ss_cold (3.44 and 2.69 mV, make dll-startup on eded7a5). Pending (dll_ripple).
    * - T5
      - Benches preset the DLL from a table keyed on the supply or a sense diode, so the lane and clock benches fail or misread at a crossed corner.
      - Bench fails off the corners
@@ -267,28 +267,28 @@ test or run that covers it, and its state in this release.
      - Blocks every row at ff_cold
      - Until the detector's first early decision the pump may only lengthen the delay. Shortest delay under T with margin at ss_cold, longest under T plus the high time.
      - DLL start-up bench at the four corners and the fast crossings
-     - Open. On the branch clock-alignment the pump only lengthens the line until the first early decision, and ff_cold locks from a shortest delay of 442 ps (make dll-startup on eded7a5). The longest delay is 1988 ps at ss_hot, over T plus the high time. Pending (clock_alignment).
+     - Open. On a development branch, never merged and not kept, the pump only lengthened the line until the first early decision, and ff_cold locks from a shortest delay of 442 ps (make dll-startup on eded7a5). The longest delay is 1988 ps at ss_hot, over T plus the high time. Pending (clock_alignment).
    * - C2
      - A clean-run scan finds no edge for about 28 % of phases at tt and cannot tell the two symbols apart, so phase B can settle on phase A's symbol.
      - Blocks training_lanes
      - Align on the crossing: step the taps, bisect the crossing's edges with the fine code from one tap, set phase A two taps after the middle and phase B four taps after A, taps modulo 8.
      - logic bench cases (crossing between taps, next to the wrap, phase B offset)
-     - Open. Built in the logic on the branch clock-alignment and passed by its logic bench cases on the model, not released. Pending (clock_alignment).
+     - Open. Built in the logic on a development branch, never merged and not kept, and passed by its logic bench cases on the model, not released. Pending (clock_alignment).
    * - C3
      - Six fine codes make one tap only at a 312 ps span, odd taps are inverted, and the DLL's static error makes the gap from tap 7 to tap 0 143 to 154 ps, so the middle can land 46 ps off.
      - Degrades margin, misleading figure
      - Bisect both edges from one tap, invert the odd taps in the tap select, hold the DLL's static error within 10 ps.
      - clock bench, fine step, tap spacing, gap from tap 7 to tap 0
-     - Open. On the branch clock-alignment both edges are bisected from one tap and the tap select inverts the odd taps, and the taps reach the slicer pin within 5.9 ps of T/8 at tt and 8.2 ps at ss_cold (clock bench on 244c2c4), but over 20 mismatch samples the gap from tap 7 to tap 0 spans 105 to 164 ps (make dll-mc on 28a8bf1). Pending (clock_alignment).
+     - Open. On a development branch, never merged and not kept, both edges were bisected from one tap and the tap select inverts the odd taps, and the taps reach the slicer pin within 5.9 ps of T/8 at tt and 8.2 ps at ss_cold (clock bench on 244c2c4), but over 20 mismatch samples the gap from tap 7 to tap 0 spans 105 to 164 ps (make dll-mc on 28a8bf1). Pending (clock_alignment).
    * - C4
      - Tap and fine changes while the clock runs make runts, and repeated tap scans drain the FIFO.
      - Blocks training_lanes, clock_mid_phase
      - One tap and one fine LSB a word, retimed while both taps are low, and a FIFO reset on every step and after the last one.
      - clock bench and lane with tap steps; logic bench stream-wait case
-     - Open. On the branch clock-alignment the logic moves one tap and one fine code a step and resets the FIFO on each, and the tap select retimes its select, but its output moves 4.05 to 5.05 ns after the select, longer than a word. Pending (clock_alignment).
+     - Open. On a development branch, never merged and not kept, the logic moved one tap and one fine code a step and resets the FIFO on each, and the tap select retimes its select, but its output moves 4.05 to 5.05 ns after the select, longer than a word. Pending (clock_alignment).
    * - C5
      - At 0.78 µs a point the worst case reaches 213 µs, and a clock bench that locks the DLL itself costs 149 to 182 CPU seconds twelve times in CI.
      - Blocks training at its worst case, misleading budget
      - Start each boost code from the window before it, measure every code in one transient, and lock the DLL once a bench script.
      - logic bench worst-case training time; CI log
-     - Open. On the branch clock-alignment each boost code starts from the window before it (worst case by count about 155 µs, logic bench on the model) and the clock bench measures every code in one transient after one lock run, but it costs about 27 CPU-minutes a corner. Pending (clock_alignment).
+     - Open. On a development branch, never merged and not kept, each boost code started from the window before it (worst case by count about 155 µs, logic bench on the model) and the clock bench measures every code in one transient after one lock run, but it costs about 27 CPU-minutes a corner. Pending (clock_alignment).
