@@ -62,7 +62,7 @@ ctle: build/gds/ctle.gds
 
 # Lane logic
 RTL := rtl/iwashi_pkg.sv rtl/iwashi_sync.sv rtl/iwashi_tx.sv rtl/iwashi_rx_fifo.sv rtl/iwashi_rx_lane.sv \
-	rtl/iwashi_trim_walk.sv rtl/iwashi_train_lane.sv rtl/iwashi_logic.sv
+	rtl/iwashi_trim_walk.sv rtl/iwashi_train_lane.sv rtl/iwashi_lane.sv rtl/iwashi_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 rtl:
@@ -72,6 +72,10 @@ rtl:
 		synth -top iwashi_logic -flatten; dfflibmap -liberty $(LIBERTY); opt; abc -liberty $(LIBERTY); \
 		opt_clean; check -assert; tee -o $(RUNS)/rtl/stat.txt stat -liberty $(LIBERTY)"
 	@awk '/cells$$/ && !done {print "cells = " $$1; done = 1}' $(RUNS)/rtl/stat.txt | grep . 
+	yosys -q -l $(RUNS)/rtl/lane_yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $(RTL) --top iwashi_lane; \
+		synth -top iwashi_lane -flatten; dfflibmap -liberty $(LIBERTY); opt; abc -liberty $(LIBERTY); \
+		opt_clean; check -assert; tee -o $(RUNS)/rtl/lane_stat.txt stat -liberty $(LIBERTY)"
+	@awk '/cells$$/ && !done {print "lane_cells = " $$1; done = 1}' $(RUNS)/rtl/lane_stat.txt | grep . 
 
 reset:
 	bash benches/reset.sh

@@ -16,7 +16,7 @@ echo "reset: compiling"
 iverilog -g2012 -o "$run/reset.vvp" \
   "$root"/rtl/iwashi_pkg.sv "$root"/rtl/iwashi_sync.sv "$root"/rtl/iwashi_tx.sv \
   "$root"/rtl/iwashi_rx_fifo.sv "$root"/rtl/iwashi_rx_lane.sv "$root"/rtl/iwashi_trim_walk.sv \
-  "$root"/rtl/iwashi_train_lane.sv "$root"/rtl/iwashi_logic.sv "$root"/benches/reset_tb.sv
+  "$root"/rtl/iwashi_train_lane.sv "$root"/rtl/iwashi_lane.sv "$root"/rtl/iwashi_logic.sv "$root"/benches/reset_tb.sv
 
 # Simulate, and fail only when the simulation printed no figures
 # The figures are judged by the sign-off rows reset_unknown and reset_checked.

@@ -9,7 +9,7 @@ export PLATFORM = sky130hd
 # Read the SystemVerilog with slang, package first
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(IWASHI_ROOT)/rtl/, iwashi_pkg.sv iwashi_sync.sv iwashi_tx.sv \
-	iwashi_rx_fifo.sv iwashi_rx_lane.sv iwashi_trim_walk.sv iwashi_train_lane.sv iwashi_logic.sv)
+	iwashi_rx_fifo.sv iwashi_rx_lane.sv iwashi_trim_walk.sv iwashi_train_lane.sv iwashi_lane.sv iwashi_logic.sv)
 export SDC_FILE = $(IWASHI_ROOT)/flow/constraint.sdc
 
 # Leave adders and counters to ABC. The platform's full-adder cells take about 1 ns a bit at the slow corner,

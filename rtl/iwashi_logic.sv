@@ -63,19 +63,12 @@ module iwashi_logic #(
   localparam logic [2:0] REASON_RAIL = 3'd1;
   localparam logic [2:0] REASON_LOCK = 3'd2;
 
-  // Release each domain's reset on its own clock.
-  // Every lane has its own synchroniser in clk and in rx_clk125, released on the same edge as the group's,
-  // so that each reset net drives one lane's flip-flops rather than the whole group.
-  logic rst_clk, rst_tx;
-  logic [LANES-1:0] rst_lane_clk, rst_lane_rx125;
+  // Release the group's resets on their own clocks.
+  // Every lane block releases its own resets on the same edges, so that each reset net drives one lane's
+  // flip-flops rather than the whole group.
+  logic rst_clk;
 
-  iwashi_reset_sync clk_reset (.clk(clk),       .rst_in(rst), .rst_out(rst_clk));
-  iwashi_reset_sync tx_reset  (.clk(tx_clk250), .rst_in(rst), .rst_out(rst_tx));
-
-  for (genvar l = 0; l < LANES; l++) begin : lane_reset
-    iwashi_reset_sync clk_reset   (.clk(clk),       .rst_in(rst), .rst_out(rst_lane_clk[l]));
-    iwashi_reset_sync rx125_reset (.clk(rx_clk125), .rst_in(rst), .rst_out(rst_lane_rx125[l]));
-  end
+  iwashi_reset_sync clk_reset (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
 
   // Synchronise the clock-path status
   logic dll_locked, deskew_locked, deskew_railed;
@@ -220,11 +213,10 @@ module iwashi_logic #(
 
   assign train_done = (group_state == G_DONE) && (&lane_done);
 
-  // Transmit
-  iwashi_tx #(.LANES(LANES)) transmit (
-    .clk(clk), .rst_clk(rst_clk), .tx_clk250(tx_clk250), .rst_tx(rst_tx),
-    .pattern(tx_pattern), .tx_data(tx_data), .tx_word(tx_word)
-  );
+  // Transmit PRBS for every lane
+  logic [31:0] prbs_word;
+
+  iwashi_tx_prbs prbs (.clk(clk), .rst(rst_clk), .prbs_word(prbs_word));
 
   // Lanes
   logic [31:0] codes_word  [LANES];
@@ -234,49 +226,25 @@ module iwashi_logic #(
   logic [LANES-1:0] slip_seen;
 
   for (genvar l = 0; l < LANES; l++) begin : lane
-    logic        meter_request, meter_done, meter_aligned, fifo_reset, slip;
-    logic [11:0] meter_errors;
-    logic [9:0]  errors_a1, errors_a0, errors_b1, errors_b0;
-    logic [9:0]  ones_a1, ones_a0, ones_b1, ones_b0;
-    logic [3:0]  meter_rotation, shift, delay_target;
-
     wire write_codes = reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l);
     wire write_trims = reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l + 1);
 
-    iwashi_train_lane train (
-      .clk(clk), .rst(rst_lane_clk[l]),
+    iwashi_lane block (
+      .clk(clk), .rst(rst), .tx_clk250(tx_clk250), .rx_clk125(rx_clk125), .rx_clk250(rx_clk250[l]),
       .clear(lanes_clear), .start(lanes_start), .abort(lanes_abort), .abort_reason(abort_reason),
       .tick_us(tick_us), .vt_start(vt_start),
-      .timeout_cal(timeout_cal), .timeout_stream(timeout_stream), .timeout_eye(timeout_eye), .timeout_fine(timeout_fine),
-      .timeout_align(timeout_align),
+      .timeout_cal(timeout_cal), .timeout_stream(timeout_stream), .timeout_eye(timeout_eye),
+      .timeout_fine(timeout_fine), .timeout_align(timeout_align),
       .write_codes(write_codes), .write_trims(write_trims), .write_data(reg_wdata),
-      .meter_request(meter_request), .meter_done(meter_done), .meter_errors(meter_errors),
-      .meter_errors_a1(errors_a1), .meter_errors_a0(errors_a0), .meter_errors_b1(errors_b1),
-      .meter_errors_b0(errors_b0), .meter_ones_a1(ones_a1), .meter_ones_a0(ones_a0), .meter_ones_b1(ones_b1), .meter_ones_b0(ones_b0),
-      .meter_aligned(meter_aligned), .meter_rotation(meter_rotation),
-      .bst(bst[3*l +: 3]), .vt(vt[6*l +: 6]), .delay(delay_target), .trim(trim[30*l +: 30]),
-      .cal(cal[l]), .sel(sel[l]), .shift(shift), .fifo_reset(fifo_reset),
+      .pattern(tx_pattern[2*l +: 2]), .prbs_word(prbs_word), .tx_data(tx_data[32*l +: 32]),
+      .tx_word(tx_word[16*l +: 16]),
+      .rx_word(rx_word[16*l +: 16]), .rx_data(rx_data[32*l +: 32]), .rx_valid(rx_valid[l]),
+      .bst(bst[3*l +: 3]), .vt(vt[6*l +: 6]), .delay(delay[4*l +: 4]), .trim(trim[30*l +: 30]),
+      .cal(cal[l]), .sel(sel[l]),
       .codes_word(codes_word[l]), .trims_word(trims_word[l]), .status_word(status_word[l]),
       .window_word(window_word[l]),
-      .trained(lane_trained[l]), .flagged(lane_flagged[l]), .done(lane_done[l])
+      .trained(lane_trained[l]), .flagged(lane_flagged[l]), .done(lane_done[l]), .slip(slip_seen[l])
     );
-
-    iwashi_trim_walk walk (
-      .rx_clk250(rx_clk250[l]), .rst(rst), .target(delay_target), .delay(delay[4*l +: 4])
-    );
-
-    iwashi_rx_lane receive (
-      .rx_clk250(rx_clk250[l]), .rx_word(rx_word[16*l +: 16]), .fifo_reset(rst | fifo_reset),
-      .rx_clk125(rx_clk125), .rst_rx125(rst_lane_rx125[l]),
-      .shift_code(shift), .trained(lane_trained[l]),
-      .meter_request(meter_request), .meter_done(meter_done), .errors(meter_errors),
-      .errors_a1(errors_a1), .errors_a0(errors_a0), .errors_b1(errors_b1), .errors_b0(errors_b0),
-      .ones_a1(ones_a1), .ones_a0(ones_a0), .ones_b1(ones_b1), .ones_b0(ones_b0),
-      .aligned(meter_aligned), .rotation(meter_rotation), .slip(slip),
-      .rx_data(rx_data[32*l +: 32]), .rx_valid(rx_valid[l])
-    );
-
-    iwashi_sync_bit slip_sync (.clk(clk), .rst(rst_clk), .d(slip), .q(slip_seen[l]));
   end
 
   assign lane_ok   = lane_trained & ~lane_flagged;

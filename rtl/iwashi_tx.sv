@@ -1,51 +1,57 @@
 // Transmit patterns and 2:1 to the word clock
 
-module iwashi_tx
+// Run one PRBS7 for every lane, 32 bits a word
+module iwashi_tx_prbs
   import iwashi_pkg::*;
-#(
-  parameter int LANES = 8
-) (
-  input  logic                clk,
-  input  logic                rst_clk,
-  input  logic                tx_clk250,
-  input  logic                rst_tx,
-  input  logic [LANES*2-1:0]  pattern,
-  input  logic [LANES*32-1:0] tx_data,
-  output logic [LANES*16-1:0] tx_word
+(
+  input  logic        clk,
+  input  logic        rst,
+  output logic [31:0] prbs_word
+);
+  logic [6:0] history;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      history   <= PRBS_SEED;
+      prbs_word <= '0;
+    end else begin
+      {history, prbs_word} <= prbs7_next(history);
+    end
+endmodule
+
+// Pick one lane's pattern, map it to levels and send it as two halves on tx_clk250
+module iwashi_tx_lane
+  import iwashi_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_clk,
+  input  logic        tx_clk250,
+  input  logic        rst_tx,
+  input  logic [1:0]  pattern,
+  input  logic [31:0] prbs_word,
+  input  logic [31:0] tx_data,
+  output logic [15:0] tx_word
 );
   localparam logic [1:0] PATTERN_OFF   = 2'd0;
   localparam logic [1:0] PATTERN_USER  = 2'd1;
   localparam logic [1:0] PATTERN_PRBS  = 2'd2;
   localparam logic [1:0] PATTERN_ALIGN = 2'd3;
 
-  logic [6:0]          prbs_history;
-  logic [31:0]         prbs_stream;
-  logic [LANES*32-1:0] level_word;
-  logic                word_toggle;
+  logic [31:0] level_word;
+  logic        word_toggle;
 
-  // Run one PRBS7 for every lane, 32 bits a word
-  always_ff @(posedge clk or posedge rst_clk)
-    if (rst_clk) begin
-      prbs_history <= PRBS_SEED;
-      prbs_stream    <= '0;
-    end else begin
-      {prbs_history, prbs_stream} <= prbs7_next(prbs_history);
-    end
-
-  // Pick each lane's pattern and map it to levels
   always_ff @(posedge clk or posedge rst_clk)
     if (rst_clk) begin
       level_word  <= '0;
       word_toggle <= 1'b0;
     end else begin
       word_toggle <= ~word_toggle;
-      for (int l = 0; l < LANES; l++)
-        case (pattern[2*l +: 2])
-          PATTERN_USER:  level_word[32*l +: 32] <= gray_to_level(tx_data[32*l +: 32]);
-          PATTERN_PRBS:  level_word[32*l +: 32] <= gray_to_level(stream_to_word(prbs_stream));
-          PATTERN_ALIGN: level_word[32*l +: 32] <= gray_to_level(ALIGN_WORD);
-          default:       level_word[32*l +: 32] <= '0;
-        endcase
+      case (pattern)
+        PATTERN_USER:  level_word <= gray_to_level(tx_data);
+        PATTERN_PRBS:  level_word <= gray_to_level(stream_to_word(prbs_word));
+        PATTERN_ALIGN: level_word <= gray_to_level(ALIGN_WORD);
+        default:       level_word <= '0;
+      endcase
     end
 
   // Find the first half of each clk cycle.
@@ -55,8 +61,8 @@ module iwashi_tx
   localparam int COPIES = 4;
 
   logic toggle_seen, toggle_previous;
-  logic [LANES*COPIES-1:0] load_low;
-  logic [LANES*16-1:0] high_half;
+  logic [COPIES-1:0] load_low;
+  logic [15:0] high_half;
 
   always_ff @(posedge tx_clk250 or posedge rst_tx)
     if (rst_tx) begin
@@ -67,25 +73,24 @@ module iwashi_tx
       toggle_previous <= toggle_seen;
     end
 
-  // Copy the select for every four bits of each lane, kept apart in synthesis, so each copy drives eight
-  // flip-flops. A copy for each lane drove 32 through a buffer, 2.5 ns of the 4 ns at the slow corner.
+  // Copy the select for every four bits, kept apart in synthesis, so each copy drives eight flip-flops.
+  // One copy drove 32 through a buffer, 2.5 ns of the 4 ns at the slow corner.
   (* keep *)
   always_ff @(posedge tx_clk250 or posedge rst_tx)
     if (rst_tx) load_low <= '0;
-    else        load_low <= {(LANES*COPIES){toggle_seen != toggle_previous}};
+    else        load_low <= {COPIES{toggle_seen != toggle_previous}};
 
   always_ff @(posedge tx_clk250 or posedge rst_tx)
     if (rst_tx) begin
       high_half <= '0;
       tx_word   <= '0;
     end else begin
-      for (int l = 0; l < LANES; l++)
-        for (int c = 0; c < COPIES; c++)
-          if (load_low[COPIES*l + c]) begin
-            tx_word[16*l + 4*c +: 4]   <= level_word[32*l + 4*c +: 4];
-            high_half[16*l + 4*c +: 4] <= level_word[32*l + 16 + 4*c +: 4];
-          end else begin
-            tx_word[16*l + 4*c +: 4]   <= high_half[16*l + 4*c +: 4];
-          end
+      for (int c = 0; c < COPIES; c++)
+        if (load_low[c]) begin
+          tx_word[4*c +: 4]   <= level_word[4*c +: 4];
+          high_half[4*c +: 4] <= level_word[16 + 4*c +: 4];
+        end else begin
+          tx_word[4*c +: 4]   <= high_half[4*c +: 4];
+        end
     end
 endmodule

@@ -25,13 +25,13 @@ run_bench rx_lane "$rtl/iwashi_pkg.sv" "$rtl/iwashi_sync.sv" "$rtl/iwashi_rx_fif
   "$rtl/iwashi_rx_lane.sv" "$root/tests/rtl/rx_lane_tb.sv"
 run_bench walk "$rtl/iwashi_sync.sv" "$rtl/iwashi_trim_walk.sv" "$root/tests/rtl/walk_tb.sv"
 run_bench group "$rtl/iwashi_pkg.sv" "$rtl/iwashi_sync.sv" "$rtl/iwashi_tx.sv" "$rtl/iwashi_rx_fifo.sv" \
-  "$rtl/iwashi_rx_lane.sv" "$rtl/iwashi_trim_walk.sv" "$rtl/iwashi_train_lane.sv" "$rtl/iwashi_logic.sv" \
+  "$rtl/iwashi_rx_lane.sv" "$rtl/iwashi_trim_walk.sv" "$rtl/iwashi_train_lane.sv" "$rtl/iwashi_lane.sv" "$rtl/iwashi_logic.sv" \
   "$root/tests/rtl/group_tb.sv"
 
 # Train 8 lanes on a behavioural lane when asked; it simulates about 110 us
 if [ "${1:-}" = "--train" ]; then
   run_bench train "$rtl/iwashi_pkg.sv" "$rtl/iwashi_sync.sv" "$rtl/iwashi_tx.sv" "$rtl/iwashi_rx_fifo.sv" \
-    "$rtl/iwashi_rx_lane.sv" "$rtl/iwashi_trim_walk.sv" "$rtl/iwashi_train_lane.sv" "$rtl/iwashi_logic.sv" \
+    "$rtl/iwashi_rx_lane.sv" "$rtl/iwashi_trim_walk.sv" "$rtl/iwashi_train_lane.sv" "$rtl/iwashi_lane.sv" "$rtl/iwashi_logic.sv" \
     "$root/tests/rtl/train_tb.sv"
 fi
 echo "rtl-test: passed"

@@ -121,11 +121,11 @@ module train_tb;
 
   // Report each lane's progress
   for (genvar l = 0; l < LANES; l++) begin : progress
-    always @(near.lane[l].train.state)
-      if (near.lane[l].train.state < 5'd17 && (l == 0 || near.lane[l].train.state >= 5'd13))
+    always @(near.lane[l].block.train.state)
+      if (near.lane[l].block.train.state < 5'd17 && (l == 0 || near.lane[l].block.train.state >= 5'd13))
         $display("%0t ns lane %0d state %0d bst %0d vt %0d delay %0d trims %h errors %0d", $time / 1000, l,
-                 near.lane[l].train.state, near_bst[3*l +: 3], near_vt[6*l +: 6], near_delay[4*l +: 4],
-                 near_trim[30*l +: 30], near.lane[l].train.errors);
+                 near.lane[l].block.train.state, near_bst[3*l +: 3], near_vt[6*l +: 6], near_delay[4*l +: 4],
+                 near_trim[30*l +: 30], near.lane[l].block.train.errors);
   end
 
   task automatic far_reg(input logic [7:0] a, input logic [31:0] d);

@@ -7,11 +7,12 @@ walk, and a training sequencer that runs every lane at once with its own loop st
 
 | File | Contents |
 |---|---|
-| `rtl/iwashi_logic.sv` | Top level, register block, lock wait and group control |
+| `rtl/iwashi_logic.sv` | Top level, register block, lock wait, group control and the transmit PRBS7 |
+| `rtl/iwashi_lane.sv` | Lane block: transmit slice, receive, training, trim walk and the lane's resets |
 | `rtl/iwashi_train_lane.sv` | Training sequencer of one lane |
 | `rtl/iwashi_rx_lane.sv` | Receive FIFO, barrel shift, Gray decode, PRBS checker and the meter |
 | `rtl/iwashi_rx_fifo.sv` | 8-entry FIFO with Gray pointers |
-| `rtl/iwashi_tx.sv` | PRBS7 generator, pattern select, Gray mapping and 2:1 |
+| `rtl/iwashi_tx.sv` | PRBS7 generator, and each lane's pattern select, Gray mapping and 2:1 |
 | `rtl/iwashi_trim_walk.sv` | Delay trim walk in the lane's word clock |
 | `rtl/iwashi_sync.sv` | Bit, reset and code synchronisers |
 | `rtl/iwashi_pkg.sv` | Alignment word, PRBS7, Gray and rotation functions |
