@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import shutil
 import sys
 import time
@@ -344,7 +345,7 @@ def main():
 
     # run the cases, at most JOBS at once
     failed = []
-    cpu = 0.0
+    peak_mb = 0.0
     print(f"running {len(listed)} cases, {args.jobs} at once, model case {CASE_FILE.relative_to(ROOT)}", flush=True)
     results = {}
     waiting = {}
@@ -372,7 +373,7 @@ def main():
                    for name, config, judge in runs]
         for future in as_completed(futures):
             name, result, misses, wall = future.result()
-            cpu += result.get("cpu_s", 0.0)
+            peak_mb = max(peak_mb, result.get("peak_mb", 0.0))
             results[name] = result
             waiting[name] = (result, misses, wall)
 
@@ -405,7 +406,11 @@ def main():
         failed.append(pending)
         print(f"case {pending}: FAIL, the run of {configs[pending]['derived_from']} is not in this bench")
 
+    # Count the bench's own CPU time and its children's, the build and every worker and simulator included
+    cpu = sum(usage.ru_utime + usage.ru_stime
+              for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     print(f"cpu_s = {cpu:.0f}")
+    print(f"peak_mb = {peak_mb:.0f}")
     unlisted = unlisted_failures(failed, names)
     print(f"cases = {len(listed)}")
     print(f"failures = {len(failed)}")

@@ -61,10 +61,57 @@ module iwashi_lane (
   iwashi_reset_sync tx_reset    (.clk(tx_clk250), .rst_in(rst), .rst_out(rst_tx));
   iwashi_reset_sync rx125_reset (.clk(rx_clk125), .rst_in(rst), .rst_out(rst_rx125));
 
+  // Take every input from the group through a flip-flop.
+  // The group launches each of them from a flip-flop too, so no path crosses the block's edge with logic on
+  // both sides, and each input reaches the lane's logic from a flip-flop of its own.
+  logic        clear_seen, start_seen, abort_seen, tick_seen, write_codes_seen, write_trims_seen;
+  logic [2:0]  reason_seen;
+  logic [5:0]  vt_start_seen;
+  logic [15:0] timeout_cal_seen, timeout_stream_seen, timeout_eye_seen, timeout_fine_seen, timeout_align_seen;
+  logic [31:0] write_data_seen, prbs_seen;
+  logic [1:0]  pattern_seen;
+
+  always_ff @(posedge clk or posedge rst_clk)
+    if (rst_clk) begin
+      clear_seen          <= 1'b0;
+      start_seen          <= 1'b0;
+      abort_seen          <= 1'b0;
+      reason_seen         <= '0;
+      tick_seen           <= 1'b0;
+      vt_start_seen       <= '0;
+      timeout_cal_seen    <= '0;
+      timeout_stream_seen <= '0;
+      timeout_eye_seen    <= '0;
+      timeout_fine_seen   <= '0;
+      timeout_align_seen  <= '0;
+      write_codes_seen    <= 1'b0;
+      write_trims_seen    <= 1'b0;
+      write_data_seen     <= '0;
+      pattern_seen        <= '0;
+      prbs_seen           <= '0;
+    end else begin
+      clear_seen          <= clear;
+      start_seen          <= start;
+      abort_seen          <= abort;
+      reason_seen         <= abort_reason;
+      tick_seen           <= tick_us;
+      vt_start_seen       <= vt_start;
+      timeout_cal_seen    <= timeout_cal;
+      timeout_stream_seen <= timeout_stream;
+      timeout_eye_seen    <= timeout_eye;
+      timeout_fine_seen   <= timeout_fine;
+      timeout_align_seen  <= timeout_align;
+      write_codes_seen    <= write_codes;
+      write_trims_seen    <= write_trims;
+      write_data_seen     <= write_data;
+      pattern_seen        <= pattern;
+      prbs_seen           <= prbs_word;
+    end
+
   // Transmit
   iwashi_tx_lane transmit (
     .clk(clk), .rst_clk(rst_clk), .tx_clk250(tx_clk250), .rst_tx(rst_tx),
-    .pattern(pattern), .prbs_word(prbs_word), .tx_data(tx_data), .tx_word(tx_word)
+    .pattern(pattern_seen), .prbs_word(prbs_seen), .tx_data(tx_data), .tx_word(tx_word)
   );
 
   // Train
@@ -76,11 +123,11 @@ module iwashi_lane (
 
   iwashi_train_lane train (
     .clk(clk), .rst(rst_clk),
-    .clear(clear), .start(start), .abort(abort), .abort_reason(abort_reason),
-    .tick_us(tick_us), .vt_start(vt_start),
-    .timeout_cal(timeout_cal), .timeout_stream(timeout_stream), .timeout_eye(timeout_eye),
-    .timeout_fine(timeout_fine), .timeout_align(timeout_align),
-    .write_codes(write_codes), .write_trims(write_trims), .write_data(write_data),
+    .clear(clear_seen), .start(start_seen), .abort(abort_seen), .abort_reason(reason_seen),
+    .tick_us(tick_seen), .vt_start(vt_start_seen),
+    .timeout_cal(timeout_cal_seen), .timeout_stream(timeout_stream_seen), .timeout_eye(timeout_eye_seen),
+    .timeout_fine(timeout_fine_seen), .timeout_align(timeout_align_seen),
+    .write_codes(write_codes_seen), .write_trims(write_trims_seen), .write_data(write_data_seen),
     .meter_request(meter_request), .meter_done(meter_done), .meter_errors(meter_errors),
     .meter_errors_a1(errors_a1), .meter_errors_a0(errors_a0), .meter_errors_b1(errors_b1),
     .meter_errors_b0(errors_b0), .meter_ones_a1(ones_a1), .meter_ones_a0(ones_a0), .meter_ones_b1(ones_b1),

@@ -63,6 +63,10 @@ module iwashi_logic #(
   localparam logic [2:0] REASON_RAIL = 3'd1;
   localparam logic [2:0] REASON_LOCK = 3'd2;
 
+  // Cycles from a restart until every lane's cleared done flag is back in the group: the clear's flip-flop,
+  // the lane's input flip-flop, its done flag and the group's flip-flop that takes it
+  localparam logic [1:0] CLEAR_TRIP = 2'd3;
+
   // Release the group's resets on their own clocks.
   // Every lane block releases its own resets on the same edges, so that each reset net drives one lane's
   // flip-flops rather than the whole group.
@@ -124,16 +128,20 @@ module iwashi_logic #(
     end
 
   // Count microseconds
+  // The lanes' tick leaves a cycle early, so that after each lane block's input flip-flop it falls on the
+  // group's own tick.
   logic [6:0] prescale;
-  logic tick_us;
+  logic tick_us, tick_lanes;
 
   always_ff @(posedge clk or posedge rst_clk)
     if (rst_clk) begin
-      prescale <= '0;
-      tick_us  <= 1'b0;
+      prescale   <= '0;
+      tick_us    <= 1'b0;
+      tick_lanes <= 1'b0;
     end else begin
-      tick_us  <= prescale == 7'd124;
-      prescale <= (prescale == 7'd124) ? 7'd0 : prescale + 7'd1;
+      tick_us    <= prescale == 7'd124;
+      tick_lanes <= prescale == 7'd123;
+      prescale   <= (prescale == 7'd124) ? 7'd0 : prescale + 7'd1;
     end
 
   // Wait for the clock path, then train every lane
@@ -141,7 +149,9 @@ module iwashi_logic #(
   logic [15:0] group_time;
   logic        lanes_clear, lanes_start, lanes_abort;
   logic [2:0]  abort_reason;
-  logic [LANES-1:0] lane_done, lane_trained, lane_flagged;
+  wire  [LANES-1:0] lane_done, lane_trained, lane_flagged;
+  logic [1:0]  clear_wait;
+  wire         lanes_done = &lane_done && clear_wait == 2'd0;
 
   always_ff @(posedge clk or posedge rst_clk)
     if (rst_clk) begin
@@ -152,10 +162,12 @@ module iwashi_logic #(
       lanes_start  <= 1'b0;
       lanes_abort  <= 1'b0;
       abort_reason <= '0;
+      clear_wait   <= '0;
     end else begin
       lanes_clear <= 1'b0;
       lanes_start <= 1'b0;
       lanes_abort <= 1'b0;
+      if (clear_wait != 2'd0) clear_wait <= clear_wait - 2'd1;
       if (tick_us && group_time != 16'hFFFF) group_time <= group_time + 16'd1;
       if (tick_us && group_state != G_IDLE && group_state != G_DONE && train_time != 16'hFFFF)
         train_time <= train_time + 16'd1;
@@ -165,6 +177,7 @@ module iwashi_logic #(
         group_time  <= '0;
         train_time  <= '0;
         lanes_clear <= 1'b1;
+        clear_wait  <= CLEAR_TRIP;
       end else
         case (group_state)
           G_IDLE:
@@ -203,7 +216,7 @@ module iwashi_logic #(
               lanes_abort  <= 1'b1;
               abort_reason <= REASON_RAIL;
               group_state  <= G_DONE;
-            end else if (&lane_done) begin
+            end else if (lanes_done) begin
               group_state <= G_DONE;
             end
 
@@ -211,72 +224,128 @@ module iwashi_logic #(
         endcase
     end
 
-  assign train_done = (group_state == G_DONE) && (&lane_done);
+  assign train_done = (group_state == G_DONE) && lanes_done;
 
   // Transmit PRBS for every lane
   logic [31:0] prbs_word;
 
   iwashi_tx_prbs prbs (.clk(clk), .rst(rst_clk), .prbs_word(prbs_word));
 
+  // Register the writes to the lanes
+  logic [LANES-1:0] write_codes, write_trims;
+  logic [31:0] write_data;
+
+  always_ff @(posedge clk or posedge rst_clk)
+    if (rst_clk) begin
+      write_codes <= '0;
+      write_trims <= '0;
+      write_data  <= '0;
+    end else begin
+      for (int l = 0; l < LANES; l++) begin
+        write_codes[l] <= reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l);
+        write_trims[l] <= reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l + 1);
+      end
+      write_data <= reg_wdata;
+    end
+
   // Lanes
-  logic [31:0] codes_word  [LANES];
-  logic [31:0] trims_word  [LANES];
-  logic [31:0] status_word [LANES];
-  logic [31:0] window_word [LANES];
-  logic [LANES-1:0] slip_seen;
+  wire  [31:0] codes_word  [LANES];
+  wire  [31:0] trims_word  [LANES];
+  wire  [31:0] status_word [LANES];
+  wire  [31:0] window_word [LANES];
+  wire  [LANES-1:0] slip_seen;
 
   for (genvar l = 0; l < LANES; l++) begin : lane
-    wire write_codes = reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l);
-    wire write_trims = reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l + 1);
+    logic [31:0] codes, trims, status, window;
+    logic        trained, flagged, done, slip;
 
     iwashi_lane block (
       .clk(clk), .rst(rst), .tx_clk250(tx_clk250), .rx_clk125(rx_clk125), .rx_clk250(rx_clk250[l]),
       .clear(lanes_clear), .start(lanes_start), .abort(lanes_abort), .abort_reason(abort_reason),
-      .tick_us(tick_us), .vt_start(vt_start),
+      .tick_us(tick_lanes), .vt_start(vt_start),
       .timeout_cal(timeout_cal), .timeout_stream(timeout_stream), .timeout_eye(timeout_eye),
       .timeout_fine(timeout_fine), .timeout_align(timeout_align),
-      .write_codes(write_codes), .write_trims(write_trims), .write_data(reg_wdata),
+      .write_codes(write_codes[l]), .write_trims(write_trims[l]), .write_data(write_data),
       .pattern(tx_pattern[2*l +: 2]), .prbs_word(prbs_word), .tx_data(tx_data[32*l +: 32]),
       .tx_word(tx_word[16*l +: 16]),
       .rx_word(rx_word[16*l +: 16]), .rx_data(rx_data[32*l +: 32]), .rx_valid(rx_valid[l]),
       .bst(bst[3*l +: 3]), .vt(vt[6*l +: 6]), .delay(delay[4*l +: 4]), .trim(trim[30*l +: 30]),
       .cal(cal[l]), .sel(sel[l]),
-      .codes_word(codes_word[l]), .trims_word(trims_word[l]), .status_word(status_word[l]),
-      .window_word(window_word[l]),
-      .trained(lane_trained[l]), .flagged(lane_flagged[l]), .done(lane_done[l]), .slip(slip_seen[l])
+      .codes_word(codes), .trims_word(trims), .status_word(status), .window_word(window),
+      .trained(trained), .flagged(flagged), .done(done), .slip(slip)
     );
+
+    // Take the lane's status through a flip-flop
+    logic [31:0] codes_held, trims_held, status_held, window_held;
+    logic        trained_held, flagged_held, done_held, slip_held;
+
+    always_ff @(posedge clk or posedge rst_clk)
+      if (rst_clk) begin
+        codes_held   <= '0;
+        trims_held   <= '0;
+        status_held  <= '0;
+        window_held  <= '0;
+        trained_held <= 1'b0;
+        flagged_held <= 1'b0;
+        done_held    <= 1'b0;
+        slip_held    <= 1'b0;
+      end else begin
+        codes_held   <= codes;
+        trims_held   <= trims;
+        status_held  <= status;
+        window_held  <= window;
+        trained_held <= trained;
+        flagged_held <= flagged;
+        done_held    <= done;
+        slip_held    <= slip;
+      end
+
+    assign codes_word[l]   = codes_held;
+    assign trims_word[l]   = trims_held;
+    assign status_word[l]  = status_held;
+    assign window_word[l]  = window_held;
+    assign lane_trained[l] = trained_held;
+    assign lane_flagged[l] = flagged_held;
+    assign lane_done[l]    = done_held;
+    assign slip_seen[l]    = slip_held;
   end
 
   assign lane_ok   = lane_trained & ~lane_flagged;
   assign lane_flag = lane_flagged;
 
-  // Read back
+  // Read back a cycle after the address
+  logic [31:0] read_word;
+
   always_comb begin
-    reg_rdata = '0;
+    read_word = '0;
     if (lane_window)
       case (lane_word)
-        2'd0: reg_rdata = codes_word[lane_index];
-        2'd1: reg_rdata = trims_word[lane_index];
-        2'd2: reg_rdata = status_word[lane_index] | {7'd0, slip_seen[lane_index], 24'd0};
-        default: reg_rdata = window_word[lane_index];
+        2'd0: read_word = codes_word[lane_index];
+        2'd1: read_word = trims_word[lane_index];
+        2'd2: read_word = status_word[lane_index] | {7'd0, slip_seen[lane_index], 24'd0};
+        default: read_word = window_word[lane_index];
       endcase
     else
       case (reg_addr)
-        ADDR_ID:            reg_rdata = ID_VALUE;
-        ADDR_CONTROL:       reg_rdata = {31'd0, auto_start};
-        ADDR_STATUS:        reg_rdata = {8'd0, 8'(lane_flagged), 8'(lane_ok), 1'b0, group_state,
+        ADDR_ID:            read_word = ID_VALUE;
+        ADDR_CONTROL:       read_word = {31'd0, auto_start};
+        ADDR_STATUS:        read_word = {8'd0, 8'(lane_flagged), 8'(lane_ok), 1'b0, group_state,
                                          deskew_railed, deskew_locked, dll_locked, train_done};
-        ADDR_TX_PATTERN:    reg_rdata = 32'(tx_pattern);
-        ADDR_VT_START:      reg_rdata = {26'd0, vt_start};
-        ADDR_SETTLE:        reg_rdata = {16'd0, settle_us};
-        ADDR_TIMEOUT_LOCK:  reg_rdata = {16'd0, timeout_lock};
-        ADDR_TIMEOUT_CAL:   reg_rdata = {16'd0, timeout_cal};
-        ADDR_TIMEOUT_EYE:   reg_rdata = {16'd0, timeout_eye};
-        ADDR_TIMEOUT_FINE:  reg_rdata = {16'd0, timeout_fine};
-        ADDR_TIMEOUT_ALIGN: reg_rdata = {16'd0, timeout_align};
-        ADDR_TRAIN_TIME:    reg_rdata = {16'd0, train_time};
-        ADDR_TIMEOUT_STREAM: reg_rdata = {16'd0, timeout_stream};
-        default:            reg_rdata = '0;
+        ADDR_TX_PATTERN:    read_word = 32'(tx_pattern);
+        ADDR_VT_START:      read_word = {26'd0, vt_start};
+        ADDR_SETTLE:        read_word = {16'd0, settle_us};
+        ADDR_TIMEOUT_LOCK:  read_word = {16'd0, timeout_lock};
+        ADDR_TIMEOUT_CAL:   read_word = {16'd0, timeout_cal};
+        ADDR_TIMEOUT_EYE:   read_word = {16'd0, timeout_eye};
+        ADDR_TIMEOUT_FINE:  read_word = {16'd0, timeout_fine};
+        ADDR_TIMEOUT_ALIGN: read_word = {16'd0, timeout_align};
+        ADDR_TRAIN_TIME:    read_word = {16'd0, train_time};
+        ADDR_TIMEOUT_STREAM: read_word = {16'd0, timeout_stream};
+        default:            read_word = '0;
       endcase
   end
+
+  always_ff @(posedge clk or posedge rst_clk)
+    if (rst_clk) reg_rdata <= '0;
+    else         reg_rdata <= read_word;
 endmodule

@@ -155,8 +155,6 @@ module iwashi_train_lane (
 
   // Meter results
   logic        request, done_seen, done_previous;
-  logic [11:0] errors;
-  logic [9:0]  quarter_errors [4];  // a1, a0, b1, b0
   logic [1:0]  window_count;
   logic        clean;
   logic        stream_valid;
@@ -166,28 +164,27 @@ module iwashi_train_lane (
 
   logic [2:0]  reason;
   logic [5:0]  range_flags;
-  logic [15:0] loop_limit;
+
+  // Compares taken a cycle ahead
+  logic        expired, low_done, high_done, window_wider, window_some;
 
   iwashi_sync_bit done_sync (.clk(clk), .rst(rst), .d(meter_done), .q(done_seen));
 
   assign meter_request = request;
 
-  always_comb
-    case (loop)
-      LOOP_CAL:   loop_limit = timeout_cal;
-      LOOP_EYE:   loop_limit = stream_wait ? timeout_stream : timeout_eye;
-      LOOP_ALIGN: loop_limit = timeout_align;
-      default:    loop_limit = timeout_fine;
+  function automatic logic [15:0] loop_limit(input logic [2:0] loop_code, input logic waiting);
+    case (loop_code)
+      LOOP_CAL:   return timeout_cal;
+      LOOP_EYE:   return waiting ? timeout_stream : timeout_eye;
+      LOOP_ALIGN: return timeout_align;
+      default:    return timeout_fine;
     endcase
+  endfunction
 
-  always_comb
-    case (window_count)
-      COUNT_OUTER: clean = quarter_errors[1] == 10'd0 && quarter_errors[3] == 10'd0;
-      default:     clean = errors == 12'd0;
-    endcase
-
-  // Take the stream as valid when both zero slicers' quarter streams are free of errors and of zero runs
-  assign stream_valid = quarter_errors[0] == 10'd0 && quarter_errors[2] == 10'd0;
+  // Tell whether two window codes lie a step or less apart
+  function automatic logic close(input logic signed [7:0] upper, input logic signed [7:0] lower);
+    return upper - lower <= 8'sd1;
+  endfunction
 
   // Pick each slicer's ones in calibration
   // With sel low, b1 of each phase is its zero slicer's t1. With sel high, b1 is t2 and b0 is t0.
@@ -204,6 +201,7 @@ module iwashi_train_lane (
   end
   wire signed [7:0] window_mid_low  = (window_good + window_bad) >>> 1;
   wire [6:0] window_width = 7'(window_high - window_low) + 7'd1;
+  wire signed [7:0] pick_centre = (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1) <<< window_coarse;
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
@@ -255,9 +253,9 @@ module iwashi_train_lane (
       delay_high <= '0;
       request <= 1'b0;
       done_previous <= 1'b0;
-      errors <= '0;
+      clean <= 1'b1;
+      stream_valid <= 1'b1;
       for (int i = 0; i < 4; i++) ones[i] <= '0;
-      for (int i = 0; i < 4; i++) quarter_errors[i] <= '0;
       window_count <= COUNT_ALL;
       aligned <= 1'b0;
       rotation <= '0;
@@ -267,9 +265,21 @@ module iwashi_train_lane (
       flagged <= 1'b0;
       done <= 1'b0;
       fifo_reset <= 1'b0;
-    end else begin
+      expired <= 1'b0;
+      low_done <= 1'b0;
+      high_done <= 1'b0;
+      window_wider <= 1'b0;
+      window_some <= 1'b0;
+    end else begin : step
+      // Loop, loop time and stream wait as they will be in the next cycle
+      logic [2:0]  loop_next;
+      logic [15:0] time_next;
+      logic        wait_next;
+
+      loop_next = loop;
+      time_next = (tick_us && loop_time != 16'hFFFF) ? loop_time + 16'd1 : loop_time;
+      wait_next = stream_wait;
       done_previous <= done_seen;
-      if (tick_us && loop_time != 16'hFFFF) loop_time <= loop_time + 16'd1;
 
       // Take register writes
       if (write_codes) begin
@@ -285,7 +295,7 @@ module iwashi_train_lane (
 
       if (clear) begin
         state <= S_IDLE;
-        loop <= LOOP_NONE;
+        loop_next = LOOP_NONE;
         bst_good <= 3'd0;
         vt_good <= vt_start;
         delay_good <= 4'd8;
@@ -296,7 +306,7 @@ module iwashi_train_lane (
         calibrating <= 1'b0;
         cal_zero <= 1'b0;
         eye_running <= 1'b0;
-        stream_wait <= 1'b0;
+        wait_next = 1'b0;
         probing <= 1'b0;
         reason <= REASON_NONE;
         range_flags <= '0;
@@ -308,18 +318,18 @@ module iwashi_train_lane (
         state <= S_STOPPED;
         calibrating <= 1'b0;
         eye_running <= 1'b0;
-        stream_wait <= 1'b0;
+        wait_next = 1'b0;
         probing <= 1'b0;
         flagged <= 1'b1;
         reason <= abort_reason;
         done <= 1'b1;
         fifo_reset <= 1'b0;
-      end else if (loop != LOOP_NONE && loop_time >= loop_limit && !done) begin
+      end else if (expired && !done) begin
         // Stop at the last good codes when a loop runs out of time
         state <= S_STOPPED;
         calibrating <= 1'b0;
         eye_running <= 1'b0;
-        stream_wait <= 1'b0;
+        wait_next = 1'b0;
         probing <= 1'b0;
         flagged <= 1'b1;
         reason <= (loop == LOOP_EYE && !eye_seen) ? REASON_EMPTY : REASON_TIMEOUT;
@@ -336,8 +346,8 @@ module iwashi_train_lane (
           // Trim at VT 0 with the input tied to ref, the zero slicers first with the decode in normal mode
           S_CAL_START: begin
             fifo_reset <= 1'b0;
-            loop <= LOOP_CAL;
-            loop_time <= '0;
+            loop_next = LOOP_CAL;
+            time_next = '0;
             calibrating <= 1'b1;
             cal_zero <= 1'b1;
             cal_bit <= 5'b10000;
@@ -405,9 +415,9 @@ module iwashi_train_lane (
               flagged <= 1'b1;
               reason <= REASON_RANGE;
             end
-            loop <= LOOP_EYE;
-            loop_time <= '0;
-            stream_wait <= 1'b1;
+            loop_next = LOOP_EYE;
+            time_next = '0;
+            wait_next = 1'b1;
             eye_running <= 1'b1;
             eye_seen <= 1'b0;
             boost_trial <= 3'd0;
@@ -420,8 +430,8 @@ module iwashi_train_lane (
           // A boost code scored while the far transmitter still sent zeros would never be searched again.
           S_EYE_WAIT:
             if (stream_valid) begin
-              stream_wait <= 1'b0;
-              loop_time <= '0;
+              wait_next = 1'b0;
+              time_next = '0;
               boost_trial <= 3'd0;
               best_width <= '0;
               state <= S_EYE_BOOST;
@@ -444,7 +454,7 @@ module iwashi_train_lane (
           end
 
           S_EYE_SCORE: begin
-            if (window_found && window_width > best_width) begin
+            if (window_wider) begin
               best_width <= window_width;
               best_boost <= boost_trial;
               best_low <= window_low[5:0];
@@ -454,7 +464,7 @@ module iwashi_train_lane (
             if (boost_trial != 3'd7) begin
               boost_trial <= boost_trial + 3'd1;
               state <= S_EYE_BOOST;
-            end else if (best_width == 7'd0 && !(window_found && window_width != 7'd0)) begin
+            end else if (best_width == 7'd0 && !window_some) begin
               // Wait for a transmitter that has not started, until the loop's time-out
               boost_trial <= 3'd0;
               state <= S_EYE_BOOST;
@@ -468,8 +478,8 @@ module iwashi_train_lane (
             eye_running <= 1'b0;
             bst_good <= best_boost;
             vt_good <= 6'(({1'b0, best_low} + {1'b0, best_high}) >> 1);
-            loop <= LOOP_DELAY;
-            loop_time <= '0;
+            loop_next = LOOP_DELAY;
+            time_next = '0;
             knob <= KNOB_DELAY;
             window_count <= COUNT_ALL;
             window_start <= 8'sd8;
@@ -501,8 +511,8 @@ module iwashi_train_lane (
             end
 
           S_VT_AGAIN: begin
-            loop <= LOOP_VT;
-            loop_time <= '0;
+            loop_next = LOOP_VT;
+            time_next = '0;
             knob <= KNOB_VT;
             window_count <= COUNT_OUTER;
             window_start <= 8'(vt_good);
@@ -520,8 +530,8 @@ module iwashi_train_lane (
               best_low <= window_low[5:0];
               best_high <= window_high[5:0];
             end
-            loop <= LOOP_ALIGN;
-            loop_time <= '0;
+            loop_next = LOOP_ALIGN;
+            time_next = '0;
             state <= S_ALIGN;
           end
 
@@ -541,7 +551,7 @@ module iwashi_train_lane (
             end
 
           S_TRAINED: begin
-            loop <= LOOP_NONE;
+            loop_next = LOOP_NONE;
             trained <= 1'b1;
             done <= 1'b1;
           end
@@ -560,11 +570,11 @@ module iwashi_train_lane (
 
           S_MEASURE_WAIT:
             if (done_seen != done_previous) begin
-              errors <= meter_errors;
-              quarter_errors[0] <= meter_errors_a1;
-              quarter_errors[1] <= meter_errors_a0;
-              quarter_errors[2] <= meter_errors_b1;
-              quarter_errors[3] <= meter_errors_b0;
+              // Judge the point as it is taken: clean by the count that the search reads, and the stream valid
+              // when both zero slicers' quarter streams are free of errors and of zero runs
+              clean <= (window_count == COUNT_OUTER) ? meter_errors_a0 == 10'd0 && meter_errors_b0 == 10'd0
+                                                     : meter_errors == 12'd0;
+              stream_valid <= meter_errors_a1 == 10'd0 && meter_errors_b1 == 10'd0;
               ones[0] <= meter_ones_a1;
               ones[1] <= meter_ones_a0;
               ones[2] <= meter_ones_b1;
@@ -590,6 +600,7 @@ module iwashi_train_lane (
               window_good <= probe;
               window_bad <= -8'sd1;
               window_steps <= '0;
+              low_done <= close(probe, -8'sd1) || window_limit == 3'd0;
               state <= S_WIN_LOW;
             end else begin
               coarse_index <= '0;
@@ -627,21 +638,25 @@ module iwashi_train_lane (
           S_WIN_PICK:
             if (best_length == 3'd0) begin
               probing <= 1'b0;
+              window_wider <= 1'b0;
+              window_some <= 1'b0;
               state <= window_return;
             end else begin
-              window_centre <= (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1) <<< window_coarse;
-              window_good <= (8'(best_start) + 8'((best_length - 3'd1) >> 1) + 8'sd1) <<< window_coarse;
+              window_centre <= pick_centre;
+              window_good <= pick_centre;
               window_bad <= -8'sd1;
               window_steps <= '0;
+              low_done <= close(pick_centre, -8'sd1) || window_limit == 3'd0;
               state <= S_WIN_LOW;
             end
 
           S_WIN_LOW:
-            if (window_good - window_bad <= 8'sd1 || window_steps == window_limit) begin
+            if (low_done) begin
               window_low <= window_good;
               window_steps <= '0;
               window_bad <= window_max + 8'sd1;
               window_high <= window_centre;
+              high_done <= close(window_max + 8'sd1, window_centre) || window_limit == 3'd0;
               state <= S_WIN_HIGH;
             end else begin
               probe <= window_mid_low;
@@ -654,12 +669,15 @@ module iwashi_train_lane (
           S_WIN_LOW_STEP: begin
             if (clean) window_good <= probe;
             else       window_bad <= probe;
+            low_done <= (clean ? close(probe, window_bad) : close(window_good, probe)) || window_steps == window_limit;
             state <= S_WIN_LOW;
           end
 
           S_WIN_HIGH:
-            if (window_bad - window_high <= 8'sd1 || window_steps == window_limit) begin
+            if (high_done) begin
               window_found <= 1'b1;
+              window_wider <= window_width > best_width;
+              window_some <= window_width != 7'd0;
               probing <= 1'b0;
               state <= window_return;
             end else begin
@@ -673,12 +691,19 @@ module iwashi_train_lane (
           S_WIN_HIGH_STEP: begin
             if (clean) window_high <= probe;
             else       window_bad <= probe;
+            high_done <= (clean ? close(window_bad, probe) : close(probe, window_high)) || window_steps == window_limit;
             state <= S_WIN_HIGH;
           end
 
           default: state <= S_IDLE;
         endcase
       end
+
+      // Take the time-out compare a cycle ahead, so that it reaches the state's priority chain from a flip-flop
+      loop <= loop_next;
+      loop_time <= time_next;
+      stream_wait <= wait_next;
+      expired <= loop_next != LOOP_NONE && time_next >= loop_limit(loop_next, wait_next);
     end
 
   // Drive the codes from flip-flops

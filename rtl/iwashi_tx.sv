@@ -1,6 +1,8 @@
 // Transmit patterns and 2:1 to the word clock
 
-// Run one PRBS7 for every lane, 32 bits a word
+// Run one PRBS7 for every lane, 32 bits a word.
+// The generator starts a word ahead, because every lane block takes the word through a flip-flop of its own,
+// so each lane still sees 0 after reset and then the words from PRBS_SEED on.
 module iwashi_tx_prbs
   import iwashi_pkg::*;
 (
@@ -8,12 +10,13 @@ module iwashi_tx_prbs
   input  logic        rst,
   output logic [31:0] prbs_word
 );
+  localparam logic [38:0] FIRST = prbs7_next(PRBS_SEED);
+
   logic [6:0] history;
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      history   <= PRBS_SEED;
-      prbs_word <= '0;
+      {history, prbs_word} <= FIRST;
     end else begin
       {history, prbs_word} <= prbs7_next(history);
     end

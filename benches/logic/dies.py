@@ -119,6 +119,7 @@ class Dies:
         async with self._lock[die]:
             await RisingEdge(clock)
             getattr(dut, f"{die}_reg_addr").value = address
+            # reg_rdata takes the address on the first edge and holds the word until the next
             await RisingEdge(clock)
             await RisingEdge(clock)
             await ReadOnly()

@@ -124,4 +124,6 @@ def run(config, run_dir, build_dir):
         raise RuntimeError(f"the simulation wrote no result; see {run_dir / 'sim.log'}")
     result = json.loads(result_path.read_text())
     result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    # ru_maxrss is in kB on Linux, the largest of this process's children so far
+    result["peak_mb"] = after.ru_maxrss / 1024
     return result

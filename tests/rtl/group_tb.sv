@@ -34,6 +34,24 @@ module group_tb;
     write = 0;
   endtask
 
+  // Read a register, which answers a cycle after its address
+  task automatic read_reg(input logic [7:0] a, output logic [31:0] d);
+    @(negedge clk);
+    addr = a;
+    @(negedge clk);
+    d = rdata;
+  endtask
+
+  // Read a register back after a write
+  task automatic expect_reg(input string name, input logic [7:0] a, input logic [31:0] expected);
+    logic [31:0] value;
+    read_reg(a, value);
+    if (value !== expected) begin
+      $display("group: %s reads %h, not %h", name, value, expected);
+      failures++;
+    end
+  endtask
+
   // Wait for train_done, then require every lane flagged with the reason
   task automatic expect_flagged(input string name, input int reason, input int limit_us);
     int cycles;
@@ -46,9 +64,7 @@ module group_tb;
     $display("group: %s: train_done %0d after %0d us, lane_ok %b, lane_flag %b", name, done, cycles / 125, ok, flag);
     if (!done || ok != '0 || flag != '1) failures++;
     for (int l = 0; l < LANES; l++) begin
-      @(negedge clk);
-      addr = 8'h22 + 8'(4 * l);
-      #1 status = rdata;
+      read_reg(8'h22 + 8'(4 * l), status);
       if (status[14:12] != 3'(reason)) begin
         $display("group: %s: lane %0d reason %0d", name, l, status[14:12]);
         failures++;
@@ -61,6 +77,15 @@ module group_tb;
     #20000 rst = 0;
     #100000 rail = 1;
     expect_flagged("deskew rail", 1, 10);
+
+    // Read the ID, a group register just written and a lane's codes four cycles after their write
+    expect_reg("ID", 8'h00, 32'h4957_0100);
+    write_reg(8'h04, 32'd40);
+    expect_reg("VT_START", 8'h04, 32'd40);
+    write_reg(8'h2C, 32'h5307_2A05);
+    repeat (2) @(negedge clk);
+    expect_reg("lane 3 CODES", 8'h2C, 32'h5307_2A05);
+    write_reg(8'h04, 32'd24);
 
     // The deskew loop never locks, under a short time-out
     rail = 0;

@@ -123,9 +123,9 @@ module train_tb;
   for (genvar l = 0; l < LANES; l++) begin : progress
     always @(near.lane[l].block.train.state)
       if (near.lane[l].block.train.state < 5'd17 && (l == 0 || near.lane[l].block.train.state >= 5'd13))
-        $display("%0t ns lane %0d state %0d bst %0d vt %0d delay %0d trims %h errors %0d", $time / 1000, l,
+        $display("%0t ns lane %0d state %0d bst %0d vt %0d delay %0d trims %h clean %0d", $time / 1000, l,
                  near.lane[l].block.train.state, near_bst[3*l +: 3], near_vt[6*l +: 6], near_delay[4*l +: 4],
-                 near_trim[30*l +: 30], near.lane[l].block.train.errors);
+                 near_trim[30*l +: 30], near.lane[l].block.train.clean);
   end
 
   task automatic far_reg(input logic [7:0] a, input logic [31:0] d);
@@ -142,10 +142,11 @@ module train_tb;
     near_write = 0;
   endtask
 
+  // Read a register, which answers a cycle after its address
   task automatic near_read(input logic [7:0] a, output logic [31:0] d);
     @(negedge near_clk);
     near_addr = a;
-    #1;
+    @(negedge near_clk);
     d = near_rdata;
   endtask
 

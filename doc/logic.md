@@ -1,9 +1,11 @@
 # Lane logic
 
 The lane logic trains and runs a group of 8 lanes. It is synthesisable SystemVerilog in `rtl/`, with the top
-module `iwashi_logic` and the parameter `LANES = 8`. It holds the register block, the transmit patterns and the
-2:1 to the serialisers, each lane's receive FIFO, barrel shift, Gray decode and PRBS checker, the delay trim
-walk, and a training sequencer that runs every lane at once with its own loop state.
+module `iwashi_logic` and the parameter `LANES = 8`. The top holds the register block, the group sequencer and
+the transmit PRBS7, and places one lane block, `iwashi_lane`, for each lane. A lane block holds the lane's
+transmit pattern select and 2:1 to the serialisers, its receive FIFO, barrel shift, Gray decode and PRBS
+checker, its delay trim walk and its own training sequencer, so every lane trains at once with its own loop
+state.
 
 | File | Contents |
 |---|---|
@@ -40,7 +42,7 @@ Lane l of a flat vector sits at bits [l*W +: W], with W the width per lane.
 | tx_data | in | LANES×32 | clk | user word, low half first on the line |
 | rx_data | out | LANES×32 | rx_clk125 | received user word |
 | rx_valid | out | LANES | rx_clk125 | lane trained and aligned |
-| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 8, 32, 1, 32 | clk | register block; reg_rdata follows reg_addr without a clock |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 8, 32, 1, 32 | clk | register block; reg_rdata is registered and follows reg_addr by one clk cycle |
 | train_done | out | 1 | clk | every lane trained or flagged |
 | lane_ok, lane_flag | out | LANES each | clk | lane trained and unflagged, lane flagged |
 
@@ -81,9 +83,9 @@ from the same source with its rising edges on clk's, and clocks `tx_word`. `rx_c
 clock, divided from the forwarded clock ahead of the trims, and reads every lane's FIFO. Each `rx_clk250[l]`
 is lane l's word clock from its trimmed clock, and writes that lane's FIFO and steps its delay walk.
 
-`rst` is asserted asynchronously and released by a two-flip-flop synchroniser in each domain. Every lane has its
-own synchroniser in `clk` and in `rx_clk125`, released on the same edge as the group's, so no reset net reaches
-more than one lane's flip-flops. The FIFO of a lane also resets from the sequencer, through the same kind of
+`rst` is asserted asynchronously and released by a two-flip-flop synchroniser in each domain. Every lane block
+has its own synchronisers in `clk`, `tx_clk250` and `rx_clk125`, released on the same edges as the group's, so
+no reset net reaches more than one lane's flip-flops. The FIFO of a lane also resets from the sequencer, through the same kind of
 synchroniser on both its sides.
 
 | Crossing | From | To | How |
@@ -101,9 +103,53 @@ clock and the common clock have the same frequency, the read side keeps the lead
 measured five or six words of the eight just ahead of each read, at four lane clock phases. A read pointer that
 the synchronised write pointer shows to be ahead sets the lane's `slip` bit.
 
+## Lane block
+
+The top places `iwashi_lane` once for each lane, so the physical design flow can harden one block and place it
+eight times. Every signal between the top's logic and a lane block leaves one side from a flip-flop and is taken
+by a flip-flop on the other. This covers the group control, the microsecond tick, VT_START and the time-outs,
+the register writes, each lane's TX_PATTERN field and the PRBS word on the way in, and the lane's register
+words, its trained, flagged and done flags and its FIFO slip on the way out. The lane's word and code pins, its
+clocks and `rst` pass from the top's ports straight to the block. Inside the block the loop's time-out compare
+and the window search's edge and width compares are taken a cycle ahead into flip-flops, and each point's
+result is judged as the meter's counts are taken, so no compare drives the sequencer's priority chain in the
+same cycle.
+
+The added flip-flops move these events, counted in clk cycles:
+
+| Event | Cycles |
+|---|---|
+| From a register write to a lane's codes taking it | 2 later than a write to the top's registers |
+| From a register write to a lane's CODES or TRIMS reading the new value | the read's address taken 4 or more cycles after the write |
+| From a restart or the group's start or abort to the lanes acting on it | 1 later |
+| From a lane finishing to train_done, lane_ok and lane_flag | 1 later |
+| From a TX_PATTERN write to the lane's transmit word | 1 later |
+
+The tick and the PRBS word leave the top a cycle early, so the lanes count time and send the PRBS7 exactly as
+before. For 3 cycles after a restart the group ignores the lanes' done flags, which still show the training
+before it.
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| clk, tx_clk250, rx_clk125, rx_clk250 | in | 1 each | | the group's clocks and the lane's own word clock |
+| rst | in | 1 | asynchronous | reset, released by the block's own synchronisers |
+| clear, start, abort, abort_reason | in | 1, 1, 1, 3 | clk | group control |
+| tick_us | in | 1 | clk | one cycle a microsecond |
+| vt_start, timeout_cal, timeout_stream, timeout_eye, timeout_fine, timeout_align | in | 6, 16 each | clk | VT_START and the lane's time-outs |
+| write_codes, write_trims, write_data | in | 1, 1, 32 | clk | register writes to the lane's CODES and TRIMS |
+| pattern, prbs_word, tx_data | in | 2, 32, 32 | clk | TX_PATTERN field, the group's PRBS7 word, user word |
+| tx_word | out | 16 | tx_clk250 | transmit word |
+| rx_word | in | 16 | rx_clk250 | receive word |
+| rx_data, rx_valid | out | 32, 1 | rx_clk125 | received user word, lane trained and aligned |
+| bst, vt, delay, trim, cal, sel | out | 3, 6, 4, 30, 1, 1 | clk (delay in rx_clk250) | lane codes |
+| codes_word, trims_word, status_word, window_word | out | 32 each | clk | CODES, TRIMS, LANE_STATUS without the slip bit, WINDOW |
+| trained, flagged, done, slip | out | 1 each | clk | lane status, FIFO slip synchronised to clk |
+
 ## Register map
 
-Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserved bits read as 0.
+Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserved bits read as 0. A read
+returns on `reg_rdata` one clk cycle after `reg_addr` is presented, and a write takes effect on the edge that
+samples `reg_write`, or as the lane block section states for a lane's registers.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
@@ -238,9 +284,9 @@ of the start of this die's eye search, and the alignment word once a lane's stat
 
 | Command | What it runs |
 |---|---|
-| `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
-| `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
-| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order and lead at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out |
+| `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` for the group and `lane_cells = N` for one lane block synthesised alone |
+| `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs`, `outputs_checked`, `cpu_s` and `peak_mb` |
+| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order and lead at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out, the read latency and a lane's CODES read back 4 cycles after its write |
 | `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself: 6 lanes trained and user words checked, one with an idle far transmitter flagged for an empty window, one with a zero slicer 120 mV off flagged as beyond range, and every other slicer's trim within 1.5 steps of its offset |
 
 The RTL also compiles under `iverilog -g2012`.
