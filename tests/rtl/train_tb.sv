@@ -169,7 +169,7 @@ module train_tb;
       @(negedge near_clk);
       for (int l = 0; l < LANES; l++) begin
         near_read(8'h22 + 8'(4 * l), status);
-        if (l != LANES - 1 && (status[4:0] == 5'd13 || status[4:0] == 5'd14)) pattern[2*l +: 2] = 2'd3;
+        if (l != LANES - 1 && status[10:8] == 3'd6) pattern[2*l +: 2] = 2'd3;
         if (status[5]) pattern[2*l +: 2] = 2'd1;
       end
       far_reg(8'h03, {16'd0, pattern});

@@ -425,7 +425,9 @@ wait's time-out compare and its priority chain (-1.26 ns), the walk's step flags
 5 % of endpoints that repair visits) and the delay pins (-0.63 ns, whose clock-tree latency counts against their
 1 ns budget). The fast corner met setup by 1.60 ns, and hold held at both (+0.26 and +0.10 ns). A registered
 reg_rdata, a time-out flag registered a cycle ahead, registered window compares and a one-hot sequencer state
-are the fixes, not tried yet.
+are the fixes. The first three are in the RTL since dca2fb8, together with flip-flops on both sides of every
+signal between the group and the lane blocks that the flow hardens apart. The sequencer's state is still
+binary, and that RTL has not been through the flow yet.
 
 **Flow CPU time (open).** The run of 5afbfb8 took 4,820 CPU seconds through global route and about 195
 CPU-minutes in all without finishing, against the 30 budgeted, so the flow bench stays out of the sign-off
@@ -437,6 +439,12 @@ iteration stood at 24,154 violations half way through when the run was stopped. 
 Note that signoff gives every command bench `NUM_CORES=1`, so flow/run.sh sets its own thread count (three, or
 fewer on a smaller machine). A logic of about 40,000 cells cannot route within the architecture's 30 CPU-minutes
 on this flow, so either the budget or the logic's size (a training engine shared between lanes) must change.
+
+**Train bench missed the alignment loop (fixed).** The Icarus train bench switched a lane's far transmitter to the
+alignment word only when it read the lane's state as 13 or 14, which lasts one clk cycle a point. With the
+registered read-back its poll of 8 lanes took about 19 cycles, close to a fifth of a 96-cycle point, so its phase
+against the points hardly drifted and it never caught lanes 1 and 4, which timed out in alignment (`bash tests/rtl/run.sh --train` on dca2fb8). The bench now waits for
+the loop field to read 6, as the logic bench does.
 
 **Two reset runs in one folder (fixed).** The reset bench wrote to build/runs/reset whatever run started it, so
 two signoff runs of it at once shared the simulation file and one stopped on the other's half-written output. It

@@ -115,15 +115,17 @@ and the window search's edge and width compares are taken a cycle ahead into fli
 result is judged as the meter's counts are taken, so no compare drives the sequencer's priority chain in the
 same cycle.
 
-The added flip-flops move these events, counted in clk cycles:
+The added flip-flops make these events later than in a flat group:
 
-| Event | Cycles |
+| Event | clk cycles later |
 |---|---|
-| From a register write to a lane's codes taking it | 2 later than a write to the top's registers |
-| From a register write to a lane's CODES or TRIMS reading the new value | the read's address taken 4 or more cycles after the write |
-| From a restart or the group's start or abort to the lanes acting on it | 1 later |
-| From a lane finishing to train_done, lane_ok and lane_flag | 1 later |
-| From a TX_PATTERN write to the lane's transmit word | 1 later |
+| A write to a lane's CODES or TRIMS taking effect | 2 |
+| The group's start, abort or restart reaching the lanes | 1 |
+| A lane's trained, flagged or done flag reaching train_done, lane_ok, lane_flag and STATUS | 1 |
+| A TX_PATTERN write reaching the lane's transmit word | 1 |
+
+Since `reg_rdata` also follows `reg_addr` by a cycle, a value written to CODES or TRIMS reads back once the
+read's address is taken 4 or more cycles after the write.
 
 The tick and the PRBS word leave the top a cycle early, so the lanes count time and send the PRBS7 exactly as
 before. For 3 cycles after a restart the group ignores the lanes' done flags, which still show the training
@@ -148,8 +150,9 @@ before it.
 ## Register map
 
 Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserved bits read as 0. A read
-returns on `reg_rdata` one clk cycle after `reg_addr` is presented, and a write takes effect on the edge that
-samples `reg_write`, or as the lane block section states for a lane's registers.
+returns on `reg_rdata` one clk cycle after `reg_addr` is presented. A write to the group's registers takes
+effect on the edge that samples `reg_write`, and one to a lane's CODES or TRIMS two cycles later (see Lane
+block).
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
@@ -278,7 +281,8 @@ that runs out of time in any loop is flagged with its loop and reason and left a
 are those that training had set before the loop began.
 
 The far die's transmitter is set by whoever coordinates the two dies. It must send PRBS7 within TIMEOUT_STREAM
-of the start of this die's eye search, and the alignment word once a lane's state reads 13 or 14 (alignment).
+of the start of this die's eye search, and the alignment word once a lane's loop field reads 6 (alignment).
+The states 13 and 14 last one clk cycle a point, so a coordinator that polls for them can miss them.
 
 ## Building and tests
 
@@ -366,17 +370,21 @@ CPU-minutes. The flow is not a bench of the sign-off configuration, and its six 
 
 ## Results
 
-These figures come from the RTL of this page's commit. None of them comes from the model or from a
-transistor lane. The synthesis figures are from `make rtl` in the CI run of 5498b46, which runs `opt` after the
-flip-flop mapping, so no reset inverter is left per flip-flop (44,153 cells without it).
+None of these figures comes from the model or from a transistor lane. The synthesis figures are from `make rtl`
+on the RTL of dca2fb8, the first with every lane boundary registered, which runs `opt` after the flip-flop
+mapping, so no reset inverter is left per flip-flop. Split into lane blocks with the boundary not yet
+registered (1111ae8), the group mapped to 37,920 cells, and the CI run of 5498b46 mapped 36,683 before the
+quarter-stream checkers were counted.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 36683 | `make rtl` |
-| Cell area | 0.393 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
-| Flip-flops | 8333, of which 1024 hold the FIFO words | `make rtl` |
-| Output bits unknown after reset, of 801 checked | 0 | `make reset` |
-| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at the 100 µs stream time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` |
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V, whole group | 40438 | `make rtl` on dca2fb8 |
+| Cells of one lane block synthesised alone | 4766 | `make rtl` on dca2fb8, `lane_cells` |
+| Cell area, whole group and one lane block | 0.447 mm², 0.0515 mm² | `build/runs/rtl/stat.txt`, `lane_stat.txt` |
+| Flip-flops, whole group | 10299, of which 1024 hold the FIFO words | `make rtl` on dca2fb8 |
+| Flip-flops of one lane block | 1157, of which 128 hold the FIFO words | `make rtl` on dca2fb8 |
+| Output bits unknown after reset, of 801 checked | 0 | `make reset` on dca2fb8 |
+| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at the 100 µs stream time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` on the RTL of 1111ae8, and again on that of dca2fb8 with the bench polling the loop field |
 
 The behavioural lane in `tests/rtl/train_tb.sv` is a few lines of the bench, with fixed slicer offsets, a
 linear ISI term per boost code, a gain that falls off either side of delay 7 and uniform noise of ±6 mV. It
@@ -387,25 +395,48 @@ The wait for a valid stream added 3518 cells and 648 flip-flops to the 40635 cel
 RTL before it. Most of them are the zero slicers' quarter-stream checkers and their counters. Nothing read those
 counts before, so synthesis had removed them.
 
-The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt (with the slicer's
-aperture delay of 49.6 ps in the sampling instant) under Verilator on the tree of a15e800, all 11 cases in one run,
-`python3 benches/logic.py --dir /tmp/iw/logic_vl2` (521 CPU seconds, 171 s on 4 cases at once). The bench
+The logic bench ran the RTL of dca2fb8 on the model case `tests/cases/model_tt.json` at tt (with the slicer's
+aperture delay of 49.6 ps in the sampling instant) under Verilator, all 11 cases in one run,
+`python3 benches/logic.py --jobs 2 --dir build/logic`. It printed `cpu_s = 602`, which counts the bench, the
+Verilator build and every simulator, and `peak_mb = 66` for the largest simulator, and took about 5 minutes on
+2 cases at once. The bench
 passes the `sel` pins to the model as `Codes.select`. Ten cases passed and start_outside_eye failed its judge. The bench lists start_outside_eye as its one known miss, with the reason, and prints `failures_unlisted`, the failures outside that list, which the project row logic_failures_unlisted holds at 0 (0 in the CI run of 5498b46).
 The same two cases under Icarus (`IWASHI_LOGIC_SIM=icarus`, `--only start_outside_eye normal_start`) gave the
 same windows, codes and verdict, so the miss comes from the model case and not from the simulator.
 
 | Case | Result on the model |
 |---|---|
-| normal_start | 8 lanes trained in 107.2 µs, VT windows of 13 or 14 codes at boost 1 or 2 |
+| normal_start | 8 lanes trained in 107.3 µs, VT windows of 12 to 14 codes at boost 1 or 2 |
 | zero_slicer_trims | passed (every zero slicer within the judge's 1.5 trim steps of its drawn offset) |
 | transmitter_late | the far transmitter started at 40 µs, 8 lanes trained in 134.6 µs, windows of 12 to 14 codes |
 | transmitter_never | lane 5, whose transmitter held its data at zero, flagged, 7 lanes trained, train_done at 112.0 µs |
-| start_outside_eye | **miss**: VT_START at 62, 8 lanes trained in 140.0 µs at the same codes as the normal start, but lane 0 kept a window of 12 codes (11 to 23) against 14 (10 to 24) in the normal start, and the judge allows one code less |
+| start_outside_eye | **miss**: VT_START at 62, 8 lanes trained in 140.0 µs, but lane 0 kept a window of 12 codes (11 to 23) against 14 (10 to 24) in the normal start, and the judge allows one code less |
 | offset_beyond_trim | lanes 2 and 6 flagged as planned, 6 lanes trained in 124.6 µs |
-| outer_opposite_sign | 8 lanes trained in 107.2 µs with every outer slicer within 1.5 steps |
-| deskew_never_locks | no lane trained, every lane flagged, train_done at 50.0 µs |
-| local_clock_100ppm | 8 lanes trained in 107.2 µs, user words checked through the FIFO |
-| divider_start_0_to_7, divider_start_8_to_15 | 8 lanes trained in 107.2 µs and aligned at every divider start |
+| outer_opposite_sign | 8 lanes trained in 107.3 µs with every outer slicer within 1.5 steps |
+| deskew_never_locks | no lane trained, every lane flagged, train_done at 50.1 µs |
+| local_clock_100ppm | 8 lanes trained in 107.3 µs, user words checked through the FIFO |
+| divider_start_0_to_7, divider_start_8_to_15 | 8 lanes trained in 108.0 and 107.3 µs and aligned at every divider start |
+
+The boundary's flip-flops moved these results a little. The split alone (1111ae8) gave every case the same
+codes, windows, status and training time to the picosecond as the RTL before it (0341781, 517 CPU seconds of
+simulation). With the boundary registered, the lanes act on the group's start a cycle later, so their points
+fall a word later against the received stream, and train_done follows the lanes a cycle later again.
+
+| Case | train_us before | train_us on dca2fb8 | Codes that moved |
+|---|---|---|---|
+| normal_start | 107.245 | 107.261 | lane 1 VT 16 to 17 (window 10 to 23, now 11 to 23) |
+| transmitter_late | 134.597 | 134.613 | lane 0 VT 16 to 17 (window 10 to 23, now 10 to 24), trim bn 10 to 11 |
+| transmitter_never | 112.037 | 112.045 | none |
+| start_outside_eye | 139.981 | 139.997 | lane 2 VT 16 to 17 (window 10 to 23, now 10 to 24) |
+| offset_beyond_trim | 124.589 | 124.605 | lane 1 trim bn 14 to 13 |
+| outer_opposite_sign | 107.245 | 107.261 | none |
+| deskew_never_locks | 50.037 | 50.053 | none |
+| local_clock_100ppm | 107.243 | 107.259 | none |
+| divider_start_0_to_7 | 107.245 | 108.029 | none, about one point (0.77 µs) longer |
+| divider_start_8_to_15 | 107.245 | 107.261 | none |
+
+Each moved code sits at a window edge or a trim decision that the noise drawn over 64 words can tip, like the
+start_outside_eye miss below.
 
 The start_outside_eye miss is a judge that assumes two runs find the same VT edges within a code. The model's
 peak-distortion eye of lane 0 at boost 1 and delay 8 spans 70.9 to 165.9 mV, codes 10.1 to 23.7 of 6.99 mV, so
