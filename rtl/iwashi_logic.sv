@@ -63,19 +63,16 @@ module iwashi_logic #(
   localparam logic [2:0] REASON_RAIL = 3'd1;
   localparam logic [2:0] REASON_LOCK = 3'd2;
 
-  // Release each domain's reset on its own clock.
-  // Every lane has its own synchroniser in clk and in rx_clk125, released on the same edge as the group's,
-  // so that each reset net drives one lane's flip-flops rather than the whole group.
-  logic rst_clk, rst_tx;
-  logic [LANES-1:0] rst_lane_clk, rst_lane_rx125;
+  // Cycles from a restart until every lane's cleared done flag is back in the group: the clear's flip-flop,
+  // the lane's input flip-flop, its done flag and the group's flip-flop that takes it
+  localparam logic [1:0] CLEAR_TRIP = 2'd3;
 
-  iwashi_reset_sync clk_reset (.clk(clk),       .rst_in(rst), .rst_out(rst_clk));
-  iwashi_reset_sync tx_reset  (.clk(tx_clk250), .rst_in(rst), .rst_out(rst_tx));
+  // Release the group's resets on their own clocks.
+  // Every lane block releases its own resets on the same edges, so that each reset net drives one lane's
+  // flip-flops rather than the whole group.
+  logic rst_clk;
 
-  for (genvar l = 0; l < LANES; l++) begin : lane_reset
-    iwashi_reset_sync clk_reset   (.clk(clk),       .rst_in(rst), .rst_out(rst_lane_clk[l]));
-    iwashi_reset_sync rx125_reset (.clk(rx_clk125), .rst_in(rst), .rst_out(rst_lane_rx125[l]));
-  end
+  iwashi_reset_sync clk_reset (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
 
   // Synchronise the clock-path status
   logic dll_locked, deskew_locked, deskew_railed;
@@ -131,16 +128,20 @@ module iwashi_logic #(
     end
 
   // Count microseconds
+  // The lanes' tick leaves a cycle early, so that after each lane block's input flip-flop it falls on the
+  // group's own tick.
   logic [6:0] prescale;
-  logic tick_us;
+  logic tick_us, tick_lanes;
 
   always_ff @(posedge clk or posedge rst_clk)
     if (rst_clk) begin
-      prescale <= '0;
-      tick_us  <= 1'b0;
+      prescale   <= '0;
+      tick_us    <= 1'b0;
+      tick_lanes <= 1'b0;
     end else begin
-      tick_us  <= prescale == 7'd124;
-      prescale <= (prescale == 7'd124) ? 7'd0 : prescale + 7'd1;
+      tick_us    <= prescale == 7'd124;
+      tick_lanes <= prescale == 7'd123;
+      prescale   <= (prescale == 7'd124) ? 7'd0 : prescale + 7'd1;
     end
 
   // Wait for the clock path, then train every lane
@@ -148,7 +149,9 @@ module iwashi_logic #(
   logic [15:0] group_time;
   logic        lanes_clear, lanes_start, lanes_abort;
   logic [2:0]  abort_reason;
-  logic [LANES-1:0] lane_done, lane_trained, lane_flagged;
+  wire  [LANES-1:0] lane_done, lane_trained, lane_flagged;
+  logic [1:0]  clear_wait;
+  wire         lanes_done = &lane_done && clear_wait == 2'd0;
 
   always_ff @(posedge clk or posedge rst_clk)
     if (rst_clk) begin
@@ -159,10 +162,12 @@ module iwashi_logic #(
       lanes_start  <= 1'b0;
       lanes_abort  <= 1'b0;
       abort_reason <= '0;
+      clear_wait   <= '0;
     end else begin
       lanes_clear <= 1'b0;
       lanes_start <= 1'b0;
       lanes_abort <= 1'b0;
+      if (clear_wait != 2'd0) clear_wait <= clear_wait - 2'd1;
       if (tick_us && group_time != 16'hFFFF) group_time <= group_time + 16'd1;
       if (tick_us && group_state != G_IDLE && group_state != G_DONE && train_time != 16'hFFFF)
         train_time <= train_time + 16'd1;
@@ -172,6 +177,7 @@ module iwashi_logic #(
         group_time  <= '0;
         train_time  <= '0;
         lanes_clear <= 1'b1;
+        clear_wait  <= CLEAR_TRIP;
       end else
         case (group_state)
           G_IDLE:
@@ -210,7 +216,7 @@ module iwashi_logic #(
               lanes_abort  <= 1'b1;
               abort_reason <= REASON_RAIL;
               group_state  <= G_DONE;
-            end else if (&lane_done) begin
+            end else if (lanes_done) begin
               group_state <= G_DONE;
             end
 
@@ -218,97 +224,128 @@ module iwashi_logic #(
         endcase
     end
 
-  assign train_done = (group_state == G_DONE) && (&lane_done);
+  assign train_done = (group_state == G_DONE) && lanes_done;
 
-  // Transmit
-  iwashi_tx #(.LANES(LANES)) transmit (
-    .clk(clk), .rst_clk(rst_clk), .tx_clk250(tx_clk250), .rst_tx(rst_tx),
-    .pattern(tx_pattern), .tx_data(tx_data), .tx_word(tx_word)
-  );
+  // Transmit PRBS for every lane
+  logic [31:0] prbs_word;
+
+  iwashi_tx_prbs prbs (.clk(clk), .rst(rst_clk), .prbs_word(prbs_word));
+
+  // Register the writes to the lanes
+  logic [LANES-1:0] write_codes, write_trims;
+  logic [31:0] write_data;
+
+  always_ff @(posedge clk or posedge rst_clk)
+    if (rst_clk) begin
+      write_codes <= '0;
+      write_trims <= '0;
+      write_data  <= '0;
+    end else begin
+      for (int l = 0; l < LANES; l++) begin
+        write_codes[l] <= reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l);
+        write_trims[l] <= reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l + 1);
+      end
+      write_data <= reg_wdata;
+    end
 
   // Lanes
-  logic [31:0] codes_word  [LANES];
-  logic [31:0] trims_word  [LANES];
-  logic [31:0] status_word [LANES];
-  logic [31:0] window_word [LANES];
-  logic [LANES-1:0] slip_seen;
+  wire  [31:0] codes_word  [LANES];
+  wire  [31:0] trims_word  [LANES];
+  wire  [31:0] status_word [LANES];
+  wire  [31:0] window_word [LANES];
+  wire  [LANES-1:0] slip_seen;
 
   for (genvar l = 0; l < LANES; l++) begin : lane
-    logic        meter_request, meter_done, meter_aligned, fifo_reset, slip;
-    logic [11:0] meter_errors;
-    logic [9:0]  errors_a1, errors_a0, errors_b1, errors_b0;
-    logic [9:0]  ones_a1, ones_a0, ones_b1, ones_b0;
-    logic [3:0]  meter_rotation, shift, delay_target;
+    logic [31:0] codes, trims, status, window;
+    logic        trained, flagged, done, slip;
 
-    wire write_codes = reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l);
-    wire write_trims = reg_write && reg_addr == ADDR_LANE_BASE + 8'(4 * l + 1);
-
-    iwashi_train_lane train (
-      .clk(clk), .rst(rst_lane_clk[l]),
+    iwashi_lane block (
+      .clk(clk), .rst(rst), .tx_clk250(tx_clk250), .rx_clk125(rx_clk125), .rx_clk250(rx_clk250[l]),
       .clear(lanes_clear), .start(lanes_start), .abort(lanes_abort), .abort_reason(abort_reason),
-      .tick_us(tick_us), .vt_start(vt_start),
-      .timeout_cal(timeout_cal), .timeout_stream(timeout_stream), .timeout_eye(timeout_eye), .timeout_fine(timeout_fine),
-      .timeout_align(timeout_align),
-      .write_codes(write_codes), .write_trims(write_trims), .write_data(reg_wdata),
-      .meter_request(meter_request), .meter_done(meter_done), .meter_errors(meter_errors),
-      .meter_errors_a1(errors_a1), .meter_errors_a0(errors_a0), .meter_errors_b1(errors_b1),
-      .meter_errors_b0(errors_b0), .meter_ones_a1(ones_a1), .meter_ones_a0(ones_a0), .meter_ones_b1(ones_b1), .meter_ones_b0(ones_b0),
-      .meter_aligned(meter_aligned), .meter_rotation(meter_rotation),
-      .bst(bst[3*l +: 3]), .vt(vt[6*l +: 6]), .delay(delay_target), .trim(trim[30*l +: 30]),
-      .cal(cal[l]), .sel(sel[l]), .shift(shift), .fifo_reset(fifo_reset),
-      .codes_word(codes_word[l]), .trims_word(trims_word[l]), .status_word(status_word[l]),
-      .window_word(window_word[l]),
-      .trained(lane_trained[l]), .flagged(lane_flagged[l]), .done(lane_done[l])
+      .tick_us(tick_lanes), .vt_start(vt_start),
+      .timeout_cal(timeout_cal), .timeout_stream(timeout_stream), .timeout_eye(timeout_eye),
+      .timeout_fine(timeout_fine), .timeout_align(timeout_align),
+      .write_codes(write_codes[l]), .write_trims(write_trims[l]), .write_data(write_data),
+      .pattern(tx_pattern[2*l +: 2]), .prbs_word(prbs_word), .tx_data(tx_data[32*l +: 32]),
+      .tx_word(tx_word[16*l +: 16]),
+      .rx_word(rx_word[16*l +: 16]), .rx_data(rx_data[32*l +: 32]), .rx_valid(rx_valid[l]),
+      .bst(bst[3*l +: 3]), .vt(vt[6*l +: 6]), .delay(delay[4*l +: 4]), .trim(trim[30*l +: 30]),
+      .cal(cal[l]), .sel(sel[l]),
+      .codes_word(codes), .trims_word(trims), .status_word(status), .window_word(window),
+      .trained(trained), .flagged(flagged), .done(done), .slip(slip)
     );
 
-    iwashi_trim_walk walk (
-      .rx_clk250(rx_clk250[l]), .rst(rst), .target(delay_target), .delay(delay[4*l +: 4])
-    );
+    // Take the lane's status through a flip-flop
+    logic [31:0] codes_held, trims_held, status_held, window_held;
+    logic        trained_held, flagged_held, done_held, slip_held;
 
-    iwashi_rx_lane receive (
-      .rx_clk250(rx_clk250[l]), .rx_word(rx_word[16*l +: 16]), .fifo_reset(rst | fifo_reset),
-      .rx_clk125(rx_clk125), .rst_rx125(rst_lane_rx125[l]),
-      .shift_code(shift), .trained(lane_trained[l]),
-      .meter_request(meter_request), .meter_done(meter_done), .errors(meter_errors),
-      .errors_a1(errors_a1), .errors_a0(errors_a0), .errors_b1(errors_b1), .errors_b0(errors_b0),
-      .ones_a1(ones_a1), .ones_a0(ones_a0), .ones_b1(ones_b1), .ones_b0(ones_b0),
-      .aligned(meter_aligned), .rotation(meter_rotation), .slip(slip),
-      .rx_data(rx_data[32*l +: 32]), .rx_valid(rx_valid[l])
-    );
+    always_ff @(posedge clk or posedge rst_clk)
+      if (rst_clk) begin
+        codes_held   <= '0;
+        trims_held   <= '0;
+        status_held  <= '0;
+        window_held  <= '0;
+        trained_held <= 1'b0;
+        flagged_held <= 1'b0;
+        done_held    <= 1'b0;
+        slip_held    <= 1'b0;
+      end else begin
+        codes_held   <= codes;
+        trims_held   <= trims;
+        status_held  <= status;
+        window_held  <= window;
+        trained_held <= trained;
+        flagged_held <= flagged;
+        done_held    <= done;
+        slip_held    <= slip;
+      end
 
-    iwashi_sync_bit slip_sync (.clk(clk), .rst(rst_clk), .d(slip), .q(slip_seen[l]));
+    assign codes_word[l]   = codes_held;
+    assign trims_word[l]   = trims_held;
+    assign status_word[l]  = status_held;
+    assign window_word[l]  = window_held;
+    assign lane_trained[l] = trained_held;
+    assign lane_flagged[l] = flagged_held;
+    assign lane_done[l]    = done_held;
+    assign slip_seen[l]    = slip_held;
   end
 
   assign lane_ok   = lane_trained & ~lane_flagged;
   assign lane_flag = lane_flagged;
 
-  // Read back
+  // Read back a cycle after the address
+  logic [31:0] read_word;
+
   always_comb begin
-    reg_rdata = '0;
+    read_word = '0;
     if (lane_window)
       case (lane_word)
-        2'd0: reg_rdata = codes_word[lane_index];
-        2'd1: reg_rdata = trims_word[lane_index];
-        2'd2: reg_rdata = status_word[lane_index] | {7'd0, slip_seen[lane_index], 24'd0};
-        default: reg_rdata = window_word[lane_index];
+        2'd0: read_word = codes_word[lane_index];
+        2'd1: read_word = trims_word[lane_index];
+        2'd2: read_word = status_word[lane_index] | {7'd0, slip_seen[lane_index], 24'd0};
+        default: read_word = window_word[lane_index];
       endcase
     else
       case (reg_addr)
-        ADDR_ID:            reg_rdata = ID_VALUE;
-        ADDR_CONTROL:       reg_rdata = {31'd0, auto_start};
-        ADDR_STATUS:        reg_rdata = {8'd0, 8'(lane_flagged), 8'(lane_ok), 1'b0, group_state,
+        ADDR_ID:            read_word = ID_VALUE;
+        ADDR_CONTROL:       read_word = {31'd0, auto_start};
+        ADDR_STATUS:        read_word = {8'd0, 8'(lane_flagged), 8'(lane_ok), 1'b0, group_state,
                                          deskew_railed, deskew_locked, dll_locked, train_done};
-        ADDR_TX_PATTERN:    reg_rdata = 32'(tx_pattern);
-        ADDR_VT_START:      reg_rdata = {26'd0, vt_start};
-        ADDR_SETTLE:        reg_rdata = {16'd0, settle_us};
-        ADDR_TIMEOUT_LOCK:  reg_rdata = {16'd0, timeout_lock};
-        ADDR_TIMEOUT_CAL:   reg_rdata = {16'd0, timeout_cal};
-        ADDR_TIMEOUT_EYE:   reg_rdata = {16'd0, timeout_eye};
-        ADDR_TIMEOUT_FINE:  reg_rdata = {16'd0, timeout_fine};
-        ADDR_TIMEOUT_ALIGN: reg_rdata = {16'd0, timeout_align};
-        ADDR_TRAIN_TIME:    reg_rdata = {16'd0, train_time};
-        ADDR_TIMEOUT_STREAM: reg_rdata = {16'd0, timeout_stream};
-        default:            reg_rdata = '0;
+        ADDR_TX_PATTERN:    read_word = 32'(tx_pattern);
+        ADDR_VT_START:      read_word = {26'd0, vt_start};
+        ADDR_SETTLE:        read_word = {16'd0, settle_us};
+        ADDR_TIMEOUT_LOCK:  read_word = {16'd0, timeout_lock};
+        ADDR_TIMEOUT_CAL:   read_word = {16'd0, timeout_cal};
+        ADDR_TIMEOUT_EYE:   read_word = {16'd0, timeout_eye};
+        ADDR_TIMEOUT_FINE:  read_word = {16'd0, timeout_fine};
+        ADDR_TIMEOUT_ALIGN: read_word = {16'd0, timeout_align};
+        ADDR_TRAIN_TIME:    read_word = {16'd0, train_time};
+        ADDR_TIMEOUT_STREAM: read_word = {16'd0, timeout_stream};
+        default:            read_word = '0;
       endcase
   end
+
+  always_ff @(posedge clk or posedge rst_clk)
+    if (rst_clk) reg_rdata <= '0;
+    else         reg_rdata <= read_word;
 endmodule

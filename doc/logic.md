@@ -1,17 +1,20 @@
 # Lane logic
 
 The lane logic trains and runs a group of 8 lanes. It is synthesisable SystemVerilog in `rtl/`, with the top
-module `iwashi_logic` and the parameter `LANES = 8`. It holds the register block, the transmit patterns and the
-2:1 to the serialisers, each lane's receive FIFO, barrel shift, Gray decode and PRBS checker, the delay trim
-walk, and a training sequencer that runs every lane at once with its own loop state.
+module `iwashi_logic` and the parameter `LANES = 8`. The top holds the register block, the group sequencer and
+the transmit PRBS7, and places one lane block, `iwashi_lane`, for each lane. A lane block holds the lane's
+transmit pattern select and 2:1 to the serialisers, its receive FIFO, barrel shift, Gray decode and PRBS
+checker, its delay trim walk and its own training sequencer, so every lane trains at once with its own loop
+state.
 
 | File | Contents |
 |---|---|
-| `rtl/iwashi_logic.sv` | Top level, register block, lock wait and group control |
+| `rtl/iwashi_logic.sv` | Top level, register block, lock wait, group control and the transmit PRBS7 |
+| `rtl/iwashi_lane.sv` | Lane block: transmit slice, receive, training, trim walk and the lane's resets |
 | `rtl/iwashi_train_lane.sv` | Training sequencer of one lane |
 | `rtl/iwashi_rx_lane.sv` | Receive FIFO, barrel shift, Gray decode, PRBS checker and the meter |
 | `rtl/iwashi_rx_fifo.sv` | 8-entry FIFO with Gray pointers |
-| `rtl/iwashi_tx.sv` | PRBS7 generator, pattern select, Gray mapping and 2:1 |
+| `rtl/iwashi_tx.sv` | PRBS7 generator, and each lane's pattern select, Gray mapping and 2:1 |
 | `rtl/iwashi_trim_walk.sv` | Delay trim walk in the lane's word clock |
 | `rtl/iwashi_sync.sv` | Bit, reset and code synchronisers |
 | `rtl/iwashi_pkg.sv` | Alignment word, PRBS7, Gray and rotation functions |
@@ -39,7 +42,7 @@ Lane l of a flat vector sits at bits [l*W +: W], with W the width per lane.
 | tx_data | in | LANES×32 | clk | user word, low half first on the line |
 | rx_data | out | LANES×32 | rx_clk125 | received user word |
 | rx_valid | out | LANES | rx_clk125 | lane trained and aligned |
-| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 8, 32, 1, 32 | clk | register block; reg_rdata follows reg_addr without a clock |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 8, 32, 1, 32 | clk | register block; reg_rdata is registered and follows reg_addr by one clk cycle |
 | train_done | out | 1 | clk | every lane trained or flagged |
 | lane_ok, lane_flag | out | LANES each | clk | lane trained and unflagged, lane flagged |
 
@@ -80,9 +83,9 @@ from the same source with its rising edges on clk's, and clocks `tx_word`. `rx_c
 clock, divided from the forwarded clock ahead of the trims, and reads every lane's FIFO. Each `rx_clk250[l]`
 is lane l's word clock from its trimmed clock, and writes that lane's FIFO and steps its delay walk.
 
-`rst` is asserted asynchronously and released by a two-flip-flop synchroniser in each domain. Every lane has its
-own synchroniser in `clk` and in `rx_clk125`, released on the same edge as the group's, so no reset net reaches
-more than one lane's flip-flops. The FIFO of a lane also resets from the sequencer, through the same kind of
+`rst` is asserted asynchronously and released by a two-flip-flop synchroniser in each domain. Every lane block
+has its own synchronisers in `clk`, `tx_clk250` and `rx_clk125`, released on the same edges as the group's, so
+no reset net reaches more than one lane's flip-flops. The FIFO of a lane also resets from the sequencer, through the same kind of
 synchroniser on both its sides.
 
 | Crossing | From | To | How |
@@ -100,9 +103,56 @@ clock and the common clock have the same frequency, the read side keeps the lead
 measured five or six words of the eight just ahead of each read, at four lane clock phases. A read pointer that
 the synchronised write pointer shows to be ahead sets the lane's `slip` bit.
 
+## Lane block
+
+The top places `iwashi_lane` once for each lane, so the physical design flow can harden one block and place it
+eight times. Every signal between the top's logic and a lane block leaves one side from a flip-flop and is taken
+by a flip-flop on the other. This covers the group control, the microsecond tick, VT_START and the time-outs,
+the register writes, each lane's TX_PATTERN field and the PRBS word on the way in, and the lane's register
+words, its trained, flagged and done flags and its FIFO slip on the way out. The lane's word and code pins, its
+clocks and `rst` pass from the top's ports straight to the block. Inside the block the loop's time-out compare
+and the window search's edge and width compares are taken a cycle ahead into flip-flops, and each point's
+result is judged as the meter's counts are taken, so no compare drives the sequencer's priority chain in the
+same cycle.
+
+The added flip-flops make these events later than in a flat group:
+
+| Event | clk cycles later |
+|---|---|
+| A write to a lane's CODES or TRIMS taking effect | 2 |
+| The group's start, abort or restart reaching the lanes | 1 |
+| A lane's trained, flagged or done flag reaching train_done, lane_ok, lane_flag and STATUS | 1 |
+| A TX_PATTERN write reaching the lane's transmit word | 1 |
+
+Since `reg_rdata` also follows `reg_addr` by a cycle, a value written to CODES or TRIMS reads back once the
+read's address is taken 4 or more cycles after the write.
+
+The tick and the PRBS word leave the top a cycle early, so the lanes count time and send the PRBS7 exactly as
+before. For 3 cycles after a restart the group ignores the lanes' done flags, which still show the training
+before it.
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| clk, tx_clk250, rx_clk125, rx_clk250 | in | 1 each | | the group's clocks and the lane's own word clock |
+| rst | in | 1 | asynchronous | reset, released by the block's own synchronisers |
+| clear, start, abort, abort_reason | in | 1, 1, 1, 3 | clk | group control |
+| tick_us | in | 1 | clk | one cycle a microsecond |
+| vt_start, timeout_cal, timeout_stream, timeout_eye, timeout_fine, timeout_align | in | 6, 16 each | clk | VT_START and the lane's time-outs |
+| write_codes, write_trims, write_data | in | 1, 1, 32 | clk | register writes to the lane's CODES and TRIMS |
+| pattern, prbs_word, tx_data | in | 2, 32, 32 | clk | TX_PATTERN field, the group's PRBS7 word, user word |
+| tx_word | out | 16 | tx_clk250 | transmit word |
+| rx_word | in | 16 | rx_clk250 | receive word |
+| rx_data, rx_valid | out | 32, 1 | rx_clk125 | received user word, lane trained and aligned |
+| bst, vt, delay, trim, cal, sel | out | 3, 6, 4, 30, 1, 1 | clk (delay in rx_clk250) | lane codes |
+| codes_word, trims_word, status_word, window_word | out | 32 each | clk | CODES, TRIMS, LANE_STATUS without the slip bit, WINDOW |
+| trained, flagged, done, slip | out | 1 each | clk | lane status, FIFO slip synchronised to clk |
+
 ## Register map
 
-Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserved bits read as 0.
+Addresses count 32-bit words. Lane l's four registers start at 0x20 + 4l. Reserved bits read as 0. A read
+returns on `reg_rdata` one clk cycle after `reg_addr` is presented. A write to the group's registers takes
+effect on the edge that samples `reg_write`, and one to a lane's CODES or TRIMS two cycles later (see Lane
+block).
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
@@ -231,15 +281,16 @@ that runs out of time in any loop is flagged with its loop and reason and left a
 are those that training had set before the loop began.
 
 The far die's transmitter is set by whoever coordinates the two dies. It must send PRBS7 within TIMEOUT_STREAM
-of the start of this die's eye search, and the alignment word once a lane's state reads 13 or 14 (alignment).
+of the start of this die's eye search, and the alignment word once a lane's loop field reads 6 (alignment).
+The states 13 and 14 last one clk cycle a point, so a coordinator that polls for them can miss them.
 
 ## Building and tests
 
 | Command | What it runs |
 |---|---|
-| `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` |
-| `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs` and `outputs_checked` |
-| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order and lead at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out |
+| `make rtl` | Yosys with `read_slang` to the sky130_fd_sc_hd cells at tt 25 °C 1.80 V, prints `cells = N` for the group and `lane_cells = N` for one lane block synthesised alone |
+| `make reset` | `benches/reset.sh`: Icarus from reset with every clock running, prints `unknown_outputs`, `outputs_checked`, `cpu_s` and `peak_mb` |
+| `make rtl-test` | `tests/rtl/run.sh`: PRBS checker (clean stream, one flipped bit, zero runs, late start, each quarter stream), FIFO order and lead at four lane clock phases, barrel shift at all 16 codes and alignment at four rotations, the delay walk of one LSB a word through four target jumps, every lane flagged on a deskew rail and on a lock time-out, the read latency and a lane's CODES read back 4 cycles after its write |
 | `bash tests/rtl/run.sh --train` | The same, then 8 lanes on a behavioural lane written in the bench itself: 6 lanes trained and user words checked, one with an idle far transmitter flagged for an empty window, one with a zero slicer 120 mV off flagged as beyond range, and every other slicer's trim within 1.5 steps of its offset |
 
 The RTL also compiles under `iverilog -g2012`.
@@ -319,17 +370,21 @@ CPU-minutes. The flow is not a bench of the sign-off configuration, and its six 
 
 ## Results
 
-These figures come from the RTL of this page's commit. None of them comes from the model or from a
-transistor lane. The synthesis figures are from `make rtl` in the CI run of 5498b46, which runs `opt` after the
-flip-flop mapping, so no reset inverter is left per flip-flop (44,153 cells without it).
+None of these figures comes from the model or from a transistor lane. The synthesis figures are from `make rtl`
+on the RTL of dca2fb8, the first with every lane boundary registered, which runs `opt` after the flip-flop
+mapping, so no reset inverter is left per flip-flop. Split into lane blocks with the boundary not yet
+registered (1111ae8), the group mapped to 37,920 cells, and the CI run of 5498b46 mapped 36,683 before the
+quarter-stream checkers were counted.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V | 36683 | `make rtl` |
-| Cell area | 0.393 mm² | `make rtl`, `build/runs/rtl/stat.txt` |
-| Flip-flops | 8333, of which 1024 hold the FIFO words | `make rtl` |
-| Output bits unknown after reset, of 801 checked | 0 | `make reset` |
-| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at the 100 µs stream time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` |
+| Cells after synthesis, sky130_fd_sc_hd, tt 25 °C 1.80 V, whole group | 40438 | `make rtl` on dca2fb8 |
+| Cells of one lane block synthesised alone | 4766 | `make rtl` on dca2fb8, `lane_cells` |
+| Cell area, whole group and one lane block | 0.447 mm², 0.0515 mm² | `build/runs/rtl/stat.txt`, `lane_stat.txt` |
+| Flip-flops, whole group | 10299, of which 1024 hold the FIFO words | `make rtl` on dca2fb8 |
+| Flip-flops of one lane block | 1157, of which 128 hold the FIFO words | `make rtl` on dca2fb8 |
+| Output bits unknown after reset, of 801 checked | 0 | `make reset` on dca2fb8 |
+| Time from reset to train_done, 8 lanes on the behavioural lane of the bench (6 trained, 1 with an idle transmitter flagged at the 100 µs stream time-out, 1 with a zero slicer beyond range, stopped after offset calibration) | 111.1 µs | `bash tests/rtl/run.sh --train` on the RTL of 1111ae8, and again on that of dca2fb8 with the bench polling the loop field |
 
 The behavioural lane in `tests/rtl/train_tb.sv` is a few lines of the bench, with fixed slicer offsets, a
 linear ISI term per boost code, a gain that falls off either side of delay 7 and uniform noise of ±6 mV. It
@@ -340,25 +395,48 @@ The wait for a valid stream added 3518 cells and 648 flip-flops to the 40635 cel
 RTL before it. Most of them are the zero slicers' quarter-stream checkers and their counters. Nothing read those
 counts before, so synthesis had removed them.
 
-The logic bench ran this page's RTL on the model case `tests/cases/model_tt.json` at tt (with the slicer's
-aperture delay of 49.6 ps in the sampling instant) under Verilator on the tree of a15e800, all 11 cases in one run,
-`python3 benches/logic.py --dir /tmp/iw/logic_vl2` (521 CPU seconds, 171 s on 4 cases at once). The bench
+The logic bench ran the RTL of dca2fb8 on the model case `tests/cases/model_tt.json` at tt (with the slicer's
+aperture delay of 49.6 ps in the sampling instant) under Verilator, all 11 cases in one run,
+`python3 benches/logic.py --jobs 2 --dir build/logic`. It printed `cpu_s = 602`, which counts the bench, the
+Verilator build and every simulator, and `peak_mb = 66` for the largest simulator, and took about 5 minutes on
+2 cases at once. The bench
 passes the `sel` pins to the model as `Codes.select`. Ten cases passed and start_outside_eye failed its judge. The bench lists start_outside_eye as its one known miss, with the reason, and prints `failures_unlisted`, the failures outside that list, which the project row logic_failures_unlisted holds at 0 (0 in the CI run of 5498b46).
 The same two cases under Icarus (`IWASHI_LOGIC_SIM=icarus`, `--only start_outside_eye normal_start`) gave the
 same windows, codes and verdict, so the miss comes from the model case and not from the simulator.
 
 | Case | Result on the model |
 |---|---|
-| normal_start | 8 lanes trained in 107.2 µs, VT windows of 13 or 14 codes at boost 1 or 2 |
+| normal_start | 8 lanes trained in 107.3 µs, VT windows of 12 to 14 codes at boost 1 or 2 |
 | zero_slicer_trims | passed (every zero slicer within the judge's 1.5 trim steps of its drawn offset) |
 | transmitter_late | the far transmitter started at 40 µs, 8 lanes trained in 134.6 µs, windows of 12 to 14 codes |
 | transmitter_never | lane 5, whose transmitter held its data at zero, flagged, 7 lanes trained, train_done at 112.0 µs |
-| start_outside_eye | **miss**: VT_START at 62, 8 lanes trained in 140.0 µs at the same codes as the normal start, but lane 0 kept a window of 12 codes (11 to 23) against 14 (10 to 24) in the normal start, and the judge allows one code less |
+| start_outside_eye | **miss**: VT_START at 62, 8 lanes trained in 140.0 µs, but lane 0 kept a window of 12 codes (11 to 23) against 14 (10 to 24) in the normal start, and the judge allows one code less |
 | offset_beyond_trim | lanes 2 and 6 flagged as planned, 6 lanes trained in 124.6 µs |
-| outer_opposite_sign | 8 lanes trained in 107.2 µs with every outer slicer within 1.5 steps |
-| deskew_never_locks | no lane trained, every lane flagged, train_done at 50.0 µs |
-| local_clock_100ppm | 8 lanes trained in 107.2 µs, user words checked through the FIFO |
-| divider_start_0_to_7, divider_start_8_to_15 | 8 lanes trained in 107.2 µs and aligned at every divider start |
+| outer_opposite_sign | 8 lanes trained in 107.3 µs with every outer slicer within 1.5 steps |
+| deskew_never_locks | no lane trained, every lane flagged, train_done at 50.1 µs |
+| local_clock_100ppm | 8 lanes trained in 107.3 µs, user words checked through the FIFO |
+| divider_start_0_to_7, divider_start_8_to_15 | 8 lanes trained in 108.0 and 107.3 µs and aligned at every divider start |
+
+The boundary's flip-flops moved these results a little. The split alone (1111ae8) gave every case the same
+codes, windows, status and training time to the picosecond as the RTL before it (0341781, 517 CPU seconds of
+simulation). With the boundary registered, the lanes act on the group's start a cycle later, so their points
+fall a word later against the received stream, and train_done follows the lanes a cycle later again.
+
+| Case | train_us before | train_us on dca2fb8 | Codes that moved |
+|---|---|---|---|
+| normal_start | 107.245 | 107.261 | lane 1 VT 16 to 17 (window 10 to 23, now 11 to 23) |
+| transmitter_late | 134.597 | 134.613 | lane 0 VT 16 to 17 (window 10 to 23, now 10 to 24), trim bn 10 to 11 |
+| transmitter_never | 112.037 | 112.045 | none |
+| start_outside_eye | 139.981 | 139.997 | lane 2 VT 16 to 17 (window 10 to 23, now 10 to 24) |
+| offset_beyond_trim | 124.589 | 124.605 | lane 1 trim bn 14 to 13 |
+| outer_opposite_sign | 107.245 | 107.261 | none |
+| deskew_never_locks | 50.037 | 50.053 | none |
+| local_clock_100ppm | 107.243 | 107.259 | none |
+| divider_start_0_to_7 | 107.245 | 108.029 | none, about one point (0.77 µs) longer |
+| divider_start_8_to_15 | 107.245 | 107.261 | none |
+
+Each moved code sits at a window edge or a trim decision that the noise drawn over 64 words can tip, like the
+start_outside_eye miss below.
 
 The start_outside_eye miss is a judge that assumes two runs find the same VT edges within a code. The model's
 peak-distortion eye of lane 0 at boost 1 and delay 8 spans 70.9 to 165.9 mV, codes 10.1 to 23.7 of 6.99 mV, so
