@@ -77,18 +77,10 @@ cwckcb ckcb 0 10f
 cwcktrim cktrim 0 5f
 
 * DLL held out of reset
-* The loop starts at its lock voltage from a preset loop capacitor, as in the lane.
+* The loop starts at its lock voltage, which the runner bisects at the same corner (benches/dll_preset.py) and
+* writes as an .ic line on xdll.vctl.
 vrst rstsrc 0 0
 rrst rstsrc rst 1k
-.param vstart = 1.010
-.ic v(xdll.vctl) = {vstart}
-
-* corner sense for the preset
-* The slow corners share vdd, so an nfet diode at 300 uA (0.92 V at ss_hot, 0.96 V at ss_cold) tells them apart.
-* The preset values are the loop capacitor voltages that benches/dll_lock.sp settles to at each corner.
-vsense sensesup 0 {vdd}
-isense sensesup sense 300u
-xsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * slicers, three on each clock phase, zero threshold
 xsl_a_p outp outn vcm_ref vcm_ref clk trimhi trimlo trimlo trimlo trimlo sapp sapn vddrx 0 slicer
@@ -117,18 +109,6 @@ rcode1 code1src code1 1k
 rcode0 code0src code0 1k
 
 .control
-op
-if v(vddck) > 1.85
-  alterparam vstart = 0.942
-end
-if v(vddck) < 1.75
-  if v(sense) < 0.94
-    alterparam vstart = 1.055
-  else
-    alterparam vstart = 1.121
-  end
-end
-reset
 tran 20p 14.6n
 let half = v(vddck)[0] / 2
 let vpadc = v(crxp) - v(crxn)

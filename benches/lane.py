@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import dll_preset  # noqa: E402
 from measure import agreement, energy, eye, latency, prbs, waves, words  # noqa: E402
 
 UI = 500e-12
@@ -351,34 +352,7 @@ def report_effort(text):
         progress("ngspice " + ", ".join(found))
 
 
-LOOP_CAPACITORS = {
-    "vctl_final_v": "xdll.vctl",
-}
-
-
-def loop_voltages(setup, directory):
-    """Run the DLL's lock bench at the corner and return each loop capacitor's settled voltage."""
-    bench = ROOT / "benches" / "dll_lock.sp"
-    body = bench.read_text().splitlines()
-    if not body:
-        raise ValueError(f"{bench} is empty")
-    deck = directory / "dll_lock.sp"
-    lines = [body[0]]
-    if setup.header:
-        lines.append(f".include {setup.header}")
-    if setup.netlist:
-        lines.append(f".include {setup.netlist}")
-    lines += [f".include {path}" for path in setup.cells]
-
-    # keep the bench's own includes, resolved from its folder
-    for line in body[1:]:
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
-            line = f".include {(bench.parent / fields[1]).resolve()}"
-        lines.append(line)
-    deck.write_text("\n".join(lines) + "\n")
-    text = run_ngspice(deck, directory, "dll_lock")
-    return {node: parse_figure(text, figure) for figure, node in LOOP_CAPACITORS.items()}
+LOOP_NODE = "xdll.vctl"
 
 
 def lane_deck(setup, codes, stream, stop, presets, title):
@@ -399,8 +373,8 @@ def lane_deck(setup, codes, stream, stop, presets, title):
     lines.append("rckb ckb_source ckb 100")
 
     # resets
-    # rst_rx falls at 0.2 ns, as in the DLL's lock bench, because the DLL's reset pulls its loop capacitor
-    # toward vdd and the capacitor starts at its locked voltage.
+    # rst_rx falls at 0.2 ns, as in the DLL's closed-loop run of benches/dll_preset.py, because the DLL's reset
+    # pulls its loop capacitor toward vdd and the capacitor starts at its locked voltage.
     release = RESET_RELEASE * 1e12
     lines.append(f"vrst_tx rst_tx_source 0 pwl(0 {{vdd}} {release - 15:.1f}p {{vdd}} {release + 15:.1f}p 0)")
     lines.append("vrst_rx rst_rx_source 0 pwl(0 {vdd} 200p {vdd} 250p 0)")
@@ -434,7 +408,7 @@ def lane_deck(setup, codes, stream, stop, presets, title):
             lines.append(f"cload_{group}{i} {group}{i} 0 5f")
     # a bare number presets the DLL's loop capacitor alone
     if isinstance(presets, (int, float)):
-        presets = {LOOP_CAPACITORS["vctl_final_v"]: presets}
+        presets = {LOOP_NODE: presets}
     for node, voltage in (presets or {}).items():
         lines.append(f".ic v(xlane.{node})={voltage:.6g}")
 
@@ -500,13 +474,14 @@ class Trained:
         return Codes(self.codes["boost"], self.codes["vt"], self.codes["delay"], trims)
 
 
-def train_on_model(setup, directory):
+def train_on_model(setup, directory, loop_voltage):
     """Measure the blocks at the corner, train the group of lanes on the model and print the model's figures."""
     from benches.logic.train import train
     from model import agreement as model_agreement
     from model import blocks, stateye
 
-    params = blocks.measure(directory / "blocks", setup.header, setup.netlist, setup.corner, cells=setup.cells)
+    params = blocks.measure(directory / "blocks", setup.header, setup.netlist, setup.corner, cells=setup.cells,
+                            loop_voltage=loop_voltage)
 
     # clock rows from the clock deck that the model reads
     print(f"mid_phase_error_ui = {params.mid_phase_error_ui():.4f}")
@@ -890,6 +865,12 @@ def main():
     setup = Setup(header, netlist, cells, behavioural, corner)
     progress(f"corner {corner}, transistor blocks: {', '.join(setup.transistor_blocks) or 'none'}")
 
+    # DLL's loop voltage at its lock point, once for every deck of this run
+    preset = None
+    if not args.measure_only and "dll" not in behavioural:
+        preset = dll_preset.find(directory / "dll_preset", setup.header, setup.netlist, setup.cells)
+        dll_preset.report(preset)
+
     # codes from training on the model, or hand-set for the behavioural view
     trained = None
     if setup.behavioural:
@@ -902,7 +883,7 @@ def main():
         codes = trained.codes
         progress(f"codes that training found, read back from {directory / TRAINED_FILE}")
     else:
-        trained = train_on_model(setup, directory)
+        trained = train_on_model(setup, directory, preset.settled_v)
         save_trained(trained, directory)
         codes = trained.codes
     progress(f"codes boost {codes['boost']}, vt {codes['vt']}, delay {codes['delay']}, trims "
@@ -915,12 +896,11 @@ def main():
     if args.measure_only:
         progress(f"measuring the waveforms in {directory} without simulating")
     else:
-        # lock the DLL at the corner
+        # DLL at the lock point that the model's clock deck started from
         presets = None
         if "dll" not in behavioural:
-            presets = loop_voltages(setup, directory)
-            for node, voltage in presets.items():
-                progress(f"loop capacitor {node} starts at {voltage:.4f} V")
+            presets = {LOOP_NODE: preset.settled_v}
+            progress(f"loop capacitor {LOOP_NODE} starts at {preset.settled_v:.4f} V")
 
         # build and run the lane
         last_launch = FIRST_LAUNCH + (window[1] + sum(map(len, patterns)) - 1) * UI

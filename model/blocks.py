@@ -39,12 +39,13 @@ def progress(text):
 
 # Decks and ngspice
 
-def bench_deck(bench, directory, header, netlist, cells=()):
+def bench_deck(bench, directory, header, netlist, cells=(), loop_voltage=None):
     """Write a run copy of a bench deck behind the corner header and the netlist.
 
     With a netlist, the bench's own includes of circuits/ are dropped, because the netlist holds each cell in
     the view being signed off. Other includes (the channel) are kept with absolute paths, unless a channel
-    netlist is among the cells, which then replaces the bench's own.
+    netlist is among the cells, which then replaces the bench's own. A loop voltage presets the DLL's loop
+    capacitor (xdll.vctl), found at the same corner by benches/dll_preset.py.
     """
     body = Path(bench).read_text().splitlines()
     if not body:
@@ -57,6 +58,10 @@ def bench_deck(bench, directory, header, netlist, cells=()):
     given = [Path(path).resolve() for path in cells]
     channel_given = any(CHANNELS in path.parents for path in given)
     lines += [f".include {path}" for path in given]
+    if loop_voltage is not None:
+        if not (isinstance(loop_voltage, (int, float)) and math.isfinite(loop_voltage) and loop_voltage > 0):
+            raise ValueError(f"the DLL's loop voltage must be a positive number of volts, got {loop_voltage!r}")
+        lines.append(f".ic v(xdll.vctl)={loop_voltage:.6g}")
     for line in body[1:]:
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include":
@@ -313,10 +318,10 @@ def failed_measures(text):
     return [line.split()[2] for line in text.splitlines() if FAILED_MEASURE.match(line)]
 
 
-def run_block(name, deck_name, names, directory, header, netlist, cells):
+def run_block(name, deck_name, names, directory, header, netlist, cells, loop_voltage=None):
     folder = Path(directory) / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = bench_deck(BENCHES / deck_name, folder, header, netlist, cells)
+    deck = bench_deck(BENCHES / deck_name, folder, header, netlist, cells, loop_voltage)
     text = run_ngspice(deck, folder)
 
     # Refuse a run with a failed measure, because ngspice then keeps the measure's old value in later lines
@@ -451,13 +456,18 @@ def supply_of(header):
     return float(found[0])
 
 
-def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=6):
-    """Run the block benches at the corner and return its CornerParams."""
+def measure(run_dir, header, netlist, corner, cells=(), mismatch_samples=6, loop_voltage=None):
+    """Run the block benches at the corner and return its CornerParams.
+
+    loop_voltage is the DLL's loop voltage at its lock point at the same corner, which the clock deck starts from.
+    """
+    if loop_voltage is None:
+        raise ValueError("the clock deck needs the DLL's loop voltage at the corner (benches/dll_preset.py)")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     progress(f"block benches at {corner} in {run_dir}")
     pulses, compression, ctle_noise, cm_v = run_pulse(run_dir, header, netlist, cells)
-    clock = run_block("clock", "clock.sp", CLOCK_FIGURES, run_dir, header, netlist, cells)
+    clock = run_block("clock", "clock.sp", CLOCK_FIGURES, run_dir, header, netlist, cells, loop_voltage)
     slicer = run_block("slicer", "slicer.sp", SLICER_FIGURES, run_dir, header, netlist, cells)
     dac = run_block("dac", "dac.sp", DAC_FIGURES, run_dir, header, netlist, cells)
     sigma = offset_sigma(run_dir, header, netlist, cells, mismatch_samples, cm_v, supply_of(header))
@@ -591,8 +601,12 @@ def main(argv=None):
     if args.typed:
         params = typed_case(directory, args.typed, args.corner, args.circuits)
     else:
+        from benches import dll_preset
+
         header = args.header or corner_header(args.corner, directory)
-        params = measure(directory, header, args.netlist, args.corner, mismatch_samples=args.mismatch_samples)
+        preset = dll_preset.find(directory / "dll_preset", header, args.netlist)
+        params = measure(directory, header, args.netlist, args.corner, mismatch_samples=args.mismatch_samples,
+                         loop_voltage=preset.settled_v)
     if args.case:
         how = f"pulse waves and typed figures of {args.typed}" if args.typed else "block benches"
         save_case(params, args.case, note=f"written by model/blocks.py at {args.corner} from {how}")

@@ -1,4 +1,4 @@
-"""Loop capacitor presets that the lane takes from the DLL's lock run."""
+"""Loop capacitor presets in the lane and clock decks."""
 
 import sys
 from pathlib import Path
@@ -9,31 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-
-LOCK_LOG = """lock_time_ns = 812.5
-vctl_final_v = 1.00912
-"""
-
-
-def run_lock(monkeypatch, tmp_path, text):
-    monkeypatch.setattr(lane, "run_ngspice", lambda deck, directory, name: text)
-    setup = lane.Setup(None, None, [], set(), "tt")
-    return lane.loop_voltages(setup, tmp_path)
-
-
-def test_lock_run_known_answer(monkeypatch, tmp_path):
-    presets = run_lock(monkeypatch, tmp_path, LOCK_LOG)
-    assert presets == {"xdll.vctl": pytest.approx(1.00912)}
-    assert (tmp_path / "dll_lock.sp").is_file()
-
-
-def test_lock_run_fails_on_a_missing_or_garbled_figure(monkeypatch, tmp_path):
-    with pytest.raises(ValueError):
-        run_lock(monkeypatch, tmp_path, LOCK_LOG.replace("vctl_final_v = 1.00912\n", ""))
-    with pytest.raises(ValueError):
-        run_lock(monkeypatch, tmp_path, LOCK_LOG.replace("1.00912", "nan"))
-    with pytest.raises(ValueError):
-        run_lock(monkeypatch, tmp_path, "")
 
 
 def test_every_preset_reaches_the_deck():
@@ -65,3 +40,21 @@ def test_lane_ports_carry_the_loop_flags():
     assert len(xlane.split()) - 2 == len(declared)
     for name in ("cal", "sel", "dll_lock", "clk125_rx"):
         assert xlane.split()[1 + declared.index(name)] == name
+
+
+def test_clock_deck_takes_the_loop_voltage(tmp_path):
+    from model.blocks import bench_deck
+
+    deck = bench_deck(ROOT / "benches" / "clock.sp", tmp_path, tmp_path / "h.spice", tmp_path / "cells.spice",
+                      loop_voltage=1.0093)
+    text = deck.read_text()
+    assert text.count(".ic v(xdll.vctl)=1.0093") == 1
+    assert "vstart" not in text and "alterparam" not in text
+
+    # no deck keeps a table of loop voltages
+    for bench in ("clock.sp", "dll_lock.sp", "dll_line.sp"):
+        body = (ROOT / "benches" / bench).read_text()
+        assert "vdd <" not in body and "vdd >" not in body and "sense" not in body
+    for voltage in (0, -1.0, float("nan"), "1.0"):
+        with pytest.raises(ValueError):
+            bench_deck(ROOT / "benches" / "clock.sp", tmp_path, None, None, loop_voltage=voltage)

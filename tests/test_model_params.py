@@ -202,10 +202,18 @@ def test_measure_maps_each_bench_figure(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     monkeypatch.setattr(blocks, "run_pulse", lambda *args: ([pulse] * 8, [0.01] * 8, 0.8, 1.35))
-    monkeypatch.setattr(blocks, "run_block", lambda name, deck, names, *args: {n: printed[name][n] for n in names})
+    started = {}
+
+    def run_block(name, deck, names, *args):
+        started[name] = args[-1]
+        return {n: printed[name][n] for n in names}
+    monkeypatch.setattr(blocks, "run_block", run_block)
     monkeypatch.setattr(blocks, "offset_sigma", lambda *args: 9.5)
     monkeypatch.setattr(blocks, "slicer_aperture", lambda *args: 48.4)
-    params = blocks.measure(tmp_path, header, None, "tt")
+    with pytest.raises(ValueError, match="loop voltage"):
+        blocks.measure(tmp_path, header, None, "tt")
+    params = blocks.measure(tmp_path, header, None, "tt", loop_voltage=1.0093)
+    assert started["clock"] == 1.0093
     assert params.phase_code_ui == {0: -0.31, 4: -0.12, 8: 0.03, 12: 0.19, 15: 0.33}
     assert params.phase_b_code8_ui == 0.05
     assert (params.duty_clk_pct, params.duty_clkb_pct) == (49.0, 51.0)
