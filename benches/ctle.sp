@@ -200,6 +200,8 @@ meas ac low_low find hdb at=1e6
 meas ac low_1g find hdb at=1e9
 let boost_low_db = low_1g - low_low
 print boost_low_db
+* report the simulator's CPU time and peak memory
+shell python3 $ROOT/benches/ngspice_usage.py
 .endc
 
 .end

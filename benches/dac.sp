@@ -132,6 +132,8 @@ echo "vt_code40_mv = $vt_40"
 echo "vt_code48_mv = $vt_48"
 echo "vt_code56_mv = $vt_56"
 echo "vt_code63_mv = $vt_63"
+* report the simulator's CPU time and peak memory
+shell python3 $ROOT/benches/ngspice_usage.py
 .endc
 
 .end

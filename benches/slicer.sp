@@ -389,6 +389,8 @@ else
   echo latch_delay_ps = $&tlps
   echo decision_margin_ps = $&tmps
 end
+* report the simulator's CPU time and peak memory
+shell python3 $ROOT/benches/ngspice_usage.py
 .endc
 
 .end

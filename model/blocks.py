@@ -63,6 +63,8 @@ def bench_deck(bench, directory, header, netlist, cells=(), loop_voltage=None):
             raise ValueError(f"the DLL's loop voltage must be a positive number of volts, got {loop_voltage!r}")
         lines.append(f".ic v(xdll.vctl)={loop_voltage:.6g}")
     for line in body[1:]:
+        # signoff writes the project's root for $ROOT in its own runs of a deck
+        line = line.replace("$ROOT", str(ROOT))
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include":
             path = Path(fields[1])
