@@ -113,7 +113,7 @@ def read_point(runs, name, problems):
         return point
     point.update(record=record, bench=record["bench"], at=parse_at(record["at"]))
 
-    # the clock bench is a deck, so signoff's table holds all that the page takes from it
+    # the page takes the clock bench's rows from signoff's table and its CPU time from its log
     if record["bench"] == "clock":
         try:
             point["rows"] = signoff_rows(runs / name / "spec" / "table.md")
@@ -122,9 +122,16 @@ def read_point(runs, name, problems):
             point["failed"] = f"signoff sim exited {record['exit']} and left no table"
         cells = sorted((runs / name / "spec" / "clock").glob("*/cells.spice"))
         point["extracted"] = extracted_cells(cells[0]) if cells else []
+        logs = sorted((runs / name / "spec" / "clock").glob("*/command.log"))
+        if len(logs) == 1:
+            try:
+                point["figures"] = figures_of(logs[0].read_text(), logs[0])
+            except ValueError as problem:
+                problems.append(str(problem))
         if point["rows"] and not all(row["worst"] for row in point["rows"]):
-            runs_logs = sorted((runs / name / "spec" / "clock").glob("*/run.log"))
-            point["failed"] = "a measure failed (" + ", ".join(str(shown_path(log)) for log in runs_logs) + ")"
+            reason = re.findall(r"^clock: (failed: .*)$", logs[0].read_text(), re.MULTILINE) if len(logs) == 1 else []
+            shown = ", ".join(str(shown_path(log)) for log in logs)
+            point["failed"] = f"{reason[-1]} ({shown})" if reason else f"the bench failed ({shown})"
         return point
 
     logs = sorted((runs / name / "spec" / record["bench"]).glob("*/command.log"))
@@ -377,8 +384,9 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
             "",
             "## Clock bench",
             "",
-            "The model takes its sampling phase at each delay code from the clock bench (`benches/clock.sp`), so "
-            "the bench is run on its own at the nominal point and at the supply and temperature ends. Its deck "
+            "The model takes its sampling phase at each delay code from the clock deck (`benches/clock.sp`), so "
+            "the clock bench (`benches/clock.py`) is run on its own at the nominal point and at the supply and "
+            "temperature ends. It starts the DLL at the lock point that it bisects at that point, and its deck "
             "keeps the 12 mm trace. A figure that signoff could not measure is marked so.",
             "",
             "| Range | Point | Row | Worst | Unit | signoff's status |",
@@ -469,8 +477,8 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
         lines.append(f"| {point['name']} | `signoff sim signoff/iwashi.toml {record['bench']} --corner tt{at}` | "
                      f"{commit} | {record['started']} | {record['finished']} | {record['exit']} |")
     total = sum(float(p["figures"]["cpu_s"]) for p in points if "cpu_s" in p["figures"])
-    lines += ["", f"The lane and model benches took {total:.0f} CPU seconds in all, as each printed its own. The "
-              "clock bench and the channel checks print no CPU time."]
+    lines += ["", f"The lane, model and clock benches took {total:.0f} CPU seconds in all, as each printed its own. "
+              "The channel checks print no CPU time."]
     full = commits_in_order(points)
     if len(full) > 1:
         lines += ["", commits_note(full)]

@@ -161,6 +161,13 @@ The project is signed off by `signoff run signoff/iwashi.toml`, which CI (`.ci/r
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of what is not met or not built yet, with a reason for each row.
 
+Every bench prints its CPU time (`cpu_s`) and the peak resident size of its largest simulator process
+(`peak_mb`). A command bench takes both from its own and its children's resource usage. A deck bench (ctle, dac,
+slicer) calls `benches/ngspice_usage.py` at the end of its control block, which reads them from the calling
+ngspice in `/proc`, and its post step (`benches/run_usage.py`) fails the run when either is missing. ngspice's own
+`rusage` times are wall-clock times, so they are not used. CI lists both figures for every bench run folder and
+their total, ahead of its own wall and CPU time.
+
 ## Lane bench
 
 The lane bench (`benches/lane.py`) serves two benches of the sign-off. As bench `model` it runs the block benches
@@ -170,8 +177,16 @@ logic under cocotb and Verilator (seed 1). Lane 0 carries the transistor slicers
 draw theirs from the measured sigma. It prints the training time, the lanes trained and the model's timing margin
 at lane 0's codes, with the noise and jitter that margin assumes.
 
-As bench `lane` it does the same, then measures the DLL's loop voltage with `benches/dll_lock.sp` and starts the
-whole transistor lane from its operating point at lane 0's codes. It sends a short preamble, 127 Gray-coded PRBS7
+Before any of these decks, the script finds the DLL's loop voltage at its lock point at the corner
+(`benches/dll_preset.py`), and every deck of the run starts its loop capacitor there. The voltage is bisected in
+10 steps on short open-loop runs of the replica line with the loop voltage forced (`benches/dll_line.sp`), until
+the replica's edge meets the reference edge at the phase detector. The closed loop then runs 60 ns from that
+voltage (`benches/dll_lock.sp`), and the bench stops unless the lock flag is set and the loop voltage's mean moves
+at most 1 mV over the last 20 ns. That settled voltage is the preset. The clock bench (`benches/clock.py`) finds it
+in the same way before it runs the clock deck `benches/clock.sp`.
+
+As bench `lane` it does the same, then starts the whole transistor lane from its operating point at lane 0's
+codes. It sends a short preamble, 127 Gray-coded PRBS7
 symbols, the model's worst-case pattern of each eye (12 symbols each) and a tail, samples the 16 receive outputs
 2.5 ns after each rising edge of the receive word clock, and compares received with sent symbols by position at
 the delay that an alignment search finds. It then measures:
@@ -187,7 +202,9 @@ the delay that an alignment search finds. It then measures:
 | `energy_vdd_tx_pj_per_bit`, `energy_vdd_rx_pj_per_bit`, `energy_vdd_ck_pj_per_bit` | The same for each supply alone |
 | `lane0_boost`, `lane0_vt`, `lane0_delay` | The codes that training found for lane 0, at which the transistor lane runs |
 | `pda_error_pct` | Largest difference, over the three eyes, between the inner-eye opening that the model gives on its worst-case pattern and the transistors' on the same symbols, both where the slicers sample, relative to the transistors' |
+| `dll_bisected_v`, `dll_settled_v`, `dll_preset_cpu_s` | The DLL's loop voltage bisected on the open line and settled in the closed loop, and the CPU time of finding it |
 | `cpu_s` | The bench's own CPU time, ngspice, training and model included |
+| `peak_mb` | Peak resident size of the largest ngspice process of the bench |
 
 ## Drawn CTLE
 

@@ -209,7 +209,7 @@ the bisection interval where its search stopped turning. A sample also takes 28 
 
 ## Clock path
 
-Figures in this section come from benches/clock.sp, benches/dll_lock.sp and block decks of the clock buffers kept outside the repository, in their development runs.
+Figures in this section come from benches/clock.sp, benches/dll_lock.sp and block decks of the clock buffers kept outside the repository, in their development runs, unless an entry names its run.
 
 **Converter too slow (fixed).** A cross-coupled pair fought the slow first-stage edge (211 ps from CML to ck). It
 was removed, the first stage widened and the CML tail raised to 800 µA.
@@ -288,6 +288,20 @@ characterisation deck outside the repository, exceeds T plus the high time, beca
 bounds it falls from ff to ss. Over 20 mismatch samples at tt the worst tap spacing error is 29.3 ps and the gap
 from tap 7 to tap 0 spans 105 to 164 ps against 10 ps (`make dll-mc` on 28a8bf1); longer and wider starved devices
 are the fix, not tried yet.
+
+**DLL preset from a table of supplies (fixed).** The clock bench and the lane's lock run started the loop
+capacitor from a voltage picked by the supply (and, in the clock bench, by a sense diode), which is the lock point
+of one locked corner at best. At ff, 125 °C and 1.71 V the table gave the slow corners' 1.055 or 1.121 V against a
+lock point of 0.920 V, and the clock bench read the mid-code phase as 0.410 UI and the trim span as 239.9 ps
+(make crossings on 30c2a63). Every bench script now bisects the lock point once at its own corner
+(`benches/dll_preset.py`): 10 halvings of 0.3 to 0.9 vdd on 5 ns open-loop runs of the replica line with the loop
+voltage forced, where a line that does not switch reads as late, then a 60 ns closed-loop run from that voltage
+that must set the lock flag and hold the loop voltage's mean within 1 mV over its last 20 ns. The loop dithers
+4.3 to 5.1 mV peak to peak about its lock there, so the peak-to-peak swing cannot be held to 1 mV and the mean's
+drift is checked instead. The bisected and settled voltages agree within 0.3 mV at tt (1.0093 and 1.0092 V),
+ss_cold (1.1211 and 1.1209 V) and ff_hot_low (0.9201 and 0.9204 V), at 46 to 50 CPU seconds a corner (signoff sim
+of the clock bench on 0ffd14a, schematic with the CTLE extracted). At ff_hot_low the clock bench now reads the
+mid-code phase as 0.131 UI and the trim span as 205.7 ps, with code 12's delay 15.7 ps longer than code 15's.
 
 ## Lane
 
