@@ -360,13 +360,15 @@ half-supply crossing at its pin at tt, 60.2 ps at ss_cold at the CTLE's common m
 inside signoff sim of the lane bench, schematic, on a15e800 at tt and 7c1f2cb at ss_cold). The model adds that delay to the sampling instant. Training at ss_cold then chose delay 4, and
 the lane there made no error in 254 bits (signoff sim of the lane bench at ss_cold, commit 7c1f2cb).
 
-**Model trained on a failed clock measure (model fixed, clock bench open).** At tt and 1.89 V the clock bench
+**Model trained on a failed clock measure (fixed).** At tt and 1.89 V the clock bench
 finds no crossing for one delay code, and ngspice keeps a failed measure's old value in the lines that use it, so
 the bench printed a trim span of -2929 ps and phases of +1.96 and -3.90 UI. Signoff voided that run, but the
 model's own block run read the numbers, and training at 1.89 V chose its codes on them (make sweep on 44c08b5,
 signoff sim of the model and lane benches at tt, 1.89 V, schematic with the CTLE extracted). The model now refuses
-any block run in which a measure failed. The clock bench's failure itself comes from the DLL preset that it takes
-from a table, and stays open with the clock path.
+any block run in which a measure failed. The clock bench's failure itself came from the DLL preset that it took
+from a table (0.942 V against a lock point of 0.996 V). With the preset bisected at the corner, the clock bench at
+tt and 1.89 V measures every code: trim span 322.8 ps, mid-code phase 0.058 UI (signoff sim of the clock bench
+with --at vdd=1.89 on c845aca, schematic with the CTLE extracted).
 
 **Skin-dominated trace (open, a sweep result).** On a 12 mm trace with 1 Ω of DC resistance whose loss is carried
 by √f branches to -6 dB at 1 GHz, one CTLE cannot remove the long post-cursor tail. The transistor lane stays
