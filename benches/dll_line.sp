@@ -38,9 +38,10 @@ run
 let half = v(vddck)[0] / 2
 
 * detector inputs at the third edge
-* Edges are counted from the operating point, where both detector inputs are low or about to rise, so a line
-* slower than a period is still paired with its own clock edge. A line that does not switch three times within
-* the run is slower than any lock point, and the measure's preset of -1 stays.
+* Edges are counted from the operating point, where repd is low and refd falls with ckb before its first rise, so
+* both inputs' first rises come from the first clock cycle and a line slower than a period is still paired with
+* its own clock edge. A line that does not switch three times within the run is slower than any lock point, and
+* the measure's preset of -1 stays.
 let trep = -1
 meas tran trep when v(xdll.repd) = half rise=3
 meas tran tref when v(xdll.refd) = half rise=3

@@ -298,10 +298,20 @@ lock point of 0.920 V, and the clock bench read the mid-code phase as 0.410 UI a
 voltage forced, where a line that does not switch reads as late, then a 60 ns closed-loop run from that voltage
 that must set the lock flag and hold the loop voltage's mean within 1 mV over its last 20 ns. The loop dithers
 4.3 to 5.1 mV peak to peak about its lock there, so the peak-to-peak swing cannot be held to 1 mV and the mean's
-drift is checked instead. The bisected and settled voltages agree within 0.3 mV at tt (1.0093 and 1.0092 V),
-ss_cold (1.1211 and 1.1209 V) and ff_hot_low (0.9201 and 0.9204 V), at 46 to 50 CPU seconds a corner (signoff sim
-of the clock bench on 0ffd14a, schematic with the CTLE extracted). At ff_hot_low the clock bench now reads the
-mid-code phase as 0.131 UI and the trim span as 205.7 ps, with code 12's delay 15.7 ps longer than code 15's.
+drift is checked instead. The preset takes 40 to 55 CPU seconds a corner, and it moves the clock bench's figures
+at the locked corners by at most 0.8 ps of trim span and 0.004 UI of mid-code phase from the CI run of 5498b46
+(signoff sim of the clock bench on 0ffd14a and a410ba8, schematic with the CTLE extracted):
+
+| Corner | Bisected (V) | Settled (V) | Trim span (ps) | Mid-code phase (UI) |
+|---|---|---|---|---|
+| tt | 1.0093 | 1.0092 | 308.3 | 0.028 |
+| ss_hot | 1.0547 | 1.0545 | 281.2 | 0.149 |
+| ss_cold | 1.1211 | 1.1209 | 274.2 | 0.291 |
+| ff_cold | 0.9412 | 0.9416 | 321.4 | 0.113 |
+| ff_hot_low | 0.9201 | 0.9204 | 205.7 | 0.131 |
+
+At ff_hot_low, where the table's voltage was wrong by 0.14 V or more, the mid-code phase moved from 0.410 to
+0.131 UI and the trim span from 239.9 to 205.7 ps, and code 12's delay now reads 15.7 ps longer than code 15's.
 
 ## Lane
 
@@ -322,7 +332,18 @@ abstol raised from 1e-9 to 1e-6 A left the iterations unchanged at ss_cold (2666
 maximum step in place of 20 ps cut the time points to 4243 and the iterations by 19 %, but moved the opening at
 the clock from 90 to 47 mV and the model agreement from 7.2 to 18.9 % at ss_cold, so the 20 ps cap holds the
 accuracy; gmin raised to 1e-10 S and vntol raised to 1 mV left ff_cold at 9.5 and 9.1 iterations a point over its
-first 20 ns (9.2 as it stands). What makes ff_cold converge slowly was not found.
+first 20 ns (9.2 as it stands). What makes ff_cold converge slowly was not found. With the DLL's loop voltage
+bisected at the corner in place of the old 100 ns lock run, the lane bench took 854.6 CPU seconds at tt with a
+peak of 2086 MB, of which the preset took 48.6, while other runs held the machine at a load average of 6 to 7 of
+its 8 cores (signoff sim of the lane bench at tt on b7ef761, schematic with the CTLE extracted). That is within
+the 1,100 CPU seconds a corner budgeted under CI's load, and the other corners were not run.
+
+**Bench CPU time read from ngspice's rusage (fixed before use).** ngspice 45 reports its "Total elapsed time" and
+"Total analysis time" as wall-clock times: an RC probe deck on a core shared with another process took 121 CPU
+seconds and reported 243 s for both. The deck benches therefore take their CPU time and peak resident size from
+the simulator's `/proc` entries, through `benches/ngspice_usage.py` called by ngspice's `shell` command. The
+script finds the simulator among its own ancestors, because ngspice substitutes a `$` variable on that line (the
+shell's `$PPID` reads empty) and takes `>` as a redirection of its own output.
 
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
