@@ -371,6 +371,8 @@ foreach delay 0 20e-12
     end
   end
 end
+* report the simulator's CPU time and peak memory
+shell python3 $ROOT/benches/ngspice_usage.py
 .endc
 
 .end

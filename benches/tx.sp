@@ -385,6 +385,8 @@ echo "p_clk_mw = $&out"
 let out = 1e3*vd*(isst + iser + iclk)
 echo "p_tx_mw = $&out"
 echo "crossing_failures = $&bad"
+* report the simulator's CPU time and peak memory
+shell python3 $ROOT/benches/ngspice_usage.py
 .endc
 
 .end

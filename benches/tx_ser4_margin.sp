@@ -92,6 +92,8 @@ else
   echo "setup_margin_ps = $&msetup"
   echo "hold_margin_ps = $&mhold"
 end
+* report the simulator's CPU time and peak memory
+shell python3 $ROOT/benches/ngspice_usage.py
 .endc
 
 .end

@@ -54,6 +54,8 @@ end
 * Print extremes
 echo "zout_min_ohm = $zlo"
 echo "zout_max_ohm = $zhi"
+* report the simulator's CPU time and peak memory
+shell python3 $ROOT/benches/ngspice_usage.py
 .endc
 
 .end
