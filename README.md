@@ -119,7 +119,8 @@ the CTLE's planned DC gain at seven, and the slicer, decision path, transmitter 
 error-free over its 254 bits at every end, and the model agrees with it within 20 % except on the
 skin-dominated trace (34.8 %). The model's timing margin falls below the 0.2 UI stretch at -40 °C (0.175 UI), on
 the skin-dominated trace (0.118 UI) and at 1.89 V (0.131 UI), where the clock bench had failed a measure and the
-model read its stale figures (it now refuses such a run). `make slicer-mc` gives the slicer's offset over 200 mismatch samples at each
+model read its stale figures (it now refuses such a run). That failure came from the clock bench's preset
+table, and with the DLL's lock point bisected at the point the bench measures every code there (`doc/failures.md`). `make slicer-mc` gives the slicer's offset over 200 mismatch samples at each
 corner (`doc/slicer_mc.md`, schematic, commit 26ec5f5, tt and ss_cold run from 19:44 UTC and ss_hot and ff_cold
 again from 21:59 on the same commit). The sigma before trim is 15.4 to 16.5 mV, no sample is offset by more
 than 6.15 mV after trim, and the smallest trim range of any sample is 47.3 mV (ss_cold), against the 12 mV and
