@@ -312,8 +312,8 @@ at the locked corners by at most 0.8 ps of trim span and 0.004 UI of mid-code ph
 
 At ff_hot_low, where the table's voltage was wrong by 0.14 V or more, the mid-code phase moved from 0.410 to
 0.131 UI and the trim span from 239.9 to 205.7 ps, and code 12's delay now reads 15.7 ps longer than code 15's.
-Over the eight crossings the bisected and settled voltages agree within 0.9 mV, and the figures moved at the hot
-crossings alone, where the table was wrong: the mid-code phase now misses 0.1 UI at 4 crossings instead of 6
+Over the eight crossings the bisected and settled voltages agree within 0.9 mV. The figures moved most at the
+hot crossings, where the table was wrong by 0.06 to 0.2 V, and by about 0.01 UI at 1.8 V: the mid-code phase now misses 0.1 UI at 4 crossings instead of 6
 (worst 0.248 UI at ss_cold_rclow) and the trim span misses 250 ps at the same 5, worst 163.5 ps at fs_hot where
 it was 196.9 ps (signoff sim of the clock bench on 0a28798 against make crossings on 30c2a63).
 
