@@ -316,7 +316,7 @@ Over the eight crossings the bisected and settled voltages agree within 0.9 mV. 
 hot crossings, where the table was wrong by 0.06 to 0.2 V, and by about 0.01 UI at 1.8 V: the mid-code phase now misses 0.1 UI at 4 crossings instead of 6
 (worst 0.248 UI at ss_cold_rclow) and the trim span misses 250 ps at the same 5, worst 163.5 ps at fs_hot where
 it was 196.9 ps (signoff sim of the clock bench on 0a28798 against make crossings on 30c2a63). The lane bench at
-ff_hot_low, whose lock run from the table's voltage never locked, now runs through with 0 bit errors of 254, an
+ff_hot_low now runs through with 0 bit errors of 254, an
 eye of 88.7 mV and 0.814 UI, and the model within 7.6 %, at 799.6 CPU seconds and 2087 MB, and misses only the
 clock rows above (signoff sim of the lane bench on 4a95ec8, schematic with the CTLE extracted).
 
