@@ -209,7 +209,7 @@ the bisection interval where its search stopped turning. A sample also takes 28 
 
 ## Clock path
 
-Figures in this section come from benches/clock.sp, benches/dll_lock.sp and block decks of the clock buffers kept outside the repository, in their development runs.
+Figures in this section come from benches/clock.sp, benches/dll_lock.sp and block decks of the clock buffers kept outside the repository, in their development runs, unless an entry names its run.
 
 **Converter too slow (fixed).** A cross-coupled pair fought the slow first-stage edge (211 ps from CML to ck). It
 was removed, the first stage widened and the CML tail raised to 800 µA.
@@ -290,6 +290,37 @@ bounds it falls from ff to ss. Over 20 mismatch samples at tt the worst tap spac
 from tap 7 to tap 0 spans 105 to 164 ps against 10 ps (`make dll-mc` on 28a8bf1); longer and wider starved devices
 are the fix, not tried yet.
 
+**DLL preset from a table of supplies (fixed).** The clock bench and the lane's lock run started the loop
+capacitor from a voltage picked by the supply (and, in the clock bench, by a sense diode), which is the lock point
+of one locked corner at best. At ff, 125 °C and 1.71 V the table gave the slow corners' 1.055 or 1.121 V against a
+lock point of 0.920 V, and the clock bench read the mid-code phase as 0.410 UI and the trim span as 239.9 ps
+(make crossings on 30c2a63). Every bench script now bisects the lock point once at its own corner
+(`benches/dll_preset.py`): 10 halvings of 0.3 to 0.9 vdd on 5 ns open-loop runs of the replica line with the loop
+voltage forced, where a line that does not switch reads as late, then a 60 ns closed-loop run from that voltage
+that must set the lock flag and hold the loop voltage's mean within 1 mV over its last 20 ns. The loop dithers
+4.3 to 5.1 mV peak to peak about its lock there, so the peak-to-peak swing cannot be held to 1 mV and the mean's
+drift is checked instead. The preset takes 40 to 55 CPU seconds a corner, and it moves the clock bench's figures
+at the locked corners by at most 0.8 ps of trim span and 0.004 UI of mid-code phase from the CI run of 5498b46
+(signoff sim of the clock bench on 0ffd14a and a410ba8, schematic with the CTLE extracted):
+
+| Corner | Bisected (V) | Settled (V) | Trim span (ps) | Mid-code phase (UI) |
+|---|---|---|---|---|
+| tt | 1.0093 | 1.0092 | 308.3 | 0.028 |
+| ss_hot | 1.0547 | 1.0545 | 281.2 | 0.149 |
+| ss_cold | 1.1211 | 1.1209 | 274.2 | 0.291 |
+| ff_cold | 0.9412 | 0.9416 | 321.4 | 0.113 |
+| ff_hot_low | 0.9201 | 0.9204 | 205.7 | 0.131 |
+
+At ff_hot_low, where the table's voltage was wrong by 0.14 V or more, the mid-code phase moved from 0.410 to
+0.131 UI and the trim span from 239.9 to 205.7 ps, and code 12's delay now reads 15.7 ps longer than code 15's.
+Over the eight crossings the bisected and settled voltages agree within 0.9 mV. The figures moved most at the
+hot crossings, where the table was wrong by 0.06 to 0.2 V, and by about 0.01 UI at 1.8 V: the mid-code phase now misses 0.1 UI at 4 crossings instead of 6
+(worst 0.248 UI at ss_cold_rclow) and the trim span misses 250 ps at the same 5, worst 163.5 ps at fs_hot where
+it was 196.9 ps (signoff sim of the clock bench on 0a28798 against make crossings on 30c2a63). The lane bench at
+ff_hot_low now runs through with 0 bit errors of 254, an
+eye of 88.7 mV and 0.814 UI, and the model within 7.6 %, at 799.6 CPU seconds and 2087 MB, and misses only the
+clock rows above (signoff sim of the lane bench on 4a95ec8, schematic with the CTLE extracted).
+
 ## Lane
 
 Figures in this section come from the lane bench (benches/lane.py), in development runs and in the CI run named in the README.
@@ -309,7 +340,18 @@ abstol raised from 1e-9 to 1e-6 A left the iterations unchanged at ss_cold (2666
 maximum step in place of 20 ps cut the time points to 4243 and the iterations by 19 %, but moved the opening at
 the clock from 90 to 47 mV and the model agreement from 7.2 to 18.9 % at ss_cold, so the 20 ps cap holds the
 accuracy; gmin raised to 1e-10 S and vntol raised to 1 mV left ff_cold at 9.5 and 9.1 iterations a point over its
-first 20 ns (9.2 as it stands). What makes ff_cold converge slowly was not found.
+first 20 ns (9.2 as it stands). What makes ff_cold converge slowly was not found. With the DLL's loop voltage
+bisected at the corner in place of the old 100 ns lock run, the lane bench took 854.6 CPU seconds at tt with a
+peak of 2086 MB, of which the preset took 48.6, while other runs held the machine at a load average of 6 to 7 of
+its 8 cores (signoff sim of the lane bench at tt on b7ef761, schematic with the CTLE extracted). That is within
+the 1,100 CPU seconds a corner budgeted under CI's load, and the other corners were not run.
+
+**Bench CPU time read from ngspice's rusage (fixed before use).** ngspice 45 reports its "Total elapsed time" and
+"Total analysis time" as wall-clock times: an RC probe deck on a core shared with another process took 121 CPU
+seconds and reported 243 s for both. The deck benches therefore take their CPU time and peak resident size from
+the simulator's `/proc` entries, through `benches/ngspice_usage.py` called by ngspice's `shell` command. The
+script finds the simulator among its own ancestors, because ngspice substitutes a `$` variable on that line (the
+shell's `$PPID` reads empty) and takes `>` as a redirection of its own output.
 
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
@@ -347,13 +389,15 @@ half-supply crossing at its pin at tt, 60.2 ps at ss_cold at the CTLE's common m
 inside signoff sim of the lane bench, schematic, on a15e800 at tt and 7c1f2cb at ss_cold). The model adds that delay to the sampling instant. Training at ss_cold then chose delay 4, and
 the lane there made no error in 254 bits (signoff sim of the lane bench at ss_cold, commit 7c1f2cb).
 
-**Model trained on a failed clock measure (model fixed, clock bench open).** At tt and 1.89 V the clock bench
+**Model trained on a failed clock measure (fixed).** At tt and 1.89 V the clock bench
 finds no crossing for one delay code, and ngspice keeps a failed measure's old value in the lines that use it, so
 the bench printed a trim span of -2929 ps and phases of +1.96 and -3.90 UI. Signoff voided that run, but the
 model's own block run read the numbers, and training at 1.89 V chose its codes on them (make sweep on 44c08b5,
 signoff sim of the model and lane benches at tt, 1.89 V, schematic with the CTLE extracted). The model now refuses
-any block run in which a measure failed. The clock bench's failure itself comes from the DLL preset that it takes
-from a table, and stays open with the clock path.
+any block run in which a measure failed. The clock bench's failure itself came from the DLL preset that it took
+from a table (0.942 V against a lock point of 0.996 V). With the preset bisected at the corner, the clock bench at
+tt and 1.89 V measures every code: trim span 322.8 ps, mid-code phase 0.058 UI (signoff sim of the clock bench
+with --at vdd=1.89 on c845aca, schematic with the CTLE extracted).
 
 **Skin-dominated trace (open, a sweep result).** On a 12 mm trace with 1 Ω of DC resistance whose loss is carried
 by √f branches to -6 dB at 1 GHz, one CTLE cannot remove the long post-cursor tail. The transistor lane stays
