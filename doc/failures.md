@@ -310,6 +310,34 @@ the clock from 90 to 47 mV and the model agreement from 7.2 to 18.9 % at ss_cold
 accuracy; gmin raised to 1e-10 S and vntol raised to 1 mV left ff_cold at 9.5 and 9.1 iterations a point over its
 first 20 ns (9.2 as it stands). What makes ff_cold converge slowly was not found.
 
+**Rejected time points at ff_cold (open).** The ff_cold lane spends twice the Newton iterations of tt on its
+rejected time points, not on slow convergence at every point. Stepped one point at a time from 10 to 12 ns, an
+accepted point took 3 to 8 iterations, while each rejected point cost about 105 more, so ngspice apparently gives
+a transient point up to 100 iterations before it cuts the step by eight (`itl4=30` changed nothing). Rerun alone on
+dab6fd6 (signoff sim of the lane bench at ff_cold, schematic with the CTLE extracted, every lane figure as in the
+CI run of 5498b46), the transient took 7664 points, 77828 iterations, 394 rejected points and 1289 s of analysis,
+so the rejections hold about half of the iterations. They fall in pairs about 100 ps apart after each edge of clk
+and clkb, where that phase's latches, decode and demultiplexers switch while the forwarded-clock driver's
+pre-driver switches on the transmit side.
+
+Copies of that deck over its first 8 ns (26 rejected points, 5486 iterations) narrowed the cause without finding
+it. At 27 °C with the same ff models and 1.89 V no point was rejected (4.4 iterations a point), and at -40 °C with
+1.8 V 16 were, so the cold is what brings the failures. Added capacitance on the nodes that switch in the failing
+steps left the count within noise (23 to 29): 3 fF on each slicer output and 4 fF on each latch output in the
+lane, 10 fF on every node of the SR latch, 5 fF on the slicer's outputs, integration nodes and tail, 5 fF on every
+node of the decode, 1 fF on every stack node of the flip-flops and starved inverters, a demultiplexer clock buffer
+of twice the width, 5 fF on the DLL's arbiter and decision latch, 3 fF on every node of the receive divider and
+5 fF in the clock converter. All of them at once gave 20. Pad diodes held at 27 °C and constant transmit data
+(23) did not help either, while 5 fF on every node of the clock and data drivers (35) and removing their
+cross-coupled phase-alignment inverters (32 and 36) made it worse. The loop capacitor preset to 0.80 V, which
+moves the receive clock's edges against the transmit side's, gave 16, and 16 again with all the capacitance
+above. The DLL's arbiter was balanced in only two of those eight cycles, and a metastability filter after it
+left the count at 26. The count appears to follow where the receive clock's edges fall against the transmit
+clock's rather than any one node. ngspice records no cause for these failures ("cause unrecorded" when a step at
+its floor fails), so the device that stops converging is not known, and no circuit was changed. The decision path
+alone, driven by the lane's recorded waveforms, had no rejected point, but the breakpoints of its PWL sources force
+short steps, so that run proves nothing. Block decks driven without breakpoints, at -40 °C, are the next step.
+
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
 the window's edge was cut or mislabelled. The fold now reaches half a UI past each edge of the window, each sample
