@@ -323,7 +323,7 @@ pre-driver switches on the transmit side.
 Copies of that deck over its first 8 ns (26 rejected points, 5486 iterations) narrowed the cause without finding
 it. At 27 °C with the same ff models and 1.89 V no point was rejected (4.4 iterations a point), and at -40 °C with
 1.8 V 16 were, so the cold is what brings the failures. Added capacitance on the nodes that switch in the failing
-steps left the count within noise (23 to 29): 3 fF on each slicer output and 4 fF on each latch output in the
+steps left the count within noise (24 to 28): 3 fF on each slicer output and 4 fF on each latch output in the
 lane, 10 fF on every node of the SR latch, 5 fF on the slicer's outputs, integration nodes and tail, 5 fF on every
 node of the decode, 1 fF on every stack node of the flip-flops and starved inverters, a demultiplexer clock buffer
 of twice the width, 5 fF on the DLL's arbiter and decision latch, 3 fF on every node of the receive divider and
