@@ -327,8 +327,9 @@ steps left the count within noise (24 to 28): 3 fF on each slicer output and 4 f
 lane, 10 fF on every node of the SR latch, 5 fF on the slicer's outputs, integration nodes and tail, 5 fF on every
 node of the decode, 1 fF on every stack node of the flip-flops and starved inverters, a demultiplexer clock buffer
 of twice the width, 5 fF on the DLL's arbiter and decision latch, 3 fF on every node of the receive divider and
-5 fF in the clock converter. All of them at once gave 20. Pad diodes held at 27 °C and constant transmit data
-(23) did not help either, while 5 fF on every node of the clock and data drivers (35) and removing their
+5 fF in the clock converter. All of them at once gave 20. Pad diodes held at 27 °C, standard-threshold devices in place of the
+low-threshold ones of the slicers, CTLE, clock receiver and bias (27 each), and constant transmit data (23) did
+not help either, while 5 fF on every node of the clock and data drivers (35) and removing their
 cross-coupled phase-alignment inverters (32 and 36) made it worse. The loop capacitor preset to 0.80 V, which
 moves the receive clock's edges against the transmit side's, gave 16, and 16 again with all the capacitance
 above. The DLL's arbiter was balanced in only two of those eight cycles, and a metastability filter after it
