@@ -323,21 +323,21 @@ pre-driver switches on the transmit side.
 Copies of that deck over its first 8 ns (26 rejected points, 5486 iterations) narrowed the cause without finding
 it. At 27 °C with the same ff models and 1.89 V no point was rejected (4.4 iterations a point), and at -40 °C with
 1.8 V 16 were, so the cold is what brings the failures. Added capacitance on the nodes that switch in the failing
-steps left the count within noise (24 to 28): 3 fF on each slicer output and 4 fF on each latch output in the
-lane, 10 fF on every node of the SR latch, 5 fF on the slicer's outputs, integration nodes and tail, 5 fF on every
-node of the decode, 1 fF on every stack node of the flip-flops and starved inverters, a demultiplexer clock buffer
-of twice the width, 5 fF on the DLL's arbiter and decision latch, 3 fF on every node of the receive divider and
-5 fF in the clock converter. All of them at once gave 20. Pad diodes held at 27 °C, standard-threshold devices in place of the
-low-threshold ones of the slicers, CTLE, clock receiver and bias (27 each), and constant transmit data (23) did
-not help either, while 5 fF on every node of the clock and data drivers (35) and removing their
-cross-coupled phase-alignment inverters (32 and 36) made it worse. The loop capacitor preset to 0.80 V, which
-moves the receive clock's edges against the transmit side's, gave 16, and 16 again with all the capacitance
-above. The DLL's arbiter was balanced in only two of those eight cycles, and a metastability filter after it
-left the count at 26. The count appears to follow where the receive clock's edges fall against the transmit
-clock's rather than any one node. ngspice records no cause for these failures ("cause unrecorded" when a step at
-its floor fails), so the device that stops converging is not known, and no circuit was changed. The decision path
-alone, driven by the lane's recorded waveforms, had no rejected point, but the breakpoints of its PWL sources force
-short steps, so that run proves nothing. Block decks driven without breakpoints, at -40 °C, are the next step.
+steps left the count within noise (24 to 28): 3 fF on each slicer output and 4 fF on each latch output in the lane,
+10 fF on every node of the SR latch, 5 fF on the slicer's outputs, integration nodes and tail, 5 fF on every node
+of the decode, 1 fF on every stack node of the flip-flops and starved inverters, a demultiplexer clock buffer of
+twice the width, 5 fF on the DLL's arbiter and decision latch, 3 fF on every node of the receive divider and 5 fF
+in the clock converter. All of them at once gave 20. Pad diodes held at 27 °C, standard-threshold devices in place
+of the low-threshold ones of the slicers, CTLE, clock receiver and bias (27 each), and constant transmit data (23)
+did not help either, while 5 fF on every node of the clock and data drivers (35) and removing their cross-coupled
+phase-alignment inverters (32 and 36) made it worse. The loop capacitor preset to 0.80 V, which moves the receive
+clock's edges against the transmit side's, gave 16, and 16 again with all the capacitance above. The DLL's arbiter
+was balanced in only two of those eight cycles, and a metastability filter after it left the count at 26. The count
+appears to follow where the receive clock's edges fall against the transmit clock's rather than any one node.
+ngspice records no cause for these failures ("cause unrecorded" when a step at its floor fails), so the device that
+stops converging is not known, and no circuit was changed. The decision path alone, driven by the lane's recorded
+waveforms, had no rejected point, but the breakpoints of its PWL sources force short steps, so that run proves
+nothing. Block decks driven without breakpoints, at -40 °C, are the next step.
 
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
