@@ -346,6 +346,15 @@ peak of 2086 MB, of which the preset took 48.6, while other runs held the machin
 its 8 cores (signoff sim of the lane bench at tt on b7ef761, schematic with the CTLE extracted). That is within
 the 1,100 CPU seconds a corner budgeted under CI's load, and the other corners were not run.
 
+**Bench budgets in CI (open at ff_cold).** In the CI run of 707e11d (clean clone, eight benches sharing the 8
+cores, flow bench not yet in the configuration) the lane bench took 905.6, 845.3, 884.3 and 1714.6 CPU seconds at
+tt, ss_hot, ss_cold and ff_cold with a peak of 2086 MB each, against 1,100 CPU seconds and 2,500 MB a corner, so
+ff_cold misses its budget through the rejected time points below. The model bench took 405.3 CPU seconds at tt,
+the clock bench 96.8 at ss_cold (300 budgeted for the clock deck), the logic bench 657 (900 budgeted) and the
+reset bench 5.0. The 80 slicer mismatch runs took 13.3 to 20.2 CPU seconds each, and two of them (tt sample 11 and
+ss_hot sample 20, 20.2 s each) are over the 20 s budgeted. No bench held more than 2086 MB. CI took 2268 s of wall
+time and 8307 CPU seconds.
+
 **Bench CPU time read from ngspice's rusage (fixed before use).** ngspice 45 reports its "Total elapsed time" and
 "Total analysis time" as wall-clock times: an RC probe deck on a core shared with another process took 121 CPU
 seconds and reported 243 s for both. The deck benches therefore take their CPU time and peak resident size from
