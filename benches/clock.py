@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import dll_preset  # noqa: E402
+from benches.usage import report_cpu  # noqa: E402
 from model.blocks import corner_header, run_block  # noqa: E402
 
 FIGURES = (
@@ -23,17 +23,6 @@ FIGURES = (
 
 def progress(text):
     print(f"clock: {text}", file=sys.stderr, flush=True)
-
-
-def report_cpu():
-    """CPU time of the bench and its simulators, and the largest simulator's peak resident size."""
-    usage_self = resource.getrusage(resource.RUSAGE_SELF)
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime
-    if usage_children.ru_maxrss <= 0:
-        raise RuntimeError("no simulator's peak memory was recorded")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"peak_mb = {usage_children.ru_maxrss / 1024:.0f}")
 
 
 def main():

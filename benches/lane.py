@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import dll_preset  # noqa: E402
+from benches.usage import report_cpu  # noqa: E402
 from measure import agreement, energy, eye, latency, prbs, waves, words  # noqa: E402
 
 UI = 500e-12
@@ -889,7 +889,8 @@ def main():
     progress(f"codes boost {codes['boost']}, vt {codes['vt']}, delay {codes['delay']}, trims "
              + ", ".join(f"{k} {v}" for k, v in codes["trims"].items()))
     if args.bench == "model":
-        return report_cpu()
+        report_cpu()
+        return 0
 
     patterns = [p.levels for p in trained.patterns] if trained else []
     stream, window = symbol_stream(patterns)
@@ -918,17 +919,7 @@ def main():
     if args.measure_only:
         progress("no cpu_s: nothing was simulated")
         return 0
-    return report_cpu()
-
-
-def report_cpu():
-    usage_self = resource.getrusage(resource.RUSAGE_SELF)
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime
-    print(f"cpu_s = {cpu:.1f}")
-
-    # ru_maxrss is in kB on Linux, and for children it is the largest single process, ngspice here
-    print(f"peak_mb = {usage_children.ru_maxrss / 1024:.0f}")
+    report_cpu()
     return 0
 
 
