@@ -1,43 +1,29 @@
-# Lane logic for the stock OpenROAD flow on sky130hd
+# Lane logic top for the stock OpenROAD flow on sky130hd
 IWASHI_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+include $(IWASHI_ROOT)/flow/common.mk
 
 export DESIGN_NAME = iwashi_logic
 export DESIGN_NICKNAME = iwashi_logic
-export PLATFORM = sky130hd
-
-# Read the SystemVerilog with slang, package first
-export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(addprefix $(IWASHI_ROOT)/rtl/, iwashi_pkg.sv iwashi_sync.sv iwashi_tx.sv \
-	iwashi_rx_fifo.sv iwashi_rx_lane.sv iwashi_trim_walk.sv iwashi_train_lane.sv iwashi_lane.sv iwashi_logic.sv)
 export SDC_FILE = $(IWASHI_ROOT)/flow/constraint.sdc
 
-# Leave adders and counters to ABC. The platform's full-adder cells take about 1 ns a bit at the slow corner,
-# which took the 32-bit error count to 13.8 ns against the 8 ns period at ss, -40 C and 1.60 V.
-export ADDER_MAP_FILE :=
+# Place the hardened lane block, hardened first by flow/run.sh.
+# The top reads flow/run.sh's copy of the block's abstract, with antenna gate areas on the inputs, and a copy
+# of the slow view under the typical name, which only synthesis reads. Each corner list carries the block's
+# own view, because the platform never adds a block's corner views there.
+LANE_RESULTS = $(WORK_HOME)/results/$(PLATFORM)/iwashi_lane/base
+LANE_VIEWS = $(WORK_HOME)/lane_views
+export ADDITIONAL_LEFS = $(LANE_VIEWS)/iwashi_lane.lef
+export ADDITIONAL_LIBS = $(LANE_VIEWS)/iwashi_lane_typ.lib
+export ADDITIONAL_GDS = $(LANE_RESULTS)/6_final.gds
+export SLOW_LIB_FILES = $(KIT_SLOW_LIB) $(LANE_RESULTS)/iwashi_lane_slow.lib
+export FAST_LIB_FILES = $(KIT_FAST_LIB) $(LANE_RESULTS)/iwashi_lane_fast.lib
 
 # Floorplan and placement.
-# At 40 % utilisation detailed route left 27,077 violations after its first iteration, so the cells are
-# spread further to shorten it.
-export CORE_UTILIZATION = 30
+# The block's abstract blocks met1 to met4 over its whole area, so every top wire runs in the channels or on
+# met5. The lanes stand in two rows of four, each centred in its own part of the core, with the platform's
+# 40 um halo. A 10 um halo at 20 % utilisation failed global route with congestion.
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 0.5
+export MACRO_PLACE_HALO = 40 40
+export MACRO_PLACEMENT_TCL = $(IWASHI_ROOT)/flow/lane_placement.tcl
 export PLACE_DENSITY = 0.45
-
-# Repair at both ends of the corners, with the kit's customary slow and fast views
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export SETUP_SLACK_MARGIN = 0.1
-export HOLD_SLACK_MARGIN = 0.1
-
-# Bound the run time of timing repair. Each repair works on the worst 5 % of failing endpoints for at most
-# 500 iterations, without the last-gasp pass, and the floorplan only removes the synthesis buffers instead of
-# repairing timing before placement. The final timing at both corners is judged in full by flow/slack.tcl.
-export TNS_END_PERCENT = 5
-export MAX_REPAIR_TIMING_ITER = 500
-export PRE_CTS_TCL = $(IWASHI_ROOT)/flow/repair_bound.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(IWASHI_ROOT)/flow/repair_bound.tcl
-export SKIP_LAST_GASP = 1
-export REMOVE_ABC_BUFFERS = 1
-
-# Leave out the flow's metric reports, which flow/report.py does not read
-export SKIP_REPORT_METRICS = 1

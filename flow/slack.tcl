@@ -1,4 +1,4 @@
-# Worst slack of the routed logic at one Liberty corner
+# Worst slack of a routed design at one Liberty corner
 foreach name {FLOW_RESULTS FLOW_LIBERTY} {
   if { ![info exists ::env($name)] } {
     puts stderr "slack.tcl: $name is not set"
@@ -7,9 +7,11 @@ foreach name {FLOW_RESULTS FLOW_LIBERTY} {
 }
 set results $::env(FLOW_RESULTS)
 
-# Load the routed design, one corner and the final parasitics
+# Load the routed design, one corner's Liberty files and the final parasitics
 read_db $results/6_final.odb
-read_liberty $::env(FLOW_LIBERTY)
+foreach liberty $::env(FLOW_LIBERTY) {
+  read_liberty $liberty
+}
 read_sdc $results/6_final.sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
