@@ -19,10 +19,10 @@ export CORNERS = slow fast
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
-# Bound the run time of timing repair. Each repair works on the worst 5 % of failing endpoints for at most
-# 500 iterations, without the last-gasp pass, and the floorplan only removes the synthesis buffers instead of
+# Bound the run time of timing repair. Each repair works on every failing endpoint for at most 500
+# iterations, without the last-gasp pass, and the floorplan only removes the synthesis buffers instead of
 # repairing timing before placement. The final timing at both corners is judged in full by flow/slack.tcl.
-export TNS_END_PERCENT = 5
+export TNS_END_PERCENT = 100
 export MAX_REPAIR_TIMING_ITER = 500
 export PRE_CTS_TCL = $(IWASHI_ROOT)/flow/repair_bound.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(IWASHI_ROOT)/flow/repair_bound.tcl
@@ -31,3 +31,6 @@ export REMOVE_ABC_BUFFERS = 1
 
 # Leave out the flow's metric reports, which flow/report.py does not read
 export SKIP_REPORT_METRICS = 1
+
+# Repair antennas with a margin at global route, so that detailed route rarely has to run again
+export POST_GLOBAL_ROUTE_TCL = $(IWASHI_ROOT)/flow/antenna_margin.tcl
