@@ -32,5 +32,6 @@ export REMOVE_ABC_BUFFERS = 1
 # Leave out the flow's metric reports, which flow/report.py does not read
 export SKIP_REPORT_METRICS = 1
 
-# Repair antennas with a margin at global route, so that detailed route rarely has to run again
-export POST_GLOBAL_ROUTE_TCL = $(IWASHI_ROOT)/flow/antenna_margin.tcl
+# Buffer the ports with buf_4. Left to itself, port buffering chose the delay buffer clkdlybuf4s15_1, which
+# took 0.45 ns on the block's transmit word pins at the slow corner.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4

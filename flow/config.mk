@@ -21,8 +21,10 @@ export FAST_LIB_FILES = $(KIT_FAST_LIB) $(LANE_RESULTS)/iwashi_lane_fast.lib
 # Floorplan and placement.
 # The block's abstract blocks met1 to met4 over its whole area, so every top wire runs in the channels or on
 # met5. The lanes stand in two rows of four, each centred in its own part of the core, with the platform's
-# 40 um halo. A 10 um halo at 20 % utilisation failed global route with congestion.
-export CORE_UTILIZATION = 35
+# 40 um halo. At 35 % utilisation global route used 22 % of the resources, but the core spanned 2.65 mm, so
+# the transmit clock reached the blocks 1.32 ns after its port and 1,723 nets to the blocks' inputs broke the
+# antenna rule, so the lanes are packed closer.
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 0.5
 export MACRO_PLACE_HALO = 40 40
 export MACRO_PLACEMENT_TCL = $(IWASHI_ROOT)/flow/lane_placement.tcl

@@ -17,3 +17,7 @@ export PLACE_DENSITY = 0.55
 # The block's grid is met1 rails and met4 stripes, and its supply pins are the met4 stripes.
 export PDN_TCL = $(IWASHI_ROOT)/flow/iwashi_lane/pdn.tcl
 export MAX_ROUTING_LAYER = met4
+
+# Repair antennas with a margin at global route. A single violation left after detailed route costs another
+# whole detailed route with its pin access, about 8 CPU-minutes for this block.
+export POST_GLOBAL_ROUTE_TCL = $(IWASHI_ROOT)/flow/antenna_margin.tcl

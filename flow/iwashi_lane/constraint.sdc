@@ -33,12 +33,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
 # Time the word pins with the top's budgets at its ports.
-# The outputs keep 1 ns more for the top's clock tree ahead of the block and its wire to the port.
+# Each output keeps 0.5 ns more for the top's port buffer and wire, which took 0.47 ns on the delay pins in the
+# first hierarchical run, so the block's own run is timed to no more than the top leaves it.
 set_input_delay -max 1.0 -clock rx_clk250 [get_ports rx_word*]
 set_input_delay -min 0.2 -clock rx_clk250 [get_ports rx_word*]
-set_output_delay -max 2.0 -clock rx_clk250 [get_ports delay*]
+set_output_delay -max 1.5 -clock rx_clk250 [get_ports delay*]
 set_output_delay -min 0.0 -clock rx_clk250 [get_ports delay*]
-set_output_delay -max 2.0 -clock tx_clk250 [get_ports tx_word*]
+set_output_delay -max 1.5 -clock tx_clk250 [get_ports tx_word*]
 set_output_delay -min 0.0 -clock tx_clk250 [get_ports tx_word*]
 
 # Give the pins to and from the top's registers and ports half the logic clock period
