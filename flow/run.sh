@@ -15,10 +15,12 @@ work=${SIGNOFF_DIR:-$root/build/flow}/orfs
 rm -rf "$work"
 mkdir -p "$work/steps"
 
-# Run on three threads, or fewer on a smaller machine. signoff sets NUM_CORES=1 for every bench, so the
-# flow's own count comes from IWASHI_FLOW_THREADS.
-cores=$(nproc)
+# Run on three threads, or fewer on a smaller machine. signoff sets NUM_CORES=1 and OMP_NUM_THREADS=1 for
+# every bench, so the flow's own count comes from IWASHI_FLOW_THREADS, and the machine's is counted without
+# OMP_NUM_THREADS, which nproc would otherwise obey.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export NUM_CORES=${IWASHI_FLOW_THREADS:-$(( cores < 3 ? cores : 3 ))}
+export OMP_NUM_THREADS=$NUM_CORES
 export TMPDIR=/tmp
 lane=iwashi_lane
 declare -A config=([block]=$root/flow/$lane/config.mk [top]=$root/flow/config.mk)
