@@ -409,7 +409,7 @@ whole stream errs. The logic bench's lane word clocks crossed the model's block 
 tap, fine and delay codes, so the lane phases are now drawn from 0.5 to 2.0 ns. With these, its logic bench
 passes 17 cases of 17 (9a8efb6, and a39963e after the flow's fixes were merged, model case with assumed taps).
 
-**Setup at the flow's slow corner (open, six recorded attempts).** Through the stock OpenROAD flow on sky130hd
+**Setup at the flow's slow corner, flat logic (replaced by the hierarchical flow).** Through the stock OpenROAD flow on sky130hd
 the logic misses setup at the slow Liberty corner (ss, 100 °C, 1.60 V). The first three attempts changed only the
 flow's settings (the platform's full-adder mapping gave -6.3 ns after placement, adders left to ABC -1.84 ns after
 global route, `-noabc` or an ABC target of 4 ns no better, make flow on f701f44). The next three fixed paths at
@@ -429,7 +429,7 @@ are the fixes. The first three are in the RTL since dca2fb8, together with flip-
 signal between the group and the lane blocks that the flow hardens apart. The sequencer's state is still
 binary, and that RTL has not been through the flow yet.
 
-**Flow CPU time (open).** The run of 5afbfb8 took 4,820 CPU seconds through global route and about 195
+**Flow CPU time, flat logic (replaced by the hierarchical flow).** The run of 5afbfb8 took 4,820 CPU seconds through global route and about 195
 CPU-minutes in all without finishing, against the 30 budgeted, so the flow bench stays out of the sign-off
 configuration. Pin access alone costs about 37 CPU-minutes in global route and 39 again in detailed route, and
 detailed route's first iteration took 54 CPU-minutes and left 27,052 violations (15,608 met1 shorts among them),
@@ -445,6 +445,54 @@ alignment word only when it read the lane's state as 13 or 14, which lasts one c
 registered read-back its poll of 8 lanes took about 19 cycles, close to a fifth of a 96-cycle point, so its phase
 against the points hardly drifted and it never caught lanes 1 and 4, which timed out in alignment (`bash tests/rtl/run.sh --train` on dca2fb8). The bench now waits for
 the loop field to read 6, as the logic bench does.
+
+The notes below come from the hierarchical flow, in which the lane block is hardened once and the top places it
+eight times (runs of `flow/run.sh` and of the flow bench on three threads, slow corner unless named).
+
+**Time-out compare at the lane block's inputs (fixed in the RTL).** On the first split (1111ae8) the block missed
+setup by 1.91 ns after clock-tree synthesis, with 363 endpoints failing. The worst path ran from the input
+`timeout_cal[3]`, with half the clock period as its input budget, through the loop's time-out compare and the
+sequencer's state logic to `train.trims_word[9]` (6.7 ns of logic). With every boundary signal registered and the
+compares taken a cycle ahead (dca2fb8), the block's clk paths met, the worst being `train.expired` at +0.08 ns
+after global route.
+
+**Repair visited too few endpoints (fixed).** With repair bounded to the worst 5 % of failing endpoints, as for
+the flat logic, the walk's `step_down` (-0.17 ns after global route) and the `delay` pins were never visited.
+The block and the top are small enough to repair every failing endpoint, so `TNS_END_PERCENT` is 100. The walk
+then met after detailed route.
+
+**An antenna violation after detailed route costs a second detailed route (open).** On 1111ae8 detailed route
+left one antenna violation in the block, and its repair of one diode ran detailed route again with its pin
+access. Detailed route took 1,665 CPU seconds, of which the second pass took about 500. The block now repairs,
+after global route, every net within 20 % of the antenna limit (`flow/antenna_margin.tcl`). On dca2fb8 that
+placed 4 diodes beside the stock repair's 3, and detailed route ran once and took 1,108 CPU seconds. In the next
+run, with the block's word outputs at 1.5 ns and ports buffered with buf_4, detailed route still left three
+antenna violations, and its second pass took about 530 of its 1,706 CPU seconds.
+
+**Delay pins against the block's own budget (fixed).** The block's word outputs first had 2.0 ns of output delay,
+the top's 1.0 ns and 1.0 ns for the top's clock and wire. `delay[3]` then missed by 0.34 ns in the block's own
+routed timing (dca2fb8): 0.87 ns of clock tree, 1.23 ns from the set flip-flop's clock to its output and 0.23 ns
+in the port buffer. The same path in the top met by 0.11 ns after clock-tree synthesis, since the port reaches the
+block's clock pin in 5 ps and the top's port buffer took 0.47 ns. The block's word outputs now have 1.5 ns.
+
+**Port buffering chose a delay buffer (fixed).** The flow's port buffering put `clkdlybuf4s15_1` on every port,
+which took 0.45 ns on the block's `tx_word` pins. Ports are now buffered with `buf_4`.
+
+**Transmit word at the top (open).** After the top's clock-tree synthesis on dca2fb8 the `tx_word` pins missed
+their 1.0 ns output budget by up to 1.20 ns (-1.38 ns before repair, 130 endpoints): `tx_clk250` reached the
+blocks 1.32 ns after its port (two clkbuf_16 levels across the 2.65 mm core), the block's clock-to-`tx_word`
+arc took 2.22 ns and the top's port buffer 0.57 ns. In the flat logic one clock tree stood before the same
+flip-flops, and the pins missed by 0.03 ns. The lanes are now packed at 50 % utilisation.
+
+**Antenna repair at the top (open).** The top's nets to the blocks' inputs carry only the 0.06 µm² gate area of
+the block's antenna copy, so at 35 % utilisation 1,723 nets broke the rule after global route (dca2fb8). The stock
+repair's five iterations placed 5,757 diodes and 3,116 jumpers and left 58 nets failing, and the margin repair
+placed 2,081 more diodes and was stopped after more than 10 minutes of global route. The margin repair is now
+kept to the block, and the lanes are packed closer.
+
+**The flow bench ran on one thread (fixed).** signoff sets `OMP_NUM_THREADS=1` for every bench, which `nproc`
+obeys, so `flow/run.sh` counted one core and the flow's placement ran on one thread. The script now counts the
+cores without that variable and passes its own thread count to OpenMP as well.
 
 **Two reset runs in one folder (fixed).** The reset bench wrote to build/runs/reset whatever run started it, so
 two signoff runs of it at once shared the simulation file and one stopped on the other's half-written output. It

@@ -297,18 +297,42 @@ The RTL also compiles under `iverilog -g2012`.
 
 ## Physical design flow
 
-`make flow` runs `flow/run.sh`, which takes the logic through the stock OpenROAD-flow-scripts under `$FLOW_HOME`
-on sky130hd to detailed route and the final layout, in `build/flow/orfs`. It then times the routed layout with
-the flow's extracted parasitics, loading one Liberty view at a time, and prints the figures below. A missing
-report or an unparsed line stops the script. The flow runs on three threads, or fewer on a smaller machine, and
-`IWASHI_FLOW_THREADS` sets the count.
+`make flow` runs `flow/run.sh`, which hardens the lane block once through the stock OpenROAD-flow-scripts under
+`$FLOW_HOME` on sky130hd and then the top around eight copies of it, each from synthesis to the final layout, in
+`build/flow/orfs` (or the run folder of signoff's flow bench). It then times each routed design at each Liberty
+corner alone, checks its antennas, and prints every figure as the worse of the block's own run and the top's,
+with each design's own figure beside it. A missing report or an unparsed line stops the script with a non-zero
+exit. The flow runs on three threads, or fewer on a smaller machine, and `IWASHI_FLOW_THREADS` sets the count.
 
-`flow/config.mk` reads the RTL with slang and leaves adders to ABC, because the platform's full-adder cells take
-about 1 ns a bit at the slow corner. It places at 30 % utilisation and 0.45 density and repairs with 0.1 ns of
-setup and hold margin at two corners. To bound the run time, each timing repair works on the worst 5 % of the
-failing endpoints for at most 500 iterations (`flow/repair_bound.tcl` passes the bound, which the stock helper
-leaves out), the floorplan removes the synthesis buffers instead of repairing, and the flow's metric reports are
-skipped. None of this changes what `flow/slack.tcl` checks.
+The script runs the block's own config (`flow/iwashi_lane/config.mk`) before the top's rather than through the
+stock `BLOCKS` rule. That rule reads a typical view of the block that a block hardened at two corners never
+writes, writes both corners' views in one session (so the fast view carries the slow corner's delays) and hands
+the top the block's own abstract, which has no antenna gate areas. Between the two designs the script therefore:
+
+1. writes the block's fast view and then its slow view, each in a session of its own, and checks that each
+   view's nominal voltage is its corner's (1.95 V and 1.60 V),
+2. copies the block's abstract with `ANTENNAGATEAREA 0.06 ;` on every input pin, so that the top's antenna check
+   and repair see a gate behind each of the block's inputs,
+3. copies the slow view under the typical name that the top's synthesis reads.
+
+The top (`flow/config.mk`) reads that abstract and the block's GDS, and both Liberty corner lists carry the
+block's own view of that corner, because the platform never adds a block's views to them.
+
+Both designs read the RTL with slang, leave adders to ABC (the platform's full-adder cells take about 1 ns a bit
+at the slow corner), and repair at both corners with 0.1 ns of setup and hold margin. Each repair works on every
+failing endpoint for at most 500 iterations (`flow/repair_bound.tcl` passes the bound, which the stock helper
+leaves out), ports are buffered with buf_4, and the flow's metric reports are skipped (`flow/common.mk`).
+
+| Setting | Lane block | Top |
+|---|---|---|
+| Utilisation, placement density | 35 %, 0.55 | 50 %, 0.45 (aspect 0.5) |
+| Power grid | met1 rails and met4 stripes, supply pins on met4 | the platform's, met4 to met5 over each block |
+| Routing layers | met1 to met4 | met1 to met5 |
+| Placement | | two rows of four blocks, each centred in its own part of the core, 40 µm halo |
+| Antenna repair | the platform's, then every net within 20 % of the limit after global route | the platform's |
+
+The block's abstract blocks met1 to met4 over its whole area, so the top's wires run in the channels between
+the blocks or on met5.
 
 | Corner | Liberty |
 |---|---|
@@ -323,16 +347,16 @@ specification's lowest supply. Its ss view at -40 °C and 1.60 V is about 20 % s
 | `clk` | 8 | `tx_clk250` (same source) |
 | `tx_clk250` | 4 | `clk` |
 | `rx_clk125` | 8 | bounded crossings only |
-| `rx_clk250[l]` (clock `rx_clk250_l`) | 4 | bounded crossings only |
+| `rx_clk250[l]` (clock `rx_clk250_l` in the top, `rx_clk250` in the block) | 4 | bounded crossings only |
 
-Every clock has 0.1 ns of uncertainty, and every cell and net delay is derated by 0.95 early and 1.05 late. Each
-crossing between the other domains is bounded rather than cut. Its delay is held to one period of the launching
-clock (4 ns from a word clock and from `clk` to a word clock, 8 ns between `clk` and `rx_clk125`) with clock latency
-ignored and no hold check, which keeps the FIFO's Gray pointer and its words within one write period. The
-asynchronous inputs (`rst`, `dll_lock`, `deskew_lock`, `deskew_rail`) are bounded by 8 ns. Inputs are driven by a
-buf_2 and outputs load 10 fF.
+Every clock has 0.1 ns of uncertainty, and every cell and net delay is derated by 0.95 early and 1.05 late, in
+the block as in the top. Each crossing between the other domains is bounded rather than cut. Its delay is held to
+one period of the launching clock (4 ns from a word clock and from `clk` to a word clock, 8 ns between `clk` and
+`rx_clk125`) with clock latency ignored and no hold check, which keeps the FIFO's Gray pointer and its words
+within one write period. The asynchronous inputs (`rst`, `dll_lock`, `deskew_lock`, `deskew_rail`) are bounded
+by 8 ns. Inputs are driven by a buf_2 and outputs load 10 fF.
 
-| Pins | Clock | Delay, min / max (ns) |
+| Top pins | Clock | Delay, min / max (ns) |
 |---|---|---|
 | `rx_word` of lane l (in) | `rx_clk250_l` | 0.2 / 1.0 |
 | `delay` of lane l, `tx_word` (out) | `rx_clk250_l`, `tx_clk250` | 0 / 1.0 |
@@ -340,33 +364,30 @@ buf_2 and outputs load 10 fF.
 | `reg_rdata` and the code pins (out) | `clk` | 0 / 1.6 |
 | `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 1.6 |
 
-The 1 ns budgets of the word pins are chosen, not taken from a simulation of the transistor blocks.
+The 1 ns budgets of the word pins are chosen, not taken from a simulation of the transistor blocks. The block's
+own constraints (`flow/iwashi_lane/constraint.sdc`) split these budgets. Its word outputs keep 0.5 ns for the
+top's port buffer and wire, and the pins to and from the top's flip-flops get half the clock period.
+
+| Block pins | Clock | Delay, min / max (ns) |
+|---|---|---|
+| `rx_word` (in) | `rx_clk250` | 0.2 / 1.0 |
+| `delay`, `tx_word` (out) | `rx_clk250`, `tx_clk250` | 0 / 1.5 |
+| group control, time-outs, register writes, `pattern`, `prbs_word`, `tx_data` (in) | `clk` | 0.2 / 4.0 |
+| codes, register words and status (out) | `clk` | 0 / 4.0 |
+| `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 4.0 |
 
 | Figure | Definition |
 |---|---|
-| `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worst slack of `6_final.odb` with `6_final.sdc` and `6_final.spef`, one corner's Liberty loaded, clocks propagated |
-| `derate_pct` | Smaller of the early and late derates in `6_final.sdc` |
-| `route_violations` | Detailed route's violations, checked against the markers of `5_route_drc.rpt` |
-| `cells` | Cells after the flow's synthesis |
-| `cpu_s`, `wall_s` | The flow and both timing runs, child processes included |
+| `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worse of the block's and the top's worst slack, each from its `6_final.odb` with `6_final.sdc` and `6_final.spef`, one corner's Liberty files loaded (the top's with the block's view of that corner), clocks propagated |
+| `derate_pct` | Smaller of the early and late derates in either design's `6_final.sdc` |
+| `route_violations` | Larger of the two designs' counts, each its detailed-route violations (checked against the markers of `5_route_drc.rpt`) plus the antenna violations that `check_antennas` counts on its final layout |
+| `block_*`, `top_*` | Each design's own figure |
+| `cells`, `lanes` | Cells after synthesis, the top's lane blocks counted by their own cells |
+| `cpu_STAGE_s` | CPU seconds of both designs in each stage (synthesis, floorplan, place, cts, global route, detailed route, finish, abstract, timing), child processes included |
+| `cpu_s`, `block_cpu_s`, `top_cpu_s`, `wall_s` | CPU seconds in all and by design, and the wall time of all steps |
+| `peak_mb` | Largest resident size of any of the flow's processes |
 
-The flow's synthesis maps 41,003 cells (commit 5afbfb8). In that run on two threads of a shared machine, the
-slow corner missed setup by 1.53 ns after clock-tree synthesis and 1.52 ns after global route (the flow's repair
-logs), and hold was repaired to the 0.1 ns margin. Timed after global route with placement parasitics, one
-Liberty view at a time, setup missed by 1.57 ns at the slow corner and held with 1.60 ns at the fast corner, and
-hold held with 0.26 ns and 0.10 ns. At the slow corner 2,476 endpoints missed, among them the combinational
-read from `reg_addr` to `reg_rdata` (-1.57 ns), about 2,400 of the sequencer's registers (worst -1.26 ns, from
-the loop's time-out compare through the state's priority chain) and the delay walk's step flags (-0.22 to
--1.16 ns), which the repair did not reach since it works on the worst 5 % of the endpoints. Fifteen `delay` pins
-missed their 1 ns output budget by up to 0.63 ns, since about 1 ns of clock-tree latency counts against it, and
-one `tx_word` pin by 0.03 ns. The error count and the transmit select met. With the walk's compare written bit by bit (54bfe93, stopped after clock-tree
-synthesis), the walk still missed by up to 0.61 ns and the transmit select, one copy a lane, by 0.24 ns, so the
-select now has four copies a lane (5fd5403, not yet through the flow). Global route took 3,395 CPU
-seconds, of which pin access was 1,476 s of wall time, and the run through global route 4,820 CPU seconds. Detailed route
-repeated the pin access (2,325 CPU seconds) and left 27,052 violations after its first iteration (3,268 CPU
-seconds), as many as at 40 % utilisation, and the run was stopped in its second iteration after about 195
-CPU-minutes. The flow is not a bench of the sign-off configuration, and its six rows stand in
-`signoff/pending`.
+RUN_RESULTS
 
 ## Results
 
