@@ -29,3 +29,8 @@ export CORE_ASPECT_RATIO = 0.5
 export MACRO_PLACE_HALO = 40 40
 export MACRO_PLACEMENT_TCL = $(IWASHI_ROOT)/flow/lane_placement.tcl
 export PLACE_DENSITY = 0.45
+
+# Build the top's clock trees without the blocks' insertion delay. Balanced against it, the top's registers sat
+# 2.3 ns down a six-level tree of clk, so train_done missed its 1.6 ns output budget and reg_addr took 3.1 ns of
+# hold buffers. The lane block repairs hold on its own inputs, which take only 0.2 ns after its clock pin.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay

@@ -32,14 +32,15 @@ set_false_path -hold -from [get_ports rst]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
-# Time the word pins with the top's budgets at its ports.
-# Each output keeps 0.5 ns more for the top's port buffer and wire, which took 0.47 ns on the delay pins in the
-# first hierarchical run, so the block's own run is timed to no more than the top leaves it.
+# Time the word pins with the top's budgets at its ports, each output less what the top takes ahead of and
+# after the block. rx_clk250 reaches the block straight from its port, and the top's port buffer took 0.47 ns
+# on the delay pins, so they keep 0.5 ns. tx_clk250 reached the blocks 1.21 ns after its port, and the port
+# buffer took 0.30 ns, so the transmit word keeps 1.5 ns.
 set_input_delay -max 1.0 -clock rx_clk250 [get_ports rx_word*]
 set_input_delay -min 0.2 -clock rx_clk250 [get_ports rx_word*]
 set_output_delay -max 1.5 -clock rx_clk250 [get_ports delay*]
 set_output_delay -min 0.0 -clock rx_clk250 [get_ports delay*]
-set_output_delay -max 1.5 -clock tx_clk250 [get_ports tx_word*]
+set_output_delay -max 2.5 -clock tx_clk250 [get_ports tx_word*]
 set_output_delay -min 0.0 -clock tx_clk250 [get_ports tx_word*]
 
 # Give the pins to and from the top's registers and ports half the logic clock period
