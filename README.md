@@ -102,10 +102,10 @@ prints the failures outside it (0), which the project row `logic_failures_unlist
 checks 801 output bits with none unknown. `make rtl` maps the logic to 38,139 sky130_fd_sc_hd cells (commit 4163a21). All five
 faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
 
-The logic's stock OpenROAD flow (`make flow`, `doc/logic.md`) is built, but its last run (5afbfb8) took about 195
-CPU-minutes without finishing detailed route, whose first iteration left 27,052 violations, and after global route
-the slow corner missed setup by 1.52 ns. The flow bench is therefore not in the sign-off configuration, and its
-six rows stand in `signoff/pending`.
+The logic's stock OpenROAD flow (`make flow`, `doc/logic.md`) hardens the lane block once and places it eight
+times in the top, and it is the first bench of the sign-off configuration. In its run on 6c5e96e the block routed
+with no violation and missed setup at the slow corner by 0.178 ns on its transmit word pins, and the top was still
+in global route when the run was stopped, so the six flow rows stand in `signoff/pending`.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, which runs the block benches
@@ -147,7 +147,7 @@ slicer input to `doc/eye_<corner>.png`. `make lane VIEW=behavioural` runs the la
 | `make budget` | The peak-distortion budget of the three eyes at `CORNER`, from the pulse bench |
 | `make train` | 8 lanes trained on the model under cocotb, and `doc/training_trace.png` |
 | `make rtl`, `make reset`, `make rtl-test` | Synthesis of the logic with its cell count, the reset bench, the logic's own unit benches |
-| `make flow` | The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners (`doc/logic.md`) |
+| `make flow` | The lane block and then the top through the stock OpenROAD flow on sky130hd, each timed at the slow and fast Liberty corners (`doc/logic.md`) |
 | `make replay` | The slicers, latches and decode at reltol 1e-4 on the inputs recorded by a lane run |
 | `make crossings` | Every block bench at the eight crossed corners through `signoff sim benches/crossings.toml`, into `doc/crossings.md` |
 | `make slicer-mc` | The slicer bench with 200 mismatch samples at each corner, into `doc/slicer_mc.md` and its histogram |

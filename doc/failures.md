@@ -482,7 +482,30 @@ which took 0.45 ns on the block's `tx_word` pins. Ports are now buffered with `b
 their 1.0 ns output budget by up to 1.20 ns (-1.38 ns before repair, 130 endpoints): `tx_clk250` reached the
 blocks 1.32 ns after its port (two clkbuf_16 levels across the 2.65 mm core), the block's clock-to-`tx_word`
 arc took 2.22 ns and the top's port buffer 0.57 ns. In the flat logic one clock tree stood before the same
-flip-flops, and the pins missed by 0.03 ns. The lanes are now packed at 50 % utilisation.
+flip-flops, and the pins missed by 0.03 ns. With the lanes packed at 50 % utilisation and ports buffered with
+buf_4, the miss after clock-tree synthesis fell to 0.35 ns: the clock took 1.21 ns to the blocks, the block's arc
+1.74 ns and the port buffer 0.30 ns. The block's own budget on `tx_word` had been eased to 1.5 ns with the `delay`
+pins', so its repair left the pin's flip-flop at `dfrtp_1`. The block's `tx_word` now keeps the 1.5 ns that the
+top takes (2.5 ns of output delay), so its repair must bring the pin within 1.4 ns of the block's clock. On
+6c5e96e the repair sized the port buffer to buf_6 but left the flip-flop at `dfrtp_1` (0.83 ns from clock to
+output), so the block's own `tx_word[12]` missed by 0.178 ns after routing, and the top's `tx_word` missed by about
+0.13 ns after clock-tree synthesis (0.227 ns in the repair log, which keeps a 0.1 ns margin). A transmit word
+register in the top beside its port, or a budget taken from a simulation of the serialisers, is the next step.
+
+**Top registers balanced against the blocks' insertion delay (fixed).** The top's clock-tree synthesis balanced
+the top's registers against the blocks' internal clock latency, so the registers of clk sat 2.3 ns down a tree of
+six clkbuf_16 levels. `train_done`, combinational from the lanes' held done flags, then missed its 1.6 ns output
+budget by 0.34 ns, and hold repair put 3.1 ns of delay gates on `reg_addr`, so the read-back flip-flops missed
+setup by 0.20 ns. The top's trees are now built without the blocks' insertion delay, and the block repairs hold
+on its own inputs to 0.2 ns after its clock pin. On 6c5e96e only `tx_word` failed after the top's clock-tree
+synthesis, and hold repair placed 3 buffers where it had placed 313.
+
+**Global route of the top at 50 % utilisation (open).** With the lanes packed at 50 % utilisation (core 2.30 mm by
+1.15 mm), the channels between the blocks are 166 µm wide, 86 µm of them outside the halos. The top's global
+route on 6c5e96e ran its 30 extra iterations against overflow, dropped the clock's non-default rule and started
+30 more, and was stopped after more than 15 minutes without finishing. At 35 % utilisation it had routed with no
+overflow. A utilisation between the two, or a halo narrower than 40 µm on the blocks' sides that face no pins,
+is the next step.
 
 **Antenna repair at the top (open).** The top's nets to the blocks' inputs carry only the 0.06 µm² gate area of
 the block's antenna copy, so at 35 % utilisation 1,723 nets broke the rule after global route (dca2fb8). The stock

@@ -330,6 +330,7 @@ leaves out), ports are buffered with buf_4, and the flow's metric reports are sk
 | Routing layers | met1 to met4 | met1 to met5 |
 | Placement | | two rows of four blocks, each centred in its own part of the core, 40 µm halo |
 | Antenna repair | the platform's, then every net within 20 % of the limit after global route | the platform's |
+| Clock trees | the platform's | without the blocks' insertion delay |
 
 The block's abstract blocks met1 to met4 over its whole area, so the top's wires run in the channels between
 the blocks or on met5.
@@ -365,13 +366,16 @@ by 8 ns. Inputs are driven by a buf_2 and outputs load 10 fF.
 | `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 1.6 |
 
 The 1 ns budgets of the word pins are chosen, not taken from a simulation of the transistor blocks. The block's
-own constraints (`flow/iwashi_lane/constraint.sdc`) split these budgets. Its word outputs keep 0.5 ns for the
-top's port buffer and wire, and the pins to and from the top's flip-flops get half the clock period.
+own constraints (`flow/iwashi_lane/constraint.sdc`) split these budgets. Each word output keeps what the top
+took ahead of and after the block in an earlier run: 0.5 ns for the port buffer on `delay`, whose clock reaches
+the block straight from its port, and 1.5 ns on `tx_word`, whose clock reached the blocks 1.21 ns after its port.
+The pins to and from the top's flip-flops get half the clock period.
 
 | Block pins | Clock | Delay, min / max (ns) |
 |---|---|---|
 | `rx_word` (in) | `rx_clk250` | 0.2 / 1.0 |
-| `delay`, `tx_word` (out) | `rx_clk250`, `tx_clk250` | 0 / 1.5 |
+| `delay` (out) | `rx_clk250` | 0 / 1.5 |
+| `tx_word` (out) | `tx_clk250` | 0 / 2.5 |
 | group control, time-outs, register writes, `pattern`, `prbs_word`, `tx_data` (in) | `clk` | 0.2 / 4.0 |
 | codes, register words and status (out) | `clk` | 0 / 4.0 |
 | `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 4.0 |
@@ -387,7 +391,48 @@ top's port buffer and wire, and the pins to and from the top's flip-flops get ha
 | `cpu_s`, `block_cpu_s`, `top_cpu_s`, `wall_s` | CPU seconds in all and by design, and the wall time of all steps |
 | `peak_mb` | Largest resident size of any of the flow's processes |
 
-RUN_RESULTS
+The figures below come from the flow bench (`signoff sim signoff/iwashi.toml flow`) on commit 6c5e96e, the RTL of
+dca2fb8, on three threads of a machine shared with other runs. They come from the routed layout of the lane
+block and from the top's flow logs up to global route, which had not finished when the run was stopped, so the
+bench printed no figures. The block maps to 5,318 cells and the top to 2,782, eight lane blocks among them
+(45,318 cells in all). The top's core is 2.30 mm by 1.15 mm at 50 % utilisation.
+
+| Figure | Lane block (routed) | Top |
+|---|---|---|
+| Setup slack, slow (ns) | -0.178 (`tx_word[12]` against the block's 2.5 ns output budget) | -0.13 after clock-tree synthesis (`tx_word`, the flow's repair log less its 0.1 ns margin) |
+| Hold slack, slow (ns) | 0.297 | |
+| Setup slack, fast (ns) | 0.858 | |
+| Hold slack, fast (ns) | 0.082 | |
+| Derate (%) | 5 | 5 |
+| Route violations, antennas counted | 0 | not routed |
+
+In the block's own timing every path but `tx_word` met at the slow corner, the nearest being `delay[3]` (+0.142 ns)
+and the loop's `train.expired` (+0.144 ns). The `tx_word` flip-flops stayed at `dfrtp_1` (0.83 ns from clock to
+output), since the flow's repair sized the port buffers but not the flip-flops.
+
+| Stage | Lane block (CPU s) | Top (CPU s) |
+|---|---|---|
+| Synthesis | 24 | 15 |
+| Floorplan | 14 | 16 |
+| Place | 79 | 304 |
+| Clock-tree synthesis | 15 | 43 |
+| Global route | 348 | more than 900, not finished |
+| Detailed route | 1,402 | |
+| Finish | 29 | |
+| Abstract, both views | 10 | |
+| All | 1,921 | |
+
+The block's detailed route ran twice, because one antenna violation was left after the first pass. Its pin
+access took 4 to 5 CPU-minutes at each of its three calls (global route and both detailed routes). The largest
+process was the block's detailed route at 997 MB. The top's global route spent its time in 30 and more extra
+iterations against overflow in the channels between the blocks. In the run before (dca2fb8 at 35 % utilisation,
+2.65 mm by 1.33 mm) the same global route used 22 % of the routing resources with no overflow, but 1,723 nets to
+the blocks' inputs broke the antenna rule and `tx_word` missed by 1.20 ns after clock-tree synthesis.
+
+The flow's budget is restated from these runs at 90 CPU-minutes on three threads: 32 for the block and about 55
+for the top, whose global and detailed routes and antenna repair are not yet measured to the end. The flow
+bench's `minutes` (150) bounds its wall time. The six flow rows stand in `signoff/pending`.
+
 
 ## Results
 
