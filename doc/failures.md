@@ -501,11 +501,11 @@ on its own inputs to 0.2 ns after its clock pin. On 6c5e96e only `tx_word` faile
 synthesis, and hold repair placed 3 buffers where it had placed 313.
 
 **Global route of the top at 50 % utilisation (open).** With the lanes packed at 50 % utilisation (core 2.30 mm by
-1.15 mm), the channels between the blocks are 166 µm wide, 86 µm of them outside the halos. The top's global
-route on 6c5e96e ran its 30 extra iterations against overflow, dropped the clock's non-default rule and started
-30 more, and was stopped after more than 15 minutes without finishing. At 35 % utilisation it had routed with no
-overflow. A utilisation between the two, or a halo narrower than 40 µm on the blocks' sides that face no pins,
-is the next step.
+1.15 mm), the channels between the blocks are about 187 µm wide, 107 µm of them outside the halos. The top's
+global route on 6c5e96e ran four rounds of 30 extra iterations against overflow, dropping one clock net's
+non-default rule at each new round, and was stopped in the fourth after 26.6 minutes (1,732 CPU seconds). At 35 %
+utilisation it had routed with no overflow. A utilisation between the two, or a halo narrower than 40 µm on the
+blocks' sides that face no pins, is the next step.
 
 **Antenna repair at the top (open).** The top's nets to the blocks' inputs carry only the 0.06 µm² gate area of
 the block's antenna copy, so at 35 % utilisation 1,723 nets broke the rule after global route (dca2fb8). The stock

@@ -416,7 +416,7 @@ output), since the flow's repair sized the port buffers but not the flip-flops.
 | Floorplan | 14 | 16 |
 | Place | 79 | 304 |
 | Clock-tree synthesis | 15 | 43 |
-| Global route | 348 | more than 900, not finished |
+| Global route | 348 | 1,732, stopped unfinished |
 | Detailed route | 1,402 | |
 | Finish | 29 | |
 | Abstract, both views | 10 | |
@@ -424,14 +424,14 @@ output), since the flow's repair sized the port buffers but not the flip-flops.
 
 The block's detailed route ran twice, because one antenna violation was left after the first pass. Its pin
 access took 4 to 5 CPU-minutes at each of its three calls (global route and both detailed routes). The largest
-process was the block's detailed route at 997 MB. The top's global route spent its time in 30 and more extra
-iterations against overflow in the channels between the blocks. In the run before (dca2fb8 at 35 % utilisation,
+process was the block's detailed route at 997 MB. The top's global route was stopped after 26.6 minutes in its
+fourth round of 30 extra iterations against overflow in the channels between the blocks. In the run before (dca2fb8 at 35 % utilisation,
 2.65 mm by 1.33 mm) the same global route used 22 % of the routing resources with no overflow, but 1,723 nets to
 the blocks' inputs broke the antenna rule and `tx_word` missed by 1.20 ns after clock-tree synthesis.
 
-The flow's budget is restated from these runs at 90 CPU-minutes on three threads: 32 for the block and about 55
-for the top, whose global and detailed routes and antenna repair are not yet measured to the end. The flow
-bench's `minutes` (150) bounds its wall time. The six flow rows stand in `signoff/pending`.
+The flow's budget is restated from these runs at 90 CPU-minutes on three threads: 32 for the block, and the rest
+for the top, which took 6.3 through clock-tree synthesis and whose routing and antenna repair are not yet measured
+to the end (its unfinished global route alone took 29). The flow bench's `minutes` (150) bounds its wall time. The six flow rows stand in `signoff/pending`.
 
 
 ## Results
