@@ -392,9 +392,9 @@ The pins to and from the top's flip-flops get half the clock period.
 | `peak_mb` | Largest resident size of any of the flow's processes |
 
 The figures below come from the flow bench (`signoff sim signoff/iwashi.toml flow`) on commit 6c5e96e, the RTL of
-dca2fb8, on three threads of a machine shared with other runs. They come from the routed layout of the lane
-block and from the top's flow logs up to global route, which had not finished when the run was stopped, so the
-bench printed no figures. The block maps to 5,318 cells and the top to 2,782, eight lane blocks among them
+dca2fb8, on three threads of a machine shared with other runs. The run was stopped in the top's global route, so the bench
+printed no figures. The block's figures come from `flow/slack.tcl` and `flow/antenna.tcl` run separately on that
+run's routed block, and the top's from its flow logs. The block maps to 5,318 cells and the top to 2,782, eight lane blocks among them
 (45,318 cells in all). The top's core is 2.30 mm by 1.15 mm at 50 % utilisation.
 
 | Figure | Lane block (routed) | Top |
