@@ -68,8 +68,9 @@ for corner in fast slow; do
     flow_step block abstract "abstract_$corner" do-generate_abstract CORNERS=$corner
 done
 
-# Give the top a copy of the block's abstract with a gate area on each input, so that its antenna check and
-# repair see the gates behind the block's pins, and the slow view under the typical name for synthesis
+# Give the top a copy of the block's abstract with the gate area that each input drives inside the block, so
+# that its antenna check and repair see the gates behind the block's pins, and the slow view under the typical
+# name for synthesis
 block_results=$work/results/sky130hd/$lane/base
 views=$work/lane_views
 mkdir -p "$views"
@@ -79,12 +80,9 @@ for corner in slow fast; do
         || { echo "run.sh: the block's $corner view is not at ${supply[$corner]} V" >&2; exit 1; }
 done
 cp "$block_results/${lane}_slow.lib" "$views/${lane}_typ.lib"
-sed '/^ *DIRECTION INPUT ;/a\    ANTENNAGATEAREA 0.06 ;' "$block_results/$lane.lef" > "$views/$lane.lef"
-inputs=$(grep -c '^ *DIRECTION INPUT ;' "$views/$lane.lef" || true)
-gates=$(grep -c '^ *ANTENNAGATEAREA 0.06 ;' "$views/$lane.lef" || true)
-test "$inputs" -gt 0 && test "$inputs" -eq "$gates" \
-    || { echo "run.sh: $gates gate areas on $inputs block inputs" >&2; exit 1; }
-echo "flow: gate areas on the block's $inputs inputs"
+python3 flow/gate_area.py --abstract "$block_results/$lane.lef" --netlist "$block_results/6_final.v" \
+    --cell-lef "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef" --module "$lane" \
+    --output "$views/$lane.lef"
 
 # Harden the top around eight lane blocks
 harden top
