@@ -489,8 +489,19 @@ pins', so its repair left the pin's flip-flop at `dfrtp_1`. The block's `tx_word
 top takes (2.5 ns of output delay), so its repair must bring the pin within 1.4 ns of the block's clock. On
 6c5e96e the repair sized the port buffer to buf_6 but left the flip-flop at `dfrtp_1` (0.83 ns from clock to
 output), so the block's own `tx_word[12]` missed by 0.178 ns after routing, and the top's `tx_word` missed by about
-0.13 ns after clock-tree synthesis (0.227 ns in the repair log, which keeps a 0.1 ns margin). A transmit word
-register in the top beside its port, or a budget taken from a simulation of the serialisers, is the next step.
+0.13 ns after clock-tree synthesis (0.227 ns in the repair log, which keeps a 0.1 ns margin). Sizing the
+flip-flop does not help: with the same 3 fF load at the slow corner, `dfrtp_4` takes 1.01 ns from clock to
+output where `dfrtp_1` takes 0.78 ns. On 652f246 the top's `clk` and `tx_clk250` ports were placed in the middle
+of the bottom edge and the block's `tx_word` budget was split as 0.9 ns for the top's tree and 0.3 ns for its port
+buffer (2.2 ns of output delay in the block). The block then met at +0.109 ns (0.52 ns of its own clock tree,
+0.83 ns in `dfrtp_1`, 0.24 ns in its buf_6 port buffer), but the top's `tx_clk250` tree still took 1.29 ns at
+35 % utilisation: 0.39 ns in the root clkbuf_16 and 0.77 ns in a second clkbuf_16 that drives a wire of about
+1 mm to its four lanes. `tx_word[79]` therefore missed by 0.327 ns after the top's clock-tree synthesis and the
+repair log showed -0.535 ns (0.1 ns margin kept) after global route. The arc from the top's clock port through a
+lane to its `tx_word` port is 2.95 to 3.23 ns against the 2.9 ns that the 1.0 ns output budget leaves, so the
+fix must come from the logic or from the budget: a register of the transmit word in the top beside each lane's
+port (one `tx_clk250` period more of transmit latency), or an output budget taken from a simulation of the
+serialiser's setup window.
 
 **Top registers balanced against the blocks' insertion delay (fixed).** The top's clock-tree synthesis balanced
 the top's registers against the blocks' internal clock latency, so the registers of clk sat 2.3 ns down a tree of
@@ -504,14 +515,32 @@ synthesis, and hold repair placed 3 buffers where it had placed 313.
 1.15 mm), the channels between the blocks are about 187 µm wide, 107 µm of them outside the halos. The top's
 global route on 6c5e96e ran four rounds of 30 extra iterations against overflow, dropping one clock net's
 non-default rule at each new round, and was stopped in the fourth after 26.6 minutes (1,732 CPU seconds). At 35 %
-utilisation it had routed with no overflow. A utilisation between the two, or a halo narrower than 40 µm on the
-blocks' sides that face no pins, is the next step.
+utilisation it had routed with no overflow. On 652f246 the top went back to 35 % utilisation, with global route
+bounded to the stock 30 iterations against overflow: the overflow cleared after 13 of them, and global route with
+its repairs took 177 s of wall time (372 CPU seconds).
 
 **Antenna repair at the top (open).** The top's nets to the blocks' inputs carry only the 0.06 µm² gate area of
 the block's antenna copy, so at 35 % utilisation 1,723 nets broke the rule after global route (dca2fb8). The stock
 repair's five iterations placed 5,757 diodes and 3,116 jumpers and left 58 nets failing, and the margin repair
 placed 2,081 more diodes and was stopped after more than 10 minutes of global route. The margin repair is now
-kept to the block, and the lanes are packed closer.
+kept to the block. The flat 0.06 µm² was also far below the gates that the block's inputs drive, so the abstract
+copy now carries each input's own gate area from the block's final netlist and the kit's cell LEF (0.126 to
+0.852 µm², mostly one buf_4 at 0.2475 µm²). On 652f246 the top's nets still broke the rule 1,836 times after global
+route, because the wires from the top's ports and registers to the lanes run for millimetres in the channels. The
+stock repair's five rounds left 20 after global route. The first detailed route then reached no violation, but
+335 antenna violations remained, and the post-route repair's 1,412 diodes gave the second detailed route 19,579
+violations to clear. A margin on the top's repair after global route (its own `antenna_margin.tcl` run), so that
+detailed route needs no second pass, is the next step.
+
+**Flow bench beyond its time (open).** On 652f246 the bench ran for 54 minutes of wall time and was stopped in
+the top's second detailed route (see the antenna repair above), so it printed no figures. The bench's `minutes`
+is now 75, so that a run that overruns fails only the flow rows and leaves the rest of the CI run its time.
+
+**Hold at the top's input ports at 35 % utilisation (repaired before routing).** At 35 % utilisation the top's `clk` tree
+has five clkbuf_16 levels and reaches the top's registers 1.8 to 2.2 ns after the port, so the register inputs
+(`reg_wdata`, 0.2 ns of minimum input delay) and the lanes' `tx_data` inputs missed hold by up to 1.79 ns after
+clock-tree synthesis on 652f246. The flow's hold repair placed 551 buffers at clock-tree synthesis and 2 after
+global route, and met hold with its 0.1 ns margin there. The routed top was not timed.
 
 **The flow bench ran on one thread (fixed).** signoff sets `OMP_NUM_THREADS=1` for every bench, which `nproc`
 obeys, so `flow/run.sh` counted one core and the flow's placement ran on one thread. The script now counts the

@@ -311,9 +311,17 @@ the top the block's own abstract, which has no antenna gate areas. Between the t
 
 1. writes the block's fast view and then its slow view, each in a session of its own, and checks that each
    view's nominal voltage is its corner's (1.95 V and 1.60 V),
-2. copies the block's abstract with `ANTENNAGATEAREA 0.06 ;` on every input pin, so that the top's antenna check
-   and repair see a gate behind each of the block's inputs,
+2. copies the block's abstract with each input pin's own gate area (`flow/gate_area.py`), so that the top's
+   antenna check and repair see the gates behind the block's inputs,
 3. copies the slow view under the typical name that the top's synthesis reads.
+
+The gate area of an input pin is the sum of the `ANTENNAGATEAREA` of every cell pin on the pin's net in the
+block's final netlist (`6_final.v`), each taken from the kit's sky130_fd_sc_hd LEF, and a diode on that net adds
+its `ANTENNADIFFAREA` to the pin. A cell pin missing from the kit's LEF, an input that reaches no gate, or a LEF
+that cannot be read stops the script. The block's own wire between the pin and its gates
+(`ANTENNAPARTIALMETALAREA`) is left out of the copy, so the top's check sees only its own metal on each net. On
+the routed block of 6c5e96e the 214 inputs carry 0.126 to 0.852 µm² each, where the earlier copy gave every input
+0.06 µm².
 
 The top (`flow/config.mk`) reads that abstract and the block's GDS, and both Liberty corner lists carry the
 block's own view of that corner, because the platform never adds a block's views to them.
@@ -325,12 +333,13 @@ leaves out), ports are buffered with buf_4, and the flow's metric reports are sk
 
 | Setting | Lane block | Top |
 |---|---|---|
-| Utilisation, placement density | 35 %, 0.55 | 50 %, 0.45 (aspect 0.5) |
+| Utilisation, placement density | 35 %, 0.55 | 35 %, 0.45 (aspect 0.5) |
 | Power grid | met1 rails and met4 stripes, supply pins on met4 | the platform's, met4 to met5 over each block |
 | Routing layers | met1 to met4 | met1 to met5 |
-| Placement | | two rows of four blocks, each centred in its own part of the core, 40 µm halo |
+| Placement | | two rows of four blocks, each centred in its own part of the core, 40 µm halo, `clk` and `tx_clk250` within 40 µm of the middle of the bottom edge |
 | Antenna repair | the platform's, then every net within 20 % of the limit after global route | the platform's |
 | Clock trees | the platform's | without the blocks' insertion delay |
+| Route bounds | the platform's | 30 global-route iterations against overflow, 30 detailed-route iterations, two antenna repairs after detailed route |
 
 The block's abstract blocks met1 to met4 over its whole area, so the top's wires run in the channels between
 the blocks or on met5.
@@ -367,15 +376,16 @@ by 8 ns. Inputs are driven by a buf_2 and outputs load 10 fF.
 
 The 1 ns budgets of the word pins are chosen, not taken from a simulation of the transistor blocks. The block's
 own constraints (`flow/iwashi_lane/constraint.sdc`) split these budgets. Each word output keeps what the top
-took ahead of and after the block in an earlier run: 0.5 ns for the port buffer on `delay`, whose clock reaches
-the block straight from its port, and 1.5 ns on `tx_word`, whose clock reached the blocks 1.21 ns after its port.
+took ahead of and after the block: 0.5 ns for the port buffer on `delay` (0.47 ns in an earlier run), whose clock
+reaches the block straight from its port, and 1.2 ns on `tx_word`, 0.9 ns for the top's `tx_clk250` tree and
+0.3 ns for its port buffer. The top's own timing of `tx_word` checks that split.
 The pins to and from the top's flip-flops get half the clock period.
 
 | Block pins | Clock | Delay, min / max (ns) |
 |---|---|---|
 | `rx_word` (in) | `rx_clk250` | 0.2 / 1.0 |
 | `delay` (out) | `rx_clk250` | 0 / 1.5 |
-| `tx_word` (out) | `tx_clk250` | 0 / 2.5 |
+| `tx_word` (out) | `tx_clk250` | 0 / 2.2 |
 | group control, time-outs, register writes, `pattern`, `prbs_word`, `tx_data` (in) | `clk` | 0.2 / 4.0 |
 | codes, register words and status (out) | `clk` | 0 / 4.0 |
 | `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 4.0 |
@@ -391,47 +401,56 @@ The pins to and from the top's flip-flops get half the clock period.
 | `cpu_s`, `block_cpu_s`, `top_cpu_s`, `wall_s` | CPU seconds in all and by design, and the wall time of all steps |
 | `peak_mb` | Largest resident size of any of the flow's processes |
 
-The figures below come from the flow bench (`signoff sim signoff/iwashi.toml flow`) on commit 6c5e96e, the RTL of
-dca2fb8, on three threads of a machine shared with other runs. The run was stopped in the top's global route, so the bench
-printed no figures. The block's figures come from `flow/slack.tcl` and `flow/antenna.tcl` run separately on that
-run's routed block, and the top's from its flow logs. The block maps to 5,318 cells and the top to 2,782, eight lane blocks among them
-(45,318 cells in all). The top's core is 2.30 mm by 1.15 mm at 50 % utilisation.
+The figures below come from the flow bench (`signoff sim signoff/iwashi.toml flow --corner tt`) on commit
+652f246, the RTL of dca2fb8, on three threads of a machine shared with other runs. The run was stopped after 54 minutes of wall time, in the top's detailed route after its
+first antenna repair, so the bench printed no figures. The block's figures come from `flow/slack.tcl` and
+`flow/antenna.tcl` run separately on that run's routed block, and the top's from its flow logs. The block maps to
+5,318 cells and the top to 2,782, eight lane blocks among them (45,318 cells in all). The top's core is 2.75 mm by
+1.37 mm at 35 % utilisation.
 
 | Figure | Lane block (routed) | Top |
 |---|---|---|
-| Setup slack, slow (ns) | -0.178 (`tx_word[12]` against the block's 2.5 ns output budget) | -0.13 after clock-tree synthesis (`tx_word`, the flow's repair log less its 0.1 ns margin) |
-| Hold slack, slow (ns) | 0.297 | |
-| Setup slack, fast (ns) | 0.858 | |
-| Hold slack, fast (ns) | 0.082 | |
+| Setup slack, slow (ns) | 0.109 (`tx_word[14]` against the block's 2.2 ns output budget) | -0.435 after global route (`tx_word[15]`, the flow's repair log less its 0.1 ns margin) |
+| Hold slack, slow (ns) | 0.295 | met with the 0.1 ns margin after global route (553 hold buffers) |
+| Setup slack, fast (ns) | 1.153 | |
+| Hold slack, fast (ns) | 0.094 | |
 | Derate (%) | 5 | 5 |
-| Route violations, antennas counted | 0 | not routed |
+| Route violations, antennas counted | 0 | 0 routing violations and 335 antenna violations after the first detailed route, unfinished after the second |
 
-In the block's own timing every path but `tx_word` met at the slow corner, the nearest being `delay[3]` (+0.142 ns)
-and the loop's `train.expired` (+0.144 ns). The `tx_word` flip-flops stayed at `dfrtp_1` (0.83 ns from clock to
-output), since the flow's repair sized the port buffers but not the flip-flops.
+The block met `tx_word` at the slow corner by 0.109 ns against its 2.2 ns output budget: 0.52 ns of its own clock
+tree, 0.83 ns from the `dfrtp_1` flip-flop's clock to its output and 0.24 ns in its buf_6 port buffer. A
+`dfrtp_4` there would be slower, 1.01 ns from clock to output at the same 3 fF. In the top, `tx_clk250` reached
+the lanes 1.29 ns after its port even from the middle of the bottom edge, 0.77 ns of it in a second clkbuf_16
+driving about 1 mm of wire, so the `tx_word` pins missed their 1.0 ns output budget: by 0.327 ns after the top's
+clock-tree synthesis and by 0.435 ns in the repair log after global route. The arc from the top's clock port
+through a lane to a `tx_word` port takes 2.95 to 3.23 ns, where the budget leaves 2.9 ns. Closing it needs a
+register of the transmit word in the top beside each lane's port, or an output budget taken from a simulation of
+the serialiser's setup window.
 
 | Stage | Lane block (CPU s) | Top (CPU s) |
 |---|---|---|
-| Synthesis | 24 | 15 |
-| Floorplan | 14 | 16 |
-| Place | 79 | 304 |
-| Clock-tree synthesis | 15 | 43 |
-| Global route | 348 | 1,732, stopped unfinished |
-| Detailed route | 1,402 | |
-| Finish | 29 | |
-| Abstract, both views | 10 | |
-| All | 1,921 | |
+| Synthesis | 21 | 16 |
+| Floorplan | 13 | 18 |
+| Place | 73 | 439 |
+| Clock-tree synthesis | 14 | 21 |
+| Global route | 290 | 372 |
+| Detailed route | 1,514 | more than 4,700, stopped unfinished |
+| Finish | 33 | |
+| Abstract, both views | 12 | |
+| All | 1,970 | |
 
-The block's detailed route ran twice, because one antenna violation was left after the first pass. Its pin
-access took 4 to 5 CPU-minutes at each of its three calls (global route and both detailed routes). The largest
-process was the block's detailed route at 997 MB. The top's global route was stopped after 26.6 minutes in its
-fourth round of 30 extra iterations against overflow in the channels between the blocks. In the run before (dca2fb8 at 35 % utilisation,
-2.65 mm by 1.33 mm) the same global route used 22 % of the routing resources with no overflow, but 1,723 nets to
-the blocks' inputs broke the antenna rule and `tx_word` missed by 1.20 ns after clock-tree synthesis.
+The block took 16.5 minutes of wall time and the top 7 minutes through global route. The block's detailed route
+ran twice again, because one antenna repair was needed after its first pass. The top's global route cleared its
+overflow in 13 of its 30 iterations, and its antenna repair left 20 of 1,836 violations. Its first detailed route
+reached no violation after eight iterations (about 16 minutes of wall time), but 335 antenna violations remained,
+and the repair's 1,412 diodes left the second detailed route with 19,579 violations at its start and 364 after eight
+iterations, and the run was stopped in its ninth. The top's detailed route with its antenna repairs is therefore what keeps
+the bench beyond its time.
 
-The flow's budget is restated from these runs at 90 CPU-minutes on three threads: 32 for the block, and the rest
-for the top, which took 6.3 through clock-tree synthesis and whose routing and antenna repair are not yet measured
-to the end (its unfinished global route alone took 29). The flow bench's `minutes` (150) bounds its wall time. The six flow rows stand in `signoff/pending`.
+The flow's budget stays at 90 CPU-minutes and 60 minutes of wall time on three threads, against which this run
+had spent 33 CPU-minutes on the block and more than 93 on the top when it was stopped. The flow bench's `minutes`
+(75) bounds its wall time, so that a run that overruns fails only the flow rows instead of the whole CI run. The
+six flow rows stand in `signoff/pending`.
 
 
 ## Results
