@@ -30,12 +30,14 @@ export MACRO_PLACEMENT_TCL = $(IWASHI_ROOT)/flow/lane_placement.tcl
 export PLACE_DENSITY = 0.45
 export PRE_IO_PLACEMENT_TCL = $(IWASHI_ROOT)/flow/clock_pins.tcl
 
-# Bound the top's routing by count. Global route keeps the stock 30 iterations against overflow. Detailed route
-# stops after 30 iterations, and its antenna repair after two rounds, each a whole incremental detailed route
-# of the top, so that the bench prints its figures within its time.
+# Bound the top's routing by count. Global route keeps the stock 30 iterations against overflow, and detailed
+# route stops after 30 iterations. The antenna repair after detailed route is skipped, and the violations it
+# would have repaired are counted in the final check instead. On 652f246 its 1,412 diodes left the top's second
+# detailed route with 19,579 violations, still 364 after eight iterations and 54 minutes into the bench, where
+# the first had reached none 37 minutes in.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose
 export DETAILED_ROUTE_END_ITERATION = 30
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 2
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # Build the top's clock trees without the blocks' insertion delay. Balanced against it, the top's registers sat
 # 2.3 ns down a six-level tree of clk, so train_done missed its 1.6 ns output budget and reg_addr took 3.1 ns of

@@ -529,12 +529,15 @@ copy now carries each input's own gate area from the block's final netlist and t
 route, because the wires from the top's ports and registers to the lanes run for millimetres in the channels. The
 stock repair's five rounds left 20 after global route. The first detailed route then reached no violation, but
 335 antenna violations remained, and the post-route repair's 1,412 diodes gave the second detailed route 19,579
-violations to clear. A margin on the top's repair after global route (its own `antenna_margin.tcl` run), so that
-detailed route needs no second pass, is the next step.
+violations to clear. The top now skips the repair after detailed route, and the violations left are counted in
+the bench's figures. A margin on the top's repair after global route, so that detailed route leaves fewer, is the
+next step.
 
 **Flow bench beyond its time (open).** On 652f246 the bench ran for 54 minutes of wall time and was stopped in
 the top's second detailed route (see the antenna repair above), so it printed no figures. The bench's `minutes`
-is now 75, so that a run that overruns fails only the flow rows and leaves the rest of the CI run its time.
+is now 75, so that a run that overruns fails only the flow rows and leaves the rest of the CI run its time, and the
+top skips the antenna repair after detailed route, whose first pass had ended 37 minutes into the run. That
+setting has not been run yet.
 
 **Hold at the top's input ports at 35 % utilisation (repaired before routing).** At 35 % utilisation the top's `clk` tree
 has five clkbuf_16 levels and reaches the top's registers 1.8 to 2.2 ns after the port, so the register inputs

@@ -339,7 +339,7 @@ leaves out), ports are buffered with buf_4, and the flow's metric reports are sk
 | Placement | | two rows of four blocks, each centred in its own part of the core, 40 µm halo, `clk` and `tx_clk250` within 40 µm of the middle of the bottom edge |
 | Antenna repair | the platform's, then every net within 20 % of the limit after global route | the platform's |
 | Clock trees | the platform's | without the blocks' insertion delay |
-| Route bounds | the platform's | 30 global-route iterations against overflow, 30 detailed-route iterations, two antenna repairs after detailed route |
+| Route bounds | the platform's | 30 global-route iterations against overflow, 30 detailed-route iterations, no antenna repair after detailed route |
 
 The block's abstract blocks met1 to met4 over its whole area, so the top's wires run in the channels between
 the blocks or on met5.
@@ -444,8 +444,9 @@ ran twice again, because one antenna repair was needed after its first pass. The
 overflow in 13 of its 30 iterations, and its antenna repair left 20 of 1,836 violations. Its first detailed route
 reached no violation after eight iterations (about 16 minutes of wall time), but 335 antenna violations remained,
 and the repair's 1,412 diodes left the second detailed route with 19,579 violations at its start and 364 after eight
-iterations, and the run was stopped in its ninth. The top's detailed route with its antenna repairs is therefore what keeps
-the bench beyond its time.
+iterations, and the run was stopped in its ninth. The top now skips the antenna repair after detailed route, so
+that the bench ends after the first detailed route (37 minutes into this run) and counts the antenna violations
+left in its figures. That setting has not been run yet.
 
 The flow's budget stays at 90 CPU-minutes and 60 minutes of wall time on three threads, against which this run
 had spent 33 CPU-minutes on the block and more than 93 on the top when it was stopped. The flow bench's `minutes`
