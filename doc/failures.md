@@ -492,7 +492,7 @@ whole stream errs. The logic bench's lane word clocks crossed the model's block 
 tap, fine and delay codes, so the lane phases are now drawn from 0.5 to 2.0 ns. With these, its logic bench
 passes 17 cases of 17 (9a8efb6, and a39963e after the flow's fixes were merged, model case with assumed taps).
 
-**Setup at the flow's slow corner (open, six recorded attempts).** Through the stock OpenROAD flow on sky130hd
+**Setup at the flow's slow corner, flat logic (replaced by the hierarchical flow).** Through the stock OpenROAD flow on sky130hd
 the logic misses setup at the slow Liberty corner (ss, 100 °C, 1.60 V). The first three attempts changed only the
 flow's settings (the platform's full-adder mapping gave -6.3 ns after placement, adders left to ABC -1.84 ns after
 global route, `-noabc` or an ABC target of 4 ns no better, make flow on f701f44). The next three fixed paths at
@@ -512,7 +512,7 @@ are the fixes. The first three are in the RTL since dca2fb8, together with flip-
 signal between the group and the lane blocks that the flow hardens apart. The sequencer's state is still
 binary, and that RTL has not been through the flow yet.
 
-**Flow CPU time (open).** The run of 5afbfb8 took 4,820 CPU seconds through global route and about 195
+**Flow CPU time, flat logic (replaced by the hierarchical flow).** The run of 5afbfb8 took 4,820 CPU seconds through global route and about 195
 CPU-minutes in all without finishing, against the 30 budgeted, so the flow bench stays out of the sign-off
 configuration. Pin access alone costs about 37 CPU-minutes in global route and 39 again in detailed route, and
 detailed route's first iteration took 54 CPU-minutes and left 27,052 violations (15,608 met1 shorts among them),
@@ -528,6 +528,109 @@ alignment word only when it read the lane's state as 13 or 14, which lasts one c
 registered read-back its poll of 8 lanes took about 19 cycles, close to a fifth of a 96-cycle point, so its phase
 against the points hardly drifted and it never caught lanes 1 and 4, which timed out in alignment (`bash tests/rtl/run.sh --train` on dca2fb8). The bench now waits for
 the loop field to read 6, as the logic bench does.
+
+The notes below come from the hierarchical flow, in which the lane block is hardened once and the top places it
+eight times (runs of `flow/run.sh` and of the flow bench on three threads, slow corner unless named).
+
+**Time-out compare at the lane block's inputs (fixed in the RTL).** On the first split (1111ae8) the block missed
+setup by 1.91 ns after clock-tree synthesis, with 363 endpoints failing. The worst path ran from the input
+`timeout_cal[3]`, with half the clock period as its input budget, through the loop's time-out compare and the
+sequencer's state logic to `train.trims_word[9]` (6.7 ns of logic). With every boundary signal registered and the
+compares taken a cycle ahead (dca2fb8), the block's clk paths met, the worst being `train.expired` at +0.08 ns
+after global route.
+
+**Repair visited too few endpoints (fixed).** With repair bounded to the worst 5 % of failing endpoints, as for
+the flat logic, the walk's `step_down` (-0.17 ns after global route) and the `delay` pins were never visited.
+The block and the top are small enough to repair every failing endpoint, so `TNS_END_PERCENT` is 100. The walk
+then met after detailed route.
+
+**An antenna violation after detailed route costs a second detailed route (open).** On 1111ae8 detailed route
+left one antenna violation in the block, and its repair of one diode ran detailed route again with its pin
+access. Detailed route took 1,665 CPU seconds, of which the second pass took about 500. The block now repairs,
+after global route, every net within 20 % of the antenna limit (`flow/antenna_margin.tcl`). On dca2fb8 that
+placed 4 diodes beside the stock repair's 3, and detailed route ran once and took 1,108 CPU seconds. In the next
+run, with the block's word outputs at 1.5 ns and ports buffered with buf_4, detailed route still left three
+antenna violations, and its second pass took about 530 of its 1,706 CPU seconds.
+
+**Delay pins against the block's own budget (fixed).** The block's word outputs first had 2.0 ns of output delay,
+the top's 1.0 ns and 1.0 ns for the top's clock and wire. `delay[3]` then missed by 0.34 ns in the block's own
+routed timing (dca2fb8): 0.87 ns of clock tree, 1.23 ns from the set flip-flop's clock to its output and 0.23 ns
+in the port buffer. The same path in the top met by 0.11 ns after clock-tree synthesis, since the port reaches the
+block's clock pin in 5 ps and the top's port buffer took 0.47 ns. The block's word outputs now have 1.5 ns.
+
+**Port buffering chose a delay buffer (fixed).** The flow's port buffering put `clkdlybuf4s15_1` on every port,
+which took 0.45 ns on the block's `tx_word` pins. Ports are now buffered with `buf_4`.
+
+**Transmit word at the top (open).** After the top's clock-tree synthesis on dca2fb8 the `tx_word` pins missed
+their 1.0 ns output budget by up to 1.20 ns (-1.38 ns before repair, 130 endpoints): `tx_clk250` reached the
+blocks 1.32 ns after its port (two clkbuf_16 levels across the 2.65 mm core), the block's clock-to-`tx_word`
+arc took 2.22 ns and the top's port buffer 0.57 ns. In the flat logic one clock tree stood before the same
+flip-flops, and the pins missed by 0.03 ns. With the lanes packed at 50 % utilisation and ports buffered with
+buf_4, the miss after clock-tree synthesis fell to 0.35 ns: the clock took 1.21 ns to the blocks, the block's arc
+1.74 ns and the port buffer 0.30 ns. The block's own budget on `tx_word` had been eased to 1.5 ns with the `delay`
+pins', so its repair left the pin's flip-flop at `dfrtp_1`. The block's `tx_word` now keeps the 1.5 ns that the
+top takes (2.5 ns of output delay), so its repair must bring the pin within 1.4 ns of the block's clock. On
+6c5e96e the repair sized the port buffer to buf_6 but left the flip-flop at `dfrtp_1` (0.83 ns from clock to
+output), so the block's own `tx_word[12]` missed by 0.178 ns after routing, and the top's `tx_word` missed by about
+0.13 ns after clock-tree synthesis (0.227 ns in the repair log, which keeps a 0.1 ns margin). Sizing the
+flip-flop does not help: with the same 3 fF load at the slow corner, `dfrtp_4` takes 1.01 ns from clock to
+output where `dfrtp_1` takes 0.78 ns. On 652f246 the top's `clk` and `tx_clk250` ports were placed in the middle
+of the bottom edge and the block's `tx_word` budget was split as 0.9 ns for the top's tree and 0.3 ns for its port
+buffer (2.2 ns of output delay in the block). The block then met at +0.109 ns (0.52 ns of its own clock tree,
+0.83 ns in `dfrtp_1`, 0.24 ns in its buf_6 port buffer), but the top's `tx_clk250` tree still took 1.29 ns at
+35 % utilisation: 0.39 ns in the root clkbuf_16 and 0.77 ns in a second clkbuf_16 that drives a wire of about
+1 mm to its four lanes. `tx_word[79]` therefore missed by 0.327 ns after the top's clock-tree synthesis and the
+repair log showed -0.535 ns (0.1 ns margin kept) after global route. The arc from the top's clock port through a
+lane to its `tx_word` port is 2.95 to 3.23 ns against the 2.9 ns that the 1.0 ns output budget leaves, so the
+fix must come from the logic or from the budget: a register of the transmit word in the top beside each lane's
+port (one `tx_clk250` period more of transmit latency), or an output budget taken from a simulation of the
+serialiser's setup window.
+
+**Top registers balanced against the blocks' insertion delay (fixed).** The top's clock-tree synthesis balanced
+the top's registers against the blocks' internal clock latency, so the registers of clk sat 2.3 ns down a tree of
+six clkbuf_16 levels. `train_done`, combinational from the lanes' held done flags, then missed its 1.6 ns output
+budget by 0.34 ns, and hold repair put 3.1 ns of delay gates on `reg_addr`, so the read-back flip-flops missed
+setup by 0.20 ns. The top's trees are now built without the blocks' insertion delay, and the block repairs hold
+on its own inputs to 0.2 ns after its clock pin. On 6c5e96e only `tx_word` failed after the top's clock-tree
+synthesis, and hold repair placed 3 buffers where it had placed 313.
+
+**Global route of the top at 50 % utilisation (open).** With the lanes packed at 50 % utilisation (core 2.30 mm by
+1.15 mm), the channels between the blocks are about 187 µm wide, 107 µm of them outside the halos. The top's
+global route on 6c5e96e ran four rounds of 30 extra iterations against overflow, dropping one clock net's
+non-default rule at each new round, and was stopped in the fourth after 26.6 minutes (1,732 CPU seconds). At 35 %
+utilisation it had routed with no overflow. On 652f246 the top went back to 35 % utilisation, with global route
+bounded to the stock 30 iterations against overflow: the overflow cleared after 13 of them, and global route with
+its repairs took 177 s of wall time (372 CPU seconds).
+
+**Antenna repair at the top (open).** The top's nets to the blocks' inputs carry only the 0.06 µm² gate area of
+the block's antenna copy, so at 35 % utilisation 1,723 nets broke the rule after global route (dca2fb8). The stock
+repair's five iterations placed 5,757 diodes and 3,116 jumpers and left 58 nets failing, and the margin repair
+placed 2,081 more diodes and was stopped after more than 10 minutes of global route. The margin repair is now
+kept to the block. The flat 0.06 µm² was also far below the gates that the block's inputs drive, so the abstract
+copy now carries each input's own gate area from the block's final netlist and the kit's cell LEF (0.126 to
+0.852 µm², mostly one buf_4 at 0.2475 µm²). On 652f246 the top's nets still broke the rule 1,836 times after global
+route, because the wires from the top's ports and registers to the lanes run for millimetres in the channels. The
+stock repair's five rounds left 20 after global route. The first detailed route then reached no violation, but
+335 antenna violations remained, and the post-route repair's 1,412 diodes gave the second detailed route 19,579
+violations to clear. The top now skips the repair after detailed route, and the violations left are counted in
+the bench's figures. A margin on the top's repair after global route, so that detailed route leaves fewer, is the
+next step.
+
+**Flow bench beyond its time (open).** On 652f246 the bench ran for 54 minutes of wall time and was stopped in
+the top's second detailed route (see the antenna repair above), so it printed no figures. The bench's `minutes`
+is now 75, so that a run that overruns fails only the flow rows and leaves the rest of the CI run its time, and the
+top skips the antenna repair after detailed route, whose first pass had ended 37 minutes into the run. That
+setting has not been run yet.
+
+**Hold at the top's input ports at 35 % utilisation (repaired before routing).** At 35 % utilisation the top's `clk` tree
+has five clkbuf_16 levels and reaches the top's registers 1.8 to 2.2 ns after the port, so the register inputs
+(`reg_wdata`, 0.2 ns of minimum input delay) and the lanes' `tx_data` inputs missed hold by up to 1.79 ns after
+clock-tree synthesis on 652f246. The flow's hold repair placed 551 buffers at clock-tree synthesis and 2 after
+global route, and met hold with its 0.1 ns margin there. The routed top was not timed.
+
+**The flow bench ran on one thread (fixed).** signoff sets `OMP_NUM_THREADS=1` for every bench, which `nproc`
+obeys, so `flow/run.sh` counted one core and the flow's placement ran on one thread. The script now counts the
+cores without that variable and passes its own thread count to OpenMP as well.
 
 **Two reset runs in one folder (fixed).** The reset bench wrote to build/runs/reset whatever run started it, so
 two signoff runs of it at once shared the simulation file and one stopped on the other's half-written output. It

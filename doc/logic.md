@@ -297,18 +297,52 @@ The RTL also compiles under `iverilog -g2012`.
 
 ## Physical design flow
 
-`make flow` runs `flow/run.sh`, which takes the logic through the stock OpenROAD-flow-scripts under `$FLOW_HOME`
-on sky130hd to detailed route and the final layout, in `build/flow/orfs`. It then times the routed layout with
-the flow's extracted parasitics, loading one Liberty view at a time, and prints the figures below. A missing
-report or an unparsed line stops the script. The flow runs on three threads, or fewer on a smaller machine, and
-`IWASHI_FLOW_THREADS` sets the count.
+`make flow` runs `flow/run.sh`, which hardens the lane block once through the stock OpenROAD-flow-scripts under
+`$FLOW_HOME` on sky130hd and then the top around eight copies of it, each from synthesis to the final layout, in
+`build/flow/orfs` (or the run folder of signoff's flow bench). It then times each routed design at each Liberty
+corner alone, checks its antennas, and prints every figure as the worse of the block's own run and the top's,
+with each design's own figure beside it. A missing report or an unparsed line stops the script with a non-zero
+exit. The flow runs on three threads, or fewer on a smaller machine, and `IWASHI_FLOW_THREADS` sets the count.
 
-`flow/config.mk` reads the RTL with slang and leaves adders to ABC, because the platform's full-adder cells take
-about 1 ns a bit at the slow corner. It places at 30 % utilisation and 0.45 density and repairs with 0.1 ns of
-setup and hold margin at two corners. To bound the run time, each timing repair works on the worst 5 % of the
-failing endpoints for at most 500 iterations (`flow/repair_bound.tcl` passes the bound, which the stock helper
-leaves out), the floorplan removes the synthesis buffers instead of repairing, and the flow's metric reports are
-skipped. None of this changes what `flow/slack.tcl` checks.
+The script runs the block's own config (`flow/iwashi_lane/config.mk`) before the top's rather than through the
+stock `BLOCKS` rule. That rule reads a typical view of the block that a block hardened at two corners never
+writes, writes both corners' views in one session (so the fast view carries the slow corner's delays) and hands
+the top the block's own abstract, which has no antenna gate areas. Between the two designs the script therefore:
+
+1. writes the block's fast view and then its slow view, each in a session of its own, and checks that each
+   view's nominal voltage is its corner's (1.95 V and 1.60 V),
+2. copies the block's abstract with each input pin's own gate area (`flow/gate_area.py`), so that the top's
+   antenna check and repair see the gates behind the block's inputs,
+3. copies the slow view under the typical name that the top's synthesis reads.
+
+The gate area of an input pin is the sum of the `ANTENNAGATEAREA` of every cell pin on the pin's net in the
+block's final netlist (`6_final.v`), each taken from the kit's sky130_fd_sc_hd LEF, and a diode on that net adds
+its `ANTENNADIFFAREA` to the pin. A cell pin missing from the kit's LEF, an input that reaches no gate, or a LEF
+that cannot be read stops the script. The block's own wire between the pin and its gates
+(`ANTENNAPARTIALMETALAREA`) is left out of the copy, so the top's check sees only its own metal on each net. On
+the routed block of 6c5e96e the 214 inputs carry 0.126 to 0.852 µm² each, where the earlier copy gave every input
+0.06 µm².
+
+The top (`flow/config.mk`) reads that abstract and the block's GDS, and both Liberty corner lists carry the
+block's own view of that corner, because the platform never adds a block's views to them.
+
+Both designs read the RTL with slang, leave adders to ABC (the platform's full-adder cells take about 1 ns a bit
+at the slow corner), and repair at both corners with 0.1 ns of setup and hold margin. Each repair works on every
+failing endpoint for at most 500 iterations (`flow/repair_bound.tcl` passes the bound, which the stock helper
+leaves out), ports are buffered with buf_4, and the flow's metric reports are skipped (`flow/common.mk`).
+
+| Setting | Lane block | Top |
+|---|---|---|
+| Utilisation, placement density | 35 %, 0.55 | 35 %, 0.45 (aspect 0.5) |
+| Power grid | met1 rails and met4 stripes, supply pins on met4 | the platform's, met4 to met5 over each block |
+| Routing layers | met1 to met4 | met1 to met5 |
+| Placement | | two rows of four blocks, each centred in its own part of the core, 40 µm halo, `clk` and `tx_clk250` within 40 µm of the middle of the bottom edge |
+| Antenna repair | the platform's, then every net within 20 % of the limit after global route | the platform's |
+| Clock trees | the platform's | without the blocks' insertion delay |
+| Route bounds | the platform's | 30 global-route iterations against overflow, 30 detailed-route iterations, no antenna repair after detailed route |
+
+The block's abstract blocks met1 to met4 over its whole area, so the top's wires run in the channels between
+the blocks or on met5.
 
 | Corner | Liberty |
 |---|---|
@@ -323,16 +357,16 @@ specification's lowest supply. Its ss view at -40 °C and 1.60 V is about 20 % s
 | `clk` | 8 | `tx_clk250` (same source) |
 | `tx_clk250` | 4 | `clk` |
 | `rx_clk125` | 8 | bounded crossings only |
-| `rx_clk250[l]` (clock `rx_clk250_l`) | 4 | bounded crossings only |
+| `rx_clk250[l]` (clock `rx_clk250_l` in the top, `rx_clk250` in the block) | 4 | bounded crossings only |
 
-Every clock has 0.1 ns of uncertainty, and every cell and net delay is derated by 0.95 early and 1.05 late. Each
-crossing between the other domains is bounded rather than cut. Its delay is held to one period of the launching
-clock (4 ns from a word clock and from `clk` to a word clock, 8 ns between `clk` and `rx_clk125`) with clock latency
-ignored and no hold check, which keeps the FIFO's Gray pointer and its words within one write period. The
-asynchronous inputs (`rst`, `dll_lock`, `deskew_lock`, `deskew_rail`) are bounded by 8 ns. Inputs are driven by a
-buf_2 and outputs load 10 fF.
+Every clock has 0.1 ns of uncertainty, and every cell and net delay is derated by 0.95 early and 1.05 late, in
+the block as in the top. Each crossing between the other domains is bounded rather than cut. Its delay is held to
+one period of the launching clock (4 ns from a word clock and from `clk` to a word clock, 8 ns between `clk` and
+`rx_clk125`) with clock latency ignored and no hold check, which keeps the FIFO's Gray pointer and its words
+within one write period. The asynchronous inputs (`rst`, `dll_lock`, `deskew_lock`, `deskew_rail`) are bounded
+by 8 ns. Inputs are driven by a buf_2 and outputs load 10 fF.
 
-| Pins | Clock | Delay, min / max (ns) |
+| Top pins | Clock | Delay, min / max (ns) |
 |---|---|---|
 | `rx_word` of lane l (in) | `rx_clk250_l` | 0.2 / 1.0 |
 | `delay` of lane l, `tx_word` (out) | `rx_clk250_l`, `tx_clk250` | 0 / 1.0 |
@@ -340,33 +374,85 @@ buf_2 and outputs load 10 fF.
 | `reg_rdata` and the code pins (out) | `clk` | 0 / 1.6 |
 | `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 1.6 |
 
-The 1 ns budgets of the word pins are chosen, not taken from a simulation of the transistor blocks.
+The 1 ns budgets of the word pins are chosen, not taken from a simulation of the transistor blocks. The block's
+own constraints (`flow/iwashi_lane/constraint.sdc`) split these budgets. Each word output keeps what the top
+took ahead of and after the block: 0.5 ns for the port buffer on `delay` (0.47 ns in an earlier run), whose clock
+reaches the block straight from its port, and 1.2 ns on `tx_word`, 0.9 ns for the top's `tx_clk250` tree and
+0.3 ns for its port buffer. The top's own timing of `tx_word` checks that split.
+The pins to and from the top's flip-flops get half the clock period.
+
+| Block pins | Clock | Delay, min / max (ns) |
+|---|---|---|
+| `rx_word` (in) | `rx_clk250` | 0.2 / 1.0 |
+| `delay` (out) | `rx_clk250` | 0 / 1.5 |
+| `tx_word` (out) | `tx_clk250` | 0 / 2.2 |
+| group control, time-outs, register writes, `pattern`, `prbs_word`, `tx_data` (in) | `clk` | 0.2 / 4.0 |
+| codes, register words and status (out) | `clk` | 0 / 4.0 |
+| `rx_data`, `rx_valid` (out) | `rx_clk125` | 0 / 4.0 |
 
 | Figure | Definition |
 |---|---|
-| `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worst slack of `6_final.odb` with `6_final.sdc` and `6_final.spef`, one corner's Liberty loaded, clocks propagated |
-| `derate_pct` | Smaller of the early and late derates in `6_final.sdc` |
-| `route_violations` | Detailed route's violations, checked against the markers of `5_route_drc.rpt` |
-| `cells` | Cells after the flow's synthesis |
-| `cpu_s`, `wall_s` | The flow and both timing runs, child processes included |
+| `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worse of the block's and the top's worst slack, each from its `6_final.odb` with `6_final.sdc` and `6_final.spef`, one corner's Liberty files loaded (the top's with the block's view of that corner), clocks propagated |
+| `derate_pct` | Smaller of the early and late derates in either design's `6_final.sdc` |
+| `route_violations` | Larger of the two designs' counts, each its detailed-route violations (checked against the markers of `5_route_drc.rpt`) plus the antenna violations that `check_antennas` counts on its final layout |
+| `block_*`, `top_*` | Each design's own figure |
+| `cells`, `lanes` | Cells after synthesis, the top's lane blocks counted by their own cells |
+| `cpu_STAGE_s` | CPU seconds of both designs in each stage (synthesis, floorplan, place, cts, global route, detailed route, finish, abstract, timing), child processes included |
+| `cpu_s`, `block_cpu_s`, `top_cpu_s`, `wall_s` | CPU seconds in all and by design, and the wall time of all steps |
+| `peak_mb` | Largest resident size of any of the flow's processes |
 
-The flow's synthesis maps 41,003 cells (commit 5afbfb8). In that run on two threads of a shared machine, the
-slow corner missed setup by 1.53 ns after clock-tree synthesis and 1.52 ns after global route (the flow's repair
-logs), and hold was repaired to the 0.1 ns margin. Timed after global route with placement parasitics, one
-Liberty view at a time, setup missed by 1.57 ns at the slow corner and held with 1.60 ns at the fast corner, and
-hold held with 0.26 ns and 0.10 ns. At the slow corner 2,476 endpoints missed, among them the combinational
-read from `reg_addr` to `reg_rdata` (-1.57 ns), about 2,400 of the sequencer's registers (worst -1.26 ns, from
-the loop's time-out compare through the state's priority chain) and the delay walk's step flags (-0.22 to
--1.16 ns), which the repair did not reach since it works on the worst 5 % of the endpoints. Fifteen `delay` pins
-missed their 1 ns output budget by up to 0.63 ns, since about 1 ns of clock-tree latency counts against it, and
-one `tx_word` pin by 0.03 ns. The error count and the transmit select met. With the walk's compare written bit by bit (54bfe93, stopped after clock-tree
-synthesis), the walk still missed by up to 0.61 ns and the transmit select, one copy a lane, by 0.24 ns, so the
-select now has four copies a lane (5fd5403, not yet through the flow). Global route took 3,395 CPU
-seconds, of which pin access was 1,476 s of wall time, and the run through global route 4,820 CPU seconds. Detailed route
-repeated the pin access (2,325 CPU seconds) and left 27,052 violations after its first iteration (3,268 CPU
-seconds), as many as at 40 % utilisation, and the run was stopped in its second iteration after about 195
-CPU-minutes. The flow is not a bench of the sign-off configuration, and its six rows stand in
-`signoff/pending`.
+The figures below come from the flow bench (`signoff sim signoff/iwashi.toml flow --corner tt`) on commit
+652f246, the RTL of dca2fb8, on three threads of a machine shared with other runs. The run was stopped after 54 minutes of wall time, in the top's detailed route after its
+first antenna repair, so the bench printed no figures. The block's figures come from `flow/slack.tcl` and
+`flow/antenna.tcl` run separately on that run's routed block, and the top's from its flow logs. The block maps to
+5,318 cells and the top to 2,782, eight lane blocks among them (45,318 cells in all). The top's core is 2.75 mm by
+1.37 mm at 35 % utilisation.
+
+| Figure | Lane block (routed) | Top |
+|---|---|---|
+| Setup slack, slow (ns) | 0.109 (`tx_word[14]` against the block's 2.2 ns output budget) | -0.435 after global route (`tx_word[15]`, the flow's repair log less its 0.1 ns margin) |
+| Hold slack, slow (ns) | 0.295 | met with the 0.1 ns margin after global route (553 hold buffers) |
+| Setup slack, fast (ns) | 1.153 | |
+| Hold slack, fast (ns) | 0.094 | |
+| Derate (%) | 5 | 5 |
+| Route violations, antennas counted | 0 | 0 routing violations and 335 antenna violations after the first detailed route, unfinished after the second |
+
+The block met `tx_word` at the slow corner by 0.109 ns against its 2.2 ns output budget: 0.52 ns of its own clock
+tree, 0.83 ns from the `dfrtp_1` flip-flop's clock to its output and 0.24 ns in its buf_6 port buffer. A
+`dfrtp_4` there would be slower, 1.01 ns from clock to output at the same 3 fF. In the top, `tx_clk250` reached
+the lanes 1.29 ns after its port even from the middle of the bottom edge, 0.77 ns of it in a second clkbuf_16
+driving about 1 mm of wire, so the `tx_word` pins missed their 1.0 ns output budget: by 0.327 ns after the top's
+clock-tree synthesis and by 0.435 ns in the repair log after global route. The arc from the top's clock port
+through a lane to a `tx_word` port takes 2.95 to 3.23 ns, where the budget leaves 2.9 ns. Closing it needs a
+register of the transmit word in the top beside each lane's port, or an output budget taken from a simulation of
+the serialiser's setup window.
+
+| Stage | Lane block (CPU s) | Top (CPU s) |
+|---|---|---|
+| Synthesis | 21 | 16 |
+| Floorplan | 13 | 18 |
+| Place | 73 | 439 |
+| Clock-tree synthesis | 14 | 21 |
+| Global route | 290 | 372 |
+| Detailed route | 1,514 | more than 4,700, stopped unfinished |
+| Finish | 33 | |
+| Abstract, both views | 12 | |
+| All | 1,970 | |
+
+The block took 16.5 minutes of wall time and the top 7 minutes through global route. The block's detailed route
+ran twice again, because one antenna repair was needed after its first pass. The top's global route cleared its
+overflow in 13 of its 30 iterations, and its antenna repair left 20 of 1,836 violations. Its first detailed route
+reached no violation after eight iterations (about 16 minutes of wall time), but 335 antenna violations remained,
+and the repair's 1,412 diodes left the second detailed route with 19,579 violations at its start and 364 after eight
+iterations, and the run was stopped in its ninth. The top now skips the antenna repair after detailed route, so
+that the bench ends after the first detailed route (37 minutes into this run) and counts the antenna violations
+left in its figures. That setting has not been run yet.
+
+The flow's budget stays at 90 CPU-minutes and 60 minutes of wall time on three threads, against which this run
+had spent 33 CPU-minutes on the block and more than 93 on the top when it was stopped. The flow bench's `minutes`
+(75) bounds its wall time, so that a run that overruns fails only the flow rows instead of the whole CI run. The
+six flow rows stand in `signoff/pending`.
+
 
 ## Results
 
