@@ -9,7 +9,10 @@ and by short block runs (L1 to L9), and the change to the clock path that follow
 the four corners except the mid-code phase and one logic case, was reviewed by reading its netlists, RTL,
 model, benches and the waveforms of a clean-clone CI run, by short single-corner block runs and by a lane run at
 a crossed corner (T1 to T12). That review replaced the deskew loop and duty corrector, never built, with clock
-alignment by the slicers, and the changed plan was read once more by hand calculation (C1 to C5). The table keeps each failing case, its severity, the fix (or the reason for none), the
+alignment by the slicers, and the changed plan was read once more by hand calculation (C1 to C5). The release was
+reviewed by reading what had changed since the trained lane and by a clean-clone CI run (V1 to V4), and the change
+to the logic's structure and the benches' budgets that followed was read against the stock flow's source and the
+lane bench (D1 to D4). The table keeps each failing case, its severity, the fix (or the reason for none), the
 test or run that covers it, and its state in this release.
 
 .. list-table::
@@ -292,3 +295,51 @@ test or run that covers it, and its state in this release.
      - Start each boost code from the window before it, measure every code in one transient, and lock the DLL once a bench script.
      - logic bench worst-case training time; CI log
      - Open. On a development branch, never merged and not kept, each boost code started from the window before it (worst case by count about 155 µs, logic bench on the model) and the clock bench measures every code in one transient after one lock run, but it costs about 27 CPU-minutes a corner. Pending (clock_alignment).
+   * - V1
+     - Clock alignment by the slicers was built on a branch that never reached main, and the README and pending list quoted that branch's figures from a CI run that never finished.
+     - Blocks clock_mid_phase, the work can be lost
+     - Land in steps on main, each with CI green and its unmet rows pending. Figures in the README and the pending list come from CI runs of commits on main, and a branch's figures are development runs in doc/failures.md.
+     - each step's clean-clone CI; row clock_mid_phase
+     - Open. The branch was never merged and is not kept, so its parts must be built again on main. The README, the pending list and this table now call its figures development runs. Pending (clock_alignment, clock_mid_phase).
+   * - V2
+     - Benches spent twice what CI can give (lane 1116 to 2212 CPU-s a corner, the ff_cold transient at 10.2 Newton iterations a point), the block benches and training ran eight times, and eight benches at once ran out of memory.
+     - Blocks landing
+     - A budget per bench, printed with its peak memory. The DLL's loop voltage from its bisected lock point and a short checked settle. The ff_cold lane's Newton failures mended in the circuits. The training rows from the lane bench, so the model bench runs at one corner.
+     - CI log of each bench's cpu_s and peak_mb and of CI's wall and CPU time
+     - Partly fixed. Every bench prints cpu_s and peak_mb, and .ci/run lists them with its own wall and CPU time. The DLL's voltage is bisected on the open line and settled in the closed loop at each corner, the training and clock rows come from the lane bench, and the model and clock benches run at one corner each. In the CI run of 707e11d the lane took 845 to 906 CPU-s at tt and the slow corners and 1715 at ff_cold, and no bench held more than 2086 MB. The ff_cold lane still rejects about 394 time points (doc/failures.md). Pending (lane_cpu_budget, ci_time).
+   * - V3
+     - The flat logic (38,139 cells) could not be routed within any CI budget and missed setup at the slow corner by 1.52 ns.
+     - Blocks the six flow rows
+     - One lane block hardened once and placed eight times by the top, with every boundary signal registered on both sides, the read-back registered and the time-out and window compares registered a cycle ahead.
+     - flow bench in signoff/iwashi.toml, its six rows and its CPU by stage
+     - Open. The logic is split and its boundary and read-back are registered (make rtl on dca2fb8: 40,438 cells, one lane block 4,766), and the lane block routes with no violation and meets both corners. The top's transmit word misses its output budget by 0.327 ns after clock-tree synthesis, and its detailed route left antenna violations on the long channel wires (flow run on 652f246, stopped after 54 minutes). Pending (flow rows).
+   * - V4
+     - The slicer's trim covers only about 3.2 sigma of its offset at ss_cold, so about 5 % of 8-lane groups hold a slicer that calibration must flag.
+     - Degrades yield
+     - A trim range of at least 4.5 sigma at every corner from a wider trim, with a step of at most 6 mV.
+     - make slicer-mc, range in sigma and the fraction of groups beyond it
+     - Open, not fixed in this release.
+   * - D1
+     - The stock BLOCKS rule reads a typical Liberty view that a block hardened with CORNERS = slow fast does not write, sky130hd leaves a block's corner views out of the corner lists, and one abstract session writes the slow corner's delays into the fast view.
+     - Blocks the six flow rows
+     - The flow script hardens the block at both corners, writes each corner's view in a run of its own, gives the top the block's slow and fast views in its corner lists and a typical name for synthesis, and prints each figure as the worse of the block's run and the top's.
+     - flow bench, the block's slack printed beside the top's
+     - Fixed in the flow script. The block runs first, each corner's view is written in a session of its own and checked by its nominal voltage, the slow view is copied under the typical name for synthesis, the top's corner lists carry the block's views, and every flow figure is the worse of the block's and the top's. The rows stay open with V3.
+   * - D2
+     - The lane's budget was below the sum of its parts, and with clock alignment the clock deck would run fifteen times in CI.
+     - Blocks CI
+     - The lane is budgeted at 1,100 CPU-s a corner today and 1,300 with clock alignment. The lane bench prints the clock rows from the deck that the model reads, and the clock bench runs alone at one corner for its fault.
+     - CI log of each bench's CPU and CI's wall time
+     - Partly fixed. The lane bench prints the clock rows from the deck that the model reads, the model bench runs at tt and the clock bench at ss_cold (CI run of 707e11d). The lane at ff_cold is over its budget (V2).
+   * - D3
+     - A failed transient voids the training rows, which the lane bench prints.
+     - Misleading figure, accepted
+     - None. A failed transient fails the PRBS rows, which are met, and the training figures stay in the bench's log.
+     - lane rows
+     - Accepted. The lane bench prints train_us, lanes_trained and timing_margin_ui before the transient.
+   * - D4
+     - The hardened block's abstract carries no antenna gate area, so nets that reach only block inputs pass the top's antenna check while the GDS breaks the rule.
+     - Misleading figure
+     - The top reads a run-time copy of the block's LEF with an antenna gate area on each input, and its repair works on those nets.
+     - flow bench, route violations with antennas counted
+     - Fixed in the flow. Each block input of the top's copy of the abstract carries the gate area of the cells it drives inside the block, 0.126 to 0.852 µm² (flow/gate_area.py), and the top's repair works on those nets. The top still broke the rule on its long channel wires (flow run on 652f246). Pending (flow rows).
