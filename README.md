@@ -110,9 +110,12 @@ alone to 4,766 (commit dca2fb8). All five
 faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
 
 The logic's stock OpenROAD flow (`make flow`, `doc/logic.md`) hardens the lane block once and places it eight
-times in the top, and it is the first bench of the sign-off configuration. In its run on 6c5e96e the block routed
-with no violation and missed setup at the slow corner by 0.178 ns on its transmit word pins, and the top was still
-in global route when the run was stopped, so the six flow rows stand in `signoff/pending`.
+times in the top, and it is the first bench of the sign-off configuration. In its development run on 652f246 the
+block routed with no violation and met setup and hold at both corners, while the top's transmit word missed its
+1.0 ns output budget by 0.327 ns after clock-tree synthesis, because the top's 250 MHz clock takes 1.29 ns to reach
+the blocks, and its detailed route still left antenna violations on the long wires between the blocks when the run
+was stopped after 54 minutes. The six flow rows therefore stand in `signoff/pending`, and each input of the block
+carries, in the top's copy of its abstract, the gate area that it drives inside the block.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, which runs the block benches
