@@ -391,6 +391,76 @@ stops converging is not known, and no circuit was changed. The decision path alo
 waveforms, had no rejected point, but the breakpoints of its PWL sources force short steps, so that run proves
 nothing. Block decks driven without breakpoints, at -40 °C, are the next step.
 
+**Rejected time points at ff_cold, second attempt (fixed).** A rejected point is a Newton failure, not a truncation
+error. ngspice raises any transient iteration limit below 100 to 100, which is why each rejected point costs about
+105 iterations and `itl4=30` changed nothing. Its iteration loop also skips the node test, the only test that names
+a node, in every iteration in which a device has flagged its own non-convergence, so "cause unrecorded" means that
+a device's own check kept failing. Both points come from reading the iteration loop in a public copy of ngspice's
+source, so the failing device had to be found by bisection.
+
+Copies of the same 8 ns lane deck (ff_cold, schematic with the CTLE extracted, the deck's options and 20 ps step
+unchanged) rejected 28 points when rerun unchanged. A block was removed by replacing its subcircuit with 1 MΩ from
+every pin to vss, which serves as a diagnostic only.
+
+| Lane copy | Rejected points | Iterations |
+|-----------|-----------------|------------|
+| Unchanged, every node saved | 28 | 5733 |
+| abstol 1e-6 A in place of 1e-9 A | 28 | 5716 |
+| 1 MΩ to vss on the 16 switched-off load-unit nodes of the trim and the DLL | 28 | 5733 |
+| Demultiplexers and receive divider removed | 27 | 5524 |
+| Transmit divider, serialisers and muxes removed, with the receive 125 MHz divider (the same cell) | 27 | 5363 |
+| DLL replaced by its locked bias (vbp 0.708 V, vbn 0.906 V) | 30 | 5921 |
+| Slicers, SR latches and decode removed | 14 | 4078 |
+| SR latches and decode removed | 14 | 4114 |
+| Decode removed | 35 | 6392 |
+| SR latch keepers removed | 35 | 6353 |
+
+The failures do not come from a leakage-defined node. The abstol row puts the failing current above 1 µA, and the
+switched-off load units, the only unswitched floating nodes, stay within 35 mV of vss. Without the SR latches the
+first point of each pair, 115 to 130 ps after a receive clock edge, was gone. That is the step in which a latch
+flips (phase A's upper latch at 6219 ps takes qb from 1.20 V to 0 V in about 16 ps).
+
+A block deck then reproduced the failure in about 30 CPU seconds. It holds phase A's three slicers, SR latches and
+decode at ff and 1.89 V with the lane's options and 20 ps step, clocked by a 1 GHz sine through two inverters and fed
+by sine inputs, so that no breakpoint shortens the step. It ran for 40 ns.
+
+| Block deck | Rejected points | Iterations |
+|------------|-----------------|------------|
+| -40 °C | 54 | 13794 |
+| 27 °C | 0 | 7449 |
+| Slicers alone, -40 °C | 0 | 6951 |
+| Decode removed, -40 °C (also in every row below) | 58 | 13657 |
+| Latch pull-ups xpq and xpqb at 2.5 µm in place of 5 µm | 65 | 14371 |
+| Latch pull-downs xnq and xnqb without drain and source geometry | 54 | 13262 |
+| Latch pull-downs at 4.6 µm | 58 | 13595 |
+| Latch pull-downs at 4.0 µm | 43 | 11915 |
+| Latch pull-downs at 3.5 µm | 0 | 7612 |
+| Latch pull-downs at 2.8 µm | 0 | 7567 |
+| Latch pull-downs at 2.25 µm | 0 | 7417 |
+
+The device is the SR latch's pull-down pair, xnq and xnqb at 4.5 µm. Their model bin is not the cause, because 3.5
+and 4.5 µm share one bin, and neither is their junction geometry. Why the larger width makes the device's own check
+fail at -40 °C only was not found. The pull-downs are now 3.5 µm. In the slicer bench at ss_hot (20 mismatch
+samples) input to q is 54.1 to 58.0 ps against 60 ps, and clock to output 190.3 to 196.1 ps. The whole lane bench
+then ran error-free (signoff sim of the lane bench at ff_cold and at tt on c90614d with this change, one job each,
+schematic with the CTLE extracted). Every row was met except at ff_cold the energy stretch goal (16.38 pJ/bit
+against 15) and the mid-code phase (0.1135 UI against 0.1), which were missed in the CI run of 707e11d too. At ff_cold the transient rejected 201
+points in place of 394 and took 56701 iterations and 802 s of analysis in place of 77828 and 1289 s (the run on
+dab6fd6 above). The bench still took 1212 CPU seconds, over the 1,100 budgeted, and the remaining rejected points
+were not examined.
+
+| Figure | tt | ff_cold |
+|--------|----|---------|
+| Bit errors | 0 | 0 |
+| Eye height (mV) | 106.75 | 94.11 |
+| Eye width (UI) | 0.820 | 0.824 |
+| Opening at the clock (mV) | 97.64 | 88.7 |
+| Latency (ps) | 403.4 | 303.9 |
+| Energy (pJ/bit) | 13.65 | 16.38 |
+| Model agreement (%) | 1.71 | 0.86 |
+| Rejected time points | 0 | 201 |
+| Bench CPU seconds | 799.8 | 1212 |
+
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
 the window's edge was cut or mislabelled. The fold now reaches half a UI past each edge of the window, each sample
