@@ -440,7 +440,8 @@ by sine inputs, so that no breakpoint shortens the step. It ran for 40 ns.
 
 The device is the SR latch's pull-down pair, xnq and xnqb at 4.5 µm. Their model bin is not the cause, because 3.5
 and 4.5 µm share one bin, and neither is their junction geometry. Why the larger width makes the device's own check
-fail at -40 °C only was not found. The pull-downs are now 3.5 µm. In the slicer bench at ss_hot (20 mismatch
+fail at -40 °C only was not found. The pull-downs are now 3.5 µm, and the 8 ns lane copy with them rejected 14 points in 4238 iterations in place of 28
+in 5733. In the slicer bench at ss_hot (20 mismatch
 samples) input to q is 54.1 to 58.0 ps against 60 ps, and clock to output 190.3 to 196.1 ps. The whole lane bench
 then ran error-free (signoff sim of the lane bench at ff_cold and at tt on c90614d with this change, one job each,
 schematic with the CTLE extracted). Every row was met except at ff_cold the energy stretch goal (16.38 pJ/bit
