@@ -14,13 +14,11 @@ xirn rbi rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * set drivers
 * A falling sb pulls q up and, through its inverter, qb down, so neither output waits on the other.
 xpq q sb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ two fingers, shared drain, q rises within 60 ps at ss_hot into the decode and its wire
-* At 4.5 um the pull-downs made the lane transient at ff and -40 C fail to converge in nearly every step in which
-* they flipped the latch, and at 4.0 um they still did. At 3.5 um input to q stays within 60 ps at ss_hot.
-xnqb qb sbi vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.508 as=1.015 pd=4.08 ps=8.16 $ two fingers, shared drain, single device
+xnqb qb sbi vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=0.653 as=1.305 pd=5.08 ps=10.16 $ two fingers, shared drain, single device, matches the rise of q
 
 * reset drivers
 xpqb qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ two fingers, shared drain, matches xpq
-xnq q rbi vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.508 as=1.015 pd=4.08 ps=8.16 $ two fingers, shared drain, matches xnqb
+xnq q rbi vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=0.653 as=1.305 pd=5.08 ps=10.16 $ two fingers, shared drain, matches xnqb
 
 * keeper
 * Cross-coupled inverters hold the decision while the slicer precharges and every driver is off.

@@ -391,7 +391,7 @@ stops converging is not known, and no circuit was changed. The decision path alo
 waveforms, had no rejected point, but the breakpoints of its PWL sources force short steps, so that run proves
 nothing. Block decks driven without breakpoints, at -40 °C, are the next step.
 
-**Rejected time points at ff_cold, second attempt (fixed).** A rejected point is a Newton failure, not a truncation
+**Rejected time points at ff_cold, second attempt (found, change withdrawn).** A rejected point is a Newton failure, not a truncation
 error. ngspice raises any transient iteration limit below 100 to 100, which is why each rejected point costs about
 105 iterations and `itl4=30` changed nothing. Its iteration loop also skips the node test, the only test that names
 a node, in every iteration in which a device has flagged its own non-convergence, so "cause unrecorded" means that
@@ -461,6 +461,14 @@ were not examined.
 | Model agreement (%) | 1.71 | 0.86 |
 | Rejected time points | 0 | 201 |
 | Bench CPU seconds | 799.8 | 1212 |
+
+The change was withdrawn before release. In the clean-clone CI run of 4791761 the ff_cold lane with the narrower
+pull-downs was error-free in 1390.2 CPU seconds with eight benches sharing the cores (1714.6 in the run of 707e11d),
+but the lane bench at ss_hot stopped in its aperture bench, whose slicer decisions over the input steps turned
+three times from 1 to 0 instead of once, so it gave no lane figure at ss_hot. The lane bench at ss_hot and ss_cold
+had not been run with the change. The pull-downs are back at 4.5 µm. The next attempt must make the aperture
+bench's reading of the sampling instant hold where a decision near the instant dithers, and run the lane at all
+four corners before the pull-downs are narrowed again.
 
 **Eye width read short at the window's edge (fixed).** The eye measurement folded one UI of phases and joined its
 two ends as a circle, although the samples at each end belong to different symbols, so an open span that crossed
