@@ -35,6 +35,15 @@ VIEWS = {
     "flow": "routed logic (OpenROAD)",
 }
 
+# Figures that the lane bench prints from its model and its clock deck rather than from the transistor lane
+FIGURE_VIEWS = {
+    "lane.train_us": "model with the logic, in the lane bench",
+    "lane.lanes_trained": "model with the logic, in the lane bench",
+    "lane.timing_margin_ui": "model with the logic, in the lane bench",
+    "lane.mid_phase_error_ui": "schematic clock deck, in the lane bench",
+    "lane.trim_span_ps": "schematic clock deck, in the lane bench",
+}
+
 # Figures of the lane bench's log beside its rows
 LANE_FIGURES = ("opening_at_clock_mv", "lane0_boost", "lane0_vt", "lane0_delay", "cpu_s", "energy_pj_per_bit") + tuple(
     f"energy_{supply}_pj_per_bit" for supply in SUPPLIES)
@@ -260,7 +269,8 @@ def results_table(rows, corners, values, status):
         about = row.get("about", name)
         limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
         cells = " | ".join(corner_cell(values, name, corner) for corner in names)
-        out.append(f"| {about} | {limit} | {row.get('unit', '')} | {cells} | {VIEWS[bench]} | "
+        view = FIGURE_VIEWS.get(row["figure"], VIEWS[bench])
+        out.append(f"| {about} | {limit} | {row.get('unit', '')} | {cells} | {view} | "
                    f"{status.get(about, 'not in the run')} |")
     return out
 

@@ -85,3 +85,21 @@ def test_status_table_needs_its_column(tmp_path):
     (spec / "table.md").write_text("| Row | Limit |\n|---|---|\n| a | b |\n")
     with pytest.raises(datasheet.DatasheetError, match="no Status column"):
         datasheet.read_status(tmp_path)
+
+
+def test_view_follows_the_figure_not_only_the_bench():
+    rows = {
+        "prbs": {"figure": "lane.bit_errors", "max": 0, "unit": "bits", "about": "errors"},
+        "training": {"figure": "lane.train_us", "max": 200, "unit": "us", "about": "training"},
+        "clock_trim_span": {"figure": "lane.trim_span_ps", "min": 250, "unit": "ps", "about": "span"},
+    }
+    lines = datasheet.results_table(rows, [{"name": "tt"}], {}, {})
+    assert "| transistor lane, CTLE extracted |" in lines[2]
+    assert "| model with the logic, in the lane bench |" in lines[3]
+    assert "| schematic clock deck, in the lane bench |" in lines[4]
+
+
+def test_row_of_an_undescribed_bench_fails():
+    rows = {"odd": {"figure": "nobench.figure", "max": 1, "about": "odd"}}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.results_table(rows, [{"name": "tt"}], {}, {})
