@@ -110,12 +110,14 @@ alone to 4,766 (commit dca2fb8). All five
 faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
 
 The logic's stock OpenROAD flow (`make flow`, `doc/logic.md`) hardens the lane block once and places it eight
-times in the top, and it is the first bench of the sign-off configuration. In its development run on 652f246 the
-block routed with no violation and met setup and hold at both corners, while the top's transmit word missed its
-1.0 ns output budget by 0.327 ns after clock-tree synthesis, because the top's 250 MHz clock takes 1.29 ns to reach
-the blocks, and its detailed route still left antenna violations on the long wires between the blocks when the run
-was stopped after 54 minutes. The six flow rows therefore stand in `signoff/pending`, and each input of the block
-carries, in the top's copy of its abstract, the gate area that it drives inside the block.
+times in the top, and it is a bench of the sign-off configuration. Each input of the block carries, in the top's
+copy of its abstract, the gate area that it drives inside the block. In the clean-clone CI run of 4791761 the
+block routed with no violation and met setup and hold at both corners, and the top met hold at both corners
+(+0.017 ns at the fast corner) and setup at the fast corner. The top's transmit word misses its 1.0 ns output
+budget at the slow corner by 0.610 ns, because the top's 250 MHz clock takes about 1.3 ns to reach the blocks, and
+its detailed route ends with 335 antenna violations on the long wires between the blocks, so flow_setup_slow and
+flow_violations stand in `signoff/pending`. The flow took 5,856 CPU seconds and 49 minutes of wall time there, on
+three threads of a crowded machine.
 
 Crossed corners (slow and cold with low-resistance poly, fast and hot at low supply, sf, fs, and the resistor
 corners crossed with the transistors') are run outside CI by `make crossings`, which runs the block benches

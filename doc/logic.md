@@ -448,10 +448,28 @@ iterations, and the run was stopped in its ninth. The top now skips the antenna 
 that the bench ends after the first detailed route (37 minutes into this run) and counts the antenna violations
 left in its figures. That setting has not been run yet.
 
-The flow's budget stays at 90 CPU-minutes and 60 minutes of wall time on three threads, against which this run
-had spent 33 CPU-minutes on the block and more than 93 on the top when it was stopped. The flow bench's `minutes`
-(75) bounds its wall time, so that a run that overruns fails only the flow rows instead of the whole CI run. The
-six flow rows stand in `signoff/pending`.
+With that setting the flow bench ran to the end in the clean-clone CI run of 4791761 (same flow and RTL as
+652f246), beside the transistor benches and a second CI run, so on a crowded machine. It printed these figures:
+
+| Figure | Lane block | Top | Printed (worse of the two) |
+|---|---|---|---|
+| Setup slack, slow (ns) | 0.109 | -0.610 | -0.610 |
+| Hold slack, slow (ns) | 0.295 | 0.517 | 0.295 |
+| Setup slack, fast (ns) | 1.153 | 1.422 | 1.153 |
+| Hold slack, fast (ns) | 0.094 | 0.017 | 0.017 |
+| Derate (%) | 5 | 5 | 5 |
+| Route violations, antennas counted | 0 | 335 (all antenna, no routing marker) | 335 |
+| Cells | 5,318 | 2,782 | 45,318 with the eight blocks |
+| CPU seconds | 2,178 | 3,677 | 5,856 |
+
+By stage the run took 40 CPU seconds in synthesis, 35 in floorplan, 617 in placement, 36 in clock-tree
+synthesis, 723 in global route, 4,212 in detailed route, 140 in finish, 12 for the abstracts and 43 in timing,
+2,932 s of wall time and at most 1,812 MB. Four of the six flow rows are met. Setup at the slow corner and the
+antenna violations of the top stand in `signoff/pending`.
+
+The flow's budget stays at 90 CPU-minutes and 60 minutes of wall time on three threads. The CI run of 4791761
+spent 98 CPU-minutes and 49 minutes of wall time. The flow bench's `minutes` (75) bounds its wall time, so that a
+run that overruns fails only the flow rows instead of the whole CI run.
 
 
 ## Results
