@@ -312,7 +312,7 @@ test or run that covers it, and its state in this release.
      - Blocks the six flow rows
      - One lane block hardened once and placed eight times by the top, with every boundary signal registered on both sides, the read-back registered and the time-out and window compares registered a cycle ahead.
      - flow bench in signoff/iwashi.toml, its six rows and its CPU by stage
-     - Open. The logic is split and its boundary and read-back are registered (make rtl on dca2fb8: 40,438 cells, one lane block 4,766), and the lane block routes with no violation and meets both corners. The top's transmit word misses its output budget by 0.327 ns after clock-tree synthesis, and its detailed route left antenna violations on the long channel wires (flow run on 652f246, stopped after 54 minutes). Pending (flow rows).
+     - Open. The logic is split and its boundary and read-back are registered (make rtl on dca2fb8: 40,438 cells, one lane block 4,766), and the lane block routes with no violation and meets both corners. In the CI run of 4791761 four of the six flow rows are met, while the top's transmit word misses its output budget at the slow corner by 0.610 ns and its detailed route ends with 335 antenna violations on the long channel wires, in 98 CPU-minutes. Pending (flow_setup_slow, flow_violations).
    * - V4
      - The slicer's trim covers only about 3.2 sigma of its offset at ss_cold, so about 5 % of 8-lane groups hold a slicer that calibration must flag.
      - Degrades yield
@@ -342,4 +342,4 @@ test or run that covers it, and its state in this release.
      - Misleading figure
      - The top reads a run-time copy of the block's LEF with an antenna gate area on each input, and its repair works on those nets.
      - flow bench, route violations with antennas counted
-     - Fixed in the flow. Each block input of the top's copy of the abstract carries the gate area of the cells it drives inside the block, 0.126 to 0.852 µm² (flow/gate_area.py), and the top's repair works on those nets. The top still broke the rule on its long channel wires (flow run on 652f246). Pending (flow rows).
+     - Fixed in the flow. Each block input of the top's copy of the abstract carries the gate area of the cells it drives inside the block, 0.126 to 0.852 µm² (flow/gate_area.py), and the top's repair works on those nets. The top still breaks the rule on 335 of its long channel wires (CI run of 4791761). Pending (flow_violations).
