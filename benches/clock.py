@@ -14,10 +14,10 @@ from benches.usage import report_cpu  # noqa: E402
 from model.blocks import corner_header, run_block  # noqa: E402
 
 FIGURES = (
-    "trim_span_ps", "code0_delay_ps", "mid_delay_ps", "code15_delay_ps", "untracked_ps", "data_delay_ps",
-    "mid_phase_offset_ui", "mid_phase_error_ui", "phase_code0_ui", "phase_code4_ui", "phase_code8_ui",
-    "phase_code12_ui", "phase_code15_ui", "phase_b_code8_ui", "duty_clk_pct", "duty_clkb_pct", "clkb_skew_ps",
-    "clkb_phase_error_ps", "vctl_v", "clock_power_mw",
+    "trim_span_ps", "code0_delay_ps", "mid_delay_ps", "code15_delay_ps", "spread_ps", "untracked_ps",
+    "data_delay_ps", "mid_phase_offset_ui", "mid_phase_error_ui", "phase_code0_ui", "phase_code4_ui",
+    "phase_code8_ui", "phase_code12_ui", "phase_code15_ui", "phase_b_code8_ui", "duty_clk_pct", "duty_clkb_pct",
+    "clkb_skew_ps", "clkb_phase_error_ps", "vctl_v", "clock_power_mw",
 )
 
 

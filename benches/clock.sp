@@ -96,42 +96,62 @@ cwclk clk 0 50f
 cwclkb clkb 0 50f
 
 * trim code walk
-* Window w starts 2.59 + w ns and holds one code for the clock edge that crosses the pad 50 ps later. A code
-* change kicks the edge then inside the trim and moves the next edge by up to about 25 ps, so each code is held
-* for two windows (code 8 for three) and read in its second. The walk is 0, 4, 8, 12 and 15.
-vcode3 code3src 0 pwl(0 0 6.59n 0 6.62n {vdd})
-vcode2 code2src 0 pwl(0 0 4.59n 0 4.62n {vdd} 6.59n {vdd} 6.62n 0 9.59n 0 9.62n {vdd})
-vcode1 code1src 0 pwl(0 0 11.59n 0 11.62n {vdd})
-vcode0 code0src 0 pwl(0 0 11.59n 0 11.62n {vdd})
+* The converter's coupling capacitors take about 10 ns to settle from the operating point, and the clock path's
+* delay settles with them, so code 0 is held until 18.59 ns. Each later code is held for 10 ns. A code change
+* kicks the edges that are inside the path when it comes, and the buffers take up to three periods to settle,
+* so each code is read over six edges that enter the path from the third period after its change and leave it
+* before the next change, averaged over the DLL's dither. The walk is 0, 4, 8, 12 and 15, and the k-th code
+* after code 0 is set 40 ps before the edge that crosses the pad at 8.64 + 10k ns.
+vcode3 code3src 0 pwl(0 0 28.59n 0 28.62n {vdd})
+vcode2 code2src 0 pwl(0 0 18.59n 0 18.62n {vdd} 28.59n {vdd} 28.62n 0 38.59n 0 38.62n {vdd})
+vcode1 code1src 0 pwl(0 0 48.59n 0 48.62n {vdd})
+vcode0 code0src 0 pwl(0 0 48.59n 0 48.62n {vdd})
 rcode3 code3src code3 1k
 rcode2 code2src code2 1k
 rcode1 code1src code1 1k
 rcode0 code0src code0 1k
 
 .control
-tran 20p 14.6n
+tran 20p 59n
 let half = v(vddck)[0] / 2
 let vpadc = v(crxp) - v(crxn)
 let vpadd = v(drxp) - v(drxn)
 let vdata = v(outp) - v(outn)
 
 * clock path delay at codes 0, 4, 8, 12 and 15
-* Each edge is found as the first one after the stage before it, so a delay longer than a period is read whole.
+* Edge n of the k-th code of the walk is the first pad crossing after 11.4 + 10k + n ns, and leaves the path
+* before the next change while the delay is under 1.9 ns. Each clock edge is found as the first one after the
+* stage before it, and through the trim's third stage, whose falling edge is taken, so that a delay longer than a
+* period is read whole. spread_ps is the widest range of the six edges of any code.
 let delay_ps = vector(5)
-let window = vector(5)
-let window[0] = 1
-let window[1] = 3
-let window[2] = 5
-let window[3] = 8
-let window[4] = 10
+let spread_ps = 0
 let k = 0
 while k < 5
-  let tw = 2.4e-9 + 1e-9 * window[k]
-  meas tran tpad when vpadc = 0 rise=1 from=$&tw
-  meas tran tck when v(ckc) = half rise=1 from=$&tpad
-  meas tran ttrim when v(cktrim) = half rise=1 from=$&tck
-  meas tran tclk when v(clk) = half rise=1 from=$&ttrim
-  let delay_ps[k] = (tclk - tpad) * 1e12
+  let total = 0
+  let lowest = 1e6
+  let highest = -1e6
+  let n = 0
+  while n < 6
+    let tw = (11.4 + 10 * k + n) * 1e-9
+    meas tran tpad when vpadc = 0 rise=1 from=$&tw
+    meas tran tck when v(ckc) = half rise=1 from=$&tpad
+    meas tran tinner when v(xtrim.d3) = half fall=1 from=$&tck
+    meas tran ttrim when v(cktrim) = half rise=1 from=$&tinner
+    meas tran tclk when v(clk) = half rise=1 from=$&ttrim
+    let edge_ps = (tclk - tpad) * 1e12
+    let total = total + edge_ps
+    if edge_ps < lowest
+      let lowest = edge_ps
+    end
+    if edge_ps > highest
+      let highest = edge_ps
+    end
+    let n = n + 1
+  end
+  let delay_ps[k] = total / 6
+  if highest - lowest > spread_ps
+    let spread_ps = highest - lowest
+  end
   let k = k + 1
 end
 let trim_span_ps = delay_ps[4] - delay_ps[0]
@@ -139,10 +159,12 @@ let mid_delay_ps = delay_ps[2]
 let code0_delay_ps = delay_ps[0]
 let code15_delay_ps = delay_ps[4]
 
-* untracked delay and phases at mid code
-meas tran tpadm when vpadc = 0 rise=1 from=7.4n
+* untracked delay, duty and clkb at mid code
+* Taken on the middle edge of code 8's six, where the path has settled.
+meas tran tpadm when vpadc = 0 rise=1 from=33.4n
 meas tran tckm when v(ckc) = half rise=1 from=$&tpadm
-meas tran ttrimm when v(cktrim) = half rise=1 from=$&tckm
+meas tran tinnerm when v(xtrim.d3) = half fall=1 from=$&tckm
+meas tran ttrimm when v(cktrim) = half rise=1 from=$&tinnerm
 meas tran tclkm when v(clk) = half rise=1 from=$&ttrimm
 meas tran tclkfm when v(clk) = half fall=1 from=$&tclkm
 meas tran tclkbm when v(clkb) = half rise=1 from=$&tclkm
@@ -160,7 +182,7 @@ let clkb_phase_error_ps = (tclkbm - tclkm) * 1e12 - 500
 * data path delay and sampling phase
 * The eye centre lies half a UI after the data crossing at the CTLE output. The phase offset is taken modulo one
 * UI, since both clock phases sample, and is positive when the clock is late. The error is its magnitude.
-meas tran tpadd when vpadd = 0 rise=1 from=7.4n
+meas tran tpadd when vpadd = 0 rise=1 from=33.4n
 meas tran tdata when vdata = 0 rise=1 from=$&tpadd
 * The CTLE output can cross a few ps before the pad (phase lead at 1 GHz), so the delay is folded into one
 * period about zero.
@@ -183,14 +205,15 @@ if abs(phase_b_code8_ui) > mid_phase_error_ui
 end
 
 * loop state and clock-path power
-meas tran vctl_v avg v(xdll.vctl) from=2n to=10n
-meas tran ick avg i(vddck) from=5n to=10n
+meas tran vctl_v avg v(xdll.vctl) from=11n to=58n
+meas tran ick avg i(vddck) from=31n to=37n
 let clock_power_mw = -ick * v(vddck)[0] * 1e3
 
 print trim_span_ps
 print code0_delay_ps
 print mid_delay_ps
 print code15_delay_ps
+print spread_ps
 print untracked_ps
 print data_delay_ps
 print mid_phase_offset_ui
