@@ -69,7 +69,7 @@ xclkrx crxp_core crxn_core ckp ckn nb_clkrx vddck 0 clkrx
 xc2c ckp ckn ckc ckcb vddck 0 c2c
 xdll ckc ckcb rst vbp vbn lock vddck 0 dll
 xtrim ckc code3 code2 code1 code0 vbp vbn cktrim vddck 0 trim
-xclkbuf cktrim vbp vbn clk clkb vddck 0 clkbuf
+xclkbuf cktrim clk clkb vddck 0 clkbuf
 cwckp ckp 0 5f
 cwckn ckn 0 5f
 cwckc ckc 0 10f

@@ -21,7 +21,7 @@ rckb ckbsrc ckb 100
 vrst rst 0 0
 xdll ck ckb rst vbp vbn lock vddck 0 dll
 xtrim ck 0 0 0 0 vbp vbn cktrim vddck 0 trim
-xclkbuf cktrim vbp vbn clk clkb vddck 0 clkbuf
+xclkbuf cktrim clk clkb vddck 0 clkbuf
 cwcktrim cktrim 0 5f
 cslclk clk 0 100f
 cslclkb clkb 0 100f

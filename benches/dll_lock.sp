@@ -26,7 +26,7 @@ vrst rst 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
 * delay-locked bias and the stages it biases
 xdll ck ckb rst vbp vbn lock vddck 0 dll
 xtrim ck 0 0 0 0 vbp vbn cktrim vddck 0 trim
-xclkbuf cktrim vbp vbn clk clkb vddck 0 clkbuf
+xclkbuf cktrim clk clkb vddck 0 clkbuf
 cwcktrim cktrim 0 5f
 
 * slicer row estimate

@@ -41,7 +41,7 @@ vrst rst 0 pwl(0 {vdd} {reset_ns * 1n} {vdd} {release_ns * 1n} 0)
 * delay-locked bias and the stages it biases
 xdll ck ckb rst vbp vbn lock vddck 0 dll
 xtrim ck 0 0 0 0 vbp vbn cktrim vddck 0 trim
-xclkbuf cktrim vbp vbn clk clkb vddck 0 clkbuf
+xclkbuf cktrim clk clkb vddck 0 clkbuf
 cwcktrim cktrim 0 5f
 
 * slicer row estimate

@@ -108,7 +108,7 @@ xclkrx crxp crxn ckp ckn nb_clkrx vdd_ck vss clkrx
 xc2c ckp ckn ckc ckcb vdd_ck vss c2c
 xdll ckc ckcb rst_rx vbp vbn dll_lock vdd_ck vss dll
 xtrim ckc delay3 delay2 delay1 delay0 vbp vbn cktrim vdd_ck vss trim
-xclkbuf cktrim vbp vbn clk clkb vdd_ck vss clkbuf
+xclkbuf cktrim clk clkb vdd_ck vss clkbuf
 cw_ckp ckp vss 5f $ estimated local wire
 cw_ckn ckn vss 5f $ estimated local wire
 cw_ckc ckc vss 10f $ estimated route to the trim, the DLL and the receive divider

@@ -1,13 +1,11 @@
 * Clock buffers, behavioural
-.subckt clkbuf a vbp vbn clk clkb vdd vss
+.subckt clkbuf a clk clkb vdd vss
 .model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=30p t_fall=30p)
 .model buffer d_buffer(rise_delay=55p fall_delay=55p)
 
 * sense inputs
 cin_a a vss 5f
-rin_vbp vbp vss 100k
-rin_vbn vbn vss 100k
 ainputs [a] [da] logic_in
 
 * buffer, clkb the complement at the same edge

@@ -3,7 +3,8 @@
 .subckt dll ck ckb rst vbp vbn lock vdd vss
 
 * replica line
-* Four trim stages held at code 8 (switch gates on the rails) are locked to half the clock period.
+* Four trim stages held at code 8 (switch gates on the rails), without the trim's three always-on units, are
+* locked to half the clock period.
 xstarvep1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as a trim stage
 xinvp1 r1 ck sp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as a trim stage
 xinvn1 r1 ck sn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a trim stage
@@ -58,9 +59,9 @@ xload4_0 vss load4_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.
 cwrep rep vss 2f $ matches cwr1
 
 * detector inputs
-* Both edges pass equal buffers, the first of which loads rep as the clock buffers load the trim.
-xpbufr1 repb rep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the clock buffers' first stage
-xnbufr1 repb rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the clock buffers' first stage
+* Both edges pass equal buffers, the first of which loads rep as a trim stage loads the stage before it.
+xpbufr1 repb rep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as a trim stage's input
+xnbufr1 repb rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a trim stage's input
 xpbufr2 repd repb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbufr2 repd repb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbufc1 ckbb ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpbufr1
