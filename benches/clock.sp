@@ -121,8 +121,8 @@ let vdata = v(outp) - v(outn)
 * clock path delay at codes 0, 4, 8, 12 and 15
 * Edge n of the k-th code of the walk is the first pad crossing after 11.4 + 10k + n ns, and leaves the path
 * before the next change while the delay is under 1.9 ns. Each clock edge is found as the first one after the
-* stage before it, and through the trim's third stage, whose falling edge is taken, so that a delay longer than a
-* period is read whole. spread_ps is the widest range of the six edges of any code.
+* stage before it, and through the trim's third stage, so that a delay longer than a period is read whole. The
+* trim inverts, so its third stage and its output fall on the edge that clk rises with. spread_ps is the widest range of the six edges of any code.
 let delay_ps = vector(5)
 let spread_ps = 0
 let k = 0
@@ -136,7 +136,7 @@ while k < 5
     meas tran tpad when vpadc = 0 rise=1 from=$&tw
     meas tran tck when v(ckc) = half rise=1 from=$&tpad
     meas tran tinner when v(xtrim.d3) = half fall=1 from=$&tck
-    meas tran ttrim when v(cktrim) = half rise=1 from=$&tinner
+    meas tran ttrim when v(cktrim) = half fall=1 from=$&tinner
     meas tran tclk when v(clk) = half rise=1 from=$&ttrim
     let edge_ps = (tclk - tpad) * 1e12
     let total = total + edge_ps
@@ -164,7 +164,7 @@ let code15_delay_ps = delay_ps[4]
 meas tran tpadm when vpadc = 0 rise=1 from=33.4n
 meas tran tckm when v(ckc) = half rise=1 from=$&tpadm
 meas tran tinnerm when v(xtrim.d3) = half fall=1 from=$&tckm
-meas tran ttrimm when v(cktrim) = half rise=1 from=$&tinnerm
+meas tran ttrimm when v(cktrim) = half fall=1 from=$&tinnerm
 meas tran tclkm when v(clk) = half rise=1 from=$&ttrimm
 meas tran tclkfm when v(clk) = half fall=1 from=$&tclkm
 meas tran tclkbm when v(clkb) = half rise=1 from=$&tclkm

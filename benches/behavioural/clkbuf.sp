@@ -8,11 +8,11 @@
 cin_a a vss 5f
 ainputs [a] [da] logic_in
 
-* buffer, clkb the complement at the same edge
+* buffer that inverts the trim's output back, clkb the complement at the same edge
 abuffer da dclk buffer
 aoutput [dclk] [nclk] logic_out
-bclk clk_open vss v = v(nclk)*v(vdd,vss)
+bclk clk_open vss v = (1 - v(nclk))*v(vdd,vss)
 rclk clk_open clk 100
-bclkb clkb_open vss v = (1 - v(nclk))*v(vdd,vss)
+bclkb clkb_open vss v = v(nclk)*v(vdd,vss)
 rclkb clkb_open clkb 100
 .ends clkbuf

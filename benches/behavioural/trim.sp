@@ -30,8 +30,8 @@ apick2 [dtap1 dlate2 dcode2] dtap2 pick
 adelay3 dtap2 dlate3 step8
 apick3 [dtap2 dlate3 dcode3] dtap3 pick
 
-* drive output through 100 ohm
+* drive the inverted output through 100 ohm, as the seven transistor stages invert
 aoutput [dtap3] [ny] logic_out
-by y_open vss v = v(ny)*v(vdd,vss)
+by y_open vss v = (1 - v(ny))*v(vdd,vss)
 ry y_open y 100
 .ends trim

@@ -2,10 +2,16 @@
 
 .subckt clkbuf a clk clkb vdd vss
 
+* input inverter
+* The trim's starved output is inverted back to the clock's sense and buffered before the split, because it
+* cannot overdrive the skew keeper below.
+xinp ai a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ P/N of 3 puts the threshold where the trim's slow edges give clk 50 % duty at tt
+xinn ai a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwai ai vss 2f $ local wiring
+
 * split buffer
-* The trim's starved output is buffered before the split because it cannot overdrive the skew keeper below.
-xbp b a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ P/N of 3 puts the threshold where the trim's slow edges give clk 50 % duty at tt
-xbn b a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp b ai vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ P/N of 3 as the input inverter
+xbn b ai vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwb b vss 2f $ local wiring
 
 * true path, a pass gate in place of an inversion

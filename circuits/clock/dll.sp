@@ -3,59 +3,58 @@
 .subckt dll ck ckb rst vbp vbn lock vdd vss
 
 * replica line
-* Four trim stages held at code 8 (switch gates on the rails), without the trim's three always-on units, are
-* locked to half the clock period.
+* Four trim stages held at code 8 (switch gates on the rails) are locked to half the clock period.
 xstarvep1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as a trim stage
 xinvp1 r1 ck sp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as a trim stage
 xinvn1 r1 ck sn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a trim stage
 xstarven1 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as a trim stage
 xswitch1_3 r1 vdd load1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ code 8
-xload1_3 vss load1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+xload1_3 vss load1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 xswitch1_2 r1 vss load1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xload1_2 vss load1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+xload1_2 vss load1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 xswitch1_1 r1 vss load1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xload1_1 vss load1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+xload1_1 vss load1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 xswitch1_0 r1 vss load1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload1_0 vss load1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xload1_0 vss load1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cwr1 r1 vss 2f $ stage to stage wiring
 xstarvep2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinvp2 r2 r1 sp2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinvn2 r2 r1 sn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstarven2 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xswitch2_3 r2 vdd load2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xload2_3 vss load2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+xload2_3 vss load2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 xswitch2_2 r2 vss load2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xload2_2 vss load2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+xload2_2 vss load2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 xswitch2_1 r2 vss load2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xload2_1 vss load2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+xload2_1 vss load2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 xswitch2_0 r2 vss load2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload2_0 vss load2_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xload2_0 vss load2_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cwr2 r2 vss 2f $ matches cwr1
 xstarvep3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinvp3 r3 r2 sp3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinvn3 r3 r2 sn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstarven3 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xswitch3_3 r3 vdd load3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xload3_3 vss load3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+xload3_3 vss load3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 xswitch3_2 r3 vss load3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xload3_2 vss load3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+xload3_2 vss load3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 xswitch3_1 r3 vss load3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xload3_1 vss load3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+xload3_1 vss load3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 xswitch3_0 r3 vss load3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload3_0 vss load3_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xload3_0 vss load3_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cwr3 r3 vss 2f $ matches cwr1
 xstarvep4 sp4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinvp4 rep r3 sp4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinvn4 rep r3 sn4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstarven4 sn4 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xswitch4_3 rep vdd load4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xload4_3 vss load4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+xload4_3 vss load4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 xswitch4_2 rep vss load4_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xload4_2 vss load4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+xload4_2 vss load4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 xswitch4_1 rep vss load4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xload4_1 vss load4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+xload4_1 vss load4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 xswitch4_0 rep vss load4_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload4_0 vss load4_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.85 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xload4_0 vss load4_0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cwrep rep vss 2f $ matches cwr1
 
 * detector inputs
