@@ -36,7 +36,7 @@ test or run that covers it, and its state in this release.
      - Blocks rows
      - Trim and buffers are current-starved and biased by a delay-locked replica of the 1 ns period. Untracked delay under 120 ps, trim span at least 250 ps.
      - clock bench, ``mid_phase_error_ui``; row clock_mid_phase
-     - Open. The starved, delay-locked trim did not hold the mid code: with clkb counted it misses by 0.148, 0.291 and 0.116 UI at ss_hot, ss_cold and ff_cold (clock bench, schematic, CI run of eb3e6e3). The architecture replaces this path by clock alignment by the slicers (T2). Pending (clock_mid_phase).
+     - Open. The starved, delay-locked trim did not hold the mid code: with clkb counted it misses by 0.199, 0.235 and 0.171 UI at ss_hot, ss_cold and ff_cold (lane bench, signoff sim on b7f9572). Read only once each code had settled, the four-stage trim missed 250 ps at tt and both slow corners; seven lightly loaded stages with plain buffers now span 296 to 426 ps. The architecture replaces this path by clock alignment by the slicers (T2). Pending (clock_mid_phase).
    * - R3
      - Offset calibration cannot see the outer slicers through the decode, so the joint search steers both trims wrong.
      - Blocks rows

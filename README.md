@@ -11,16 +11,17 @@ sampling delay and one latch decision.
  16b@250M -> 4x ser4 -> 2x mux2 -> SST -> pad == 12 mm trace == pad -> term -> divider -> CTLE -+-> 3 slicers (clk)  -> SR -> decode -> 1:4 -> 16b@250M
    (MSB, LSB even/odd)  (1 GHz)   (2:1)                                                         +-> 3 slicers (clkb) -> SR -> decode -> 1:4 ->
  1 GHz -> txdiv, replica mux2 -> SST slice -> pad == 12 mm trace == pad -> clock rx -> CML-to-CMOS -> trim (4b) -> buffers -> clk, clkb
-                                                                           delay-locked bias -------^---------------^
+                                                                           delay-locked bias -------^
                                                           R-2R DAC (6b): 0, +VT, -VT to the slicers' reference pairs
 ```
 
-The forwarded clock's delay trim and buffers are current-starved stages biased by a delay-locked replica of the
-1 ns clock period, so the sampling phase moves as a fixed fraction of the UI rather than with the CMOS gate
-delay of the corner. The CTLE's gates sit on a compensated divider from each pad to vdd, which halves the swing
-and lifts the lvt pair's common mode clear of its threshold at the slow cold corner. A res_high_po replica of the
-CTLE's load sets its tail current, so its output common mode holds at 1.28 to 1.42 V over the corners, and the
-threshold DAC centres both half spans on a copy of that common mode.
+The forwarded clock's delay trim is six current-starved stages biased by a delay-locked replica of the 1 ns clock
+period, so the sampling phase moves as a fixed fraction of the UI rather than with the CMOS gate delay of the
+corner. Plain CMOS buffers after it split the trimmed clock into clk and clkb. The CTLE's gates sit on a
+compensated divider from each pad to vdd, which halves the swing and lifts the lvt pair's common mode clear of its
+threshold at the slow cold corner. A res_high_po replica of the CTLE's load sets its tail current, so its output
+common mode holds at 1.28 to 1.42 V over the corners, and the threshold DAC centres both half spans on a copy of
+that common mode.
 
 Every block is one hand-written SPICE subcircuit in `circuits/`, sized from the gm/ID and gate-delay tables in
 `sizing/tables/`, with the reason for each size beside the device. The lane netlist `circuits/lane.sp` connects
@@ -36,9 +37,11 @@ CTLE, model, slicer and clock bench, and every other block from its transistor s
 "extracted CTLE" depend on the CTLE's drawing directly. signoff's own table (`spec/table.md`) calls these
 figures schematic, because the configuration is of kind models and the other blocks are schematics; the netlist
 that it simulates for the CTLE is the extraction (`build/signoff/iwashi/netlists/ctle.spice`, "extracted by
-Magic"). Training, timing margin and model agreement come from the model with the logic. Every figure below comes
-from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 707e11d (HOME empty), before
-the flow bench joined the configuration, and `doc/datasheet.md` is generated from the same run. The lane runs at lane 0's trained codes and counts the 127
+Magic"). Training, timing margin and model agreement come from the model with the logic. The lane, training,
+clock and DLL rows come from `signoff sim signoff/iwashi.toml lane` at each corner on commit b7f9572, which has the
+seven-stage delay trim, with the four corners running at once beside other benches. The CTLE, DAC and slicer rows
+come from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 707e11d (HOME empty), whose
+blocks the trim does not touch. The lane runs at lane 0's trained codes and counts the 127
 PRBS7 symbols (254 bits) of one transistor run, which proves no low error rate. The slicers sample their input
 43 to 64 ps after the clock's edge (the aperture bench at each corner), and training on the model takes that into
 account. Figures in bold miss their limit. Those of required rows stand in `signoff/pending`.
@@ -48,19 +51,19 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors over 254 bits | 0 | 0 | 0 | 0 | 0 | lane, extracted CTLE |
-| Eye height, worst of three (mV) | 106.7 | 111.9 | 107.0 | 94.0 | at least 70 (slow corners) | lane, extracted CTLE |
-| Opening about the trained thresholds where the slicers sample (mV) | 97.6 | 101.2 | 86.2 | 87.9 | reported | lane, extracted CTLE |
-| Eye width, worst of three (UI) | 0.820 | 0.780 | 0.756 | 0.826 | at least 0.35 (slow corners) | lane, extracted CTLE |
-| Latency, worst symbol (ps) | 403.4 | 529.9 | 533.1 | 306.3 | at most 750 (slow corners) | lane |
-| Energy (pJ/bit) | 13.66 | 11.61 | 11.21 | 16.38 | at most 30 at tt, stretch 15 | lane |
-| Energy by supply, transmit / receive / clock (pJ/bit) | 6.01 / 2.28 / 5.38 | 4.87 / 1.91 / 4.83 | 4.88 / 1.85 / 4.47 | 7.53 / 2.73 / 6.13 | | lane |
-| Inner-eye opening, peak distortion against transistors (%) | 1.71 | 8.38 | 10.57 | 1.84 | at most 20 | lane, extracted CTLE |
-| Lane bench CPU time, model and training included (s) | 906 | 845 | 884 | **1715** | 1,100 budgeted with eight benches sharing the cores | lane |
-| Lane bench peak memory (MB) | 2086 | 2085 | 2086 | 2086 | 2,500 budgeted | lane |
-| Training of 8 lanes (µs) | 111.8 | 94.9 | 120.1 | 124.6 | at most 200 | model, in the lane bench |
+| Eye height, worst of three (mV) | 110.1 | 113.9 | 109.7 | 93.3 | at least 70 (slow corners) | lane, extracted CTLE |
+| Opening about the trained thresholds where the slicers sample (mV) | 100.0 | 104.9 | 101.3 | 81.2 | reported | lane, extracted CTLE |
+| Eye width, worst of three (UI) | 0.820 | 0.826 | 0.806 | 0.828 | at least 0.35 (slow corners) | lane, extracted CTLE |
+| Latency, worst symbol (ps) | 381.9 | 496.8 | 487.3 | 330.4 | at most 750 (slow corners) | lane |
+| Energy (pJ/bit) | 13.61 | 11.57 | 11.18 | 17.59 | at most 30 at tt, stretch 15 | lane |
+| Energy by supply, transmit / receive / clock (pJ/bit) | 6.01 / 2.28 / 5.33 | 4.87 / 1.91 / 4.78 | 4.88 / 1.86 / 4.43 | 7.52 / 2.73 / 7.34 | | lane |
+| Inner-eye opening, peak distortion against transistors (%) | 1.92 | 3.11 | 4.99 | 9.58 | at most 20 | lane, extracted CTLE |
+| Lane bench CPU time, model and training included (s) | 635 | 617 | 614 | **1335** | 1,100 budgeted with eight benches sharing the cores | lane |
+| Lane bench peak memory (MB) | 2094 | 2094 | 2094 | 2094 | 2,500 budgeted | lane |
+| Training of 8 lanes (µs) | 111.8 | 104.2 | 103.5 | 117.7 | at most 200 | model, in the lane bench |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model, in the lane bench |
-| Timing margin at an estimated BER of 1e-12 (UI) | 0.340 | 0.215 | **0.165** | 0.331 | stretch 0.2 | model, in the lane bench |
-| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 0, 18, 6 | 0, 18, 4 | 1, 15, 7 | | model |
+| Timing margin at an estimated BER of 1e-12 (UI) | 0.352 | 0.210 | 0.234 | 0.367 | stretch 0.2 | model, in the lane bench |
+| Codes found for lane 0 (boost, VT, delay) | 1, 17, 7 | 1, 19, 5 | 1, 19, 4 | 1, 15, 9 | | model |
 | CTLE boost at the top code (dB) | 8.57 | 9.67 | 10.11 | 6.83 | at least 6 (slow corners) | ctle, extracted CTLE |
 | CTLE boost at code 0 (dB) | 1.07 | 1.62 | 1.55 | 0.62 | at most 2 (slow corners) | ctle, extracted CTLE |
 | CTLE zero at the top code (MHz) | 332 | 253 | 271 | 448 | near 330, reported | ctle, extracted CTLE |
@@ -73,28 +76,28 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | Slicer offset before trim, sigma of 20 samples (mV) | 17.9 | | | | reported | slicer |
 | Slicer trim range, nominal sample (mV) | 76.2 | 63.7 | 50.4 | 87.9 | at least 40 | slicer |
 | Slicer clock to output at 35 mV, 20 samples (ps) | | 190.8 to 196.1 | | | at most 250 (budget) | slicer |
-| Clock trim span (ps) | 308.3 | 281.2 | 274.2 | 321.4 | at least 250 | clock deck, in the lane bench |
-| Mid-code sampling phase error, worse of clk and clkb (UI) | 0.028 | **0.149** | **0.291** | **0.114** | at most 0.1 | clock deck, in the lane bench |
-| DLL loop voltage, bisected and settled (V) | 1.0093, 1.0092 | 1.0547, 1.0545 | 1.1211, 1.1209 | 0.9412, 0.9416 | | lane |
+| Clock trim span (ps) | 370.4 | 296.5 | 326.2 | 425.8 | at least 250 | clock deck, in the lane bench |
+| Mid-code sampling phase error, worse of clk and clkb (UI) | 0.024 | **0.199** | **0.235** | **0.171** | at most 0.1 | clock deck, in the lane bench |
+| DLL loop voltage, bisected and settled (V) | 0.9914, 0.9917 | 1.0294, 1.0293 | 1.1041, 1.1041 | 0.9245, 0.9256 | | lane |
 
-The lane's bit errors, eyes, latency and energy equal those of the CI runs of 5498b46 and 38cfe25. The DLL's
-loop voltage now comes from its bisected lock point at each corner instead of a table keyed on the supply, which
-moved the clock deck's figures by at most 4 ps and 0.004 UI and the model agreement by at most 0.22 points. The
-training and clock rows are taken from the lane bench, so the model bench runs only at tt and the clock bench only
-at ss_cold, for their faults. That CI run took 2268 s of wall time and 8307 CPU seconds on 8 cores, with the
-benches at 7410 CPU seconds. The lane benches took 845 to 906 CPU seconds at tt and the slow corners and 1715 at
-ff_cold, where the transistor transient rejects 394 time points at about 105 Newton iterations each
-(`doc/failures.md`), so ff_cold misses its budget of 1,100 and stands in `signoff/pending`.
+The delay trim is seven current-starved stages whose load units match the DLL's replica, and the clock
+buffers after it are plain CMOS. The clock deck holds each delay code until the path has settled before it reads
+the code, and the trim spans 296.5 to 425.8 ps over the locked corners. The four-stage trim that it replaced
+spanned 194.3 to 286.0 ps once read in the same way, short of 250 ps at tt and at both slow corners
+(`doc/failures.md`). The mid code now sits later at the slow corners and earlier at ff_cold than it did, and it
+stays in `signoff/pending` there. The training and clock rows are taken from the lane bench, so the model bench
+runs only at tt and the clock bench only at ss_hot, where the span is smallest, for their faults. In these runs
+the lane benches took 614 to 635 CPU seconds at tt and the slow corners and 1335 at ff_cold, where the
+transistor transient rejects 413 time points (`doc/failures.md`), so ff_cold misses its budget of 1,100 and
+stands in `signoff/pending`.
 
-Two stretch rows are printed. The energy is 13.66 pJ/bit at tt, within the 15 pJ/bit stretch, but the sweep
-reaches 15.21 pJ/bit at 1.89 V (`doc/sweep.md`), and the clock supply alone takes 5.38 pJ/bit at tt for a clock
-path that is counted against one lane. Shared over the 8 lanes of a group, the clock driver, receiver and DLL
-would leave about 9 pJ/bit (`doc/datasheet.md`). The timing margin misses 0.2 UI at ss_cold (0.165 UI), where the
-model's eye is still open at delay code 0, so training centres between code 0 and the late edge and chooses
-code 4 (`doc/failures.md`). Clock alignment by the slicers, which puts the mid code on the eye centre, and delay
-edges bisected again at a VT one code inside the window are the changes that stand between the lane and it.
+Two stretch rows are printed. The energy is 13.61 pJ/bit at tt, within the 15 pJ/bit stretch, but ff_cold takes
+17.59 pJ/bit, and the clock supply alone takes 5.33 pJ/bit at tt for a clock path that is counted against one
+lane. Shared over the 8 lanes of a group, the clock driver, receiver and DLL would leave about 9 pJ/bit
+(`doc/datasheet.md`). The timing margin at 1e-12 meets 0.2 UI at the four locked corners, with 0.210 UI at
+ss_hot its smallest.
 
-`signoff run signoff/ctle.toml` in the same CI run passes (SIGNOFF PASS): no DRC error in Magic or KLayout, an
+`signoff run signoff/ctle.toml` in the CI run of 707e11d passes (SIGNOFF PASS): no DRC error in Magic or KLayout, an
 LVS match of 35 devices and 12 ports, the top-code boost on the extracted CTLE alone (9.67 dB at ss_hot and
 10.11 dB at ss_cold against at least 6) and its layout fault.
 
@@ -123,9 +126,10 @@ Crossed corners (slow and cold with low-resistance poly, fast and hot at low sup
 corners crossed with the transistors') are run outside CI by `make crossings`, which runs the block benches
 through `signoff sim benches/crossings.toml`. That configuration includes `signoff/iwashi.toml` and adds the
 crossings, the transmitter and decision-path benches and the architecture's block budgets as rows, and
-`doc/crossings.md` holds signoff's figures and verdicts there (runs on 30c2a63 and a89034b, the CTLE extracted).
-The clock path misses its phase at six crossings and its trim span at five, the SST impedance misses at one and
-the CTLE's planned DC gain at seven, and the slicer, decision path, transmitter and DAC pass at all eight.
+`doc/crossings.md` holds signoff's figures and verdicts there (run on b7f9572, the CTLE extracted). The clock path
+misses its mid-code phase at three crossings with clk and four with clkb, its trim span at fs_hot alone (230.7
+ps), clk's duty at four, clkb's duty at five and the clkb skew at five, the SST impedance misses at one and the
+CTLE's planned DC gain at seven, and the slicer, decision path, transmitter and DAC pass at all eight.
 
 `make sweep` moves the supply, the temperature and the channel at tt (`doc/sweep.md`). The transistor lane is
 error-free over its 254 bits at every end, and the model agrees with it within 20 % except on the

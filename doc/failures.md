@@ -248,8 +248,43 @@ stated minimum of 160 ns every corner locks within 631 ns in both power-up state
 dll-startup` on 349a369, schematic). Once locked, the bias ripples 4.2 to 5.9 mV peak to peak at every corner
 against 2 mV, so the pump current still needs cutting.
 
-**Duty cycle and clk/clkb skew (open).** The converter gives 47.2 % at ss_cold, and clkb misses clk's falling edge by
-up to 12.5 ps against 5 ps, from the unequal edges of the starved stages.
+**Delay trim short of its span at the slow corners (fixed).** The trim had four starved stages with binary MOS
+load units (8, 4, 2 and 1 a stage), sized for 250 ps at ss_cold. At ss_hot a heavily loaded starved stage gains
+much less delay than its load adds, and the stage after it gives part of that back as its input edge slows, so the
+four stages gave 200 ps at their own output, and the clock buffers' two tracked stages of 23 always-on units took
+more of the span away. The code walk of benches/clock.sp hid this. It read code 0 on the edge that crossed the pad
+3.6 ns into the run, while the converter's coupling capacitors were still settling (at tt the path's delay rose
+from 1003 to 1117 ps over the first 8 ns), and read each later code two edges after its change, so it gave 273 to
+321 ps. The deck now holds code 0 until 18.59 ns and each later code for 10 ns, averages six edges that enter the
+path from the third period after a change and leave it before the next one, and follows each edge through the
+trim's third stage, so that a trim longer than a period is read whole. Its codes 0 and 15 then lie within 3 ps of
+runs that hold the code for 30 ns (5 ps at ss_cold, where the DLL's dither has a period of about 12 ns), and it
+read 241.2, 194.3, 218.1 and 286.0 ps at tt, ss_hot, ss_cold and ff_cold on the four-stage trim.
+
+Larger load units (about 203 ps at ss_hot), p-type load units (197 ps) and a 4 um inverter nfet with larger units
+(185 ps) did not reach 250 ps at ss_hot. Transmission-gate switches, and a switch twice as wide with larger units,
+gave the DLL's replica no lock point at ss_hot, because the eight units that it holds on at code 8 then slowed it
+past its fastest. Six trim stages ahead of the buffers' tracked stages gave 214 to 238 ps. Six stages with plain
+buffers and three always-on units a stage, to keep the mid code near the eye centre at tt, gave 284.8 ps at ss_hot,
+but at ff_hot_low (ff, 125 °C, 1.71 V) a stage of 18 units did not complete its swing within half a period, the
+trim's output swung between 0.65 and 1.73 V, and clk stopped at code 15 (make crossings on b35596a). The trim now
+has seven stages with the binary units alone, each unit 0.5 by 0.6 um, and the DLL's replica holds the same units,
+so the mid code is seven replica stages. The odd count inverts the clock, and an inverter with a P/N of 3 ahead of
+the clock buffers' split inverts it back and sets clk's duty. The buffers keep no starved stage. The deck reads
+370.8, 296.2, 326.6, 426.1 and 338.6 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot_low (benches/clock.py outside
+signoff on b7f9572, with the CTLE's schematic), and the lane bench at the four corners on b7f9572 trains 8 lanes
+and is error-free over 254 bits at each (signoff sim, CTLE extracted). Over the crossings only fs_hot misses,
+at 230.7 ps (make crossings on b7f9572). The mid code now sits later at the slow corners and earlier at ff_cold
+than with the old buffers (0.206 against 0.168 UI at ss_hot, 0.166 against 0.115 UI at ff_cold, clock.py as
+above), since the trim at code 8 is now seven replica stages at every corner, while the old buffers' heavily
+loaded stages were relatively shorter at the slow corners. Clock alignment by the slicers remains the fix for
+the mid code.
+
+**Duty cycle and clk/clkb skew (open).** With the seven-stage trim and plain clock buffers, clk's duty at the
+slicer pins is 50.8, 50.7, 49.2 and 50.3 % at tt, ss_hot, ss_cold and ff_cold, and clkb rises 4.1, 5.3, -3.7 and
+11.3 ps after clk falls (benches/clock.py outside signoff on b7f9572, schematic), against 49 to 51 % and 5 ps. Over
+the crossings clk's duty spans 49.4 to 54.1 % and the skew -3.3 to 11.1 ps (make crossings on b7f9572). The
+unequal edges of the starved stages remain, and the input inverter's threshold sets the duty for tt alone.
 
 **Clock, CTLE, DAC and DLL decks ran with device bypass on (fixed).** The clock bench, the DLL's lock bench, the
 ctle bench, the DAC bench and the decision-path bench hold regenerating latches but did not turn ngspice's device
