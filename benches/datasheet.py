@@ -345,6 +345,18 @@ def page(corners, rows, values, status, lane_logs, commit, when):
         "",
         *register_table(),
         "",
+        "## Training",
+        "",
+        "Training starts after reset while CONTROL bit 0 is set, and writing 1 to CONTROL bit 1 starts it again "
+        "(`doc/logic.md`). The codes that it finds hold for the die temperature and supply at which it ran. The "
+        "delay code follows the clock path's untracked delay, which moves with temperature, so restart training "
+        "with CONTROL bit 1 after the die temperature moves. At the slow process corner the logic chose delay code "
+        "5 at 125 °C and 4 at -40 °C, with boost 1 and VT 19 at both. The transistor lane at -40 °C with the codes "
+        "trained at 125 °C, and at 125 °C with those trained at -40 °C, was error-free over 254 bits, which proves "
+        "no low error rate (lane decks with the other corner's codes on commit b7f9572, schematic with the CTLE "
+        "extracted). These two runs, at the slow corner alone, are all that the project has run of codes kept "
+        "across a change of temperature.",
+        "",
         "## Results",
         "",
         "Each figure is signoff's, at the corner of its column. The view says what was simulated: the transistor "

@@ -255,16 +255,16 @@ from 202 to 175 fF to keep the degeneration pole above 1.5 GHz at ss_hot with it
 
 | Pin | Direction | Function |
 |---|---|---|
-| `msb_even[3:0]`, `msb_odd[3:0]`, `lsb_even[3:0]`, `lsb_odd[3:0]` | in | Transmit word, loaded every 4 ns |
+| `msb_even[3:0]`, `msb_odd[3:0]`, `lsb_even[3:0]`, `lsb_odd[3:0]` | in | Transmit word of 8 symbols, loaded every 4 ns. Symbol 2j is (`msb_even[j]`, `lsb_even[j]`) and symbol 2j+1 is (`msb_odd[j]`, `lsb_odd[j]`) as (b1, b0), with j = 0 first on the line |
 | `ck`, `ckb` | in | 1 GHz transmit clock |
 | `rst_tx`, `rst_rx` | in | Resets, active high. Hold `rst_rx` high for at least 160 ns once `vdd_ck` is up, because it also charges the DLL's loop capacitor from 0 V to where the replica switches (80 ns locks at ss_cold and 40 ns does not, schematic, `make dll-startup` on 349a369) |
 | `bst[2:0]` | in | CTLE boost code |
-| `vt[5:0]` | in | Threshold DAC code, 6.3 mV a step |
+| `vt[5:0]` | in | Threshold DAC code, one 63rd of the DAC full scale in the results (6.6 to 7.3 mV a step at the locked corners) |
 | `delay[3:0]` | in | Forwarded-clock delay trim |
 | `trim_{a,b}{p,z,n}[4:0]` | in | Slicer offset trims, code 16 centred |
 | `cal` | in | Offset calibration, ties the CTLE's gates to ref |
 | `sel` | in | Decode calibration select, (t2, t0) on (b1, b0) |
-| `rx_{a,b}_{msb,lsb}[3:0]` | out | Receive word, per clock phase and bit |
+| `rx_{a,b}_{msb,lsb}[3:0]` | out | Receive word of 8 symbols, per clock phase and bit. Symbol 2j is (`rx_a_msb[j]`, `rx_a_lsb[j]`), sampled by clk, and symbol 2j+1 is (`rx_b_msb[j]`, `rx_b_lsb[j]`), sampled by clkb, as (b1, b0), with j = 0 the earliest. Which transmit symbol each lands on depends on the trained clock, and the logic's symbol alignment at the end of training finds that rotation |
 | `clk250`, `clk250_tx` | out | Receive and transmit word clocks |
 | `clk125_rx` | out | Common receive 125 MHz clock, divided from the forwarded clock ahead of the trims |
 | `dll_lock` | out | Lock of the delay-locked bias |

@@ -30,7 +30,8 @@ Lane l of a flat vector sits at bits [l*W +: W], with W the width per lane.
 | tx_clk250 | in | 1 | | 250 MHz transmit word clock, rising with clk |
 | rx_clk125 | in | 1 | | common receive clock, divided from the forwarded clock ahead of the trims |
 | rx_clk250 | in | LANES | | each lane's receive word clock |
-| dll_lock, deskew_lock, deskew_rail | in | 1 each | asynchronous | clock-path status |
+| dll_lock | in | 1 | asynchronous | the lane's DLL lock flag |
+| deskew_lock, deskew_rail | in | 1 each | asynchronous | status of a deskew loop, which the lane does not have: tie deskew_lock high and deskew_rail low |
 | tx_word | out | LANES×16 | tx_clk250 | transmit word to the serialisers |
 | rx_word | in | LANES×16 | rx_clk250[l] | receive word from the demuxes |
 | bst | out | LANES×3 | clk | boost code |
@@ -158,7 +159,7 @@ block).
 |---|---|---|---|---|
 | 0x00 | ID | read | 0x49570100 | |
 | 0x01 | CONTROL | read, write | [0] start training after reset; [1] restart training (write 1, reads 0) | 1 |
-| 0x02 | STATUS | read | [0] train_done, [1] DLL lock, [2] deskew lock, [3] deskew rail, [6:4] group state, [15:8] lane_ok, [23:16] lane_flag | |
+| 0x02 | STATUS | read | [0] train_done, [1] DLL lock, [2] deskew_lock input (tied high), [3] deskew_rail input (tied low), [6:4] group state, [15:8] lane_ok, [23:16] lane_flag | |
 | 0x03 | TX_PATTERN | read, write | lane l at [2l+1:2l]: 0 zeros, 1 user word, 2 PRBS7, 3 alignment word | 0 |
 | 0x04 | VT_START | read, write | [5:0] VT code where each boost code's search starts | 24 |
 | 0x05 | SETTLE | read, write | [15:0] wait after lock for the duty-cycle corrector, µs | 2 |
@@ -181,8 +182,8 @@ The cal and sel bits written here hold their pins high outside offset calibratio
 | Reason | Meaning |
 |---|---|
 | 0 | none |
-| 1 | the deskew loop railed |
-| 2 | DLL or deskew lock timed out |
+| 1 | deskew_rail was high (tied low, so never with the lane) |
+| 2 | dll_lock or deskew_lock stayed low for TIMEOUT_LOCK (deskew_lock is tied high) |
 | 3 | a slicer kept its sign at both end codes |
 | 4 | no valid PRBS within TIMEOUT_STREAM, or an empty window at every boost code until the eye search timed out |
 | 5 | a loop timed out |
@@ -232,9 +233,11 @@ rotation of the alignment word.
 
 ## Training
 
-The group waits for the DLL and the deskew loop to report lock, then for SETTLE, and then starts all 8 lanes. A
-deskew rail at any time before training ends flags every lane, and so does a lock that does not come within
-TIMEOUT_LOCK. Each lane then runs these loops, each with its own time-out counter.
+The group waits for dll_lock and deskew_lock, then for SETTLE, and then starts all 8 lanes. The lane has no
+deskew loop, so deskew_lock is tied high and deskew_rail low, and the wait is for the DLL alone. A high
+deskew_rail at any time before training ends flags every lane, and so does a lock that does not come within
+TIMEOUT_LOCK. If deskew_lock is tied low, no lane trains and every lane is flagged with reason 2 once
+TIMEOUT_LOCK runs out. Each lane then runs these loops, each with its own time-out counter.
 
 1. Offset calibration. VT is set to 0 and cal ties the CTLE's gates to ref. With sel low the decode is in
    normal mode, where b1 is t1, and the zero slicers of both phases are binary-searched together over 5 steps,
