@@ -17,7 +17,9 @@ from model.params import load_case  # noqa: E402
 RECORD_KEYS = ("point", "bench", "at", "commit", "changed_files", "started", "finished", "exit")
 MODEL_FIGURES = ("train_us", "lanes_trained", "timing_margin_ui", "cpu_s")
 LANE_FIGURES = ("bits_compared", "bit_errors", "eye_height_mv", "eye_width_ui", "opening_at_clock_mv",
-                "latency_ps", "energy_pj_per_bit", "pda_error_pct")
+                "latency_ps", "energy_pj_per_bit", "energy_vdd_tx_pj_per_bit", "energy_vdd_rx_pj_per_bit",
+                "energy_vdd_ck_pj_per_bit", "pda_error_pct")
+CLOCK_CODES = (0, 4, 8, 12, 15)
 CHANNEL_FIGURES = ("sdd21_dc_db", "sdd21_62m_db", "sdd21_250m_db", "sdd21_1g_db", "sdd21_2g_db", "line_error_db",
                    "pulse_error_pct", "ladder_pulse_error_pct")
 NOMINAL = {"vdd": 1.8, "temp": 27.0, "channel_mm": 12.0, "channel_skin": 0.0}
@@ -174,9 +176,8 @@ def read_point(runs, name, problems):
     # the view: the lane's netlist says which cells came from an extraction
     point["extracted"] = extracted_cells(folder / "cells.spice")
     if record["bench"] == "lane":
-        split = re.findall(r"^lane: energy by supply vdd_tx ([0-9.]+), vdd_rx ([0-9.]+), vdd_ck ([0-9.]+) pJ/bit$",
-                           text, re.MULTILINE)
-        point["energy_split"] = split[0] if len(split) == 1 else None
+        split = [point["figures"].get(f"energy_vdd_{supply}_pj_per_bit") for supply in ("tx", "rx", "ck")]
+        point["energy_split"] = split if all(split) else None
 
     # what a failed run left
     wanted = MODEL_FIGURES + (LANE_FIGURES if record["bench"] == "lane" else ())
@@ -398,6 +399,23 @@ def write_page(path, points, channels, scan, statistics, problems, runs):
             for row in point["rows"]:
                 lines.append(f"| {title} | {point_label(point)} | {row['row']} | {row['worst'] or 'none'} | "
                              f"{row['unit']} | {row['status']} |")
+
+        # the deck's own figures, as the bench printed them
+        lines += [
+            "",
+            "The bench's own figures: the trim span, the mid-code phase error (worse of clk and clkb), and the "
+            "sampling phase of clk against the eye centre at each delay code that the deck reads, with clkb's at "
+            "code 8 (UI, positive when late).",
+            "",
+            "| Range | Point | Trim span (ps) | Mid-code phase error (UI) | "
+            + " | ".join(f"Code {code} (UI)" for code in CLOCK_CODES) + " | clkb, code 8 (UI) |",
+            "|---|---|---|---|" + "---|" * (len(CLOCK_CODES) + 1),
+        ]
+        for title, point in clocks:
+            names = (["trim_span_ps", "mid_phase_error_ui"] + [f"phase_code{code}_ui" for code in CLOCK_CODES]
+                     + ["phase_b_code8_ui"])
+            lines.append(f"| {title} | {point_label(point)} | "
+                         + " | ".join(value(point, name) for name in names) + " |")
 
     # signoff's verdicts
     lines += [

@@ -330,7 +330,7 @@ test or run that covers it, and its state in this release.
      - Blocks CI
      - The lane is budgeted at 1,100 CPU-s a corner today and 1,300 with clock alignment. The lane bench prints the clock rows from the deck that the model reads, and the clock bench runs alone at one corner for its fault.
      - CI log of each bench's CPU and CI's wall time
-     - Partly fixed. The lane bench prints the clock rows from the deck that the model reads, the model bench runs at tt and the clock bench at ss_cold (CI run of 707e11d). The lane at ff_cold is over its budget (V2).
+     - Partly fixed. The lane bench prints the clock rows from the deck that the model reads, the model bench runs at tt (CI run of 707e11d), and the clock bench at ss_hot, where the seven-stage trim spans least. The lane at ff_cold is over its budget (V2).
    * - D3
      - A failed transient voids the training rows, which the lane bench prints.
      - Misleading figure, accepted

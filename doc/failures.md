@@ -559,9 +559,13 @@ error-free over its 254 bits, but the opening where the slicers sample falls to 
 schematic with the CTLE extracted, doc/sweep.md). The project's trace is fine-line and DC-dominated, so this is
 recorded rather than designed for.
 
-**Eye width at -40 °C (open, a sweep result).** At tt and -40 °C the outer eyes narrow to 0.516 UI where the
-nominal lane has 0.820, and the model's agreement falls to 12.3 %, because the clock path moves the sampling phase
-by about 0.13 UI there (make sweep, lane at tt, -40 °C). Clock alignment by the slicers removes this dependence.
+**Sampling phase at -40 °C (open, a sweep result).** At tt and -40 °C the transistor lane's phase A samples 0.22 UI
+after the eye's best phase, where the nominal lane samples 0.19 UI before it, while the clock deck that the model
+reads puts the mid code within 0.009 UI of the eye centre there. The opening at the clock falls to 50.6 mV and the
+model's agreement to 19.2 %, and the lane stays error-free over 254 bits (make sweep on b7f9572, lane at tt,
+-40 °C). With the four-stage trim the outer eyes narrowed to 0.516 UI there and the agreement fell to 12.3 %. What
+moves the lane's phase apart from the deck's at -40 °C was not found. Clock alignment by the slicers, which measures
+the phase on the lane's own data, removes this dependence.
 
 ## Logic
 
