@@ -306,7 +306,7 @@ test or run that covers it, and its state in this release.
      - Blocks landing
      - A budget per bench, printed with its peak memory. The DLL's loop voltage from its bisected lock point and a short checked settle. The ff_cold lane's Newton failures mended in the circuits. The training rows from the lane bench, so the model bench runs at one corner.
      - CI log of each bench's cpu_s and peak_mb and of CI's wall and CPU time
-     - Partly fixed. Every bench prints cpu_s and peak_mb, and .ci/run lists them with its own wall and CPU time. The DLL's voltage is bisected on the open line and settled in the closed loop at each corner, the training and clock rows come from the lane bench, and the model and clock benches run at one corner each. In the CI run of 707e11d the lane took 845 to 906 CPU-s at tt and the slow corners and 1715 at ff_cold, and no bench held more than 2086 MB. The ff_cold lane still rejects about 394 time points (doc/failures.md). Pending (lane_cpu_budget, ci_time).
+     - Partly fixed. Every bench prints cpu_s and peak_mb, and .ci/run lists them with its own wall and CPU time. The DLL's voltage is bisected on the open line and settled in the closed loop at each corner, the training and clock rows come from the lane bench, and the model and clock benches run at one corner each. In the CI run of 0f15ceb the lane took 593 to 629 CPU-s at tt and the slow corners and 1259 at ff_cold, no bench held more than 2095 MB, and CI took 2400 s with the flow. The ff_cold lane still rejects 413 time points (doc/failures.md). Pending (lane_cpu_budget).
    * - V3
      - The flat logic (38,139 cells) could not be routed within any CI budget and missed setup at the slow corner by 1.52 ns.
      - Blocks the six flow rows

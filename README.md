@@ -37,11 +37,9 @@ CTLE, model, slicer and clock bench, and every other block from its transistor s
 "extracted CTLE" depend on the CTLE's drawing directly. signoff's own table (`spec/table.md`) calls these
 figures schematic, because the configuration is of kind models and the other blocks are schematics; the netlist
 that it simulates for the CTLE is the extraction (`build/signoff/iwashi/netlists/ctle.spice`, "extracted by
-Magic"). Training, timing margin and model agreement come from the model with the logic. The lane, training,
-clock and DLL rows come from `signoff sim signoff/iwashi.toml lane` at each corner on commit b7f9572, which has the
-seven-stage delay trim, with the four corners running at once beside other benches. The CTLE, DAC and slicer rows
-come from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 707e11d (HOME empty), whose
-blocks the trim does not touch. The lane runs at lane 0's trained codes and counts the 127
+Magic"). Training, timing margin and model agreement come from the model with the logic. Every figure below comes
+from `signoff run signoff/iwashi.toml` in `.ci/run` on a clean clone of commit 0f15ceb (HOME empty), and
+`doc/datasheet.md` is generated from the same run. The lane runs at lane 0's trained codes and counts the 127
 PRBS7 symbols (254 bits) of one transistor run, which proves no low error rate. The slicers sample their input
 43 to 64 ps after the clock's edge (the aperture bench at each corner), and training on the model takes that into
 account. Figures in bold miss their limit. Those of required rows stand in `signoff/pending`.
@@ -58,7 +56,7 @@ The energy counts the transmit, receive and clock supplies of the IP, and leaves
 | Energy (pJ/bit) | 13.61 | 11.57 | 11.18 | 17.59 | at most 30 at tt, stretch 15 | lane |
 | Energy by supply, transmit / receive / clock (pJ/bit) | 6.01 / 2.28 / 5.33 | 4.87 / 1.91 / 4.78 | 4.88 / 1.86 / 4.43 | 7.52 / 2.73 / 7.34 | | lane |
 | Inner-eye opening, peak distortion against transistors (%) | 1.92 | 3.11 | 4.99 | 9.58 | at most 20 | lane, extracted CTLE |
-| Lane bench CPU time, model and training included (s) | 635 | 617 | 614 | **1335** | 1,100 budgeted with eight benches sharing the cores | lane |
+| Lane bench CPU time, model and training included (s) | 629 | 593 | 609 | **1259** | 1,100 budgeted with eight benches sharing the cores | lane |
 | Lane bench peak memory (MB) | 2094 | 2094 | 2094 | 2094 | 2,500 budgeted | lane |
 | Training of 8 lanes (µs) | 111.8 | 104.2 | 103.5 | 117.7 | at most 200 | model, in the lane bench |
 | Lanes trained and unflagged | 8 | 8 | 8 | 8 | 8 | model, in the lane bench |
@@ -86,10 +84,11 @@ the code, and the trim spans 296.5 to 425.8 ps over the locked corners. The four
 spanned 194.3 to 286.0 ps once read in the same way, short of 250 ps at tt and at both slow corners
 (`doc/failures.md`). The mid code now sits later at the slow corners and earlier at ff_cold than it did, and it
 stays in `signoff/pending` there. The training and clock rows are taken from the lane bench, so the model bench
-runs only at tt and the clock bench only at ss_hot, where the span is smallest, for their faults. In these runs
-the lane benches took 614 to 635 CPU seconds at tt and the slow corners and 1335 at ff_cold, where the
-transistor transient rejects 413 time points (`doc/failures.md`), so ff_cold misses its budget of 1,100 and
-stands in `signoff/pending`.
+runs only at tt and the clock bench only at ss_hot, where the span is smallest, for their faults. That CI run took
+2400 s of wall time and 9625 CPU seconds on 8 cores with the flow bench in it, while a fresh-clone `make lane` shared
+the machine for its first 12 minutes. The lane benches took 593 to 629 CPU seconds at tt and the slow corners and
+1259 at ff_cold, where the transistor transient rejects 413 time points (`doc/failures.md`), so ff_cold misses
+its budget of 1,100 and stands in `signoff/pending`.
 
 Two stretch rows are printed. The energy is 13.61 pJ/bit at tt, within the 15 pJ/bit stretch, but ff_cold takes
 17.59 pJ/bit, and the clock supply alone takes 5.33 pJ/bit at tt for a clock path that is counted against one
@@ -97,19 +96,18 @@ lane. Shared over the 8 lanes of a group, the clock driver, receiver and DLL wou
 (`doc/datasheet.md`). The timing margin at 1e-12 meets 0.2 UI at the four locked corners, with 0.210 UI at
 ss_hot its smallest.
 
-`signoff run signoff/ctle.toml` in the CI run of 707e11d passes (SIGNOFF PASS): no DRC error in Magic or KLayout, an
+`signoff run signoff/ctle.toml` in the same CI run passes (SIGNOFF PASS): no DRC error in Magic or KLayout, an
 LVS match of 35 devices and 12 ports, the top-code boost on the extracted CTLE alone (9.67 dB at ss_hot and
 10.11 dB at ss_cold against at least 6) and its layout fault.
 
-The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes on the
-written typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 657 CPU seconds in the same CI
-run. Ten pass, and start_outside_eye misses its judge by one code of VT window (`doc/logic.md`), so
-`logic_failures` is 1 and stands in `signoff/pending`. The bench lists that case as its one known miss and
-prints the failures outside it (0), which the project row `logic_failures_unlisted` holds at 0. The reset bench
-checks 801 output bits with none unknown. The logic is one lane block, `iwashi_lane`, placed eight times by the
-top `iwashi_logic`, with every signal between them registered on both sides and the register read-back
-registered (`doc/logic.md`). `make rtl` maps the whole group to 40,438 sky130_fd_sc_hd cells and one lane block
-alone to 4,766 (commit dca2fb8). All five
+The logic bench (`benches/logic.py`) runs 11 cases of the logic closed around the model for 8 lanes on the written
+typical-corner case (`tests/cases/model_tt.json`) under Verilator, in 394 CPU seconds in the same CI run. Ten
+pass, and start_outside_eye misses its judge by one code of VT window (`doc/logic.md`), so `logic_failures` is 1
+and stands in `signoff/pending`. The bench lists that case as its one known miss and prints the failures outside
+it (0), which the project row `logic_failures_unlisted` holds at 0. The reset bench checks 801 output bits with
+none unknown. The logic is one lane block, `iwashi_lane`, placed eight times by the top `iwashi_logic`, with every
+signal between them registered on both sides and the register read-back registered (`doc/logic.md`). `make rtl`
+maps the whole group to 40,438 sky130_fd_sc_hd cells and one lane block alone to 4,766 (commit dca2fb8). All five
 faults were caught (four in `signoff/iwashi.toml`, one in `signoff/ctle.toml`).
 
 The logic's stock OpenROAD flow (`make flow`, `doc/logic.md`) hardens the lane block once and places it eight
