@@ -150,7 +150,7 @@ test or run that covers it, and its state in this release.
      - Blocks start-up
      - A stated minimum reset width, lock on a lane pin, equal detector edges, a quarter of the pump current.
      - lock bench from 0 V at every corner
-     - Partly fixed. The DLL's lock is the lane pin ``dll_lock``, and the pin table states a minimum ``rst_rx`` width of 160 ns. From a discharged capacitor the DLL locks within 479 to 631 ns at the four corners in both power-up states of its decision latch, while 40 ns of reset at ss_cold never locks (``make dll-startup``, schematic, 349a369). The detector and pump are unchanged, so the bias still ripples 4.2 to 5.9 mV and the replica sits 20 to 33 ps ahead. Pending for the ripple.
+     - Partly fixed. The DLL's lock is the lane pin ``dll_lock``, and the pin table states a minimum ``rst_rx`` width of 160 ns. From a discharged capacitor the DLL locks within 497 to 668 ns at the four corners in both power-up states of its decision latch, while 40 ns of reset at ss_cold never locks (``make dll-startup``, schematic, 498433f). The detector and pump are unchanged, so the bias still ripples 4.0 to 5.6 mV and the replica sits 17 to 33 ps ahead. Pending for the ripple.
    * - L8
      - Demux A samples the divider state on the edge that launches it, with 7 to 12 ps of margin.
      - Blocks data transfer

@@ -256,7 +256,7 @@ from 202 to 175 fF to keep the degeneration pole above 1.5 GHz at ss_hot with it
 |---|---|---|
 | `msb_even[3:0]`, `msb_odd[3:0]`, `lsb_even[3:0]`, `lsb_odd[3:0]` | in | Transmit word of 8 symbols, loaded every 4 ns. Symbol 2j is (`msb_even[j]`, `lsb_even[j]`) and symbol 2j+1 is (`msb_odd[j]`, `lsb_odd[j]`) as (b1, b0), with j = 0 first on the line |
 | `ck`, `ckb` | in | 1 GHz transmit clock |
-| `rst_tx`, `rst_rx` | in | Resets, active high. Hold `rst_rx` high for at least 160 ns once `vdd_ck` is up, because it also charges the DLL's loop capacitor from 0 V to where the replica switches (80 ns locks at ss_cold and 40 ns does not, schematic, `make dll-startup` on 349a369) |
+| `rst_tx`, `rst_rx` | in | Resets, active high. Hold `rst_rx` high for at least 160 ns once `vdd_ck` is up, because it also charges the DLL's loop capacitor from 0 V to where the replica switches (80 ns locks at ss_cold and 40 ns does not, schematic, `make dll-startup` on 498433f) |
 | `bst[2:0]` | in | CTLE boost code |
 | `vt[5:0]` | in | Threshold DAC code, one 63rd of the DAC full scale in the results (6.6 to 7.3 mV a step at the locked corners) |
 | `delay[3:0]` | in | Forwarded-clock delay trim |

@@ -21,7 +21,7 @@ The lane is specified from 1.71 to 1.89 V and from -40 to 125 °C. Every row bel
 |---|---|---|
 | `msb_even[3:0]`, `msb_odd[3:0]`, `lsb_even[3:0]`, `lsb_odd[3:0]` | in | Transmit word of 8 symbols, loaded every 4 ns. Symbol 2j is (`msb_even[j]`, `lsb_even[j]`) and symbol 2j+1 is (`msb_odd[j]`, `lsb_odd[j]`) as (b1, b0), with j = 0 first on the line |
 | `ck`, `ckb` | in | 1 GHz transmit clock |
-| `rst_tx`, `rst_rx` | in | Resets, active high. Hold `rst_rx` high for at least 160 ns once `vdd_ck` is up, because it also charges the DLL's loop capacitor from 0 V to where the replica switches (80 ns locks at ss_cold and 40 ns does not, schematic, `make dll-startup` on 349a369) |
+| `rst_tx`, `rst_rx` | in | Resets, active high. Hold `rst_rx` high for at least 160 ns once `vdd_ck` is up, because it also charges the DLL's loop capacitor from 0 V to where the replica switches (80 ns locks at ss_cold and 40 ns does not, schematic, `make dll-startup` on 498433f) |
 | `bst[2:0]` | in | CTLE boost code |
 | `vt[5:0]` | in | Threshold DAC code, one 63rd of the DAC full scale in the results (6.6 to 7.3 mV a step at the locked corners) |
 | `delay[3:0]` | in | Forwarded-clock delay trim |
@@ -165,7 +165,7 @@ These items stand in `signoff/pending`, each with its reason. Signoff runs and p
 | `iwashi:spec:flow_setup_slow` | the top misses setup at the slow corner by 0.610 ns on its transmit word, whose 1.0 ns output budget leaves too little once the top's 250 MHz clock takes about 1.3 ns to reach the blocks, while the lane block alone meets it by 0.109 ns; the fix lies in the logic (a transmit-word register beside each port) or in a budget taken from the serialisers' own setup window, not tried yet (flow bench in the clean-clone CI run of 4791761: lane block hardened once and placed eight times, 45,318 cells in all, 5,856 CPU seconds and 2,932 s of wall time on three threads, of which detailed route 4,212, against 90 CPU-minutes planned; the other four flow rows were met there, hold +0.295 ns slow and +0.017 ns fast, setup +1.153 ns fast, derate 5 %) |
 | `iwashi:spec:flow_violations` | the top's detailed route ends with 335 antenna violations on the long wires between the blocks, with its antenna repair after detailed route skipped to keep the bench within CI's time, while the lane block routes with none (flow bench in the clean-clone CI run of 4791761: lane block hardened once and placed eight times, 45,318 cells in all, 5,856 CPU seconds and 2,932 s of wall time on three threads, of which detailed route 4,212, against 90 CPU-minutes planned; the other four flow rows were met there, hold +0.295 ns slow and +0.017 ns fast, setup +1.153 ns fast, derate 5 %) |
 | `clock_alignment` | the tapped DLL, tap selects, fine trims, the delay trim's own cell, per-phase lane pins, the clock bench that walks every code and clock alignment in training are not built on main: they were built on a development branch that was never merged and is not kept on this machine, whose development runs (mid code 0.0185 to 0.0382 UI from the eye centre at the four corners, schematic) are recorded in doc/failures.md; they must be built again on main in steps, each with a green CI; the deskew loop and duty-cycle corrector of the earlier plan are dropped from the architecture |
-| `dll_ripple` | the released DLL's bias ripples 4.2 to 5.9 mV peak to peak once locked at every corner against 2 mV (make dll-startup, 349a369); the tapped DLL that replaces it is not built on main yet (clock_alignment) |
+| `dll_ripple` | the released DLL's bias ripples 4.0 to 5.6 mV peak to peak once locked at every corner against 2 mV (make dll-startup, 498433f); the tapped DLL that replaces it is not built on main yet (clock_alignment) |
 | `lane_cpu_budget` | the lane bench took 629.3, 593.1, 608.5 and 1258.8 CPU seconds at tt, ss_hot, ss_cold and ff_cold in the CI run of 0f15ceb with eight benches sharing the cores, against 1,100 a corner, so ff_cold misses: its transient rejects 413 time points, which only the cold brings; three recorded attempts on the solver settings and one on node loads did not remove them, and a fifth found the SR latch's 4.5 um pull-downs (3.5 um halved the rejections and took ff_cold to 1390.2 CPU seconds in the CI run of 4791761) but was withdrawn because the lane's aperture bench at ss_hot then read three turns of the slicer's decision (doc/failures.md) |
 | `sst_impedance` | unmet at three recorded attempts (doc/failures.md): the SST's per-side impedance spans 40.97 to 59.90 ohm at the locked corners against 50 ohm +-15 % (tx_sst_z), because one res_high_po moves by 1.354 from ff_cold to ss_hot where +-15 % allows 1.353; the best attempt, not kept, gave 42.14 to 58.30 ohm over the corners and crossings; a fix needs impedance-code pins on the driver |
 | `ctle_dc_gain` | the CTLE's DC gain is 0.656 to 0.712 at the locked corners and 0.664 to 0.711 at the crossings (make crossings on 30c2a63) against the planned 0.7 to 1.0, so the outer level at the slicer input is 180 to 190 mV against 200 to 300 mV; four recorded attempts each broke a pole row's margin (doc/failures.md) |

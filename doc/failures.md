@@ -244,8 +244,8 @@ the DLL-biased trim and buffers, and these blocks are not in this release.
 **DLL start-up after a short reset and bias ripple (open).** A reset of 40 ns or less leaves the discharged loop
 capacitor at 0.39 to 0.60 V at ss_cold, where the replica makes no edges and the decision latch, which has no
 reset, keeps its power-up state, so the loop does not lock within 5 µs. A reset of 80 ns locks there, and at the
-stated minimum of 160 ns every corner locks within 631 ns in both power-up states of the latch (`make
-dll-startup` on 349a369, schematic). Once locked, the bias ripples 4.2 to 5.9 mV peak to peak at every corner
+stated minimum of 160 ns every corner locks within 668 ns in both power-up states of the latch (`make
+dll-startup` on 498433f, schematic, with the seven-stage trim). Once locked, the bias ripples 4.0 to 5.6 mV peak to peak at every corner
 against 2 mV, so the pump current still needs cutting.
 
 **Delay trim short of its span at the slow corners (fixed).** The trim had four starved stages with binary MOS
