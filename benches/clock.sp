@@ -120,9 +120,10 @@ let vdata = v(outp) - v(outn)
 
 * clock path delay at codes 0, 4, 8, 12 and 15
 * Edge n of the k-th code of the walk is the first pad crossing after 11.4 + 10k + n ns, and leaves the path
-* before the next change while the delay is under 1.9 ns. Each clock edge is found as the first one after the
-* stage before it, and through the trim's third stage, so that a delay longer than a period is read whole. The
-* trim inverts, so its third stage and its output fall on the edge that clk rises with. spread_ps is the widest range of the six edges of any code.
+* before the next change while the delay is under 1.9 ns, so a longer delay voids the run. Each clock edge is
+* found as the first one after the stage before it, and through the trim's third stage, so that a delay longer
+* than a period is read whole. The trim inverts, so its third stage and its output fall on the edge that clk
+* rises with. spread_ps is the widest range of the six edges of any code.
 let delay_ps = vector(5)
 let spread_ps = 0
 let k = 0
@@ -139,6 +140,9 @@ while k < 5
     meas tran ttrim when v(cktrim) = half fall=1 from=$&tinner
     meas tran tclk when v(clk) = half rise=1 from=$&ttrim
     let edge_ps = (tclk - tpad) * 1e12
+    if edge_ps > 1900
+      echo error: a clock edge is still inside the path at the next code change, so the walk's reads are void
+    end
     let total = total + edge_ps
     if edge_ps < lowest
       let lowest = edge_ps
